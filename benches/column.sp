@@ -1,0 +1,118 @@
+column bench: write and read a scrambled pattern through the whole column
+
+.include cells/integrator.spice
+.include cells/column.spice
+.include benches/pixel.spice
+.include benches/column_pattern.spice
+
+* Supplies and references, each reference through 1 kOhm
+vdda vdda 0 {vdd}
+vddd_column vddd_column 0 {vddd}
+vddd_logic vddd 0 {vddd}
+vvref vref_source 0 1.9
+rvref vref_source vref 1k
+vvout0 vout0_source 0 0.7
+rvout0 vout0_source vout0 1k
+vvhold vhold_source 0 2.6
+rvhold vhold_source vhold 1k
+ibias vdda ibias 5u
+
+* Sequencer pins
+* Start with no pixel selected, so COL sits at 0 V before the frame
+vreset_n reset_n_drive 0 pwl(0 0 100n 0 101n {vddd})
+vframe_start frame_start_drive 0 pwl(0 0 1u 0 1.001u {vddd} 1.04u {vddd} 1.041u 0)
+vread_start read_start_drive 0 pwl(0 0 36.5u 0 36.501u {vddd} 36.54u {vddd} 36.541u 0)
+vbin bin_drive 0 0
+vsuppress suppress_drive 0 {vddd}
+aclock 0 clock clock_model
+.model clock_model d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+ainputs [reset_n_drive bin_drive suppress_drive frame_start_drive read_start_drive]
++ [reset_n bin suppress frame_start read_start] input_model
+.model input_model adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* Sequencer, compiled from rtl/sequencer.sv
+* Take the switch outputs inverted, so the kit inverters below restore them
+.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write_d ~ref_d ~fb_d
++ ~flip_d ~az_d ~oclamp_d ~integ_d ~read_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d
++ ~sel10_d ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d
++ pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d ] sequencer_model
+
+* Logic levels at VDDD, then kit inverters into the column
+aswitches [ clamp_d write_d ref_d fb_d flip_d az_d oclamp_d integ_d read_d sel0_d sel1_d sel2_d
++ sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d
++ sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n sel0_n sel1_n sel2_n
++ sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n sel13_n sel14_n sel15_n
++ sel16_n ] logic_model
+.model logic_model dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+xinv_clamp clamp clamp_n vddd 0 sg13g2_inv_1
+xinv_write write write_n vddd 0 sg13g2_inv_1
+xinv_ref ref ref_n vddd 0 sg13g2_inv_1
+xinv_fb fb fb_n vddd 0 sg13g2_inv_1
+xinv_flip flip flip_n vddd 0 sg13g2_inv_1
+xinv_az az az_n vddd 0 sg13g2_inv_1
+xinv_oclamp oclamp oclamp_n vddd 0 sg13g2_inv_1
+xinv_integ integ integ_n vddd 0 sg13g2_inv_1
+xinv_read read read_n vddd 0 sg13g2_inv_1
+xinv_sel0 sel0 sel0_n vddd 0 sg13g2_inv_1
+xinv_sel1 sel1 sel1_n vddd 0 sg13g2_inv_1
+xinv_sel2 sel2 sel2_n vddd 0 sg13g2_inv_1
+xinv_sel3 sel3 sel3_n vddd 0 sg13g2_inv_1
+xinv_sel4 sel4 sel4_n vddd 0 sg13g2_inv_1
+xinv_sel5 sel5 sel5_n vddd 0 sg13g2_inv_1
+xinv_sel6 sel6 sel6_n vddd 0 sg13g2_inv_1
+xinv_sel7 sel7 sel7_n vddd 0 sg13g2_inv_1
+xinv_sel8 sel8 sel8_n vddd 0 sg13g2_inv_1
+xinv_sel9 sel9 sel9_n vddd 0 sg13g2_inv_1
+xinv_sel10 sel10 sel10_n vddd 0 sg13g2_inv_1
+xinv_sel11 sel11 sel11_n vddd 0 sg13g2_inv_1
+xinv_sel12 sel12 sel12_n vddd 0 sg13g2_inv_1
+xinv_sel13 sel13 sel13_n vddd 0 sg13g2_inv_1
+xinv_sel14 sel14 sel14_n vddd 0 sg13g2_inv_1
+xinv_sel15 sel15 sel15_n vddd 0 sg13g2_inv_1
+xinv_sel16 sel16 sel16_n vddd 0 sg13g2_inv_1
+
+* Pixel row drive, reset above VDDA
+apixel [pixel_select_d pixel_transfer_d] [pixel_select_drive pixel_transfer_drive] pixel_model
+.model pixel_model dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+apixel_reset [pixel_reset_d] [pixel_reset_drive] pixel_reset_model
+.model pixel_reset_model dac_bridge out_low=0 out_high={vdd+1.2} t_rise=2n t_fall=2n
+rselect pixel_select_drive pixel_select 1k
+rreset pixel_reset_drive pixel_reset 1k
+rtransfer pixel_transfer_drive pixel_transfer 1k
+rsignal signal_source signal 1k
+xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
+arow_valid [row_valid_d] [row_valid] logic_model
+
+* Column and its bus
+xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ read sel0 sel1 sel2
++ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 vdda vddd_column 0
++ column
+cbus bus 0 2p $ horizontal bus wire
+
+.control
+save bus row_valid pixel_transfer signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
++ sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
+tran 2n 57u
+
+* Power of every supply and reference
+meas tran vdda_current avg i(vdda)
+meas tran vddd_current avg i(vddd_column)
+meas tran vref_current avg i(vvref)
+meas tran vout0_current avg i(vvout0)
+meas tran vhold_current avg i(vvhold)
+meas tran vdda_level avg v(vdda)
+meas tran vddd_level avg v(vddd_column)
+let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref_current * 1.9 + vout0_current * 0.7 + vhold_current * 2.6)
+echo "power_uw = $&power"
+
+* Lowest G, in the saturated row too
+meas tran g_min min v(xcolumn.xbuffer.g) from=4u to=36u
+echo "g_min_v = $&g_min"
+
+* Waveforms for benches/column_post.py
+let select = v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15)
+wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select
+.endc
+
+.end

@@ -1,0 +1,192 @@
+Column start-up, both supply orders
+
+.include cells/integrator.spice
+.include cells/column.spice
+.include benches/pixel.spice
+
+* One column bench in reset
+* analog_start and digital_start set the supply order, the later one starts at 2 us
+.subckt reset_bench vdda vddd params: analog_start=0 digital_start=2u
+
+* Supplies, 1 us ramps from 0
+vsupply_analog vdda 0 pulse(0 {vdd} {analog_start} 1u 1u 1 2)
+vsupply_digital vddd 0 pulse(0 {vddd} {digital_start} 1u 1u 1 2)
+
+* References through 1 kOhm, ramped with VDDA
+vvref vref_source 0 pulse(0 1.9 {analog_start} 1u 1u 1 2)
+rvref vref_source vref 1k
+vvout0 vout0_source 0 pulse(0 0.7 {analog_start} 1u 1u 1 2)
+rvout0 vout0_source vout0 1k
+vvhold vhold_source 0 pulse(0 2.6 {analog_start} 1u 1u 1 2)
+rvhold vhold_source vhold 1k
+
+* Bias current, ramped with VDDA
+ibias vdda ibias pulse(0 5u {analog_start} 1u 1u 1 2)
+
+* Pixel, not selected
+rselect pixel_select 0 1k
+rreset pixel_reset 0 1k
+rtransfer pixel_transfer 0 1k
+rsignal signal 0 1k
+xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
+
+* Bus
+cbus bus 0 2p $ estimated horizontal bus wire
+
+* Sequencer in reset
+* inverter input on vddd gives a low control, on 0 a high one that rises with vddd
+xinv_clamp clamp 0 vddd 0 sg13g2_inv_1
+xinv_write write 0 vddd 0 sg13g2_inv_1
+xinv_ref ref 0 vddd 0 sg13g2_inv_1
+xinv_fb fb vddd vddd 0 sg13g2_inv_1
+xinv_flip flip vddd vddd 0 sg13g2_inv_1
+xinv_az az vddd vddd 0 sg13g2_inv_1
+xinv_oclamp oclamp 0 vddd 0 sg13g2_inv_1
+xinv_integ integ vddd vddd 0 sg13g2_inv_1
+xinv_read read vddd vddd 0 sg13g2_inv_1
+xinv_sel0 sel0 vddd vddd 0 sg13g2_inv_1
+xinv_sel1 sel1 vddd vddd 0 sg13g2_inv_1
+xinv_sel2 sel2 vddd vddd 0 sg13g2_inv_1
+xinv_sel3 sel3 vddd vddd 0 sg13g2_inv_1
+xinv_sel4 sel4 vddd vddd 0 sg13g2_inv_1
+xinv_sel5 sel5 vddd vddd 0 sg13g2_inv_1
+xinv_sel6 sel6 vddd vddd 0 sg13g2_inv_1
+xinv_sel7 sel7 vddd vddd 0 sg13g2_inv_1
+xinv_sel8 sel8 vddd vddd 0 sg13g2_inv_1
+xinv_sel9 sel9 vddd vddd 0 sg13g2_inv_1
+xinv_sel10 sel10 vddd vddd 0 sg13g2_inv_1
+xinv_sel11 sel11 vddd vddd 0 sg13g2_inv_1
+xinv_sel12 sel12 vddd vddd 0 sg13g2_inv_1
+xinv_sel13 sel13 vddd vddd 0 sg13g2_inv_1
+xinv_sel14 sel14 vddd vddd 0 sg13g2_inv_1
+xinv_sel15 sel15 vddd vddd 0 sg13g2_inv_1
+xinv_sel16 sel16 vddd vddd 0 sg13g2_inv_1
+
+* Column
+xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ read
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
++ vdda vddd 0 column
+
+.ends reset_bench
+
+* Both supply orders
+xanalog_first analog_first_vdda analog_first_vddd reset_bench analog_start=0 digital_start=2u
+xdigital_first digital_first_vdda digital_first_vddd reset_bench analog_start=2u digital_start=0
+
+.control
+* Timing
+* the later supply starts at 2 us and reaches 90% at 2.9 us, every figure counts from there
+set t_stop = 20u
+let ramp_end = 2.9u
+set orders = ( analog_first digital_first )
+set gates = ( clamp write ref oclamp fb flip az integ read sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 )
+
+* Saved nodes
+foreach order $orders
+  save {$order}_vdda {$order}_vddd x{$order}.bus x{$order}.vhold
+  save x{$order}.xcolumn.nbias x{$order}.xcolumn.pbias x{$order}.xcolumn.xintegrator.s
+  foreach name $gates
+    save x{$order}.xcolumn.{$name}_on x{$order}.xcolumn.{$name}_off
+  end
+end
+
+* Transient from zero supplies
+* the operating point at t = 0 has every source at 0, so no uic is needed
+echo "start-up transient to $t_stop"
+tran 2n $t_stop 0 10n
+
+* Ready time of each order
+foreach order $orders
+  echo "order $order"
+  let last = length(time) - 1
+  let vdda_final = v({$order}_vdda)[last]
+  let vhold_final = v(x{$order}.vhold)[last]
+  let nbias_final = v(x{$order}.xcolumn.nbias)[last]
+  let pbias_final = v(x{$order}.xcolumn.pbias)[last]
+  let out_final = v(x{$order}.bus)[last]
+  let s_final = v(x{$order}.xcolumn.xintegrator.s)[last]
+  echo "  final nbias $&nbias_final V, pbias $&pbias_final V, out $&out_final V, s $&s_final V"
+
+* Bias within 1% of its gate drive or 2 mV
+  let band = 0.01*nbias_final
+  if band lt 2m
+    let band = 2m
+  end
+  let nbias_outside = abs(v(x{$order}.xcolumn.nbias) - nbias_final) gt band
+  let band = 0.01*(vdda_final - pbias_final)
+  if band lt 2m
+    let band = 2m
+  end
+  let pbias_outside = abs(v(x{$order}.xcolumn.pbias) - pbias_final) gt band
+
+* OTA output within 10 mV
+* in reset S floats on Cint while P sits on VREF, so OUT rests on a rail, held to its final value
+  let out_outside = abs(v(x{$order}.bus) - out_final) gt 10m
+
+  let nbias_us = (vecmax(time*nbias_outside) - ramp_end)*1e6
+  let pbias_us = (vecmax(time*pbias_outside) - ramp_end)*1e6
+  let out_us = (vecmax(time*out_outside) - ramp_end)*1e6
+  echo "  settled after the later supply, nbias $&nbias_us us, pbias $&pbias_us us, out $&out_us us"
+  let outside = nbias_outside + pbias_outside + out_outside
+
+* Switch gates within 10% of their swing
+* the first four are closed in reset, the rest open, sel*_off swings to VHOLD
+  let band = 0.1*vdda_final
+  let stuck = 0
+  let slowest_last = 0
+  set slowest = none
+  let index = 0
+  foreach name $gates
+    if index lt 4
+      let level_on = vdda_final
+      let level_off = 0
+      let band_off = band
+    else
+      let level_on = 0
+      let level_off = vdda_final
+      let band_off = band
+    end
+    if index ge 9
+      let level_off = vhold_final
+      let band_off = 0.1*vhold_final
+    end
+    let gate_outside = (abs(v(x{$order}.xcolumn.{$name}_on) - level_on) gt band)
+    let gate_outside = gate_outside + (abs(v(x{$order}.xcolumn.{$name}_off) - level_off) gt band_off)
+    let outside = outside + gate_outside
+    if gate_outside[last] gt 0
+      let stuck_on = v(x{$order}.xcolumn.{$name}_on)[last]
+      let stuck_off = v(x{$order}.xcolumn.{$name}_off)[last]
+      echo "  $name not in reset, on $&stuck_on V, off $&stuck_off V"
+      let stuck = stuck + 1
+    end
+    let gate_last = vecmax(time*(gate_outside gt 0))
+    if gate_last gt slowest_last
+      let slowest_last = gate_last
+      set slowest = $name
+    end
+    let index = index + 1
+  end
+  let slowest_us = (slowest_last - ramp_end)*1e6
+  echo "  slowest gate $slowest, $&slowest_us us, $&stuck gates not in reset"
+
+* Last time outside, from the later supply at 90%
+  let ready = (vecmax(time*(outside gt 0)) - ramp_end)*1e6
+  if ready lt 0
+    let ready = 0
+  end
+  let ready_{$order}_us = ready
+end
+
+* Figures
+let ready_vdda_first_us = ready_analog_first_us
+let ready_vddd_first_us = ready_digital_first_us
+let ready_us = ready_vdda_first_us
+if ready_vddd_first_us gt ready_us
+  let ready_us = ready_vddd_first_us
+end
+echo "ready_vdda_first_us = $&ready_vdda_first_us"
+echo "ready_vddd_first_us = $&ready_vddd_first_us"
+echo "ready_us = $&ready_us"
+.endc
+
+.end

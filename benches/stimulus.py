@@ -1,0 +1,199 @@
+"""Switch pulses for the reduced benches"""
+
+import sys
+from pathlib import Path
+
+TICK_NS = 20
+EDGE_NS = 1
+SWITCHES = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "read"] + [f"sel{k}" for k in range(17)]
+PIXEL = ["pixel_select", "pixel_reset", "pixel_transfer"]
+
+
+class Schedule:
+    """High intervals of every control, in ticks, built phase by phase as the sequencer runs them."""
+
+    def __init__(self):
+        self.now = 0
+        self.high = {name: [] for name in SWITCHES + PIXEL}
+        self.marks = {}
+        self.signal = []
+
+    def on(self, name, start, end):
+        self.high[name].append((self.now + start, self.now + end))
+
+    def mark(self, name, tick):
+        self.marks[name] = self.now + tick
+
+    def advance(self, ticks):
+        self.now += ticks
+
+    def idle(self, ticks, write=True, clamp=True):
+        if clamp:
+            self.on("clamp", 0, ticks)
+        if write:
+            self.on("write", 0, ticks)
+        self.on("oclamp", 0, ticks)
+        self.on("ref", 0, ticks)
+        self.on("az", 0, ticks)
+        self.on("fb", 0, ticks)
+        self.advance(ticks)
+
+    def transfer_row(self, row, dummy=False, transfer=True, signal=None):
+        if signal is not None:
+            self.signal.append((self.now + 10, signal))
+        self.on("pixel_select", 0, 100)
+        self.on("pixel_reset", 0, 20)
+        self.on("clamp", 0, 50)
+        self.on("write", 2, 45)
+        self.on(f"sel{row}", 2, 45)
+        self.on("oclamp", 0, 100)
+        self.on("ref", 0, 100)
+        self.on("az", 0, 100)
+        self.on("fb", 0, 100)
+        if dummy:
+            self.on("sel16", 2, 45)
+            self.on("write", 52, 62)
+            self.on("sel16", 52, 62)
+        if transfer:
+            self.on("pixel_transfer", 63, 73)
+        self.mark(f"transfer{row}", 68)
+        self.on("write", 86, 99)
+        self.on(f"sel{row}", 86, 98)
+        self.advance(100)
+
+    def open_write(self):
+        for name in ("oclamp", "ref", "clamp", "az", "fb"):
+            self.on(name, 0, 2)
+        self.advance(2)
+
+    def suppress(self):
+        for name in ("fb", "read", "ref"):
+            self.on(name, 0, 35)
+        self.on("oclamp", 0, 38)
+        self.on("az", 0, 15)
+        self.on("sel16", 16, 37)
+        self.on("clamp", 0, 38)
+        self.on("read", 35, 38)
+        self.on("flip", 36, 38)
+        self.advance(38)
+
+    def read_row(self, rows, suppressed, name):
+        flip_or_ref = "flip" if suppressed else "ref"
+        length = 15 + 25 * len(rows) + 20
+        self.on(flip_or_ref, 0, length)
+        self.on("read", 0, length)
+        self.on("clamp", 0, length)
+        self.on("az", 1, 15)
+        self.on("oclamp", 1, 15)
+        self.on("integ", 16, length)
+        self.on(f"sel{rows[0]}", 17, 40)
+        self.mark(f"{name}_select{rows[0]}", 17)
+        if len(rows) == 2:
+            self.on(f"sel{rows[1]}", 41, 65)
+            self.mark(f"{name}_select{rows[1]}", 41)
+        self.mark(f"{name}_valid", length - 10)
+        self.mark(f"{name}_end", length - 1)
+        self.advance(length)
+
+    def close(self):
+        self.on("clamp", 0, 2)
+        self.on("ref", 1, 2)
+        self.advance(2)
+
+
+def pwl(intervals, level, invert):
+    """PWL text of a pulse train in ticks; with invert the source drives a kit inverter's input."""
+    low, high = (level, 0) if invert else (0, level)
+    merged = []
+    for start, end in sorted(intervals):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((start, end))
+    points = [(0, low)]
+    for start, end in merged:
+        for time, value in ((start * TICK_NS, high), (end * TICK_NS, low)):
+            if time == 0:
+                points = [(0, value)]
+                continue
+            points += [(time, points[-1][1]), (time + EDGE_NS, value)]
+    return " ".join(f"{time}n {value}" for time, value in points)
+
+
+def deck_lines(schedule, title):
+    lines = [f"* {title}, written by benches/stimulus.py; do not edit", ""]
+    lines.append("* Switch pulses into the kit inverters at VDDD")
+    for name in SWITCHES:
+        text = pwl(schedule.high[name], "{vddd}", invert=True)
+        lines.append(f"vpulse_{name} {name}_n 0 pwl({text})")
+    lines.append("")
+    lines.append("* Pixel row drive at VDDA, reset above it")
+    for name in PIXEL:
+        level = "{vdd+1.2}" if name == "pixel_reset" else "{vdd}"
+        lines.append(f"v{name} {name}_drive 0 pwl({pwl(schedule.high[name], level, invert=False)})")
+    if schedule.signal:
+        points = ["0n 0"]
+        for tick, value in schedule.signal:
+            points.append(f"{tick * TICK_NS}n {{{previous}}}" if len(points) > 1 else f"{tick * TICK_NS}n 0")
+            points.append(f"{tick * TICK_NS + 10}n {{{value}}}")
+            previous = value
+        lines.append("")
+        lines.append("* Pixel signal of each row")
+        lines.append(f"vsignal signal 0 pwl({' '.join(points)})")
+    lines.append("")
+    lines.append("* Times for the measures, in seconds")
+    for name, tick in schedule.marks.items():
+        lines.append(f".csparam t_{name}={tick * TICK_NS}e-9")
+    lines.append(f".csparam t_stop={schedule.now * TICK_NS}e-9")
+    return lines
+
+
+def offset_schedule():
+    """Dummy and two dark rows written, row 0 read without suppression, then row 1 with it."""
+    schedule = Schedule()
+    schedule.on("pixel_select", 0, 125)
+    schedule.on("pixel_reset", 0, 30)
+    schedule.on("clamp", 0, 90)
+    schedule.on("write", 0, 125)
+    for name in ("oclamp", "ref", "az", "fb"):
+        schedule.on(name, 0, 125)
+    for cell in ("sel16", "sel0", "sel1"):
+        schedule.on(cell, 5, 85)
+    schedule.on("sel16", 92, 100)
+    schedule.on("sel0", 102, 110)
+    schedule.on("sel1", 112, 120)
+    schedule.advance(125)
+    schedule.open_write()
+    schedule.read_row([0], suppressed=False, name="before")
+    schedule.suppress()
+    schedule.read_row([1], suppressed=True, name="residual")
+    schedule.close()
+    return schedule
+
+
+def binning_schedule():
+    """Four rows at two pixel steps, read as two binned pairs after suppression."""
+    schedule = Schedule()
+    schedule.on("pixel_select", 0, 50)
+    schedule.on("pixel_reset", 0, 50)
+    schedule.idle(50, write=True)
+    for row in range(4):
+        schedule.transfer_row(row, dummy=row == 0, signal="signal_low" if row < 2 else "signal_high")
+    schedule.open_write()
+    schedule.suppress()
+    schedule.read_row([0, 1], suppressed=True, name="low")
+    schedule.read_row([2, 3], suppressed=True, name="high")
+    schedule.close()
+    return schedule
+
+
+def write(path, schedule, title):
+    Path(path).write_text("\n".join(deck_lines(schedule, title)) + "\n")
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
+    print(f"writing {folder / 'offset_stimulus.spice'}")
+    write(folder / "offset_stimulus.spice", offset_schedule(), "Offset bench pulses")
+    print(f"writing {folder / 'binning_stimulus.spice'}")
+    write(folder / "binning_stimulus.spice", binning_schedule(), "Binning bench pulses")

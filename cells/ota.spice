@@ -1,0 +1,51 @@
+* Folded-cascode OTA with bias mirror
+
+.subckt ota inp inn out ibias nbias pbias vdda vssa
+
+* reference stack, IBIAS 5 uA
+* five unit fingers of 2u, so nbias is exactly one w=2u l=4u unit at 1 uA
+xreference nbias nbias vssa vssa sg13_hv_nmos w=10u l=4u ng=5
+* upper diode biases the sink cascodes, so every sink sees the reference Vds
+xreference_top ibias ibias nbias vssa sg13_hv_nmos w=10u l=1u ng=5
+
+* pbias, one unit at 1 uA
+xpbias_diode pbias pbias vdda vdda sg13_hv_pmos w=4u l=4u
+* one nbias unit, cascoded at the density of xreference_top
+xpbias_sink pbias_sink nbias vssa vssa sg13_hv_nmos w=2u l=4u
+xpbias_cascode pbias ibias pbias_sink vssa sg13_hv_nmos w=2u l=1u
+
+* PMOS cascode gate, 2 uA
+* 137 kOhm drops 0.28 V, which becomes the Vsd of the folding sources
+xpcasc_res vdda pcasc_source vssa rppd w=0.5u l=270u
+* a fifth of the cascode width at a fifth of its current
+xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=8u l=1u ng=2
+* two nbias units, cascoded like the pbias sink
+xpcasc_sink pcasc_sink nbias vssa vssa sg13_hv_nmos w=4u l=4u ng=2
+xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
+
+* tail, 36 nbias units
+xtail tail nbias vssa vssa sg13_hv_nmos w=72u l=4u ng=36
+
+* input pair, gm 200 uS and Cgg 54 fF each at 18 uA
+xinput_p fold_l inp tail vssa sg13_hv_nmos w=18u l=1.2u ng=2
+xinput_n fold_r inn tail vssa sg13_hv_nmos w=18u l=1.2u ng=2
+
+* folding sources, 28 pbias units each
+xsource_l fold_l pbias vdda vdda sg13_hv_pmos w=112u l=4u ng=28
+xsource_r fold_r pbias vdda vdda sg13_hv_pmos w=112u l=4u ng=28
+
+* PMOS cascodes, 10 uA, wide for a low Vdsat at the top of the swing
+xcascode_pl mirror_top pcasc fold_l vdda sg13_hv_pmos w=40u l=1u ng=4
+xcascode_pr out pcasc fold_r vdda sg13_hv_pmos w=40u l=1u ng=4
+
+* self-biased wide-swing mirror
+* 25 kOhm at 10 uA holds the mirror devices at about 0.22 V Vds
+xmirror_res mirror_top mirror_gate vssa rppd w=1u l=96u
+* NMOS cascodes, short for gm
+xcascode_nl mirror_gate mirror_top mirror_l vssa sg13_hv_nmos w=20u l=1u ng=2
+xcascode_nr out mirror_top mirror_r vssa sg13_hv_nmos w=20u l=1u ng=2
+* mirror devices, long for matching at Vdsat 0.17 V
+xmirror_l mirror_l mirror_gate vssa vssa sg13_hv_nmos w=20u l=2u ng=2
+xmirror_r mirror_r mirror_gate vssa vssa sg13_hv_nmos w=20u l=2u ng=2
+
+.ends ota

@@ -1,0 +1,358 @@
+// Column sequencer
+
+// Whole ticks of 10 ns: ngspice may step back by up to one SPICE step, and the
+// Icarus shim accepts that only within one tick of the Verilog time precision
+`timescale 10ns / 10ns
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        bin,
+    input  logic        suppress,
+    input  logic        frame_start,
+    input  logic        read_start,
+    output logic        clamp,
+    output logic        write,
+    output logic        ref_gate,
+    output logic        fb,
+    output logic        flip,
+    output logic        az,
+    output logic        oclamp,
+    output logic        integ,
+    output logic        read,
+    output logic [16:0] sel,
+    output logic        pixel_select,
+    output logic        pixel_reset,
+    output logic        pixel_transfer,
+    output logic        row_valid
+);
+
+  // Phase lengths in 20 ns ticks
+  localparam int PREAMBLE_TICKS = 150;
+  localparam int ROW_TICKS = 100;
+  localparam int OPEN_TICKS = 2;
+  localparam int S1_TICKS = 15;
+  localparam int S2_TICKS = 20;
+  localparam int S3_TICKS = 3;
+  localparam int RESET_TICKS = 15;
+  localparam int INTEGRATE_TICKS = 25;
+  localparam int HOLD_TICKS = 20;
+  localparam int CLOSE_TICKS = 2;
+  localparam int DUMMY = 16;
+  localparam int LAST_ROW = 15;
+
+  // Frame-transfer row timing
+  // Precharge the cell to VD while the clamp holds G, because the follower can only pull a
+  // low cell up with its 12 uA source, and pulls down fast
+  localparam int PIXEL_RESET_END = 20;
+  localparam int PRECHARGE_START = 2;
+  localparam int PRECHARGE_END = 45;
+  localparam int CLAMP_END = 50;
+  localparam int DUMMY_START = 52;
+  localparam int DUMMY_END = 62;
+  localparam int TRANSFER_START = 63;
+  localparam int TRANSFER_END = 73;
+  localparam int WRITE_START = 86;
+  localparam int SELECT_END = 98;
+  localparam int WRITE_END = 99;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    PREAMBLE,
+    TRANSFER_ROW,
+    OPEN,
+    S1,
+    S2,
+    S3,
+    ROW_RESET,
+    INTEGRATE_FIRST,
+    INTEGRATE_SECOND,
+    HOLD,
+    CLOSE
+  } phase_t;
+
+  phase_t phase;
+  logic [7:0] tick;
+  logic [3:0] row;
+  logic binned;
+  logic suppressed;
+
+  // Phase sequencing
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= IDLE;
+      tick <= '0;
+      row <= '0;
+      binned <= 1'b0;
+      suppressed <= 1'b0;
+    end else begin
+      tick <= tick + 8'd1;
+      case (phase)
+        IDLE: begin
+          tick <= '0;
+          row <= '0;
+          if (frame_start) begin
+            phase <= PREAMBLE;
+          end else if (read_start) begin
+            phase <= OPEN;
+            binned <= bin;
+            suppressed <= suppress;
+          end
+        end
+
+        PREAMBLE:
+        if (tick == PREAMBLE_TICKS - 1) begin
+          phase <= TRANSFER_ROW;
+          tick  <= '0;
+        end
+
+        TRANSFER_ROW:
+        if (tick == ROW_TICKS - 1) begin
+          tick <= '0;
+          if (row == LAST_ROW) phase <= IDLE;
+          else row <= row + 4'd1;
+        end
+
+        OPEN:
+        if (tick == OPEN_TICKS - 1) begin
+          tick <= '0;
+          if (suppressed) phase <= S1;
+          else phase <= ROW_RESET;
+        end
+
+        S1:
+        if (tick == S1_TICKS - 1) begin
+          phase <= S2;
+          tick  <= '0;
+        end
+
+        S2:
+        if (tick == S2_TICKS - 1) begin
+          phase <= S3;
+          tick  <= '0;
+        end
+
+        S3:
+        if (tick == S3_TICKS - 1) begin
+          phase <= ROW_RESET;
+          tick  <= '0;
+        end
+
+        ROW_RESET:
+        if (tick == RESET_TICKS - 1) begin
+          phase <= INTEGRATE_FIRST;
+          tick  <= '0;
+        end
+
+        INTEGRATE_FIRST:
+        if (tick == INTEGRATE_TICKS - 1) begin
+          tick <= '0;
+          if (binned) phase <= INTEGRATE_SECOND;
+          else phase <= HOLD;
+        end
+
+        INTEGRATE_SECOND:
+        if (tick == INTEGRATE_TICKS - 1) begin
+          phase <= HOLD;
+          tick  <= '0;
+        end
+
+        HOLD:
+        if (tick == HOLD_TICKS - 1) begin
+          tick <= '0;
+          if (row + {3'd0, binned} == LAST_ROW) begin
+            phase <= CLOSE;
+          end else begin
+            phase <= ROW_RESET;
+            row   <= row + (binned ? 4'd2 : 4'd1);
+          end
+        end
+
+        CLOSE:
+        if (tick == CLOSE_TICKS - 1) begin
+          phase <= IDLE;
+          tick  <= '0;
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+  // Switch decoding
+  logic        clamp_next;
+  logic        write_next;
+  logic        ref_next;
+  logic        fb_next;
+  logic        flip_next;
+  logic        az_next;
+  logic        oclamp_next;
+  logic        integ_next;
+  logic        read_next;
+  logic [16:0] sel_next;
+  logic        pixel_select_next;
+  logic        pixel_reset_next;
+  logic        pixel_transfer_next;
+  logic        row_valid_next;
+
+  // Idle keeps the OTA in unity gain with Cf shorted, so that S, OUT and Cf's plates rest at
+  // VREF rather than float between frames
+  always_comb begin
+    clamp_next = 1'b1;
+    write_next = 1'b1;
+    ref_next = 1'b1;
+    fb_next = 1'b1;
+    flip_next = 1'b0;
+    az_next = 1'b1;
+    oclamp_next = 1'b1;
+    integ_next = 1'b0;
+    read_next = 1'b0;
+    sel_next = '0;
+    pixel_select_next = 1'b0;
+    pixel_reset_next = 1'b0;
+    pixel_transfer_next = 1'b0;
+    row_valid_next = 1'b0;
+
+    case (phase)
+      PREAMBLE: begin
+        pixel_select_next = 1'b1;
+        pixel_reset_next  = 1'b1;
+      end
+
+      TRANSFER_ROW: begin
+        pixel_select_next = 1'b1;
+        pixel_reset_next = tick < PIXEL_RESET_END;
+        clamp_next = tick < CLAMP_END;
+        pixel_transfer_next = tick >= TRANSFER_START && tick < TRANSFER_END;
+        write_next = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
+            || (row == 0 && tick >= DUMMY_START && tick < DUMMY_END)
+            || (tick >= WRITE_START && tick < WRITE_END);
+        if (row == 0) begin
+          sel_next[DUMMY] = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
+              || (tick >= DUMMY_START && tick < DUMMY_END);
+        end
+        sel_next[row] = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
+            || (tick >= WRITE_START && tick < SELECT_END);
+      end
+
+      OPEN: write_next = 1'b0;
+
+      S1: begin
+        write_next = 1'b0;
+        az_next = 1'b1;
+        fb_next = 1'b1;
+        read_next = 1'b1;
+      end
+
+      S2: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b1;
+        read_next = 1'b1;
+        sel_next[DUMMY] = tick != 0;
+      end
+
+      S3: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = 1'b0;
+        read_next = 1'b1;
+        flip_next = tick != 0;
+        sel_next[DUMMY] = tick != S3_TICKS - 1;
+      end
+
+      ROW_RESET: begin
+        write_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = !suppressed;
+        flip_next = suppressed;
+        read_next = 1'b1;
+        az_next = tick != 0;
+        oclamp_next = tick != 0;
+      end
+
+      INTEGRATE_FIRST: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = !suppressed;
+        flip_next = suppressed;
+        read_next = 1'b1;
+        oclamp_next = 1'b0;
+        integ_next = tick != 0;
+        sel_next[row] = tick > 1;
+      end
+
+      INTEGRATE_SECOND: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = !suppressed;
+        flip_next = suppressed;
+        read_next = 1'b1;
+        oclamp_next = 1'b0;
+        integ_next = 1'b1;
+        sel_next[row+1] = tick != 0;
+      end
+
+      HOLD: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = !suppressed;
+        flip_next = suppressed;
+        read_next = 1'b1;
+        oclamp_next = 1'b0;
+        integ_next = 1'b1;
+        row_valid_next = 1'b1;
+      end
+
+      CLOSE: begin
+        write_next = 1'b0;
+        az_next = 1'b0;
+        fb_next = 1'b0;
+        ref_next = tick != 0;
+        oclamp_next = 1'b0;
+      end
+
+      default: ;
+    endcase
+  end
+
+  // Registered outputs, so the switches never see decoder glitches
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clamp <= 1'b1;
+      write <= 1'b1;
+      ref_gate <= 1'b1;
+      fb <= 1'b1;
+      flip <= 1'b0;
+      az <= 1'b1;
+      oclamp <= 1'b1;
+      integ <= 1'b0;
+      read <= 1'b0;
+      sel <= '0;
+      pixel_select <= 1'b0;
+      pixel_reset <= 1'b0;
+      pixel_transfer <= 1'b0;
+      row_valid <= 1'b0;
+    end else begin
+      clamp <= clamp_next;
+      write <= write_next;
+      ref_gate <= ref_next;
+      fb <= fb_next;
+      flip <= flip_next;
+      az <= az_next;
+      oclamp <= oclamp_next;
+      integ <= integ_next;
+      read <= read_next;
+      sel <= sel_next;
+      pixel_select <= pixel_select_next;
+      pixel_reset <= pixel_reset_next;
+      pixel_transfer <= pixel_transfer_next;
+      row_valid <= row_valid_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,112 @@
+# Frame-memory column
+
+One column of analog frame memory and readout for a snapshot-shutter machine-vision imager on IHP
+SG13G2. During frame transfer an ac-coupled PMOS follower writes each pixel's clamped signal onto
+one of 16 passive 2 pF memory cells. During readout a column charge integration amplifier moves the
+charge of one cell, or of two cells when binning, onto its integration capacitor and drives the 2 pF
+horizontal bus directly. One capacitor flip per frame cancels the OTA's offset together with the
+buffer's, which a dummy cell stores at the start of the frame.
+
+Every analog device is sg13_hv MOS, cap_cmim or rppd. The analog supply is 3.0 to 3.6 V, the
+switch logic runs at 1.08 to 1.32 V, and the column works from 0 to 85 C. A SystemVerilog sequencer
+runs frame transfer, offset suppression, row reset, integration and binning.
+
+```
+ pixel model (bench)          column_buffer                memory_column (16 + dummy)
+ FD --SF--sel--> COL --Cc--+-- G --PMOS SF--> VBUF --write--+-- MLINE --sel[k]--| Cm |-- VSSA
+                   |       |                                  |
+                 clip      +-- clamp to VCLP = VREF - Vsg     read
+                                                               |
+            integrator = ota + flip_network                    S (OTA -)
+                 VREF --ref-- P (OTA +)      Cf: fb (X-S, Y-OUT) or flip (X-P, Y-VREF)
+                 Cint: A on S, B on VOUT0 (oclamp) or OUT (integ)      az: OUT-S
+                                                               OUT --> BUS (2 pF)
+ sequencer (rtl/, VDDD) --> kit inverters --> 26 level_shifter --> switch gates
+```
+
+## Results
+
+The table holds the figures of the last full sign-off run. Each names its bench and corner, and every
+figure comes from schematic simulation with estimated wire loads. No layout is drawn yet.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
+
+## Setting up and running
+
+The project needs the tools of the `chip` machine kind: ngspice 45 with its Icarus bridge, Icarus
+Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which
+judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. A
+run that ends in SIGNOFF OPEN has passed everything except the rows in `signoff/pending`.
+
+On a fresh machine, install the Python packages and run the whole column at the typical corner:
+
+```
+python3 -m pip install -r requirements.txt
+make column
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`make bench BENCH=offset CORNER=ss` runs one bench at one corner while you work.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit for each block, with `column.spice` and `integrator.spice` above the leaf cells |
+| rtl/ | the sequencer |
+| benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
+| signoff/ | the sign-off configuration, its locked limits and the list of open items |
+| tests/ | pytest cases of the measurement code |
+| doc/ | the design review and the design failures |
+
+## Blocks
+
+| Block | Ports |
+|---|---|
+| column_buffer | col mline clamp clamp_b write write_b vref nbias pbias vdda vssa |
+| memory_column | mline sel0..sel16 sel_b0..sel_b16 vdda vssa |
+| ota | inp inn out ibias nbias pbias vdda vssa |
+| flip_network | s p out mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda vssa |
+| level_shifter | in out out_b vddd vdda vhold vssa |
+| integrator | mline out vref vout0 ibias nbias pbias, the seven gate pairs, vdda vssa |
+| column | col bus vref vout0 vhold ibias, the 26 switch controls, vdda vddd vssa |
+
+## Pins of the column
+
+| Pin | Level | Use |
+|---|---|---|
+| VDDA | 3.0 to 3.6 V | analog supply |
+| VDDD | 1.08 to 1.32 V | switch logic supply |
+| VSSA | 0 V | ground |
+| IBIAS | 5 uA into the pin | bias reference |
+| VREF | 1.9 V | clamp replica and OTA reference |
+| VOUT0 | 0.7 V | output level of a dark row |
+| VHOLD | 2.6 V | off level of the memory cells' PMOS gates |
+| COL | 0.9 to 2.5 V | pixel column line |
+| BUS | 0.7 to 2.4 V | horizontal bus, 2 pF |
+| clamp ... sel16 | VDDD logic | the sequencer's switch controls |
+
+## Sequencer
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | in | 50 MHz, one tick is 20 ns |
+| RST_N | in | asynchronous reset, low active |
+| FRAME_START | in | writes a frame of 16 rows |
+| READ_START | in | reads the whole frame back to back |
+| BIN | in | reads two-row pairs by charge summation |
+| SUPPRESS | in | runs the capacitor flip before the first row |
+| ROW_VALID | out | the bus holds a row |
+| pixel_select, pixel_reset, pixel_transfer | out | row timing for the pixel array's row driver |
+
+A frame starts with 3 us in which pixel 0 is selected and in reset with the clamp closed, so that G
+sits on VCLP before the first row. Each row then takes 2 us. READ_START reads all 16 rows without a
+pause, with flip closed and ref open until the last row, because a return to idle between rows
+would let the correction on Cf decay.
