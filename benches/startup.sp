@@ -38,9 +38,9 @@ cbus bus 0 2p $ estimated horizontal bus wire
 xinv_clamp clamp 0 vddd 0 sg13g2_inv_1
 xinv_write write 0 vddd 0 sg13g2_inv_1
 xinv_ref ref 0 vddd 0 sg13g2_inv_1
-xinv_fb fb vddd vddd 0 sg13g2_inv_1
+xinv_fb fb 0 vddd 0 sg13g2_inv_1
 xinv_flip flip vddd vddd 0 sg13g2_inv_1
-xinv_az az vddd vddd 0 sg13g2_inv_1
+xinv_az az 0 vddd 0 sg13g2_inv_1
 xinv_oclamp oclamp 0 vddd 0 sg13g2_inv_1
 xinv_integ integ vddd vddd 0 sg13g2_inv_1
 xinv_read read vddd vddd 0 sg13g2_inv_1
@@ -79,7 +79,7 @@ xdigital_first digital_first_vdda digital_first_vddd reset_bench analog_start=2u
 set t_stop = 20u
 let ramp_end = 2.9u
 set orders = ( analog_first digital_first )
-set gates = ( clamp write ref oclamp fb flip az integ read sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 )
+set gates = ( clamp write ref oclamp az fb flip integ read sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 )
 
 * Saved nodes
 foreach order $orders
@@ -120,7 +120,7 @@ foreach order $orders
   let pbias_outside = abs(v(x{$order}.xcolumn.pbias) - pbias_final) gt band
 
 * OTA output within 10 mV
-* in reset S floats on Cint while P sits on VREF, so OUT rests on a rail, held to its final value
+* in reset az closes the OTA in unity gain on VREF
   let out_outside = abs(v(x{$order}.bus) - out_final) gt 10m
 
   let nbias_us = (vecmax(time*nbias_outside) - ramp_end)*1e6
@@ -130,14 +130,14 @@ foreach order $orders
   let outside = nbias_outside + pbias_outside + out_outside
 
 * Switch gates within 10% of their swing
-* the first four are closed in reset, the rest open, sel*_off swings to VHOLD
+* the first six are closed in reset, the rest open, sel*_off swings to VHOLD
   let band = 0.1*vdda_final
   let stuck = 0
   let slowest_last = 0
   set slowest = none
   let index = 0
   foreach name $gates
-    if index lt 4
+    if index lt 6
       let level_on = vdda_final
       let level_off = 0
       let band_off = band
