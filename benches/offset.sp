@@ -1,4 +1,4 @@
-offset bench: one dark row read without suppression, one with it
+offset bench: dark rows read without suppression, then with it at the start and end of a frame
 
 * Reduced deck: buffer, memory, integrator and the shifters that toggle
 .include cells/integrator.spice
@@ -25,9 +25,9 @@ xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
 
 * Column blocks
 xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer
-xmemory mline sel0_on sel1_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on
+xmemory mline sel0_on sel1_on sel2_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on
 + idle_on idle_on idle_on idle_on idle_on sel16_on
-+ sel0_off sel1_off vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold
++ sel0_off sel1_off sel2_off vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold
 + sel16_off vdda 0 memory_column
 vidle idle_on 0 0
 xintegrator mline bus vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
@@ -46,6 +46,7 @@ xinv_integ integ integ_n vddd 0 sg13g2_inv_1
 xinv_read read read_n vddd 0 sg13g2_inv_1
 xinv_sel0 sel0 sel0_n vddd 0 sg13g2_inv_1
 xinv_sel1 sel1 sel1_n vddd 0 sg13g2_inv_1
+xinv_sel2 sel2 sel2_n vddd 0 sg13g2_inv_1
 xinv_sel16 sel16 sel16_n vddd 0 sg13g2_inv_1
 xshift_clamp clamp clamp_on clamp_off vddd vdda vdda 0 level_shifter
 xshift_write write write_on write_off vddd vdda vdda 0 level_shifter
@@ -58,6 +59,7 @@ xshift_integ integ integ_on integ_off vddd vdda vdda 0 level_shifter
 xshift_read read read_on read_off vddd vdda vdda 0 level_shifter
 xshift_sel0 sel0 sel0_on sel0_off vddd vdda vhold 0 level_shifter
 xshift_sel1 sel1 sel1_on sel1_off vddd vdda vhold 0 level_shifter
+xshift_sel2 sel2 sel2_on sel2_off vddd vdda vhold 0 level_shifter
 xshift_sel16 sel16 sel16_on sel16_off vddd vdda vhold 0 level_shifter
 
 * Start every cell at mid range, because a cell behind its open select has no DC path
@@ -65,19 +67,24 @@ xshift_sel16 sel16 sel16_on sel16_off vddd vdda vhold 0 level_shifter
 
 .control
 save bus vout0 col xbuffer.vbuf
-tran 1n $&t_stop
+* Let the quiet wait before the last row take 10 ns steps
+tran 1n $&t_stop 0 10n
 
 * Output against VOUT0 in each valid window, gain one in full resolution
 meas tran before_out avg v(bus) from=$&t_before_valid to=$&t_before_end
 meas tran before_ref avg v(vout0) from=$&t_before_valid to=$&t_before_end
 meas tran residual_out avg v(bus) from=$&t_residual_valid to=$&t_residual_end
 meas tran residual_ref avg v(vout0) from=$&t_residual_valid to=$&t_residual_end
+meas tran last_out avg v(bus) from=$&t_last_valid to=$&t_last_end
+meas tran last_ref avg v(vout0) from=$&t_last_valid to=$&t_last_end
 meas tran col_dark avg v(col) from=1.5u to=1.9u
 let before = 1000 * (before_out - before_ref)
 let residual = 1000 * (residual_out - residual_ref)
+let last = 1000 * (last_out - last_ref)
 echo "col_dark_v = $&col_dark"
 echo "before_mv = $&before"
 echo "residual_mv = $&residual"
+echo "residual_last_mv = $&last"
 .endc
 
 .end

@@ -95,6 +95,13 @@ class Schedule:
         self.mark(f"{name}_end", length - 1)
         self.advance(length)
 
+    def rest(self, ticks, suppressed):
+        """The integrator waits in row reset, as it does between the rows of a long frame."""
+        flip_or_ref = "flip" if suppressed else "ref"
+        for name in (flip_or_ref, "read", "clamp", "az", "oclamp"):
+            self.on(name, 0, ticks)
+        self.advance(ticks)
+
     def close(self):
         self.on("clamp", 0, 2)
         self.on("ref", 1, 2)
@@ -149,7 +156,9 @@ def deck_lines(schedule, title):
 
 
 def offset_schedule():
-    """Dummy and two dark rows written, row 0 read without suppression, then row 1 with it."""
+    """Dummy and three dark rows written, row 0 read without suppression, then rows 1 and 2 with it.
+
+    Row 2 is read after the integrator has waited as long as the rest of a 16-row frame would take."""
     schedule = Schedule()
     schedule.on("pixel_select", 0, 125)
     schedule.on("pixel_reset", 0, 30)
@@ -157,16 +166,19 @@ def offset_schedule():
     schedule.on("write", 0, 125)
     for name in ("oclamp", "ref", "az", "fb"):
         schedule.on(name, 0, 125)
-    for cell in ("sel16", "sel0", "sel1"):
+    for cell in ("sel16", "sel0", "sel1", "sel2"):
         schedule.on(cell, 5, 85)
     schedule.on("sel16", 92, 100)
     schedule.on("sel0", 102, 110)
-    schedule.on("sel1", 112, 120)
+    schedule.on("sel1", 112, 118)
+    schedule.on("sel2", 118, 124)
     schedule.advance(125)
     schedule.open_write()
     schedule.read_row([0], suppressed=False, name="before")
     schedule.suppress()
     schedule.read_row([1], suppressed=True, name="residual")
+    schedule.rest(14 * 60, suppressed=True)
+    schedule.read_row([2], suppressed=True, name="last")
     schedule.close()
     return schedule
 
