@@ -63,8 +63,8 @@ xpixel col select reset transfer signal vdda vssa pixel
 xbuffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa column_buffer
 
 * Memory cell load
-xcell_n mline cell_gate cell vssa sg13_hv_nmos w=1u l=0.45u ; memory cell gate
-xcell_p mline cell_gate_b cell vdda sg13_hv_pmos w=2u l=0.45u ; memory cell gate
+xcell_n mline cell_gate cell vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate
+xcell_p mline cell_gate_b cell vdda sg13_hv_pmos w=1.5u l=0.45u ; memory cell gate
 xcell cell vssa cap_cmim w=36.5u l=36.5u ; 2 pF cell
 
 * Reference copy with the clip held off
@@ -83,9 +83,12 @@ xpixel_reference col_reference select_reference reset_reference transfer_referen
 xbuffer_reference col_reference mline_reference clamp_reference clamp_b_reference write_reference write_b_reference vref_reference nbias pbias vdda vssa column_buffer
 xrclip_off xbuffer_reference.clip_gate vssa vssa rppd w=1u l=3.6u ; 1 kOhm, holds the clip of COL off
 xrlift_off xbuffer_reference.lift vssa vssa rppd w=1u l=3.6u ; 1 kOhm, holds the lift of G off
-xcell_reference_n mline_reference cell_gate_reference cell_reference vssa sg13_hv_nmos w=1u l=0.45u ; memory cell gate
-xcell_reference_p mline_reference cell_gate_b_reference cell_reference vdda sg13_hv_pmos w=2u l=0.45u ; memory cell gate
+xcell_reference_n mline_reference cell_gate_reference cell_reference vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate
+xcell_reference_p mline_reference cell_gate_b_reference cell_reference vdda sg13_hv_pmos w=1.5u l=0.45u ; memory cell gate
 xcell_reference cell_reference vssa cap_cmim w=36.5u l=36.5u ; 2 pF cell
+
+* Start both cells at mid range, because a cell behind its open gate has no DC path
+.ic v(cell)=1.5 v(cell_reference)=1.5
 
 .control
 save v(col) v(cell) v(cell_reference) v(vref) v(signal) v(xbuffer.g) v(xbuffer.vbuf)

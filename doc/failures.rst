@@ -29,3 +29,69 @@ clip level followed the difference of PMOS and NMOS thresholds, so it lay 0.78 V
 at ff and 0.88 V at ss, while 1 V of pixel input moves COL by up to 0.72 V. At ff the clip's
 subthreshold current already flowed inside the normal range and bent the chain, and the buffer
 bench's INL from the pixel input to the stored level was 1.0% at ff against 0.14% at tt.
+
+Three changes failed before the clip held. A comparator on VBUF driving a PMOS onto COL was too slow,
+because COL carries only about 20 fF and falls by 250 mV/ns, so G reached -0.62 V at tt. A lift of G
+through an NMOS follower overshot, and stored 1.19 V for a saturated row at ss. A current-mode lift
+with a deeper COL stop let COL's fall drag the stop's gate down, and G reached -0.31 V at ss. With a
+hold capacitor on that gate, the lift still fired while a row was written onto an empty cell, and
+moved an in-range level by 0.29 mV at fs.
+
+The clip now works in two stages. A wide NMOS stops COL about 1.3 V below VDDA, with a 150 fF
+cap_cmim that holds its gate still while COL falls, which keeps G above -0.2 V and stays clear of
+the normal range. A comparator then lifts G with a current when VBUF falls to about 1.05 V, and is
+parked while write is closed. The buffer bench, run by ``signoff sim`` at each corner, gives an INL of 0.12% or less at every corner, a
+stored level of 1.05 V or more in the saturated row, and a shift of any in-range level by the clip
+of 0.05 mV or less.
+
+Empty cell written short by the follower
+----------------------------------------
+
+The first column bench read every row about 0.5 V low, and all 16 rows were wrong at tt. The dummy
+cell held 1.28 V instead of VD, 1.89 V. The follower's output is pulled up by a 12 uA source only,
+so charging an empty 2 pF cell by 1.9 V takes about 320 ns, and the dummy's write lasted 200 ns.
+The PMOS follower pulls a high cell down fast. The sequencer now closes write and the row's select,
+and the dummy's on the first row, from the second tick of each row until the clamp is about to
+open. The cell is then at VD when the signal arrives, and the write after transfer only pulls it
+down.
+
+Sequencer time reversal in ngspice
+----------------------------------
+
+With the sequencer compiled at a time precision of 1 ps, the column bench stopped at 36.9 us with a
+time reversal in the Icarus shim. ngspice had rejected a time step after the Verilog time had moved
+on, and the shim accepts a step back only within one tick of the Verilog precision. The sequencer is
+compiled with 10 ns units and precision, half a clock period, which is longer than any step ngspice
+takes back.
+
+Operating point of the reduced benches
+--------------------------------------
+
+The offset and binning benches failed their operating point, with every node at NaN after the
+transient fallback. Each memory cell behind an open select has no DC path, and in idle the
+integrator's S and Cf's plates floated as well, since only ref and oclamp were closed. Idle now
+also closes az and fb, so the OTA rests in unity gain on VREF with Cf shorted. This also gives OUT a
+defined level in reset, where the start-up bench had found it on a rail. The reduced benches start
+each cell at 1.5 V with an initial condition, which holds only for the operating point.
+
+Figures against the plan's budgets
+----------------------------------
+
+Most figures of the sign-off run lie near the plan's budgets. Four are far off, and none of them
+fails its row.
+
+The droop at ff is 9.1 mV against the plan's 4 mV, for the junction leakage described above.
+
+The INL is 0.11% at its worst corner (fs) against the plan's 0.29% at ss. The plan took the pixel
+follower's body effect over a COL swing of 0.8 to 1.7 V. The pixel model keeps its follower's
+source near VDDA - 1.2 V, and 1 V of pixel-model input moves FD by 0.83 V and COL by about 0.72 V,
+so the follower works over a shorter and higher range.
+
+The phase margin is 83 degrees at its worst corner against the plan's 70. The plan put the az
+gate's pole at 2.5 kOhm with 2.3 pF, but the bus capacitance on OUT is in series with S's, so the
+pole lies above 100 MHz.
+
+The residual offset is 0.12 mV sigma against a budget of 0.4 mV, and the offset before suppression
+is 3.5 mV against about 6 mV, which gives a suppression ratio of about 30 against the plan's 15.
+Both come from the offset bench with the kit's mismatch models of MOS and cap_cmim, 20 samples a
+corner. The column bench runs at one nominal sample, so it does not show mismatch.

@@ -89,8 +89,8 @@ make check
 | VREF | 1.9 V | clamp replica and OTA reference |
 | VOUT0 | 0.7 V | output level of a dark row |
 | VHOLD | 2.6 V | off level of the memory cells' PMOS gates |
-| COL | 0.9 to 2.5 V | pixel column line |
-| BUS | 0.7 to 2.4 V | horizontal bus, 2 pF |
+| COL | dark level about VDDA - 1.2 V, 0.75 V of swing | pixel column line, loaded by 5 uA |
+| BUS | 0.7 to 2.4 V | horizontal bus of 2 pF, VOUT0 for a dark row |
 | clamp ... sel16 | VDDD logic | the sequencer's switch controls |
 
 ## Sequencer
