@@ -66,4 +66,5 @@ user time. A whole sign-off runs each bench at five corners, and the offset benc
      - 5
      - 0.2
 
-The total is about 97 core-minutes, against the plan's 140 for every part. CI_TOTAL
+The total is about 97 core-minutes, against the plan's 140 for every part. The whole of CI on a
+clean clone, on this machine's 8 cores, took 16 minutes of wall time and 119 minutes of CPU time.

@@ -77,6 +77,73 @@ module sequencer (
   logic binned;
   logic suppressed;
 
+  // Phase lengths and order
+  logic [7:0] last_tick;
+  phase_t following;
+
+  always_comb begin
+    last_tick = '0;
+    following = IDLE;
+    case (phase)
+      PREAMBLE: begin
+        last_tick = PREAMBLE_TICKS - 1;
+        following = TRANSFER_ROW;
+      end
+
+      TRANSFER_ROW: begin
+        last_tick = ROW_TICKS - 1;
+        if (row != LAST_ROW) following = TRANSFER_ROW;
+      end
+
+      OPEN: begin
+        last_tick = OPEN_TICKS - 1;
+        if (suppressed) following = S1;
+        else following = ROW_RESET;
+      end
+
+      S1: begin
+        last_tick = S1_TICKS - 1;
+        following = S2;
+      end
+
+      S2: begin
+        last_tick = S2_TICKS - 1;
+        following = S3;
+      end
+
+      S3: begin
+        last_tick = S3_TICKS - 1;
+        following = ROW_RESET;
+      end
+
+      ROW_RESET: begin
+        last_tick = RESET_TICKS - 1;
+        following = INTEGRATE_FIRST;
+      end
+
+      INTEGRATE_FIRST: begin
+        last_tick = INTEGRATE_TICKS - 1;
+        if (binned) following = INTEGRATE_SECOND;
+        else following = HOLD;
+      end
+
+      INTEGRATE_SECOND: begin
+        last_tick = INTEGRATE_TICKS - 1;
+        following = HOLD;
+      end
+
+      HOLD: begin
+        last_tick = HOLD_TICKS - 1;
+        if (row + {3'd0, binned} == LAST_ROW) following = CLOSE;
+        else following = ROW_RESET;
+      end
+
+      CLOSE: last_tick = CLOSE_TICKS - 1;
+
+      default: ;
+    endcase
+  end
+
   // Phase sequencing
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -85,97 +152,23 @@ module sequencer (
       row <= '0;
       binned <= 1'b0;
       suppressed <= 1'b0;
+    end else if (phase == IDLE) begin
+      tick <= '0;
+      row  <= '0;
+      if (frame_start) begin
+        phase <= PREAMBLE;
+      end else if (read_start) begin
+        phase <= OPEN;
+        binned <= bin;
+        suppressed <= suppress;
+      end
+    end else if (tick == last_tick) begin
+      tick  <= '0;
+      phase <= following;
+      if (phase == TRANSFER_ROW && row != LAST_ROW) row <= row + 4'd1;
+      if (phase == HOLD) row <= row + (binned ? 4'd2 : 4'd1);
     end else begin
       tick <= tick + 8'd1;
-      case (phase)
-        IDLE: begin
-          tick <= '0;
-          row <= '0;
-          if (frame_start) begin
-            phase <= PREAMBLE;
-          end else if (read_start) begin
-            phase <= OPEN;
-            binned <= bin;
-            suppressed <= suppress;
-          end
-        end
-
-        PREAMBLE:
-        if (tick == PREAMBLE_TICKS - 1) begin
-          phase <= TRANSFER_ROW;
-          tick  <= '0;
-        end
-
-        TRANSFER_ROW:
-        if (tick == ROW_TICKS - 1) begin
-          tick <= '0;
-          if (row == LAST_ROW) phase <= IDLE;
-          else row <= row + 4'd1;
-        end
-
-        OPEN:
-        if (tick == OPEN_TICKS - 1) begin
-          tick <= '0;
-          if (suppressed) phase <= S1;
-          else phase <= ROW_RESET;
-        end
-
-        S1:
-        if (tick == S1_TICKS - 1) begin
-          phase <= S2;
-          tick  <= '0;
-        end
-
-        S2:
-        if (tick == S2_TICKS - 1) begin
-          phase <= S3;
-          tick  <= '0;
-        end
-
-        S3:
-        if (tick == S3_TICKS - 1) begin
-          phase <= ROW_RESET;
-          tick  <= '0;
-        end
-
-        ROW_RESET:
-        if (tick == RESET_TICKS - 1) begin
-          phase <= INTEGRATE_FIRST;
-          tick  <= '0;
-        end
-
-        INTEGRATE_FIRST:
-        if (tick == INTEGRATE_TICKS - 1) begin
-          tick <= '0;
-          if (binned) phase <= INTEGRATE_SECOND;
-          else phase <= HOLD;
-        end
-
-        INTEGRATE_SECOND:
-        if (tick == INTEGRATE_TICKS - 1) begin
-          phase <= HOLD;
-          tick  <= '0;
-        end
-
-        HOLD:
-        if (tick == HOLD_TICKS - 1) begin
-          tick <= '0;
-          if (row + {3'd0, binned} == LAST_ROW) begin
-            phase <= CLOSE;
-          end else begin
-            phase <= ROW_RESET;
-            row   <= row + (binned ? 4'd2 : 4'd1);
-          end
-        end
-
-        CLOSE:
-        if (tick == CLOSE_TICKS - 1) begin
-          phase <= IDLE;
-          tick  <= '0;
-        end
-
-        default: phase <= IDLE;
-      endcase
     end
   end
 

@@ -26,10 +26,36 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 
 ## Results
 
-The table holds the figures of the last full sign-off run. Each names its bench and corner, and every
-figure comes from schematic simulation with estimated wire loads. No layout is drawn yet.
+The figures come from one sign-off run, `signoff run signoff/column.toml` as `make check` runs it
+in CI, on a clean clone of commit bb7af8e. Every figure is from schematic simulation with estimated
+wire loads, since no layout is drawn yet. Worst means the worst corner of the five, or the worst
+corner's sigma over 20 mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Bench |
+|---|---|---|---|---|
+| Pattern rows read back wrong | 0 | 0 | every corner | column |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.113 mV | ff | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.120 mV | ff | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 3.48 mV | fs | offset |
+| Offset suppression ratio (stretch) | 6 | 30.2 | the two rows' worst figures | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.109% | ss | column |
+| INL against the end points (printed) | none | 0.155% | ss | column |
+| Integrate settling to 1 mV | 400 ns | 292 ns | ss | column |
+| Settling of a binned pair's second cell | 400 ns | 300 ns | ss | binning |
+| Binned gain | 2.00 within 1.5% | 2.0015 | tt | binning |
+| Binned output at full scale (printed) | 2.5 V ceiling | 2.12 V | sf | binning |
+| Memory droop in 33 ms | 15 mV | 9.1 mV | ff | droop |
+| Droop with the select PMOS off at VDDA (printed) | none | 44.6 mV | ff | droop |
+| Power per column | 360 uW | 287 uW | tt | column |
+| Phase margin, worst feedback phase | 60 deg | 82.8 deg | ss | stability |
+| Start-up time, both supply orders | 10 us | 3.35 us | fs | startup |
+| Lowest G with a saturated row | -0.2 V | -0.087 V | ss | column |
+| Stored level of a saturated row | 1.0 V | 1.049 V | ss | buffer |
+| Shift of an in-range level by the clip | 0.2 mV | 0.045 mV | ff | buffer |
+
+The read noise, the binned SNR gain and the model's agreement with the transistors come with the
+Python model, and the sequencer's bench and flow rows come with those parts. None of them is built
+yet.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
