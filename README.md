@@ -27,7 +27,8 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from one sign-off run, `signoff run signoff/column.toml` as `make check` runs it
-in CI, on a clean clone of commit bb7af8e. Every figure is from schematic simulation with estimated
+in CI, on a clean clone of commit bb7af8e, and a later run with the sequencer's phase table
+rewritten gave the same figures. Every figure is from schematic simulation with estimated
 wire loads, since no layout is drawn yet. Worst means the worst corner of the five, or the worst
 corner's sigma over 20 mismatch samples.
 
@@ -136,3 +137,14 @@ A frame starts with 3 us in which pixel 0 is selected and in reset with the clam
 sits on VCLP before the first row. Each row then takes 2 us. READ_START reads all 16 rows without a
 pause, with flip closed and ref open until the last row, because a return to idle between rows
 would let the correction on Cf decay.
+
+## Power-up
+
+The column starts without a clock. Hold the sequencer in reset while the supplies come up, so that
+clamp, write, ref, oclamp, az and fb are closed and the OTA rests in unity gain on VREF. The start-up
+bench gives 3.4 us or less at every corner from the later supply to settled bias and every switch
+gate in its reset state, in both supply orders.
+
+Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
+low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
+harmless at power-up, when the cells hold nothing, but a VDDD dropout during a frame loses it.
