@@ -10,12 +10,11 @@
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* Bias
-* stands in for the OTA's bias mirror, 5 uA into five diode units
-ibias vdda nbias 5u
-xnbias nbias nbias vssa vssa sg13_hv_nmos w=2u l=4u m=5 ; five units at 1 uA each
-xpbias_sink pbias nbias vssa vssa sg13_hv_nmos w=2u l=4u ; one unit, 1 uA into the PMOS diode
-xpbias pbias pbias vdda vdda sg13_hv_pmos w=4u l=4u ; PMOS unit
+* Bias from the OTA's own mirror, IBIAS 5 uA into its pin
+* only nbias and pbias are used, so the OTA's inputs sit on VREF
+ibias vdda ibias 5u
+xota vref vref ota_out ibias nbias pbias vdda vssa ota
+cbus ota_out vssa 2p $ estimated bus wire
 
 * Reference through 1 kOhm
 vref_source vref_in 0 1.9

@@ -26,9 +26,8 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 
 ## Results
 
-The figures come from one sign-off run, `signoff run signoff/column.toml` as `make check` runs it
-in CI, on a clean clone of commit bb7af8e, and a later run with the sequencer's phase table
-rewritten gave the same figures. Every figure is from schematic simulation with estimated
+The figures come from the sign-off run, `signoff run signoff/column.toml`, that `.ci/run` makes
+through `make check` on a clean clone of the commit that holds this table. Every figure is from schematic simulation with estimated
 wire loads, since no layout is drawn yet. Worst means the worst corner of the five, or the worst
 corner's sigma over 20 mismatch samples.
 
@@ -51,7 +50,7 @@ corner's sigma over 20 mismatch samples.
 | Phase margin, worst feedback phase | 60 deg | 82.8 deg | ss | stability |
 | Start-up time, both supply orders | 10 us | 3.35 us | fs | startup |
 | Lowest G with a saturated row | -0.2 V | -0.087 V | ss | column |
-| Stored level of a saturated row | 1.0 V | 1.049 V | ss | buffer |
+| Stored level of a saturated row | 1.0 V | 1.048 V | ss | buffer |
 | Shift of an in-range level by the clip | 0.2 mV | 0.045 mV | ff | buffer |
 
 The read noise, the binned SNR gain and the model's agreement with the transistors come with the
