@@ -1,7 +1,6 @@
 binning bench: two binned pairs at two pixel steps
 
 * Reduced deck: buffer, memory, integrator and the shifters that toggle
-.include cells/integrator.spice
 .include benches/pixel.spice
 .include benches/binning_stimulus.spice
 
@@ -33,7 +32,7 @@ xmemory mline sel0_on sel1_on sel2_on sel3_on idle_on idle_on idle_on idle_on id
 + sel0_off sel1_off sel2_off sel3_off vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold
 + sel16_off vdda 0 memory_column
 vidle idle_on 0 0
-xintegrator mline bus vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
+xintegrator s s p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
 + az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda 0 integrator
 cbus bus 0 2p $ horizontal bus wire
 

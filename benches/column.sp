@@ -1,6 +1,5 @@
 column bench: write and read a scrambled pattern through the whole column
 
-.include cells/integrator.spice
 .include cells/column.spice
 .include benches/pixel.spice
 .include benches/column_pattern.spice

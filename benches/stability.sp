@@ -50,14 +50,9 @@ xselect_g select_g select 0 rppd w=1u l=3.6u
 vselect_gb select_gb 0 {(1-on_select)*vdd}
 xselect_gb select_gb select_b 0 rppd w=1u l=3.6u
 
-* integrator, built here instead of included so that the loop can be opened
-* between S and the OTA's inverting input
-xamplifier p s_amp out ibias nbias pbias vdda 0 ota
-xnetwork s p out mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda 0 flip_network
-* same estimated wire loads as cells/integrator.spice
-cw_s s 0 20f
-cw_p p 0 20f
-cw_out out 0 30f
+* integrator, with the loop opened between S and the OTA's inverting input
+xintegrator s s_amp p out bus mline vref vout0 ibias nbias pbias ref ref_b fb fb_b flip flip_b az az_b
++ oclamp oclamp_b integ integ_b read read_b vdda 0 integrator
 
 * double injection at the inverting input
 vinject s_amp s dc 0 ac {inject_v}
@@ -72,7 +67,7 @@ lhold_p p vref 1k
 lhold_cell cell mline 1k
 
 * bus
-xbus out 0 cap_cmim w=36.5u l=36.5u
+xbus bus 0 cap_cmim w=36.5u l=36.5u
 
 * memory line, 0.3 pF, and one cell behind a memory-cell gate
 xline mline 0 cap_cmim w=14.1u l=14.1u

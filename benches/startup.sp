@@ -1,6 +1,5 @@
 Column start-up, both supply orders
 
-.include cells/integrator.spice
 .include cells/column.spice
 .include benches/pixel.spice
 
@@ -84,7 +83,7 @@ set gates = ( clamp write ref oclamp az fb flip integ read sel0 sel1 sel2 sel3 s
 * Saved nodes
 foreach order $orders
   save {$order}_vdda {$order}_vddd x{$order}.bus x{$order}.vhold
-  save x{$order}.xcolumn.nbias x{$order}.xcolumn.pbias x{$order}.xcolumn.xintegrator.s
+  save x{$order}.xcolumn.nbias x{$order}.xcolumn.pbias x{$order}.xcolumn.s
   foreach name $gates
     save x{$order}.xcolumn.{$name}_on x{$order}.xcolumn.{$name}_off
   end
@@ -104,7 +103,7 @@ foreach order $orders
   let nbias_final = v(x{$order}.xcolumn.nbias)[last]
   let pbias_final = v(x{$order}.xcolumn.pbias)[last]
   let out_final = v(x{$order}.bus)[last]
-  let s_final = v(x{$order}.xcolumn.xintegrator.s)[last]
+  let s_final = v(x{$order}.xcolumn.s)[last]
   echo "  final nbias $&nbias_final V, pbias $&pbias_final V, out $&out_final V, s $&s_final V"
 
 * Bias within 1% of its gate drive or 2 mV

@@ -11,7 +11,8 @@ xmemory mline sel0_on sel1_on sel2_on sel3_on sel4_on sel5_on sel6_on sel7_on se
 + sel14_off sel15_off sel16_off vdda vssa memory_column
 
 * Integrator
-xintegrator mline bus vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
+* tie the OTA's inverting input to S here, outside the drawn cell
+xintegrator s s p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
 + az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda vssa integrator
 
 * Switch level shifters

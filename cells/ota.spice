@@ -18,25 +18,29 @@ xpbias_cascode pbias ibias pbias_sink vssa sg13_hv_nmos w=2u l=1u
 * 137 kOhm drops 0.28 V, which becomes the Vsd of the folding sources
 xpcasc_res vdda pcasc_source vssa rppd w=0.5u l=270u
 * a fifth of the cascode width at a fifth of its current
-xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=8u l=1u ng=2
+xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=16u l=1u ng=4
 * two nbias units, cascoded like the pbias sink
 xpcasc_sink pcasc_sink nbias vssa vssa sg13_hv_nmos w=4u l=4u ng=2
 xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
 
-* tail, 36 nbias units
-xtail tail nbias vssa vssa sg13_hv_nmos w=72u l=4u ng=36
+* tail, 44 nbias units
+* more than one folding source carries, so a full slew collapses a folding node and it
+* recovers within the phase, because the settling tail depends on gm rather than on slew
+xtail tail nbias vssa vssa sg13_hv_nmos w=88u l=4u ng=44
 
-* input pair, gm 200 uS and Cgg 54 fF each at 18 uA
-xinput_p fold_l inp tail vssa sg13_hv_nmos w=18u l=1.2u ng=2
-xinput_n fold_r inn tail vssa sg13_hv_nmos w=18u l=1.2u ng=2
+* input pair, 72 um wide for near weak inversion at 22 uA, gm about 300 uS
+* Cgg about 0.2 pF on S and P, which costs only a few percent of the feedback factor
+xinput_p fold_l inp tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
+xinput_n fold_r inn tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
 
-* folding sources, 28 pbias units each
-xsource_l fold_l pbias vdda vdda sg13_hv_pmos w=112u l=4u ng=28
-xsource_r fold_r pbias vdda vdda sg13_hv_pmos w=112u l=4u ng=28
+* folding sources, 32 pbias units each, which set the slew current
+xsource_l fold_l pbias vdda vdda sg13_hv_pmos w=128u l=4u ng=32
+xsource_r fold_r pbias vdda vdda sg13_hv_pmos w=128u l=4u ng=32
 
-* PMOS cascodes, 10 uA, wide for a low Vdsat at the top of the swing
-xcascode_pl mirror_top pcasc fold_l vdda sg13_hv_pmos w=40u l=1u ng=4
-xcascode_pr out pcasc fold_r vdda sg13_hv_pmos w=40u l=1u ng=4
+* PMOS cascodes, 10 uA, wide so that their Vsg rises little in a slew
+* a narrow cascode eats the folding sources' 0.28 V and starves the slew current
+xcascode_pl mirror_top pcasc fold_l vdda sg13_hv_pmos w=80u l=1u ng=8
+xcascode_pr out pcasc fold_r vdda sg13_hv_pmos w=80u l=1u ng=8
 
 * self-biased wide-swing mirror
 * 25 kOhm at 10 uA holds the mirror devices at about 0.22 V Vds
