@@ -65,7 +65,7 @@ xshift_sel16 sel16 sel16_on sel16_off vddd vdda vhold 0 level_shifter
 .ic v(xmemory.cell0)=1.5 v(xmemory.cell1)=1.5 v(xmemory.cell2)=1.5 v(xmemory.cell3)=1.5 v(xmemory.cell4)=1.5 v(xmemory.cell5)=1.5 v(xmemory.cell6)=1.5 v(xmemory.cell7)=1.5 v(xmemory.cell8)=1.5 v(xmemory.cell9)=1.5 v(xmemory.cell10)=1.5 v(xmemory.cell11)=1.5 v(xmemory.cell12)=1.5 v(xmemory.cell13)=1.5 v(xmemory.cell14)=1.5 v(xmemory.cell15)=1.5 v(xmemory.cell16)=1.5
 
 .control
-save bus vout0 col xbuffer.vbuf
+save bus vout0 col xbuffer.vbuf p xmemory.cell1 xmemory.cell2
 * Let the quiet wait before the last row take 10 ns steps
 tran 1n $&t_stop 0 10n
 
@@ -84,6 +84,20 @@ echo "col_dark_v = $&col_dark"
 echo "before_mv = $&before"
 echo "residual_mv = $&residual"
 echo "residual_last_mv = $&last"
+
+* Shading from the first suppressed row to the last, split into the stored levels and P
+let t_first_stored = t_residual_select1 - 20e-9
+let t_last_stored = t_last_select2 - 20e-9
+meas tran first_stored find v(xmemory.cell1) at=$&t_first_stored
+meas tran last_stored find v(xmemory.cell2) at=$&t_last_stored
+meas tran first_p find v(p) at=$&t_first_stored
+meas tran last_p find v(p) at=$&t_last_stored
+let shading = last - residual
+let stored_step = 1000 * (first_stored - last_stored)
+let p_drift = 1000 * (last_p - first_p)
+echo "shading_mv = $&shading"
+echo "shading_stored_mv = $&stored_step"
+echo "shading_p_mv = $&p_drift"
 .endc
 
 .end

@@ -96,3 +96,28 @@ The residual offset is 0.12 mV sigma against a budget of 0.4 mV, and the offset 
 is 3.5 mV against about 6 mV, which gives a suppression ratio of about 30 against the plan's 15.
 Both come from the offset bench with the kit's mismatch models of MOS and cap_cmim, 20 samples a
 corner. The column bench runs at one nominal sample, so it does not show mismatch.
+
+Settling of a bright row at the slow, hot corner
+------------------------------------------------
+
+The first column rested the bus on VD during row reset, because az shorts OUT to S and the bus hung
+on OUT. When integ closed, the bus slewed 1.2 V down to VOUT0 before the row's charge moved it back
+up, so the dark row was the slowest to settle, 326 ns at ss and 85 C in the schematic column bench.
+The bus now hangs on Cint's bottom plate, behind integ, and oclamp holds it on VOUT0 through row
+reset. A dark row then settles in 53 ns at ss and 85 C. The integ switch sits inside the integrate
+loop with the 2 pF bus behind it, so it grew to NMOS 6 um and PMOS 16 um.
+
+With the bus moved, a bright row became the slowest, because it slews from VOUT0 and the step of S
+when its cell is selected first pulls the bus down. With the first OTA the saturated row took 373 ns
+at ss and 85 C (``signoff sim`` of the column bench, ``--corner ss --at temp=85``, schematic). Two
+causes were found by probing the OTA in the binning bench at the same corner. The PMOS cascodes,
+40 um at 10 uA, raised their Vsg in a slew far enough to push the folding sources out of their
+0.28 V, which held the slew current near 21 uA of the sources' 28 uA. The linear tail had a time
+constant of about 39 ns, set by gm of 180 uS.
+
+A first fix kept the tail under the folding current (tail 28 uA, sources 34 uA) so that no folding
+node collapses in a slew. It made the binned second cell slower, 338 ns at ss and 85 C, because gm
+fell. The OTA now has a 72 um input pair at 22 uA (gm about 300 uS), a 44 uA tail, 32 uA folding
+sources and 80 um PMOS cascodes. A folding node still collapses in a full slew, but the tail that
+sets the 1 mV figure is faster. The column bench gives 269 ns at ss and 85 C and the binning bench
+248 ns, and the OTA draws about 8 uA more.
