@@ -21,7 +21,9 @@ vref_source vref_in 0 1.9
 xrvref vref_in vref vssa rppd w=1u l=3.6u ; 1 kOhm
 
 * Row controls through 1 kOhm, 1 ns edges
-vselect_source select_in 0 pulse(0 {vdd} 10n 1n 1n 1 2)
+* Select the pixel from the start, so COL sits at its dark level at the operating point and no
+* step of COL kicks the still unclamped G
+vselect_source select_in 0 {vdd}
 xrselect select_in select vssa rppd w=1u l=3.6u ; 1 kOhm
 vreset_source reset_in 0 pulse(0 {vdd+1.2} 50n 1n 1n 300n {row})
 xrreset reset_in reset vssa rppd w=1u l=3.6u ; 1 kOhm
@@ -86,8 +88,12 @@ xcell_reference_n mline_reference cell_gate_reference cell_reference vssa sg13_h
 xcell_reference_p mline_reference cell_gate_b_reference cell_reference vdda sg13_hv_pmos w=1.5u l=0.45u ; memory cell gate
 xcell_reference cell_reference vssa cap_cmim w=36.5u l=36.5u ; 2 pF cell
 
-* Start both cells at mid range, because a cell behind its open gate has no DC path
+* Start every node that has no DC path before the first row, in both copies
+* Cells at mid range, G at about VCLP and MLINE at about VD, as the clamp and write leave them,
+* FD at its reset level and the photogate empty
 .ic v(cell)=1.5 v(cell_reference)=1.5
+.ic v(xbuffer.g)=1.1 v(xbuffer_reference.g)=1.1 v(mline)=1.9 v(mline_reference)=1.9
+.ic v(xpixel.fd)={vdd} v(xpixel.photogate)=0 v(xpixel_reference.fd)={vdd} v(xpixel_reference.photogate)=0
 
 .control
 save v(col) v(cell) v(cell_reference) v(vref) v(signal) v(xbuffer.g) v(xbuffer.vbuf)

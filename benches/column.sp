@@ -39,11 +39,21 @@ asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write
 + pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d ] sequencer_model
 
 * Logic levels at VDDD, then kit inverters into the column
-aswitches [ clamp_d write_d ref_d fb_d flip_d az_d oclamp_d integ_d read_d sel0_d sel1_d sel2_d
-+ sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d
-+ sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n sel0_n sel1_n sel2_n
-+ sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n sel13_n sel14_n sel15_n
-+ sel16_n ] logic_model
+* Hold clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the sequencer's reset does.
+* d_cosim gives 0 on every output until Icarus first runs, at the first time step, so at the
+* operating point every switch would be open and S, P, OUT, G and MLINE would float.
+areset_clamp [clamp_d reset_n] clamp_reset reset_model
+areset_write [write_d reset_n] write_reset reset_model
+areset_ref [ref_d reset_n] ref_reset reset_model
+areset_fb [fb_d reset_n] fb_reset reset_model
+areset_az [az_d reset_n] az_reset reset_model
+areset_oclamp [oclamp_d reset_n] oclamp_reset reset_model
+.model reset_model d_and rise_delay=1p fall_delay=1p
+aswitches [ clamp_reset write_reset ref_reset fb_reset flip_d az_reset oclamp_reset integ_d read_d
++ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d
++ sel13_d sel14_d sel15_d sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n
++ sel0_n sel1_n sel2_n sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n
++ sel13_n sel14_n sel15_n sel16_n ] logic_model
 .model logic_model dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 xinv_clamp clamp clamp_n vddd 0 sg13g2_inv_1
 xinv_write write write_n vddd 0 sg13g2_inv_1
@@ -91,6 +101,8 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ r
 cbus bus 0 2p $ horizontal bus wire
 
 * Start every cell at mid range, because a cell behind its open select has no DC path
+* Start the pixel's FD at its reset level and its photogate empty, since both float until the frame
+.ic v(xpixel.fd)={vdd} v(xpixel.photogate)=0
 .ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5 v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5 v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5 v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5 v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5 v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
