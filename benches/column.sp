@@ -19,16 +19,19 @@ ibias vdda ibias 5u
 
 * Sequencer pins
 * Start with no pixel selected, so COL sits at 0 V before the frame
+* FRAME_START, READ_START and BIN come from benches/column_pattern.spice
 vreset_n reset_n_drive 0 pwl(0 0 100n 0 101n {vddd})
-vframe_start frame_start_drive 0 pwl(0 0 1u 0 1.001u {vddd} 1.04u {vddd} 1.041u 0)
-vread_start read_start_drive 0 pwl(0 0 36.5u 0 36.501u {vddd} 36.54u {vddd} 36.541u 0)
-vbin bin_drive 0 0
 vsuppress suppress_drive 0 {vddd}
-aclock 0 clock clock_model
-.model clock_model d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
 ainputs [reset_n_drive bin_drive suppress_drive frame_start_drive read_start_drive]
 + [reset_n bin suppress frame_start read_start] input_model
 .model input_model adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* Clock, 50 MHz, rising edges at 15 ns and every 20 ns after
+* Keep every edge a quarter period off the sequencer's 10 ns time grid. The Icarus shim rounds each
+* input's time down to that grid, so an edge right on a grid line lands a step early or on time at
+* random, and a rising edge that lands in the step of the falling edge before it is lost.
+aclock 0 clock clock_model
+.model clock_model d_osc cntl_array=[-1 1] freq_array=[50meg 50meg] init_phase=-90
 
 * Sequencer, compiled from rtl/sequencer.sv
 * Take the switch outputs inverted, so the kit inverters below restore them
@@ -106,9 +109,9 @@ cbus bus 0 2p $ horizontal bus wire
 .ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5 v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5 v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5 v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5 v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5 v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
-save bus row_valid pixel_transfer signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+save bus row_valid pixel_transfer pixel_select az signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
-tran 2n 57u
+tran 2n $&t_stop
 
 * Power of every supply and reference
 meas tran vdda_current avg i(vdda)
@@ -122,12 +125,12 @@ let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref
 echo "power_uw = $&power"
 
 * Lowest G, in the saturated row too
-meas tran g_min min v(xcolumn.xbuffer.g) from=4u to=36u
+meas tran g_min min v(xcolumn.xbuffer.g) from=$&t_frame_rows to=$&t_frame_end
 echo "g_min_v = $&g_min"
 
 * Waveforms for benches/column_post.py
 let select = v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15)
-wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select
+wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select v(pixel_select) v(az)
 .endc
 
 .end

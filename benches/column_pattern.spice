@@ -1,3 +1,14 @@
 * Column bench pattern, written by benches/pattern.py; do not edit
 .param signal_full_scale=1.0
-vsignal signal_source 0 pwl(0.000n 0.000000 4220.000n 0.000000 4230.000n 0.500000 6220.000n 0.500000 6230.000n 0.000000 8220.000n 0.000000 8230.000n 0.857143 10220.000n 0.857143 10230.000n 0.214286 12220.000n 0.214286 12230.000n 2.500000 14220.000n 2.500000 14230.000n 0.642857 16220.000n 0.642857 16230.000n 0.071429 18220.000n 0.071429 18230.000n 1.000000 20220.000n 1.000000 20230.000n 0.357143 22220.000n 0.357143 22230.000n 0.714286 24220.000n 0.714286 24230.000n 0.142857 26220.000n 0.142857 26230.000n 0.928571 28220.000n 0.928571 28230.000n 0.428571 30220.000n 0.428571 30230.000n 0.785714 32220.000n 0.785714 32230.000n 0.285714 34220.000n 0.285714 34230.000n 0.571429)
+vsignal signal_source 0 pwl(0.000n 0.000000 4235.000n 0.000000 4245.000n 0.500000 6235.000n 0.500000 6245.000n 0.000000 8235.000n 0.000000 8245.000n 0.857143 10235.000n 0.857143 10245.000n 0.214286 12235.000n 0.214286 12245.000n 2.500000 14235.000n 2.500000 14245.000n 0.642857 16235.000n 0.642857 16245.000n 0.071429 18235.000n 0.071429 18245.000n 1.000000 20235.000n 1.000000 20245.000n 0.357143 22235.000n 0.357143 22245.000n 0.714286 24235.000n 0.714286 24245.000n 0.142857 26235.000n 0.142857 26245.000n 0.928571 28235.000n 0.928571 28245.000n 0.428571 30235.000n 0.428571 30245.000n 0.785714 32235.000n 0.785714 32245.000n 0.285714 34235.000n 0.285714 34245.000n 0.571429)
+
+* Frame and read starts, from the sequencer's tick table
+vframe_start frame_start_drive 0 pwl(0 0 1000.000n 0 1001.000n {vddd} 1040.000n {vddd} 1041.000n 0)
+vread_start read_start_drive 0 pwl(0 0 36240.000n 0 36241.000n {vddd} 36280.000n {vddd} 36281.000n 0)
+vbin bin_drive 0 0
+
+* Times for the measures, in seconds
+.csparam t_frame_rows=4.035000e-06
+.csparam t_frame_end=3.603500e-05
+.csparam t_read_start=3.624000e-05
+.csparam t_stop=5.651500e-05

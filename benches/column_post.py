@@ -11,9 +11,66 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import pattern  # noqa: E402
 
-NAMES = ["bus", "row_valid", "transfer", "signal", "integ", "select"]
+NAMES = ["bus", "row_valid", "transfer", "signal", "integ", "select", "pixel_select", "az"]
 ROWS = len(pattern.ORDER)
 SETTLE_TOLERANCE = 1e-3
+
+# A row may differ from its length in ticks by a quarter tick. Each output edge lands on the first
+# SPICE step after its Verilog time, up to 2 ns late, while a lost or late clock edge costs 10 or 20 ns.
+TIMING_TOLERANCE = pattern.TICK / 4
+
+
+def frame_rows(time, columns, half):
+    """Length in seconds of the preamble and of each frame-transfer row.
+
+    A row runs from its first tick to the next row's, found from pixel_transfer, which rises at
+    TRANSFER_START of every row; the last row ends where pixel_select falls."""
+    offset = pattern.TABLE["TRANSFER_START"] * pattern.TICK
+    transfers = [start for start, _ in measure.pulses(time, columns["transfer"], half)]
+    selects = measure.pulses(time, columns["pixel_select"], half)
+    if len(selects) != 1 or not transfers:
+        raise measure.MeasureError(f"expected one frame with transfers, found {len(selects)} selects and {len(transfers)} transfers")
+    select_start, select_end = selects[0]
+    starts = [transfer - offset for transfer in transfers] + [select_end]
+    return starts[0] - select_start, list(np.diff(starts))
+
+
+def read_rows(time, columns, half):
+    """Length in seconds of each read row, from its row reset to the end of its hold.
+
+    az closes one tick into a row's reset and row_valid falls as its hold ends, so the first row
+    starts a tick before az closes and every other row where the row before it ends."""
+    valid = measure.pulses(time, columns["row_valid"], half)
+    if not valid:
+        return []
+    closing = measure.crossings(time, columns["az"], half, rising=True)
+    before = closing[closing < valid[0][0]]
+    if not len(before):
+        raise measure.MeasureError("az never closed before the first row of the read")
+    ends = [end for _, end in valid]
+    starts = [before[-1] - pattern.TICK] + ends[:-1]
+    return [end - start for start, end in zip(starts, ends)]
+
+
+def timing_errors(frame, reads, binned=False):
+    """Print every row's length in ticks and count the rows that are not exactly the sequencer's."""
+    errors = 0
+    preamble, rows = frame
+    expected = pattern.TABLE["PREAMBLE_TICKS"]
+    if abs(preamble - expected * pattern.TICK) > TIMING_TOLERANCE:
+        print(f"preamble: {preamble / pattern.TICK:.2f} ticks, expected {expected}")
+        errors += 1
+    checks = [("frame row", rows, pattern.TABLE["ROW_TICKS"], pattern.ROWS),
+              ("read row", reads, pattern.read_row_ticks(binned), pattern.ROWS // 2 if binned else pattern.ROWS)]
+    for name, lengths, ticks, count in checks:
+        for row, length in enumerate(lengths):
+            late = abs(length - ticks * pattern.TICK) > TIMING_TOLERANCE
+            errors += late
+            print(f"{name} {row:2d}: {length / pattern.TICK:7.2f} ticks{', expected ' + str(ticks) if late else ''}")
+        if len(lengths) != count:
+            print(f"{name}s: {len(lengths)} found, expected {count}")
+            errors += abs(count - len(lengths))
+    return errors
 
 
 def figures(path, vddd, binned=False):
@@ -40,7 +97,10 @@ def figures(path, vddd, binned=False):
     settles = [measure.settle_time(time, columns["bus"], start, end - 2e-9, SETTLE_TOLERANCE) for start, end in windows]
     if not settles:
         raise measure.MeasureError("no integration window was found")
-    return inputs, reads, missing, settles
+
+    # Length of every row against the sequencer's tick table
+    timing = timing_errors(frame_rows(time, columns, half), read_rows(time, columns, half), binned)
+    return inputs, reads, missing, settles, timing
 
 
 def main():
@@ -49,7 +109,7 @@ def main():
     path = folder / "column.dat"
     print(f"reading {path}")
     try:
-        inputs, reads, missing, settles = figures(path, vddd)
+        inputs, reads, missing, settles, timing = figures(path, vddd)
         saturated_row = pattern.ORDER.index(None)
         levels = [value for row, value in enumerate(inputs) if row != saturated_row]
         outputs = [value for row, value in enumerate(reads[:ROWS]) if row != saturated_row]
@@ -69,6 +129,10 @@ def main():
     print(f"inl_endpoint_pct = {inl_endpoint:.4f}")
     print(f"settle_ns = {max(settles) * 1e9:.1f}")
     print(f"saturated_read_v = {reads[saturated_row]:.4f}")
+    print(f"timing_errors = {timing}")
+    if timing:
+        print(f"column_post: {timing} rows are not as long as the sequencer's tick table says")
+        return 1
     return 0
 
 

@@ -1,21 +1,96 @@
 """Column bench pattern"""
 
+import math
+import re
 import sys
 from pathlib import Path
+
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv"
 
 # Pixel signal of each row as a share of the 1 V full scale; None is the saturated row
 ORDER = [7, 0, 12, 3, None, 9, 1, 14, 5, 10, 2, 13, 6, 11, 4, 8]
 LEVELS = 15
 SATURATED_SIGNAL = 2.5
 
-# Bench timing in seconds, from the sequencer's tick table
+# Bench clock and pulses in seconds
+# The first rising edge sits a quarter period off the sequencer's 10 ns time grid, see column.sp
 TICK = 20e-9
+FIRST_EDGE = 15e-9
 FRAME_START = 1.0e-6
-PREAMBLE = 150 * TICK
-ROW = 100 * TICK
-LEVEL_SETUP = 10 * TICK
+PULSE_TICKS = 2
 EDGE = 10e-9
-READ_START = 36.5e-6
+
+# Margins in ticks
+# READ_START comes this long after the frame has ended, so the sequencer is back in IDLE
+READ_MARGIN_TICKS = 10
+# The run goes on this long after the read has ended, so the last row's window is whole
+STOP_MARGIN_TICKS = 10
+# The pixel signal changes this long into a row's reset
+LEVEL_SETUP_TICKS = 10
+
+
+def tick_table(path=SEQUENCER):
+    """The sequencer's localparams, {name: value}."""
+    text = Path(path).read_text()
+    table = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
+    needed = ["PREAMBLE_TICKS", "ROW_TICKS", "OPEN_TICKS", "S1_TICKS", "S2_TICKS", "S3_TICKS", "RESET_TICKS",
+              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "LAST_ROW", "TRANSFER_START",
+              "PIXEL_RESET_END"]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise ValueError(f"{path} has no localparam {', '.join(missing)}")
+    return table
+
+
+TABLE = tick_table()
+ROWS = TABLE["LAST_ROW"] + 1
+PREAMBLE = TABLE["PREAMBLE_TICKS"] * TICK
+ROW = TABLE["ROW_TICKS"] * TICK
+
+
+def frame_ticks():
+    return TABLE["PREAMBLE_TICKS"] + ROWS * TABLE["ROW_TICKS"]
+
+
+def read_row_ticks(binned=False):
+    """One read row, or one binned pair: reset, one integration per cell, hold."""
+    return TABLE["RESET_TICKS"] + (2 if binned else 1) * TABLE["INTEGRATE_TICKS"] + TABLE["HOLD_TICKS"]
+
+
+def suppress_ticks():
+    return TABLE["OPEN_TICKS"] + TABLE["S1_TICKS"] + TABLE["S2_TICKS"] + TABLE["S3_TICKS"]
+
+
+def read_ticks(binned=False):
+    rows = ROWS // 2 if binned else ROWS
+    return suppress_ticks() + rows * read_row_ticks(binned) + TABLE["CLOSE_TICKS"]
+
+
+def sampling_edge(time):
+    """The first rising clock edge after time."""
+    return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TICK + 1e-6) * TICK
+
+
+def row_start(row):
+    """When the switch levels of a frame-transfer row's first tick reach the column."""
+    return sampling_edge(FRAME_START) + (1 + TABLE["PREAMBLE_TICKS"] + row * TABLE["ROW_TICKS"]) * TICK
+
+
+def frame_end():
+    return sampling_edge(FRAME_START) + (1 + frame_ticks()) * TICK
+
+
+def read_start(idle=0.0):
+    """READ_START rises on the tick grid like FRAME_START, idle seconds after the shortest safe wait.
+
+    That is 15 ns before the edge that samples it, inside the sequencer's previous 10 ns time step."""
+    edge = sampling_edge(frame_end() + READ_MARGIN_TICKS * TICK + idle)
+    return edge - FIRST_EDGE
+
+
+def stop_time(idle=0.0, binned=False):
+    end = sampling_edge(read_start(idle)) + (1 + read_ticks(binned)) * TICK
+    return end + STOP_MARGIN_TICKS * TICK
 
 
 def share(level):
@@ -27,22 +102,35 @@ def signals(full_scale):
     return [SATURATED_SIGNAL if level is None else full_scale * share(level) for level in ORDER]
 
 
-def row_start(row):
-    return FRAME_START + TICK + PREAMBLE + row * ROW
-
-
 def pwl(full_scale):
     points = [(0.0, 0.0)]
     for row, value in enumerate(signals(full_scale)):
-        change = row_start(row) + LEVEL_SETUP
+        change = row_start(row) + LEVEL_SETUP_TICKS * TICK
         points += [(change, points[-1][1]), (change + EDGE, value)]
     return " ".join(f"{time * 1e9:.3f}n {value:.6f}" for time, value in points)
 
 
-def write(path, full_scale):
+def pulse(start):
+    end = start + PULSE_TICKS * TICK
+    return f"pwl(0 0 {start * 1e9:.3f}n 0 {start * 1e9 + 1:.3f}n {{vddd}} {end * 1e9:.3f}n {{vddd}} {end * 1e9 + 1:.3f}n 0)"
+
+
+def write(path, full_scale, idle=0.0, binned=False):
+    start = read_start(idle)
     text = ["* Column bench pattern, written by benches/pattern.py; do not edit",
             f".param signal_full_scale={full_scale}",
             f"vsignal signal_source 0 pwl({pwl(full_scale)})",
+            "",
+            "* Frame and read starts, from the sequencer's tick table",
+            f"vframe_start frame_start_drive 0 {pulse(FRAME_START)}",
+            f"vread_start read_start_drive 0 {pulse(start)}",
+            f"vbin bin_drive 0 {'{vddd}' if binned else 0}",
+            "",
+            "* Times for the measures, in seconds",
+            f".csparam t_frame_rows={row_start(0):.6e}",
+            f".csparam t_frame_end={frame_end():.6e}",
+            f".csparam t_read_start={start:.6e}",
+            f".csparam t_stop={stop_time(idle, binned):.6e}",
             ""]
     Path(path).write_text("\n".join(text))
 
@@ -52,3 +140,5 @@ if __name__ == "__main__":
     scale = float(sys.argv[2]) if len(sys.argv) > 2 else 1.0
     print(f"writing {target} with a full-scale signal of {scale} V")
     write(target, scale)
+    print(f"frame ends at {frame_end() * 1e6:.3f} us, READ_START at {read_start() * 1e6:.3f} us, "
+          f"stop at {stop_time() * 1e6:.3f} us")

@@ -1,7 +1,9 @@
 // Column sequencer
 
 // Whole ticks of 10 ns: ngspice may step back by up to one SPICE step, and the
-// Icarus shim accepts that only within one tick of the Verilog time precision
+// Icarus shim accepts that only within one tick of the Verilog time precision.
+// The shim also rounds each input's time down to these ticks, so a bench must keep
+// its clock edges off the 10 ns grid (benches/column.sp puts them 5 ns past it).
 `timescale 10ns / 10ns
 
 module sequencer (
