@@ -1,19 +1,19 @@
 * Binning bench pulses, written by benches/stimulus.py; do not edit
 
 * Switch pulses into the kit inverters at VDDD
-vpulse_clamp clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 13240n 0 13241n {vddd})
-vpulse_write write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd})
-vpulse_ref ref_n 0 pwl(0n 0 9740n 0 9741n {vddd} 13220n {vddd} 13221n 0 13240n 0 13241n {vddd})
-vpulse_fb fb_n 0 pwl(0n 0 9740n 0 9741n {vddd})
-vpulse_flip flip_n 0 pwl(0n {vddd} 9760n {vddd} 9761n 0 13200n 0 13201n {vddd})
-vpulse_az az_n 0 pwl(0n 0 9340n 0 9341n {vddd} 9820n {vddd} 9821n 0 10100n 0 10101n {vddd} 11520n {vddd} 11521n 0 11800n 0 11801n {vddd})
-vpulse_oclamp oclamp_n 0 pwl(0n 0 9800n 0 9801n {vddd} 9820n {vddd} 9821n 0 10100n 0 10101n {vddd} 11520n {vddd} 11521n 0 11800n 0 11801n {vddd})
-vpulse_integ integ_n 0 pwl(0n {vddd} 10120n {vddd} 10121n 0 11500n 0 11501n {vddd} 11820n {vddd} 11821n 0 13200n 0 13201n {vddd})
-vpulse_read read_n 0 pwl(0n {vddd} 9040n {vddd} 9041n 0 13200n 0 13201n {vddd})
-vpulse_sel0 sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 10140n {vddd} 10141n 0 10600n 0 10601n {vddd})
-vpulse_sel1 sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 10620n {vddd} 10621n 0 11100n 0 11101n {vddd})
-vpulse_sel2 sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 11840n {vddd} 11841n 0 12300n 0 12301n {vddd})
-vpulse_sel3 sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 12320n {vddd} 12321n 0 12800n 0 12801n {vddd})
+vpulse_clamp clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 14040n 0 14041n {vddd})
+vpulse_write write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 9800n 0 9801n {vddd})
+vpulse_ref ref_n 0 pwl(0n 0 10540n 0 10541n {vddd} 14020n {vddd} 14021n 0 14040n 0 14041n {vddd})
+vpulse_fb fb_n 0 pwl(0n 0 10540n 0 10541n {vddd})
+vpulse_flip flip_n 0 pwl(0n {vddd} 10560n {vddd} 10561n 0 14000n 0 14001n {vddd})
+vpulse_az az_n 0 pwl(0n 0 10140n 0 10141n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 12320n {vddd} 12321n 0 12600n 0 12601n {vddd})
+vpulse_oclamp oclamp_n 0 pwl(0n 0 10600n 0 10601n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 12320n {vddd} 12321n 0 12600n 0 12601n {vddd})
+vpulse_integ integ_n 0 pwl(0n {vddd} 10920n {vddd} 10921n 0 12300n 0 12301n {vddd} 12620n {vddd} 12621n 0 14000n 0 14001n {vddd})
+vpulse_read read_n 0 pwl(0n {vddd} 9840n {vddd} 9841n 0 14000n 0 14001n {vddd})
+vpulse_sel0 sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 10940n {vddd} 10941n 0 11400n 0 11401n {vddd})
+vpulse_sel1 sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 11420n {vddd} 11421n 0 11900n 0 11901n {vddd})
+vpulse_sel2 sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 12640n {vddd} 12641n 0 13100n 0 13101n {vddd})
+vpulse_sel3 sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 13120n {vddd} 13121n 0 13600n 0 13601n {vddd})
 vpulse_sel4 sel4_n 0 pwl(0n {vddd})
 vpulse_sel5 sel5_n 0 pwl(0n {vddd})
 vpulse_sel6 sel6_n 0 pwl(0n {vddd})
@@ -26,7 +26,7 @@ vpulse_sel12 sel12_n 0 pwl(0n {vddd})
 vpulse_sel13 sel13_n 0 pwl(0n {vddd})
 vpulse_sel14 sel14_n 0 pwl(0n {vddd})
 vpulse_sel15 sel15_n 0 pwl(0n {vddd})
-vpulse_sel16 sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 9360n {vddd} 9361n 0 9780n 0 9781n {vddd})
+vpulse_sel16 sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 10160n {vddd} 10161n 0 10580n 0 10581n {vddd})
 
 * Pixel row drive at VDDA, reset above it
 vpixel_select pixel_select_drive 0 pwl(0n {vdd} 9000n {vdd} 9001n 0)
@@ -41,12 +41,12 @@ vsignal signal 0 pwl(0n 0 1200n 0 1210n {signal_low} 3200n {signal_low} 3210n {s
 .csparam t_transfer1=4360e-9
 .csparam t_transfer2=6360e-9
 .csparam t_transfer3=8360e-9
-.csparam t_low_select0=10140e-9
-.csparam t_low_select1=10620e-9
-.csparam t_low_valid=11300e-9
-.csparam t_low_end=11480e-9
-.csparam t_high_select2=11840e-9
-.csparam t_high_select3=12320e-9
-.csparam t_high_valid=13000e-9
-.csparam t_high_end=13180e-9
-.csparam t_stop=13240e-9
+.csparam t_low_select0=10940e-9
+.csparam t_low_select1=11420e-9
+.csparam t_low_valid=12100e-9
+.csparam t_low_end=12280e-9
+.csparam t_high_select2=12640e-9
+.csparam t_high_select3=13120e-9
+.csparam t_high_valid=13800e-9
+.csparam t_high_end=13980e-9
+.csparam t_stop=14040e-9

@@ -11,4 +11,4 @@ vbin bin_drive 0 0
 .csparam t_frame_rows=4.035000e-06
 .csparam t_frame_end=3.603500e-05
 .csparam t_read_start=3.624000e-05
-.csparam t_stop=5.651500e-05
+.csparam t_stop=5.709500e-05

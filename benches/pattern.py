@@ -34,7 +34,7 @@ def tick_table(path=SEQUENCER):
     text = Path(path).read_text()
     table = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     needed = ["PREAMBLE_TICKS", "ROW_TICKS", "OPEN_TICKS", "S1_TICKS", "S2_TICKS", "S3_TICKS", "RESET_TICKS",
-              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "LAST_ROW", "TRANSFER_START",
+              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "LAST_ROW", "TRANSFER_START",
               "PIXEL_RESET_END"]
     missing = [name for name in needed if name not in table]
     if missing:
@@ -88,8 +88,14 @@ def read_start(idle=0.0):
     return edge - FIRST_EDGE
 
 
+def settle_ticks(idle=0.0):
+    """Ticks that a read waits in SETTLE, until the column has been quiet since the frame."""
+    quiet = round((sampling_edge(read_start(idle)) - frame_end()) / TICK)
+    return max(0, TABLE["SETTLE_TICKS"] - quiet)
+
+
 def stop_time(idle=0.0, binned=False):
-    end = sampling_edge(read_start(idle)) + (1 + read_ticks(binned)) * TICK
+    end = sampling_edge(read_start(idle)) + (1 + settle_ticks(idle) + read_ticks(binned)) * TICK
     return end + STOP_MARGIN_TICKS * TICK
 
 

@@ -3,6 +3,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pattern import TABLE  # noqa: E402
+
 TICK_NS = 20
 EDGE_NS = 1
 SWITCHES = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "read"] + [f"sel{k}" for k in range(17)]
@@ -173,6 +177,7 @@ def offset_schedule():
     schedule.on("sel1", 112, 118)
     schedule.on("sel2", 118, 124)
     schedule.advance(125)
+    schedule.idle(TABLE["SETTLE_TICKS"])
     schedule.open_write()
     schedule.read_row([0], suppressed=False, name="before")
     schedule.suppress()
@@ -191,6 +196,7 @@ def binning_schedule():
     schedule.idle(50, write=True)
     for row in range(4):
         schedule.transfer_row(row, dummy=row == 0, signal="signal_low" if row < 2 else "signal_high")
+    schedule.idle(TABLE["SETTLE_TICKS"])
     schedule.open_write()
     schedule.suppress()
     schedule.read_row([0, 1], suppressed=True, name="low")

@@ -40,6 +40,7 @@ module sequencer (
   localparam int INTEGRATE_TICKS = 25;
   localparam int HOLD_TICKS = 20;
   localparam int CLOSE_TICKS = 2;
+  localparam int SETTLE_TICKS = 40;
   localparam int DUMMY = 16;
   localparam int LAST_ROW = 15;
 
@@ -62,6 +63,7 @@ module sequencer (
     IDLE,
     PREAMBLE,
     TRANSFER_ROW,
+    SETTLE,
     OPEN,
     S1,
     S2,
@@ -78,6 +80,7 @@ module sequencer (
   logic [3:0] row;
   logic binned;
   logic suppressed;
+  logic [7:0] quiet;
 
   // Phase lengths and order
   logic [7:0] last_tick;
@@ -146,6 +149,16 @@ module sequencer (
     endcase
   end
 
+  // Quiet ticks since the last frame
+  // The pixel's deselect at the end of a frame slews COL down by up to 1 V under the column
+  // load, and with the clamp closed that current pulls VCLP and VREF low for about 0.8 us.
+  // S2 stores VREF on Cf, so a read waits in SETTLE until the column has been quiet this long.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) quiet <= '0;
+    else if (phase == PREAMBLE || phase == TRANSFER_ROW) quiet <= '0;
+    else if (quiet != SETTLE_TICKS) quiet <= quiet + 8'd1;
+  end
+
   // Phase sequencing
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -160,10 +173,13 @@ module sequencer (
       if (frame_start) begin
         phase <= PREAMBLE;
       end else if (read_start) begin
-        phase <= OPEN;
+        if (quiet == SETTLE_TICKS) phase <= OPEN;
+        else phase <= SETTLE;
         binned <= bin;
         suppressed <= suppress;
       end
+    end else if (phase == SETTLE) begin
+      if (quiet == SETTLE_TICKS) phase <= OPEN;
     end else if (tick == last_tick) begin
       tick  <= '0;
       phase <= following;

@@ -45,7 +45,7 @@ def test_read_starts_after_the_frame_and_the_run_outlasts_it():
         for idle in (0.0, 0.5e-6, 2e-6):
             start = pattern.sampling_edge(pattern.read_start(idle))
             assert start - pattern.frame_end() >= pattern.READ_MARGIN_TICKS * TICK + idle - 1e-12
-            end = start + (1 + pattern.read_ticks(binned)) * TICK
+            end = start + (1 + pattern.settle_ticks(idle) + pattern.read_ticks(binned)) * TICK
             assert pattern.stop_time(idle, binned) - end == pytest.approx(pattern.STOP_MARGIN_TICKS * TICK)
 
 
@@ -74,7 +74,7 @@ def bench_waves(frame_extra=None, read_extra=None, read_rows=None):
         transfers.append((now + table["TRANSFER_START"] * TICK, now + table["TRANSFER_END"] * TICK))
         now += (table["ROW_TICKS"] + frame_extra.get(row, 0)) * TICK
     select = [(start, now)]
-    now = pattern.sampling_edge(pattern.read_start()) + (1 + pattern.suppress_ticks()) * TICK
+    now = pattern.sampling_edge(pattern.read_start()) + (1 + pattern.settle_ticks() + pattern.suppress_ticks()) * TICK
     az, valid = [(0, start), (now - pattern.suppress_ticks() * TICK, now - (table["S2_TICKS"] + table["S3_TICKS"]) * TICK)], []
     for row in range(pattern.ROWS if read_rows is None else read_rows):
         length = pattern.read_row_ticks() + read_extra.get(row, 0)

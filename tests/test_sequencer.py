@@ -1,0 +1,39 @@
+"""Sequencer settle wait in Icarus"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pattern  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+@pytest.fixture(scope="module")
+def reads(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("settle") / "settle_tb.vvp"
+    print(f"compiling {binary}")
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/cases/settle_tb.sv"),
+                    str(ROOT / "rtl/sequencer.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    print(done.stdout)
+    found = re.findall(r"(\w+) read: read closes (\d+) ticks after the frame, (\d+) after READ_START", done.stdout)
+    return {name: (int(frame), int(start)) for name, frame, start in found}
+
+
+def test_a_read_right_after_the_frame_waits_for_the_column(reads):
+    frame, _ = reads["immediate"]
+    assert frame >= pattern.TABLE["SETTLE_TICKS"] + pattern.TABLE["OPEN_TICKS"]
+    assert frame <= pattern.TABLE["SETTLE_TICKS"] + pattern.TABLE["OPEN_TICKS"] + 2
+
+
+def test_a_late_read_starts_at_once(reads):
+    _, start = reads["late"]
+    assert start == pattern.TABLE["OPEN_TICKS"] + 2

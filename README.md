@@ -137,6 +137,23 @@ sits on VCLP before the first row. Each row then takes 2 us. READ_START reads al
 pause, with flip closed and ref open until the last row, because a return to idle between rows
 would let the correction on Cf decay.
 
+A read that starts less than 0.8 us (SETTLE_TICKS, 40 ticks) after the end of a frame first waits
+until that time has passed. When the pixel is deselected at the end of a frame, the column load
+pulls COL down by up to 1 V through Cc and the closed clamp, which holds VCLP and VREF low for about
+0.8 us, and S2 would store the low VREF on Cf. A read that starts later begins at once. The phase
+lengths are the localparams at the top of `rtl/sequencer.sv`, and the column bench reads them from
+there.
+
+| Phase | Ticks | Time |
+|---|---|---|
+| Frame preamble | 150 | 3 us |
+| Frame-transfer row | 100 | 2 us |
+| Settle after a frame, at most | 40 | 0.8 us |
+| Open, S1, S2, S3 | 2, 15, 20, 3 | 0.8 us |
+| Read row (reset, integrate, hold) | 15, 25, 20 | 1.2 us |
+| Binned pair (reset, two integrations, hold) | 15, 50, 20 | 1.7 us |
+| Close | 2 | 40 ns |
+
 ## Power-up
 
 The column starts without a clock. Hold the sequencer in reset while the supplies come up, so that
