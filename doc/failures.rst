@@ -75,6 +75,76 @@ also closes az and fb, so the OTA rests in unity gain on VREF with Cf shorted. T
 defined level in reset, where the start-up bench had found it on a rail. The reduced benches start
 each cell at 1.5 V with an initial condition, which holds only for the operating point.
 
+Operating point through the transient fallback
+----------------------------------------------
+
+The column and buffer benches reached their operating point only through ngspice's transient
+fallback, after gmin and source stepping had failed, which can leave the 26 cross-coupled level
+shifters metastable. With VREF at 2.0 V the column bench at tt stopped with "Transient op failed,
+timestep too small" and gave no figures. The cause was floating nodes. d_cosim holds every
+sequencer output at 0 until Icarus first runs, at the first time step, so at the operating point
+every switch and select of the column bench was open, whatever the sequencer's reset says. S, P,
+OUT, Cf's plates, Cint's bottom plate, G and MLINE then had no DC path, and the pixel's FD and
+photogate floated as well. In the buffer bench G, MLINE, FD and the photogate floated until the
+first row.
+
+The column bench now holds clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the
+sequencer's reset does, and starts FD at its reset level and the photogate empty. The buffer bench
+starts G, MLINE, FD and the photogate from initial conditions and selects its pixel from the start.
+With the pixel selected only at 10 ns, COL stepped by 2.2 V onto the still unclamped G of the
+reference copy, which then stored its first measured row 7 mV off and gave a clip error of 7.1 mV
+at tt. Every bench now converges by gmin stepping or directly at tt, with VREF, VOUT0 and VHOLD at
+nominal and 100 mV either side.
+
+Clock edges lost between ngspice and Icarus
+-------------------------------------------
+
+In the sign-off run at tt, frame-transfer rows that take 100 ticks (2000 ns) took 1998 to 2081 ns
+in the column bench, and read rows of 60 ticks (1200 ns) took 1199 to 1280 ns. At tt and 85 C the
+read ran past the end of the run, and the post found only 15 rows. The Icarus shim rounds the time
+of each input down to the sequencer's time unit of 10 ns, and the bench clock's edges lay exactly
+on that grid. An edge then landed a step early or on time at random, and a rising edge that landed
+in the same step as the falling edge before it was lost. A scratch copy of the sequencer that
+printed each rising edge counted 910 up to 18.2 us where ngspice gave 911, with rising edges one,
+three and four ticks apart.
+
+The bench clock now rises 5 ns past a grid line (d_osc init_phase of -90 degrees), which keeps the
+10 ns unit that the earlier time reversal needed. The column bench reads the tick table from
+`rtl/sequencer.sv`, places READ_START and the end of the run from it, and fails when any frame row
+or read row differs from its length by more than a quarter tick. In the column bench at tt every
+row is now within 1.8 ns of its length, which is the spread of the SPICE steps on which the
+outputs land.
+
+Dark level that depended on the idle time before a read
+--------------------------------------------------------
+
+The dark level of the column bench depended on how long the column had been idle before the read.
+In the sign-off run at tt the lost clock edges ended the frame about 0.37 us late, so the read
+began only about 0.1 us after it. When the pixel is deselected at the end of a frame, the 5 uA
+column load pulls COL from as high as its dark level of 2.13 V down to the clip level of 1.14 V in
+about 400 ns, at the 2.5 V/us that Cc allows. With the clamp closed that current flows out of VCLP, so VCLP falls by 134 mV and the
+replica PMOS draws the current from VREF, which sags by 5.2 mV through its 1 kOhm. VREF is back
+within 50 uV 665 ns after the frame and within 10 uV after 785 ns. A read that reaches S2 in that
+time stores the low VREF on Cf. nbias and pbias move by less than 1 mV, the dummy cell holds its
+level, and P, S and Cf's plates follow VREF.
+
+The column bench at tt, in scratch runs with an all-dark frame and the read sampled by the first
+clock edge after the idle time, gives these levels of the first row against VOUT0.
+
+| Idle after the frame | Full-resolution dark row | Binned dark pair |
+|---|---|---|
+| 0, without the wait | -3.20 mV | -6.00 mV |
+| 0.5 us, without the wait | +0.94 mV | +2.29 mV |
+| 1 us, without the wait | +0.94 mV | +2.30 mV |
+| 2 us, without the wait | +0.94 mV | +2.30 mV |
+| 0, 0.5, 1 or 2 us, with the wait | +0.94 mV | +2.30 mV |
+
+A read that starts less than SETTLE_TICKS (40 ticks, 0.8 us) after a frame now waits in the new
+SETTLE phase until that time has passed, and one that starts later begins at once. The offset and
+binning benches insert the same wait between their frame and their read. The dark levels that
+remain do not depend on the idle time. The binned pair sits 1.36 mV above the full-resolution row,
+in line with the az injection that enters once more in binning.
+
 Figures against the plan's budgets
 ----------------------------------
 
