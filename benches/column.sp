@@ -18,16 +18,19 @@ ibias vdda ibias 5u
 
 * Sequencer pins
 * Start with no pixel selected, so COL sits at 0 V before the frame
+* FRAME_START, READ_START and BIN come from benches/column_pattern.spice
 vreset_n reset_n_drive 0 pwl(0 0 100n 0 101n {vddd})
-vframe_start frame_start_drive 0 pwl(0 0 1u 0 1.001u {vddd} 1.04u {vddd} 1.041u 0)
-vread_start read_start_drive 0 pwl(0 0 36.5u 0 36.501u {vddd} 36.54u {vddd} 36.541u 0)
-vbin bin_drive 0 0
 vsuppress suppress_drive 0 {vddd}
-aclock 0 clock clock_model
-.model clock_model d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
 ainputs [reset_n_drive bin_drive suppress_drive frame_start_drive read_start_drive]
 + [reset_n bin suppress frame_start read_start] input_model
 .model input_model adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* Clock, 50 MHz, rising edges at 15 ns and every 20 ns after
+* Keep every edge a quarter period off the sequencer's 10 ns time grid. The Icarus shim rounds each
+* input's time down to that grid, so an edge right on a grid line lands a step early or on time at
+* random, and a rising edge that lands in the step of the falling edge before it is lost.
+aclock 0 clock clock_model
+.model clock_model d_osc cntl_array=[-1 1] freq_array=[50meg 50meg] init_phase=-90
 
 * Sequencer, compiled from rtl/sequencer.sv
 * Take the switch outputs inverted, so the kit inverters below restore them
@@ -38,11 +41,21 @@ asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write
 + pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d ] sequencer_model
 
 * Logic levels at VDDD, then kit inverters into the column
-aswitches [ clamp_d write_d ref_d fb_d flip_d az_d oclamp_d integ_d read_d sel0_d sel1_d sel2_d
-+ sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d
-+ sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n sel0_n sel1_n sel2_n
-+ sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n sel13_n sel14_n sel15_n
-+ sel16_n ] logic_model
+* Hold clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the sequencer's reset does.
+* d_cosim gives 0 on every output until Icarus first runs, at the first time step, so at the
+* operating point every switch would be open and S, P, OUT, G and MLINE would float.
+areset_clamp [clamp_d reset_n] clamp_reset reset_model
+areset_write [write_d reset_n] write_reset reset_model
+areset_ref [ref_d reset_n] ref_reset reset_model
+areset_fb [fb_d reset_n] fb_reset reset_model
+areset_az [az_d reset_n] az_reset reset_model
+areset_oclamp [oclamp_d reset_n] oclamp_reset reset_model
+.model reset_model d_and rise_delay=1p fall_delay=1p
+aswitches [ clamp_reset write_reset ref_reset fb_reset flip_d az_reset oclamp_reset integ_d read_d
++ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d
++ sel13_d sel14_d sel15_d sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n
++ sel0_n sel1_n sel2_n sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n
++ sel13_n sel14_n sel15_n sel16_n ] logic_model
 .model logic_model dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 xinv_clamp clamp clamp_n vddd 0 sg13g2_inv_1
 xinv_write write write_n vddd 0 sg13g2_inv_1
@@ -90,12 +103,14 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ r
 cbus bus 0 2p $ horizontal bus wire
 
 * Start every cell at mid range, because a cell behind its open select has no DC path
+* Start the pixel's FD at its reset level and its photogate empty, since both float until the frame
+.ic v(xpixel.fd)={vdd} v(xpixel.photogate)=0
 .ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5 v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5 v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5 v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5 v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5 v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
-save bus row_valid pixel_transfer signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+save bus row_valid pixel_transfer pixel_select az signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
-tran 2n 57u
+tran 2n $&t_stop
 
 * Power of every supply and reference
 meas tran vdda_current avg i(vdda)
@@ -109,12 +124,12 @@ let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref
 echo "power_uw = $&power"
 
 * Lowest G, in the saturated row too
-meas tran g_min min v(xcolumn.xbuffer.g) from=4u to=36u
+meas tran g_min min v(xcolumn.xbuffer.g) from=$&t_frame_rows to=$&t_frame_end
 echo "g_min_v = $&g_min"
 
 * Waveforms for benches/column_post.py
 let select = v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15)
-wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select
+wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select v(pixel_select) v(az)
 .endc
 
 .end
