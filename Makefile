@@ -4,8 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 SIGNAL_FULL_SCALE ?= 1.0
+PYTHON_EXE ?= python3
+JOBS ?= 2
 
-.PHONY: all rtl pattern tests column bench signoff check clean
+.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table clean
 
 all: rtl
 
@@ -16,6 +18,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Drawn core, from its klayout.db script
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.py
+	mkdir -p build/gds
+	klayout -zz -r layout/integrator.py
+
+# Layout picture for the README, committed with its generator
+picture: build/gds/integrator.gds
+	$(PYTHON_EXE) layout/render.py
+
 # Column bench stimulus, committed with its generator
 pattern:
 	$(PYTHON) benches/pattern.py benches/column_pattern.spice $(SIGNAL_FULL_SCALE)
@@ -24,20 +40,36 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner while designing
-column: rtl
+column: rtl gds
 	$(SIGNOFF) sim signoff/column.toml column --corner $(CORNER)
 
-bench: rtl
+bench: rtl gds
 	$(SIGNOFF) sim signoff/column.toml $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl gds
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/column.toml
 
 # What CI runs
-check: rtl tests
+# Run both configurations, and fail if either fails
+check: rtl gds tests
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/column.toml
+	@status=0; \
+	echo "== sign-off of the drawn core"; $(SIGNOFF) run signoff/core.toml || status=1; \
+	echo "== sign-off of the column"; $(SIGNOFF) run signoff/column.toml || status=1; \
+	exit $$status
+
+# Runs outside CI, recorded in doc/corners.rst
+crossings: rtl gds
+	$(PYTHON) benches/crossings.py crossings --jobs $(JOBS)
+
+mismatch: rtl gds
+	$(PYTHON) benches/crossings.py mismatch --jobs $(JOBS)
+
+# Tables of doc/corners.rst from the last two runs
+corners-table:
+	$(PYTHON) benches/crossings.py rst
 
 clean:
 	rm -rf build

@@ -157,6 +157,8 @@ foreach phase 1 2 3
   meas ac crossover_deg find t_deg when t_db=0 cross=last
   meas ac loop_gain_1hz_db find t_db at=1
   let pm = 180 + crossover_deg
+* fold into one turn, because cph can start a turn away when the low-frequency phase sits at 180
+  let pm = pm - 360*(pm gt 180) + 360*(pm le -180)
   let ugf_mhz = crossover_hz/1e6
   echo "pm_$name = $&pm"
   echo "ugf_{$name}_mhz = $&ugf_mhz"

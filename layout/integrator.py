@@ -1,0 +1,601 @@
+# Column integrator layout
+
+import os
+import klayout.db as db
+
+# Device table: model, drain, gate, source, total W, L, fingers drawn
+# Fingers are equal PCells in parallel, so W / fingers is the drawn finger width.
+DEVICES = {
+    # OTA bias
+    "reference": ("n", "nbias", "nbias", "vssa", 10, 4, 5),
+    "reference_top": ("n", "ibias", "ibias", "nbias", 10, 1, 5),
+    "pbias_diode": ("p", "pbias", "pbias", "vdda", 4, 4, 1),
+    "pbias_sink": ("n", "pbias_sink", "nbias", "vssa", 2, 4, 1),
+    "pbias_cascode": ("n", "pbias", "ibias", "pbias_sink", 2, 1, 1),
+    "pcasc_diode": ("p", "pcasc", "pcasc", "pcasc_source", 16, 1, 4),
+    "pcasc_sink": ("n", "pcasc_sink", "nbias", "vssa", 4, 4, 2),
+    "pcasc_cascode": ("n", "pcasc", "ibias", "pcasc_sink", 4, 1, 2),
+    "tail": ("n", "tail", "nbias", "vssa", 88, 4, 44),
+    # OTA signal path
+    "input_p": ("n", "fold_l", "p", "tail", 72, 1.2, 8),
+    "input_n": ("n", "fold_r", "inn", "tail", 72, 1.2, 8),
+    "source_l": ("p", "fold_l", "pbias", "vdda", 128, 4, 32),
+    "source_r": ("p", "fold_r", "pbias", "vdda", 128, 4, 32),
+    "cascode_pl": ("p", "mirror_top", "pcasc", "fold_l", 80, 1, 8),
+    "cascode_pr": ("p", "out", "pcasc", "fold_r", 80, 1, 8),
+    "cascode_nl": ("n", "mirror_gate", "mirror_top", "mirror_l", 20, 1, 4),
+    "cascode_nr": ("n", "out", "mirror_top", "mirror_r", 20, 1, 4),
+    "mirror_l": ("n", "mirror_l", "mirror_gate", "vssa", 20, 2, 4),
+    "mirror_r": ("n", "mirror_r", "mirror_gate", "vssa", 20, 2, 4),
+    # switches, NMOS and PMOS of each pair
+    "ref_n": ("n", "vref", "ref", "p", 1, 0.45, 1),
+    "ref_p": ("p", "vref", "ref_b", "p", 2, 0.45, 1),
+    "read_n": ("n", "mline", "read", "s", 2, 0.45, 1),
+    "read_p": ("p", "mline", "read_b", "s", 8, 0.45, 2),
+    "fb_s_n": ("n", "x", "fb", "s", 1, 0.45, 1),
+    "fb_s_p": ("p", "x", "fb_b", "s", 2, 0.45, 1),
+    "fb_out_n": ("n", "y", "fb", "out", 1, 0.45, 1),
+    "fb_out_p": ("p", "y", "fb_b", "out", 2, 0.45, 1),
+    "flip_p_n": ("n", "x", "flip", "p", 1, 0.45, 1),
+    "flip_p_p": ("p", "x", "flip_b", "p", 2, 0.45, 1),
+    "flip_vref_n": ("n", "y", "flip", "vref", 1, 0.45, 1),
+    "flip_vref_p": ("p", "y", "flip_b", "vref", 2, 0.45, 1),
+    "oclamp_n": ("n", "bus", "oclamp", "vout0", 2, 0.45, 1),
+    "oclamp_p": ("p", "bus", "oclamp_b", "vout0", 4, 0.45, 1),
+    "integ_n": ("n", "bus", "integ", "out", 6, 0.45, 2),
+    "integ_p": ("p", "bus", "integ_b", "out", 16, 0.45, 4),
+    "az_n": ("n", "out", "az", "s", 2, 0.45, 1),
+    "az_p": ("p", "out", "az_b", "s", 6, 0.45, 2),
+}
+
+# Resistors: ends, W, L, straight segments in series
+RESISTORS = {
+    "pcasc_res": ("vdda", "pcasc_source", 0.5, 270, 18),
+    "mirror_res": ("mirror_top", "mirror_gate", 1, 96, 6),
+}
+
+# Capacitors: top plate, bottom plate, W, L, units in parallel
+CAPACITORS = {
+    "cint": ("s", "bus", 36.5, 36.5, 2),
+    "cf": ("x", "y", 36.5, 36.5, 2),
+}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+GRID = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("integrator")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+placed = {name: 0 for name in DEVICES}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.shapes(index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+
+def pcell(name, x, y, mirror=False, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: (f"{value:g}u" if key in ("w", "l") else value) for key, value in params.items()})
+    trans = db.DTrans(snap(x), snap(y)) * (db.DTrans.M90 if mirror else db.DTrans.R0)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def via(x, y, low, high, ends=True):
+    """Cuts from metal low up to metal high at (x, y), with pads between; ends draws pads on low and high too."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last):
+        cut = 0.42 if CUTS[level] == "topvia1" else 0.19
+        rect(CUTS[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+    for level in range(first, last + 1):
+        if level in (first, last) and not ends:
+            continue
+        metal = METALS[level]
+        half = {"m1": 0.2, "m5": 0.31 if last == 5 else 0.2, "tm1": 0.82}.get(metal, 0.2)
+        rect(metal, x - half, y - half, x + half, y + half)
+
+
+def wire(layer, x0, y0, x1, y1, width):
+    """A straight wire from one point to another, widened to width across its run."""
+    half = width / 2
+    if abs(y1 - y0) < 1e-6:
+        rect(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    else:
+        rect(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+
+
+def label(net, metal, x, y):
+    """A port: its name on the metal's label layer, over a small pin shape inside the metal."""
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 2)).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+    top.shapes(layout.layer(number, 25)).insert(db.DText(net, snap(x), snap(y)))
+
+
+# M2 segments, one per net and height in a row, drawn at the end so that lanes can stretch them
+segments = {}
+lanes = []
+
+
+def segment(key, net, x0, x1, yc, height=0.26):
+    found = segments.setdefault((key, net, snap(yc)), [x0, x1, yc, height, net])
+    found[0], found[1] = min(found[0], x0), max(found[1], x1)
+
+
+def lane(net, x, keys, lines=(), width=0.3):
+    """A vertical M3 wire at x joining the net's M2 segments of the rows named in keys, and its M4 lines at the heights given."""
+    ys = list(lines)
+    for key in keys:
+        hits = [value for (row, name, _), value in segments.items() if row == key and name == net]
+        if not hits:
+            raise ValueError(f"no segment of {net} in {key}")
+        for found in hits:
+            found[0], found[1] = min(found[0], x - 0.2), max(found[1], x + 0.2)
+            via(x, found[2], "m2", "m3", ends=False)
+            ys.append(found[2])
+    for height in lines:
+        via(x, height, "m3", "m4", ends=False)
+        reach.setdefault(net, []).append(x)
+    rect("m3", x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+    lanes.append((x, min(ys), max(ys), net))
+    return min(ys), max(ys)
+
+
+# M4 lines, one height each, from the left edge where a port has its pin
+lines = {}
+reach = {}
+
+
+def line(net, height, x0, x1):
+    lines.setdefault(net, []).append((x0, x1, height))
+    rect("m4", x0, height - 0.15, x1, height + 0.15)
+
+
+def chain(key, x, y, kind, fingers, start, bars, tracks, rails=None):
+    """A row of single-finger PCells that share diffusions, from x, activ bottom at y.
+
+    fingers names a device or "dummy" (gate, drain and source on the diffusion beside it) for each gate;
+    start is the net of the leftmost diffusion. bars gives each gate net its side, "top" or "bottom".
+    tracks gives each diffusion net the height of its M2 track above y. rails gives nets whose
+    strips run in Metal1 to the height given, a tap's rail.
+    """
+    real = [name for name in fingers if name != "dummy"]
+    width, length = [DEVICES[name][4] / DEVICES[name][6] for name in real], [DEVICES[name][5] for name in real]
+    assert len(set(width)) == 1 and len(set(length)) == 1, f"{key}: one finger size a chain"
+    width, length = width[0], length[0]
+    pitch = length + 0.38
+    nets, gates = [start], []
+    for name in fingers:
+        if name == "dummy":
+            gates.append("dummy")
+            nets.append(nets[-1])
+            continue
+        model, drain, gate, source, *_ = DEVICES[name]
+        assert model == kind, f"{name} is not {kind}"
+        assert nets[-1] in (drain, source), f"{key}: {name} can't share the diffusion {nets[-1]}"
+        nets.append(source if nets[-1] == drain else drain)
+        gates.append(gate)
+        placed[name] += 1
+    for at, gate in enumerate(gates):
+        pcell("nmosHV" if kind == "n" else "pmosHV", x + at * pitch, y, w=width, l=length, ng=1)
+    strips = [x + at * pitch + 0.15 for at in range(len(nets))]
+
+    # diffusion tracks
+    for at, net in enumerate(nets):
+        if rails and net in rails:
+            reach = rails[net]
+            rect("m1", strips[at] - 0.08, min(y + 0.1, reach), strips[at] + 0.08, max(y + width - 0.1, reach))
+            continue
+        height = tracks[net]
+        assert 0.145 <= height <= width - 0.145, f"{key}: track of {net} outside the activ"
+        rect("m1", strips[at] - 0.145, y + height - 0.145, strips[at] + 0.145, y + height + 0.145)
+        via(strips[at], y + height, "m1", "m2", ends=False)
+        segment(key, net, strips[at] - 0.2, strips[at] + 0.2, y + height)
+
+    # gate bars, poly stubs to a bar above or below the activ, contacted along its length
+    for net in dict.fromkeys(gate for gate in gates if gate != "dummy"):
+        side = bars[net]
+        sign, edge = (1, y + width) if side == "top" else (-1, y)
+        spans = [(x + at * pitch + 0.34, x + at * pitch + 0.34 + length) for at, gate in enumerate(gates) if gate == net]
+        left, right = spans[0][0], spans[-1][1]
+        for x0, x1 in spans:
+            rect("poly", x0, edge, x1, edge + sign * 0.8)
+            via((x0 + x1) / 2, edge + sign * 0.6, "m1", "m2", ends=False)
+        rect("poly", left, edge + sign * 0.4, right, edge + sign * 0.8)
+        count = int((right - left - 0.14 + 0.18) / 0.34)
+        first = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+        for at in range(count):
+            rect("cont", first + at * 0.34, edge + sign * 0.52, first + at * 0.34 + 0.16, edge + sign * 0.68)
+        rect("m1", left, edge + sign * 0.47, right, edge + sign * 0.73)
+        segment(key, net, left, right, edge + sign * 0.6)
+
+    # dummies, gate tied to the outer diffusion through a contact of their own above the activ
+    for at, gate in enumerate(gates):
+        if gate != "dummy":
+            continue
+        assert at in (0, len(gates) - 1), f"{key}: a dummy sits at an end"
+        centre = x + at * pitch + 0.34 + length / 2
+        outer = strips[0] if at == 0 else strips[-1]
+        rect("poly", centre - length / 2, y + width, centre + length / 2, y + width + 0.8)
+        rect("cont", centre - 0.08, y + width + 0.52, centre + 0.08, y + width + 0.68)
+        rect("m1", min(outer - 0.08, centre - 0.13), y + width + 0.47, max(outer + 0.08, centre + 0.13), y + width + 0.73)
+        if not (rails and nets[0 if at == 0 else -1] in rails and rails[nets[0 if at == 0 else -1]] > y):
+            rect("m1", outer - 0.08, y + width - 0.2, outer + 0.08, y + width + 0.73)
+    return {"left": x, "right": x + len(gates) * pitch + 0.3, "strips": strips, "nets": nets, "width": width}
+
+
+def chain_width(fingers, length):
+    return len(fingers) * (length + 0.38) + 0.3
+
+
+def tap(key, net, x0, x1, y0):
+    """A substrate or well tie strip 1 um tall, with an M2 rail on it."""
+    pcell("ptap1" if net == "vssa" else "ntap1", x0, y0, w=x1 - x0, l=1)
+    count = int((x1 - x0 - 0.8) / 0.6)
+    for at in range(count + 1):
+        via(x0 + 0.4 + at * (x1 - x0 - 0.8) / max(count, 1), y0 + 0.5, "m1", "m2", ends=False)
+    segment(key, net, x0 + 0.15, x1 - 0.15, y0 + 0.5, 0.8)
+
+
+def resistor(name, x, y):
+    """Straight rppd segments side by side, joined end to end in Metal1, both ends at the bottom."""
+    first, last, width, length, count = RESISTORS[name]
+    piece, pitch = length / count, width + 0.32
+    for at in range(count):
+        pcell("rppd", x + at * pitch, y, w=width, l=piece, b="0")
+    for at in range(count - 1):
+        high = at % 2 == 0
+        y0 = y + piece + 0.13 if high else y - 0.43
+        rect("m1", x + at * pitch + 0.02, y0, x + (at + 1) * pitch + width - 0.02, y0 + 0.3)
+    ends = {}
+    for at, net in ((0, first), (count - 1, last)):
+        centre = x + at * pitch + width / 2
+        via(centre, y - 0.28, "m1", "m2", ends=False)
+        segment(name, net, centre - 0.2, centre + 0.2, y - 0.28, 0.28)
+        ends[net] = centre
+    return ends
+
+
+def checked(lanes):
+    """Stop on M2 segments or M3 lanes of different nets that would touch or sit closer than the spacing."""
+    items = list(segments.values())
+    for at, (x0, x1, yc, height, net) in enumerate(items):
+        for u0, u1, vc, other_height, other in items[at + 1:]:
+            if net != other and x0 < u1 + 0.21 and u0 < x1 + 0.21 and abs(yc - vc) < (height + other_height) / 2 + 0.21 - 1e-6:
+                raise ValueError(f"M2 of {net} ({x0:.2f}..{x1:.2f} at {yc:.2f}) meets {other} ({u0:.2f}..{u1:.2f} at {vc:.2f})")
+    flat = [(x0, x1, height, net) for net, found in lines.items() for x0, x1, height in found]
+    for at, (x0, x1, height, net) in enumerate(flat):
+        for u0, u1, other_height, other in flat[at + 1:]:
+            if net != other and x0 < u1 + 0.21 and u0 < x1 + 0.21 and abs(height - other_height) < 0.51 - 1e-6:
+                raise ValueError(f"M4 line of {net} at {height:.2f} meets {other} at {other_height:.2f}")
+    for at, (x, y0, y1, net) in enumerate(lanes):
+        for u, v0, v1, other in lanes[at + 1:]:
+            if net != other and abs(x - u) < 0.55 and y0 < v1 + 0.3 and v0 < y1 + 0.3:
+                raise ValueError(f"M3 lane of {net} at {x:.2f} meets {other} at {u:.2f}")
+
+
+# Floorplan, bottom up: bias bank, input pair and NMOS mirror, PMOS cascodes, folding sources,
+# switches, capacitors. Rows are stacked at a pitch of their width plus 2.45 um, which leaves room
+# for a gate bar on top and a 1 um tie strip between rows.
+ROW = 2.45
+bank_x = 2.0
+
+# NMOS bias bank, every gate on nbias, l = 4 um
+# tail fingers surround the reference in rows b and c, so that the 44 to 5 ratio sees one gradient
+bank_rows = {
+    "bank_a": (["dummy", "pbias_sink"] + ["tail"] * 12 + ["dummy"], "pbias_sink"),
+    "bank_b": (["dummy"] + ["tail"] * 6 + ["reference"] * 2 + ["tail"] * 5 + ["dummy"], "vssa"),
+    "bank_c": (["dummy"] + ["tail"] * 6 + ["reference"] * 2 + ["tail"] * 4 + ["reference", "dummy"], "vssa"),
+    "bank_d": (["dummy"] + ["pcasc_sink"] * 2 + ["tail"] * 11 + ["dummy"], "vssa"),
+}
+y = 0.5
+tap("tap_0", "vssa", bank_x - 0.3, bank_x + 66.3, y)
+bank = {}
+for key, (fingers, start) in bank_rows.items():
+    y += 1.5
+    bank[key] = chain(key, bank_x, y, "n", fingers, start, {"nbias": "top"},
+                      {"tail": 1.22, "nbias": 0.74, "pbias_sink": 0.74, "pcasc_sink": 0.74}, rails={"vssa": y - 0.6})
+    y += 2 + 0.95
+    tap(f"tap_{key}", "vssa", bank_x - 0.3, bank_x + 66.3, y)
+
+# ibias row, l = 1 um: each cascode sits over the sink it cascodes, so that their joins run straight up
+y += 1.5
+row_e = y
+sink_x = bank["bank_a"]["strips"][1]
+chain("row_e", sink_x - 0.15, y, "n", ["pbias_cascode"], "pbias_sink", {"ibias": "top"}, {"pbias_sink": 0.74, "pbias": 1.22})
+casc_sink_x = bank["bank_d"]["strips"][2]
+chain("row_e", casc_sink_x - 0.15, y, "n", ["pcasc_cascode"] * 2, "pcasc_sink", {"ibias": "top"}, {"pcasc_sink": 0.74, "pcasc": 1.22})
+nbias_x = bank["bank_b"]["strips"][8]
+reference_top = chain("row_e", nbias_x - 0.15 - 3 * 1.38, y, "n", ["reference_top"] * 5, "ibias", {"ibias": "top"},
+                      {"ibias": 1.22, "nbias": 0.74})
+y += 2 + 0.95
+tap("tap_e", "vssa", bank_x - 0.3, bank_x + 66.3, y)
+
+# bias joins
+lane("pbias_sink", sink_x, ["bank_a", "row_e"])
+lane("pcasc_sink", casc_sink_x, ["bank_d", "row_e"])
+lane("nbias", nbias_x, ["bank_a", "bank_b", "bank_c", "bank_d", "row_e"])
+lane("ibias", reference_top["strips"][4], ["row_e"])
+
+# Middle band: input pair on the left under the folding nodes, NMOS mirror and its cascodes on the right
+y += 1.5
+middle = y
+
+# input pair, l = 1.2 um, units of two fingers about a shared drain in the order ABBA ABBA
+# dummies at both ends, shorted to tail; raised so that its lower gate bar clears the tie
+pair = ["input_p"] * 2 + ["input_n"] * 4 + ["input_p"] * 4 + ["input_n"] * 4 + ["input_p"] * 2
+input_pair = chain("input", 8.0, y + 0.45, "n", ["dummy"] + pair + ["dummy"], "tail", {"p": "top", "inn": "bottom"},
+                   {"tail": 1.5, "fold_l": 4.0, "fold_r": 6.5})
+
+# NMOS mirror, l = 2 um, LL RR RR LL between shorted dummies, sources down to the tie below
+mirror_x = 44.0
+mirror = chain("mirror", mirror_x, y, "n", ["dummy"] + ["mirror_l"] * 2 + ["mirror_r"] * 4 + ["mirror_l"] * 2 + ["dummy"], "vssa",
+               {"mirror_gate": "top"}, {"mirror_l": 1.0, "mirror_r": 2.0}, rails={"vssa": y - 0.6})
+
+# NMOS cascodes, each unit over the mirror unit that it cascodes, gate bar facing the mirror's
+y_cascode = y + 5 + 1.85
+
+
+def centred(centre, fingers, length):
+    """The x at which a chain starts so that its real fingers centre on centre."""
+    pitch, first = length + 0.38, next(at for at, name in enumerate(fingers) if name != "dummy")
+    real = sum(name != "dummy" for name in fingers)
+    return centre - (first * pitch + 0.34 + (real * pitch - 0.38) / 2)
+
+
+def span_centre(row, first, last, pitch, length):
+    return row + (first * pitch + 0.34 + last * pitch + 0.34 + length) / 2
+
+
+cascode_tracks = {"mirror_l": 1.0, "mirror_gate": 2.0, "mirror_r": 3.0, "out": 4.0}
+cascode_units = [(["dummy", "cascode_nl", "cascode_nl"], "mirror_l", 1, 2),
+                 (["cascode_nr"] * 4, "mirror_r", 3, 6),
+                 (["cascode_nl", "cascode_nl", "dummy"], "mirror_l", 7, 8)]
+for fingers, start, first, last in cascode_units:
+    chain("cascode", centred(span_centre(mirror_x, first, last, 2.38, 2), fingers, 1), y_cascode, "n", fingers, start,
+          {"mirror_top": "bottom"}, cascode_tracks)
+
+# resistors beside the mirror, out of every well
+pcasc_res = resistor("pcasc_res", 70.0, y)
+mirror_res = resistor("mirror_res", 86.0, y)
+
+# PMOS cascodes, l = 1 um, units of two fingers in the order A BB AA BB A, dummies shorted to fold_l
+# the pcasc diode shares their gate bar, top-aligned with them
+y = 35.5
+pmos_cascode = y
+cascode_chains = [["dummy", "cascode_pl", "cascode_pl"], ["cascode_pr"] * 4, ["cascode_pl"] * 4, ["cascode_pr"] * 4,
+                  ["cascode_pl", "cascode_pl", "dummy"]]
+x = input_pair["left"]
+cascodes = []
+for fingers in cascode_chains:
+    start = "fold_l" if "cascode_pl" in fingers else "fold_r"
+    cascodes.append(chain("pcascode", x, y, "p", fingers, start, {"pcasc": "top"},
+                          {"fold_l": 1.0, "fold_r": 2.5, "mirror_top": 4.0, "out": 5.5}))
+    x = cascodes[-1]["right"] + 0.7
+pcasc_diode = chain("pcascode", x + 0.4, y + 6, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
+                    {"pcasc_source": 1.0, "pcasc": 2.5})
+y += 10 + 0.95
+tap("tap_pcascode", "vdda", 5.7, 89.6, y)
+rect("nwell", 7.0, pmos_cascode - 0.7, pcasc_diode["right"] + 0.7, y + 1.7)
+
+# folding sources, l = 4 um, four rows of eight two-finger units, L and R swapped row by row
+# so that each side's centroid is the array's; the pbias diode closes the first row
+units = {"L": ["source_l"] * 2, "R": ["source_r"] * 2}
+source_rows = ["LRRLLRRL", "RLLRRLLR", "LRRLLRRL", "RLLRRLLR"]
+sources = {}
+for at, order in enumerate(source_rows):
+    y += 1.5
+    fingers = ["dummy"] + [name for letter in order for name in units[letter]] + (["pbias_diode"] if at == 0 else []) + ["dummy"]
+    key = f"source_{at}"
+    sources[key] = chain(key, 6.0, y, "p", fingers, "vdda", {"pbias": "top"}, {"fold_l": 1.0, "fold_r": 2.0, "pbias": 3.0},
+                         rails={"vdda": y - 0.6})
+    y += 4 + 0.95
+    tap(f"tap_{key}", "vdda", 5.7, 89.6, y)
+rect("nwell", 5.0, pmos_cascode + 10.95 - 0.7, 90.6, y + 1.7)
+ota_top = y + 1
+
+# OTA joins, each a vertical M3 lane over the rows that it joins
+strips = input_pair["strips"]
+for at in (5, 13):
+    lane("tail", strips[at], ["bank_a", "bank_b", "bank_c", "bank_d", "input"])
+source_keys = list(sources)
+for at in (2, 16):
+    lane("fold_l", strips[at], ["input", "pcascode", *source_keys])
+for at in (6, 12):
+    lane("fold_r", strips[at], ["input", "pcascode", *source_keys])
+lane("pbias", 7.76, ["row_e", *source_keys])
+lane("pcasc", casc_sink_x + 1.38, ["row_e", "pcascode"])
+out_x = cascodes[3]["strips"][3]
+lane("out", out_x, ["cascode", "pcascode"])
+lane("mirror_top", 47.0, ["cascode", "pcascode"])
+lane("mirror_top", mirror_res["mirror_top"], ["cascode", "mirror_res"])
+mirror_strips = [one for one in range(len(cascode_units))]
+lane("mirror_l", 50.29, ["cascode", "mirror"])
+lane("mirror_l", 61.81, ["cascode", "mirror"])
+lane("mirror_r", 56.05, ["cascode", "mirror"])
+lane("mirror_gate", 63.19, ["cascode", "mirror"])
+lane("mirror_gate", mirror_res["mirror_gate"], ["mirror", "mirror_res"])
+lane("pcasc_source", pcasc_res["pcasc_source"], ["pcascode", "pcasc_res"])
+lane("vdda", pcasc_res["vdda"], ["tap_pcascode", "pcasc_res"])
+lane("vdda", 6.3, ["tap_pcascode", *[f"tap_{key}" for key in source_keys]])
+lane("vssa", 2.3, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
+lane("vssa", 67.7, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
+
+
+# Switch band
+# Each switch is a column, PMOS below in the OTA's well, NMOS above. Columns of the S side sit left of
+# the centre line, their P-side twins mirrored right of it, and fb_s and flip_p share the lane of X on it.
+# The gate of each device runs up or down its column's centre to an M4 line that leaves at the left edge.
+switch_p = y + 1.5
+switch_n = switch_p + 5.85
+centre = 52.0
+gate_height = {}
+for at, net in enumerate(["ref_b", "read_b", "fb_b", "flip_b", "az_b", "oclamp_b", "integ_b"]):
+    gate_height[net] = switch_p + 0.4 + 0.6 * at
+for at, net in enumerate(["ref", "read", "fb", "flip", "az", "oclamp", "integ"]):
+    gate_height[net] = switch_n + 0.3 + 0.6 * at
+net_height = {net: switch_n + 4.7 + 0.6 * at for at, net in enumerate(["vout0", "mline", "vref", "y", "x", "p", "s", "inn", "out", "bus"])}
+
+
+def switch_column(name, x, outer, inner, right):
+    """One switch pair centred on x, its outer net on the far side of the centre line; returns its lanes' x."""
+    columns = []
+    for kind, y0 in (("p", None), ("n", switch_n)):
+        device = f"{name}_{kind}"
+        count, width = DEVICES[device][6], DEVICES[device][4] / DEVICES[device][6]
+        size = chain_width([device] * count, 0.45)
+        if kind == "p":
+            y0, tracks = switch_p + 4 - width, {outer: width - 1.5, inner: width - 0.5}
+        else:
+            tracks = {outer: 0.26, inner: 0.74}
+        gate = DEVICES[device][2]
+        chain(f"{name}_{kind}", x - size / 2, y0, kind, [device] * count, inner if right else outer,
+              {gate: "top" if kind == "p" else "bottom"}, tracks)
+        columns.append(size)
+        bar = switch_p + 4.6 if kind == "p" else switch_n - 0.6
+        via(x, bar, "m2", "m3", ends=False)
+        via(x, gate_height[gate], "m3", "m4", ends=False)
+        rect("m3", x - 0.15, min(bar, gate_height[gate]) - 0.2, x + 0.15, max(bar, gate_height[gate]) + 0.2)
+        line(gate, gate_height[gate], 0.3, x + 0.3)
+    half = max(columns) / 2 + 0.55
+    sides = (x + half, x - half) if right else (x - half, x + half)
+    for net, at in zip((outer, inner), sides):
+        lane(net, at, [f"{name}_p", f"{name}_n"], lines=[net_height[net]])
+    return sides
+
+
+# pairs from the centre out: the left one on S or its side, the right one its P-side twin
+pairs = [("fb_s", "s", "x", "flip_p", "p", "x"), ("read", "mline", "s", "ref", "vref", "p"),
+         ("az", "out", "s", "oclamp", "vout0", "bus"), ("fb_out", "out", "y", "flip_vref", "vref", "y"),
+         ("integ", "bus", "out", None, None, None)]
+inner_lane = centre
+span = {}
+for left, left_outer, left_inner, right, right_outer, right_inner in pairs:
+    widths = [chain_width([f"{name}_{kind}"] * DEVICES[f"{name}_{kind}"][6], 0.45) for name in (left, right) if name for kind in "pn"]
+    offset = centre - inner_lane + max(widths) / 2 + 0.55
+    outer_lane, _ = switch_column(left, centre - offset, left_outer, left_inner, False)
+    if right:
+        switch_column(right, centre + offset, right_outer, right_inner, True)
+    inner_lane = outer_lane - 0.8
+    span[left] = centre - offset
+rect("nwell", 5.0, switch_p - 1.5, 90.6, switch_p + 4.7)
+tap("tap_switch", "vssa", 1.7, 92.2, switch_n + 3.5)
+lane("vssa", 2.3, ["tap_e", "tap_switch"])
+
+# OTA input and output up to their lines
+lane("p", 20.5, ["input"], lines=[net_height["p"]])
+lane("inn", 23.5, ["input"], lines=[net_height["inn"]])
+rect("m3", out_x - 0.15, y_cascode + 3.8, out_x + 0.15, net_height["out"] + 0.2)
+via(out_x, net_height["out"], "m3", "m4", ends=False)
+lanes.append((out_x, y_cascode + 4, net_height["out"], "out"))
+
+# Capacitors: Cint and Cf as two equal units each, in one row in the order A BB A, one orientation,
+# between narrow dummies with both plates on vssa. Each unit drops its plates to the lines below,
+# a top plate through TopMetal1 and TopVia1, a bottom plate straight down in Metal5.
+cap_y = switch_n + 12.0
+gap = 2.0
+order = ["dummy", "cint", "cf", "cf", "cint", "dummy"]
+cap_x, x = {}, 2.5
+for at, name in enumerate(order):
+    if name == "dummy":
+        size = 4.0
+    else:
+        first, second, width, length, count = CAPACITORS[name]
+        size = width / count
+    plate = pcell("cmim", x, cap_y, w=size, l=CAPACITORS["cint"][3]).dbbox_per_layer(index["tm1"])
+    cap_x[at] = (x, x + size, x + plate.left, x + plate.right)
+    x += size + gap
+height = CAPACITORS["cint"][3]
+
+
+def top_plate(x, net):
+    """A TopMetal1 tab under a unit, down through TopVia1 to Metal5 at cap_y - 1.3."""
+    rect("tm1", x - 0.82, cap_y - 1.95, x + 0.82, cap_y + 0.5)
+    via(x, cap_y - 1.3, "m5", "tm1", ends=False)
+    rect("m5", x - 0.31, cap_y - 1.61, x + 0.31, cap_y - 0.99)
+
+
+def drop(x, net, low, width=0.62):
+    """Metal5 from low up to the plates, with Via4 onto the net's M4 line."""
+    rect("m5", x - width / 2, net_height[net] - 0.3, x + width / 2, low)
+    for offset in (-0.25, 0.25) if width > 0.9 else (0,):
+        via(x + offset, net_height[net], "m4", "m5", ends=False)
+    reach.setdefault(net, []).append(x)
+
+
+for at in (1, 4):
+    left, right, *_ = cap_x[at]
+    inward = 1 if at == 1 else -1
+    middle = (left + right) / 2
+    top_plate(middle + inward * 4, "s")
+    drop(middle + inward * 4, "s", cap_y - 1.3)
+    drop(middle - inward * 4, "bus", cap_y - 0.3, 1.0)
+
+# Cf's two units joined plate to plate across their gap
+# the kit draws a large unit's TopMetal1 inside its MIM, so the strap starts on that plate
+left, right = cap_x[2][1], cap_x[3][0]
+rect("tm1", cap_x[2][3] - 0.5, cap_y - 1.95, cap_x[3][2] + 0.5, cap_y + height)
+rect("m5", left + 0.6, cap_y - 0.6, right - 0.6, cap_y + height + 0.6)
+middle = (left + right) / 2
+top_plate(middle, "x")
+drop(middle, "x", cap_y - 1.3)
+for offset in (-4, 4):
+    drop(middle + offset, "y", cap_y - 0.3, 1.0)
+
+# dummies, both plates tied to vssa and down to the switch row's tie
+for at, x in ((0, 4.5), (5, 91.5)):
+    top_plate(x, "vssa")
+    rect("m5", x - 0.31, cap_y - 1.3, x + 0.31, cap_y)
+    via(x, cap_y - 1.3, "m3", "m5")
+    via(x, switch_n + 4.0, "m2", "m3", ends=False)
+    rect("m3", x - 0.15, switch_n + 3.8, x + 0.15, cap_y - 1.1)
+    lanes.append((x, switch_n + 4.0, cap_y - 1.3, "vssa"))
+
+# M4 lines of the switch nets, ports from the left edge
+ports = ["s", "inn", "p", "out", "bus", "mline", "vref", "vout0"]
+for net, found in reach.items():
+    if net in net_height:
+        line(net, net_height[net], 0.3 if net in ports else min(found) - 0.6, max(found) + 0.6)
+for net in ports:
+    label(net, "m4", 0.6, net_height[net])
+for net, height in gate_height.items():
+    label(net, "m4", 0.6, height)
+
+# bias and supply ports on their lanes and rails
+label("ibias", "m3", reference_top["strips"][4], row_e + 1.22)
+label("nbias", "m3", nbias_x, row_e + 0.74)
+label("pbias", "m3", 7.76, row_e + 1.22)
+label("vdda", "m2", 3.0 + 5.7, ota_top - 0.5)
+label("vssa", "m2", 3.0, 1.0)
+
+def finish():
+    for found in segments.values():
+        if found[1] - found[0] < 0.6:
+            middle = (found[0] + found[1]) / 2
+            found[0], found[1] = middle - 0.3, middle + 0.3
+    checked(lanes)
+    for x0, x1, yc, height, net in segments.values():
+        rect("m2", x0, yc - height / 2, x1, yc + height / 2)
+    active = db.Region(top.begin_shapes_rec(index["activ"]))
+    rect("tgo", *[value * layout.dbu for value in (active.bbox().left - 600, active.bbox().bottom - 600,
+                                                   active.bbox().right + 600, active.bbox().top + 600)])
+    for name, count in placed.items():
+        assert count in (0, DEVICES[name][6]), f"{name} has {count} fingers drawn, the table says {DEVICES[name][6]}"
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/integrator.gds")
+    print("wrote build/gds/integrator.gds,", f"{top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+
+finish()
