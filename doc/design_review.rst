@@ -46,7 +46,7 @@ Findings of the plan review
      - Serious
      - INL is taken against the least-squares line, and the end-point figure is printed beside it.
        The pixel model keeps its follower high and uses a drain-side select.
-     - The column bench's ``inl_pct`` and ``inl_endpoint_pct`` at every corner.
+     - The column bench's ``inl_pct`` and ``inl_endpoint_pct`` at every corner, extracted.
    * - R6
      - With integ closed during suppression, Cint shares the dummy's charge with Cf.
      - Minor
@@ -56,7 +56,8 @@ Findings of the plan review
      - A 10 kOhm az gate puts a pole near the crossover.
      - Minor
      - The az gate is NMOS 2 um with PMOS 6 um, 2.1 kOhm at 1.9 V at ss.
-     - The stability bench's ``pm_az`` at every corner.
+     - The stability bench's ``pm_az`` at every corner, on the extracted integrator in both
+       configurations.
    * - R8
      - A saturated pixel drives the stored level below 1.0 V.
      - Minor
@@ -112,7 +113,122 @@ Cases of the second review
        there.
      - Serious
      - The column bench will run with the extracted integrator in place of its schematic.
-     - Not built yet. The drawn core is listed as open.
+     - Every column bench simulates the extracted integrator (``signoff run signoff/column.toml``),
+       and the notes of each run list no schematic of the integrator.
+
+Findings of the review of the drawn core's plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The stability bench opened the loop between S and the OTA's inverting input and held P and
+       OUT with inductors. In a flat extracted netlist S and P are inner nets, and a deck that
+       builds ota and flip_network itself keeps simulating their schematic.
+     - Serious
+     - The integrator has ports of its own for the OTA's inverting input (inn), P and the OTA
+       output. cells/column.spice and every deck tie inn to S outside the cell, and the stability
+       bench instantiates the integrator.
+     - ``core_stability`` in signoff/core.toml and ``stability`` in signoff/column.toml, both on the
+       extracted integrator.
+   * - D2
+     - A one-cell-at-a-time rule fails the first row's precharge, and a slip that selects the next
+       cell in the tick that releases the last escapes it.
+     - Serious
+     - Break-before-make gaps of one tick, with the first row's precharge as the only overlap.
+     - The sequencer's bench, which is not built yet and is listed as open.
+   * - D3
+     - Taking the reduced benches' pulses from a whole sequencer run would make the offset bench ten
+       times longer.
+     - Serious
+     - The compressed frame write stays, as a stated reduction.
+     - The phase-by-phase test of the schedules against the sequencer's table, which is not built
+       yet and is listed as open with the sequencer's bench.
+   * - D4
+     - A model chain driven at COL over 1 V clips on the buffer's lift, and a chain with the pixel
+       but no front-end term differs by the follower's gain.
+     - Serious
+     - The chain is driven from the pixel model, and the model gets a front-end function.
+     - ``model_agreement``, which is listed as open with the model.
+   * - D5
+     - A shrunk OTA input pair barely moves the integrated noise of a single-stage loop, and
+       settling fails first.
+     - Serious
+     - The planted circuit fault of the model is a slip that the model has no mechanism for.
+     - That fault, which is listed as open.
+
+Cases found in the first column
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The column and buffer benches reached their operating point only through the transient
+       fallback, and with VREF at 2.0 V the column bench failed with "timestep too small". At the
+       operating point every sequencer output reads 0, so every switch is open and S, P, OUT, Cf's
+       plates, G and MLINE have no DC path.
+     - Serious
+     - The column bench holds clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the
+       sequencer's reset does, and both benches start the pixel's FD and photogate at defined
+       levels.
+     - Every bench of a sign-off run carries no fallback note. Each bench was also run once with
+       all references 100 mV low, all 100 mV high, and VREF alone at 1.8 and 2.0 V, at tt.
+   * - E2
+     - Frame rows took 1998 to 2081 ns and read rows 1199 to 1280 ns, and at tt and 85 C only 15
+       rows were read. The Icarus shim rounds each input to the sequencer's 10 ns time unit, and
+       the bench clock's edges sat on that grid, so a rising edge could fall in one step with the
+       falling edge before it.
+     - Serious
+     - The bench clock rises 5 ns past a grid line. READ_START and the stop time come from the
+       sequencer's own tick table, with 10 ticks of margin.
+     - The column bench's ``timing_errors``, which fails the bench when any row is off its tick
+       count by more than a quarter tick.
+   * - E3
+     - A read right after a frame stored a low VREF on Cf. The pixel's deselect pulls COL down
+       through Cc and the closed clamp, and the replica draws VREF down by 5 mV through its
+       1 kOhm for about 0.8 us.
+     - Serious
+     - The sequencer waits in SETTLE until 40 ticks have passed since the frame. The offset and
+       binning schedules insert the same wait.
+     - tests/test_sequencer.py in Icarus, and the dark level against idle time in the corners
+       document.
+   * - E4
+     - The bus rested on VD in row reset, because az shorts OUT to S, and slewed 1.2 V to VOUT0 when
+       integ closed. The dark row settled in 326 ns at ss and 85 C, under 20% of margin.
+     - Serious
+     - The bus hangs on Cint's bottom plate behind integ, and oclamp holds it on VOUT0 through row
+       reset. The OTA's input pair, tail and PMOS cascodes grew, so that a bright row settles
+       faster too.
+     - The column and binning benches' ``settle_ns``, extracted, at every corner and at ss and 85 C
+       (rows settling_slow_hot and settling_binned_slow_hot).
+   * - E5
+     - The bus now takes its charge from VOUT0 at every row reset, up to 2 pF times 1.7 V, and integ
+       sits inside the integrate loop with the bus behind it.
+     - Minor
+     - integ is NMOS 6 um with PMOS 16 um, near 1 kOhm. The bench gives VOUT0 through 1 kOhm, and
+       oclamp closes 280 ns before the OTA's reset ends, so VOUT0 recovers within the phase.
+     - ``pm_integrate`` of the stability bench, and the dark level of every row in the column bench.
+   * - E6
+     - The offset bench's last row read 0.4 to 0.9 mV above its first suppressed row.
+     - Minor
+     - None needed. The reduced deck writes the two rows back to back, and the second stores a lower
+       level by the same amount, while P moves by under 0.02 mV over the wait.
+     - ``shading_mv``, ``shading_stored_mv`` and ``shading_p_mv`` of the offset bench, in the
+       corners document.
 
 CPU time of each bench
 ----------------------

@@ -19,8 +19,8 @@ runs frame transfer, offset suppression, row reset, integration and binning.
                                                                |
             integrator = ota + flip_network                    S (OTA -)
                  VREF --ref-- P (OTA +)      Cf: fb (X-S, Y-OUT) or flip (X-P, Y-VREF)
-                 Cint: A on S, B on VOUT0 (oclamp) or OUT (integ)      az: OUT-S
-                                                               OUT --> BUS (2 pF)
+                 Cint: A on S, B on the bus        az: OUT-S
+                 bus on VOUT0 (oclamp) in reset, or on OUT (integ)    BUS (2 pF)
  sequencer (rtl/, VDDD) --> kit inverters --> 26 level_shifter --> switch gates
 ```
 
@@ -85,12 +85,13 @@ make check
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit for each block, with `column.spice` and `integrator.spice` above the leaf cells |
+| cells/ | one SPICE subcircuit for each block, with `column.spice` above the leaf cells |
+| layout/ | the klayout.db script of the drawn integrator and the script that renders its picture |
 | rtl/ | the sequencer |
 | benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| tests/ | pytest cases of the measurement code |
-| doc/ | the design review and the design failures |
+| tests/ | pytest cases of the measurement code and the sequencer's timing, and the planted faults in tests/faults/ |
+| doc/ | the design review, the design failures, the runs over corners and mismatch, and the layout picture |
 
 ## Blocks
 
@@ -99,10 +100,35 @@ make check
 | column_buffer | col mline clamp clamp_b write write_b vref nbias pbias vdda vssa |
 | memory_column | mline sel0..sel16 sel_b0..sel_b16 vdda vssa |
 | ota | inp inn out ibias nbias pbias vdda vssa |
-| flip_network | s p out mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda vssa |
+| flip_network | s p out bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda vssa |
 | level_shifter | in out out_b vddd vdda vhold vssa |
-| integrator | mline out vref vout0 ibias nbias pbias, the seven gate pairs, vdda vssa |
+| integrator | s inn p out bus mline vref vout0 ibias nbias pbias, the seven gate pairs, vdda vssa |
 | column | col bus vref vout0 vhold ibias, the 26 switch controls, vdda vddd vssa |
+
+## The drawn core
+
+The integrator, that is the OTA, the flip and output clamp network, Cint and Cf, is drawn by one
+klayout.db script, `layout/integrator.py`, from the kit's PCells. `make gds` writes
+`build/gds/integrator.gds`. The cell is 93.8 um by 128.8 um, 12,081 um2 (`integrator.area_um2` of
+the sign-off run of signoff/core.toml). Every port is labelled on metal in the top cell, and the OTA's
+inverting input (inn) is a port of its own, which the level above ties to S.
+
+| Group | Matching |
+|---|---|
+| input pair | units of two fingers in the order ABBA ABBA, shorted dummies at both ends |
+| folding sources | four rows of eight units, left and right swapped row by row, so both centroids are the array's |
+| NMOS mirror | LL RR RR LL between shorted dummies, each cascode over the unit it cascodes |
+| PMOS cascodes | A BB AA BB A, shorted dummies |
+| tail and bias | tail units on both sides of the reference, so the 44 to 5 ratio sees one gradient |
+| Cint and Cf | two equal units each, in one row in the order A BB A, one orientation, dummy units at both ends |
+| switches | each S-side switch mirrored by its P-side twin about the centre line |
+
+The core has its own sign-off, `signoff run signoff/core.toml`: zero DRC errors, an LVS match, and
+the phase margin of the extracted integrator alone at tt, ss and ff. In signoff/column.toml every
+bench simulates the extracted integrator in place of its schematic. `make picture` renders the
+layout below with KLayout (generated file, committed with its generator).
+
+![Layout of the integrator](doc/integrator_layout.png)
 
 ## Pins of the column
 
