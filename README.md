@@ -26,36 +26,41 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 
 ## Results
 
-The figures come from the sign-off run, `signoff run signoff/column.toml`, that `.ci/run` makes
-through `make check` on a clean clone of the commit that holds this table. Every figure is from schematic simulation with estimated
-wire loads, since no layout is drawn yet. Worst means the worst corner of the five, or the worst
-corner's sigma over 20 mismatch samples.
+The figures come from the sign-off run that `.ci/run` makes through `make check` on a clean clone,
+`signoff run signoff/column.toml` and `signoff run signoff/core.toml`, on the sources of this
+commit. In every column bench the integrator is its extracted layout and the other blocks are
+schematics with estimated wire loads, which the Netlist column calls extracted. Worst means the worst
+corner of the five, or the worst corner's sigma over 20 mismatch samples. The core's configuration
+ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Pattern rows read back wrong | 0 | 0 | every corner | column |
-| Residual column offset after suppression, sigma | 1.5 mV | 0.113 mV | ff | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.120 mV | ff | offset |
-| Offset before suppression, sigma (stretch, printed) | none | 3.48 mV | fs | offset |
-| Offset suppression ratio (stretch) | 6 | 30.2 | the two rows' worst figures | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.109% | ss | column |
-| INL against the end points (printed) | none | 0.155% | ss | column |
-| Integrate settling to 1 mV | 400 ns | 292 ns | ss | column |
-| Settling of a binned pair's second cell | 400 ns | 300 ns | ss | binning |
-| Binned gain | 2.00 within 1.5% | 2.0015 | tt | binning |
-| Binned output at full scale (printed) | 2.5 V ceiling | 2.12 V | sf | binning |
-| Memory droop in 33 ms | 15 mV | 9.1 mV | ff | droop |
-| Droop with the select PMOS off at VDDA (printed) | none | 44.6 mV | ff | droop |
-| Power per column | 360 uW | 287 uW | tt | column |
-| Phase margin, worst feedback phase | 60 deg | 82.8 deg | ss | stability |
-| Start-up time, both supply orders | 10 us | 3.35 us | fs | startup |
-| Lowest G with a saturated row | -0.2 V | -0.087 V | ss | column |
-| Stored level of a saturated row | 1.0 V | 1.048 V | ss | buffer |
-| Shift of an in-range level by the clip | 0.2 mV | 0.045 mV | ff | buffer |
+| Row | Limit | Worst | Corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.282 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.288 mV | ff | extracted | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 3.62 mV | tt | extracted | offset |
+| Offset suppression ratio (stretch) | 6 | 12.8 | the rows' worst figures | extracted | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.114% | ss | extracted | column |
+| Integrate settling to 1 mV | 400 ns | 248 ns | fs | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 226 ns | ss, 85 C | extracted | column |
+| Settling of a binned pair's second cell | 400 ns | 229 ns | fs | extracted | binning |
+| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 211 ns | ss, 85 C | extracted | binning |
+| Binned gain | 2.00 within 1.5% | 1.9887 | ff | extracted | binning |
+| Memory droop in 33 ms | 15 mV | 9.09 mV | ff | schematic | droop |
+| Power per column | 360 uW | 312 uW | tt | extracted | column |
+| Phase margin, worst feedback phase | 60 deg | 65.1 deg | ss | extracted | stability |
+| Phase margin of the core alone | 60 deg | 65.1 deg | ss | extracted | stability in core.toml |
+| Start-up time, both supply orders | 10 us | 4.24 us | fs | extracted | startup |
+| Lowest G with a saturated row | -0.2 V | -0.087 V | ss | extracted | column |
+| Stored level of a saturated row | 1.0 V | 1.045 V | ss | schematic | buffer |
+| Shift of an in-range level by the clip | 0.2 mV | 0.048 mV | ff | schematic | buffer |
+| Core area (recorded) | none | 12,081 um2 | | layout | core.toml |
 
-The read noise, the binned SNR gain and the model's agreement with the transistors come with the
-Python model, and the sequencer's bench and flow rows come with those parts. None of them is built
-yet.
+The extracted integrator lowered the binned gain from 2.0015 on the schematic to 1.9887, inside its
+limit. The read noise, the binned SNR gain and the model's agreement with the transistors come with
+the Python model, and the sequencer's bench and flow rows come with those parts. None of them is
+built yet. The whole CI run took 37 minutes of wall time on 8 cores, in part while other runs shared
+the machine.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
