@@ -233,44 +233,38 @@ Cases found in the first column
 CPU time of each bench
 ----------------------
 
-The CPU time of one run at tt was taken from ``signoff sim`` with one thread per ngspice run, as
-user time. A whole sign-off runs each bench at five corners, and the offset bench 20 times at each.
+The table gives the wall time of every ngspice run of each bench in the sign-off run of a clean
+clone, with the extracted integrator, added up from each run's start to its end. Each run has one
+thread, and the machine's 8 cores were shared, so these are upper bounds of the CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU of one run at tt
      - Runs in a sign-off
-     - Core-minutes
+     - Minutes, all runs
    * - column
-     - 531 s
-     - 5
-     - 44
+     - 6
+     - 112
    * - offset
-     - 26 s
      - 100
-     - 43
+     - 98
    * - binning
-     - 61 s
-     - 5
-     - 5
+     - 6
+     - 13
    * - startup
-     - 28 s
      - 5
-     - 2.3
-   * - droop
-     - 13 s
-     - 5
-     - 1.1
-   * - buffer
-     - 9 s
+     - 5.8
+   * - stability
      - 5
      - 0.8
-   * - stability
-     - 2.4 s
+   * - buffer
      - 5
+     - 0.7
+   * - droop
+     - 1
      - 0.2
 
-The total is about 97 core-minutes, against the plan's 140 for every part. The whole of CI on a
-clean clone, on this machine's 8 cores, took 16 minutes of wall time and 119 minutes of CPU time.
+The total is about 230 core-minutes. The whole of CI on a clean clone took 37 minutes of wall time on
+this machine's 8 cores, over the 30-minute aim. The column bench with the extracted integrator is the
+longest single run, about 30 minutes at ss and 0 C, which sets the shortest possible CI time.
