@@ -191,3 +191,20 @@ fell. The OTA now has a 72 um input pair at 22 uA (gm about 300 uS), a 44 uA tai
 sources and 80 um PMOS cascodes. A folding node still collapses in a full slew, but the tail that
 sets the 1 mV figure is faster. The column bench gives 269 ns at ss and 85 C and the binning bench
 248 ns, and the OTA draws about 8 uA more.
+
+Layout of the integrator
+------------------------
+
+The first runs of ``signoff run signoff/core.toml --only drc,lvs`` on the drawn integrator failed
+LVS because no port was labelled on a drawn shape of the top cell, and DRC on Metal4 end-cap
+enclosure of Via3 (rule M4.c1) and on TopMetal1 spacing between the capacitor units (rule TM1.b).
+Labels on each port's metal in the top cell, via landings with end caps, and wider gaps between the
+capacitors' TopMetal1 straps cleared them. The final layout has zero DRC errors and matches its
+schematic.
+
+Phase margin of the extracted integrator read past one turn
+-----------------------------------------------------------
+
+On the extracted integrator the stability bench printed a phase margin of 425 degrees in the az
+phase at ss, because the loop's phase at 1 Hz started a turn away. The bench now folds the margin
+into one turn, which gives 65.1 degrees at ss, and the same figures as before on the schematic.
