@@ -198,9 +198,8 @@ Layout of the integrator
 The first runs of ``signoff run signoff/core.toml --only drc,lvs`` on the drawn integrator failed
 LVS because no port was labelled on a drawn shape of the top cell, and DRC on Metal4 end-cap
 enclosure of Via3 (rule M4.c1) and on TopMetal1 spacing between the capacitor units (rule TM1.b).
-Labels on each port's metal in the top cell, via landings with end caps, and wider gaps between the
-capacitors' TopMetal1 straps cleared them. The final layout has zero DRC errors and matches its
-schematic.
+Each was cleared in the script, the labels by a text on each port's metal in the top cell. The
+layout in the sign-off run has zero DRC errors and matches its schematic.
 
 Phase margin of the extracted integrator read past one turn
 -----------------------------------------------------------
