@@ -174,7 +174,7 @@ The first column rested the bus on VD during row reset, because az shorts OUT to
 on OUT. When integ closed, the bus slewed 1.2 V down to VOUT0 before the row's charge moved it back
 up, so the dark row was the slowest to settle, 326 ns at ss and 85 C in the schematic column bench.
 The bus now hangs on Cint's bottom plate, behind integ, and oclamp holds it on VOUT0 through row
-reset. A dark row then settles in 53 ns at ss and 85 C. The integ switch sits inside the integrate
+reset. A dark row then settles in 53 ns at ss and 85 C (column bench, schematic). The integ switch sits inside the integrate
 loop with the 2 pF bus behind it, so it grew to NMOS 6 um and PMOS 16 um.
 
 With the bus moved, a bright row became the slowest, because it slews from VOUT0 and the step of S
@@ -189,8 +189,9 @@ A first fix kept the tail under the folding current (tail 28 uA, sources 34 uA) 
 node collapses in a slew. It made the binned second cell slower, 338 ns at ss and 85 C, because gm
 fell. The OTA now has a 72 um input pair at 22 uA (gm about 300 uS), a 44 uA tail, 32 uA folding
 sources and 80 um PMOS cascodes. A folding node still collapses in a full slew, but the tail that
-sets the 1 mV figure is faster. The column bench gives 269 ns at ss and 85 C and the binning bench
-248 ns, and the OTA draws about 8 uA more.
+sets the 1 mV figure is faster. On the schematic, ``signoff sim`` at ss and 85 C gave 269 ns in the
+column bench and 248 ns in the binning bench, and the OTA draws about 8 uA more. With the extracted
+integrator the sign-off run gives 226 and 211 ns there.
 
 Layout of the integrator
 ------------------------
