@@ -208,3 +208,23 @@ Phase margin of the extracted integrator read past one turn
 On the extracted integrator the stability bench printed a phase margin of 425 degrees in the az
 phase at ss, because the loop's phase at 1 Hz started a turn away. The bench now folds the margin
 into one turn, which gives 65.1 degrees at ss, and the same figures as before on the schematic.
+
+CI over its time with the extracted integrator
+----------------------------------------------
+
+The first sign-off with every bench on the extracted integrator took 37 minutes on 8 cores, over
+the 30 minutes that CI may take, and the column bench at ss and 0 C once ran past signoff's default
+30-minute limit of a run. Magic extracts every finger as a device of its own, so the integrator
+simulated as 225 MOS devices where its schematic has 43 instances, and the offset bench took twice
+as long as on the schematic (``signoff sim`` of the offset bench at tt, 20 samples, 20.6 CPU-minutes
+extracted against 10.8 on the schematic). A hand run of one offset sample with the parallel fingers
+merged by hand took 54 s against 97 s.
+
+The long-channel current sources are now drawn in wide fingers: the tail in 11 fingers of 7.65 um,
+each folding source in 8 fingers of 16.25 um and each PMOS cascode in 4 fingers of 20 um. The
+narrow-width effect gives the reference's 2 um fingers about 4% less current per um than a 7.65 um
+finger, so the tail is 84.15 um for 44 uA, and the folding sources are 130 um to make up the 4 um
+pbias diode's. An operating point of the OTA at tt gave a 44.2 uA tail and 9.7 uA in each cascode
+branch, as before. The extracted integrator now has 128 MOS devices. The column bench's step is also
+capped at 5 ns rather than at its 2 ns print step, which gave the same figures at tt and ff within
+1.3 ns of settling and 0.001% of INL, and 29% fewer time points.

@@ -15,14 +15,14 @@ DEVICES = {
     "pcasc_diode": ("p", "pcasc", "pcasc", "pcasc_source", 16, 1, 4),
     "pcasc_sink": ("n", "pcasc_sink", "nbias", "vssa", 4, 4, 2),
     "pcasc_cascode": ("n", "pcasc", "ibias", "pcasc_sink", 4, 1, 2),
-    "tail": ("n", "tail", "nbias", "vssa", 88, 4, 44),
+    "tail": ("n", "tail", "nbias", "vssa", 84.15, 4, 11),
     # OTA signal path
     "input_p": ("n", "fold_l", "p", "tail", 72, 1.2, 8),
     "input_n": ("n", "fold_r", "inn", "tail", 72, 1.2, 8),
-    "source_l": ("p", "fold_l", "pbias", "vdda", 128, 4, 32),
-    "source_r": ("p", "fold_r", "pbias", "vdda", 128, 4, 32),
-    "cascode_pl": ("p", "mirror_top", "pcasc", "fold_l", 80, 1, 8),
-    "cascode_pr": ("p", "out", "pcasc", "fold_r", 80, 1, 8),
+    "source_l": ("p", "fold_l", "pbias", "vdda", 130, 4, 8),
+    "source_r": ("p", "fold_r", "pbias", "vdda", 130, 4, 8),
+    "cascode_pl": ("p", "mirror_top", "pcasc", "fold_l", 80, 1, 4),
+    "cascode_pr": ("p", "out", "pcasc", "fold_r", 80, 1, 4),
     "cascode_nl": ("n", "mirror_gate", "mirror_top", "mirror_l", 20, 1, 4),
     "cascode_nr": ("n", "out", "mirror_top", "mirror_r", 20, 1, 4),
     "mirror_l": ("n", "mirror_l", "mirror_gate", "vssa", 20, 2, 4),
@@ -293,12 +293,11 @@ ROW = 2.45
 bank_x = 2.0
 
 # NMOS bias bank, every gate on nbias, l = 4 um
-# tail fingers surround the reference in rows b and c, so that the 44 to 5 ratio sees one gradient
+# tail in a row of its own, in wide fingers; it sets only gm and slew, so it needs no centroid with
+# the reference, whose 2u fingers share a row with the two sinks that must track it
 bank_rows = {
-    "bank_a": (["dummy", "pbias_sink"] + ["tail"] * 12 + ["dummy"], "pbias_sink"),
-    "bank_b": (["dummy"] + ["tail"] * 6 + ["reference"] * 2 + ["tail"] * 5 + ["dummy"], "vssa"),
-    "bank_c": (["dummy"] + ["tail"] * 6 + ["reference"] * 2 + ["tail"] * 4 + ["reference", "dummy"], "vssa"),
-    "bank_d": (["dummy"] + ["pcasc_sink"] * 2 + ["tail"] * 11 + ["dummy"], "vssa"),
+    "bank_tail": (["dummy"] + ["tail"] * 11 + ["dummy"], "vssa"),
+    "bank_bias": (["dummy", "pbias_sink", "pcasc_sink", "pcasc_sink"] + ["reference"] * 5 + ["dummy"], "pbias_sink"),
 }
 y = 0.5
 tap("tap_0", "vssa", bank_x - 0.3, bank_x + 66.3, y)
@@ -307,26 +306,26 @@ for key, (fingers, start) in bank_rows.items():
     y += 1.5
     bank[key] = chain(key, bank_x, y, "n", fingers, start, {"nbias": "top"},
                       {"tail": 1.22, "nbias": 0.74, "pbias_sink": 0.74, "pcasc_sink": 0.74}, rails={"vssa": y - 0.6})
-    y += 2 + 0.95
+    y += bank[key]["width"] + 0.95
     tap(f"tap_{key}", "vssa", bank_x - 0.3, bank_x + 66.3, y)
 
 # ibias row, l = 1 um: each cascode sits over the sink it cascodes, so that their joins run straight up
 y += 1.5
 row_e = y
-sink_x = bank["bank_a"]["strips"][1]
+sink_x = bank["bank_bias"]["strips"][1]
 chain("row_e", sink_x - 0.15, y, "n", ["pbias_cascode"], "pbias_sink", {"ibias": "top"}, {"pbias_sink": 0.74, "pbias": 1.22})
-casc_sink_x = bank["bank_d"]["strips"][2]
+casc_sink_x = bank["bank_bias"]["strips"][3]
 chain("row_e", casc_sink_x - 0.15, y, "n", ["pcasc_cascode"] * 2, "pcasc_sink", {"ibias": "top"}, {"pcasc_sink": 0.74, "pcasc": 1.22})
-nbias_x = bank["bank_b"]["strips"][8]
+nbias_x = bank["bank_bias"]["strips"][7]
 reference_top = chain("row_e", nbias_x - 0.15 - 3 * 1.38, y, "n", ["reference_top"] * 5, "ibias", {"ibias": "top"},
                       {"ibias": 1.22, "nbias": 0.74})
 y += 2 + 0.95
 tap("tap_e", "vssa", bank_x - 0.3, bank_x + 66.3, y)
 
 # bias joins
-lane("pbias_sink", sink_x, ["bank_a", "row_e"])
-lane("pcasc_sink", casc_sink_x, ["bank_d", "row_e"])
-lane("nbias", nbias_x, ["bank_a", "bank_b", "bank_c", "bank_d", "row_e"])
+lane("pbias_sink", sink_x, ["bank_bias", "row_e"])
+lane("pcasc_sink", casc_sink_x, ["bank_bias", "row_e"])
+lane("nbias", nbias_x, ["bank_tail", "bank_bias", "row_e"])
 lane("ibias", reference_top["strips"][4], ["row_e"])
 
 # Middle band: input pair on the left under the folding nodes, NMOS mirror and its cascodes on the right
@@ -371,12 +370,11 @@ for fingers, start, first, last in cascode_units:
 pcasc_res = resistor("pcasc_res", 70.0, y)
 mirror_res = resistor("mirror_res", 86.0, y)
 
-# PMOS cascodes, l = 1 um, units of two fingers in the order A BB AA BB A, dummies shorted to fold_l
+# PMOS cascodes, l = 1 um, units of two fingers in the order A BB A, dummies shorted to fold_l
 # the pcasc diode shares their gate bar, top-aligned with them
-y = 35.5
+y = middle + 15.0
 pmos_cascode = y
-cascode_chains = [["dummy", "cascode_pl", "cascode_pl"], ["cascode_pr"] * 4, ["cascode_pl"] * 4, ["cascode_pr"] * 4,
-                  ["cascode_pl", "cascode_pl", "dummy"]]
+cascode_chains = [["dummy", "cascode_pl", "cascode_pl"], ["cascode_pr"] * 4, ["cascode_pl", "cascode_pl", "dummy"]]
 x = input_pair["left"]
 cascodes = []
 for fingers in cascode_chains:
@@ -384,40 +382,48 @@ for fingers in cascode_chains:
     cascodes.append(chain("pcascode", x, y, "p", fingers, start, {"pcasc": "top"},
                           {"fold_l": 1.0, "fold_r": 2.5, "mirror_top": 4.0, "out": 5.5}))
     x = cascodes[-1]["right"] + 0.7
-pcasc_diode = chain("pcascode", x + 0.4, y + 6, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
+width = DEVICES["cascode_pl"][4] / DEVICES["cascode_pl"][6]
+pcasc_diode = chain("pcascode", x + 0.4, y + width - 4, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
                     {"pcasc_source": 1.0, "pcasc": 2.5})
-y += 10 + 0.95
-tap("tap_pcascode", "vdda", 5.7, 89.6, y)
-rect("nwell", 7.0, pmos_cascode - 0.7, pcasc_diode["right"] + 0.7, y + 1.7)
 
-# folding sources, l = 4 um, four rows of eight two-finger units, L and R swapped row by row
-# so that each side's centroid is the array's; the pbias diode closes the first row
+# pbias diode, between dummies, under the pcasc diode at a height clear of the cascodes' tracks and
+# gate bar; its source strips lie right of the pcasc diode, so that their rails reach the tie above,
+# and its gate bar sits below, out of the rails' way
+# its 4u finger is narrower than the sources', which their 130u total makes up
+pbias_diode = chain("pcascode", pcasc_diode["left"] + 0.1, y + 8, "p", ["dummy", "pbias_diode", "dummy"], "pbias",
+                    {"pbias": "bottom"}, {"pbias": 3.0}, rails={"vdda": y + width + 0.95 + 0.5})
+
+# ties above and below, since the 20u cascodes would leave their middle over 20 um from one tie (LU.a)
+tap("tap_pcascode_low", "vdda", 7.0, pbias_diode["right"], y - 2.5)
+y += width + 0.95
+tap("tap_pcascode", "vdda", 5.7, 89.6, y)
+rect("nwell", 6.3, pmos_cascode - 3.2, pbias_diode["right"] + 0.7, y + 1.7)
+
+# folding sources, l = 4 um, one row of eight two-finger units in the order LRRL RLLR,
+# so that each side's centroid is the row's
 units = {"L": ["source_l"] * 2, "R": ["source_r"] * 2}
-source_rows = ["LRRLLRRL", "RLLRRLLR", "LRRLLRRL", "RLLRRLLR"]
 sources = {}
-for at, order in enumerate(source_rows):
-    y += 1.5
-    fingers = ["dummy"] + [name for letter in order for name in units[letter]] + (["pbias_diode"] if at == 0 else []) + ["dummy"]
-    key = f"source_{at}"
-    sources[key] = chain(key, 6.0, y, "p", fingers, "vdda", {"pbias": "top"}, {"fold_l": 1.0, "fold_r": 2.0, "pbias": 3.0},
-                         rails={"vdda": y - 0.6})
-    y += 4 + 0.95
-    tap(f"tap_{key}", "vdda", 5.7, 89.6, y)
-rect("nwell", 5.0, pmos_cascode + 10.95 - 0.7, 90.6, y + 1.7)
+y += 1.5
+fingers = ["dummy"] + [name for letter in "LRRLRLLR" for name in units[letter]] + ["dummy"]
+sources["source_0"] = chain("source_0", 6.0, y, "p", fingers, "vdda", {"pbias": "top"}, {"fold_l": 1.0, "fold_r": 2.0},
+                            rails={"vdda": y - 0.6})
+y += sources["source_0"]["width"] + 0.95
+tap("tap_source_0", "vdda", 5.7, 89.6, y)
+rect("nwell", 5.0, pmos_cascode + width + 0.95 - 0.7, 90.6, y + 1.7)
 ota_top = y + 1
 
 # OTA joins, each a vertical M3 lane over the rows that it joins
 strips = input_pair["strips"]
 for at in (5, 13):
-    lane("tail", strips[at], ["bank_a", "bank_b", "bank_c", "bank_d", "input"])
+    lane("tail", strips[at], ["bank_tail", "input"])
 source_keys = list(sources)
 for at in (2, 16):
     lane("fold_l", strips[at], ["input", "pcascode", *source_keys])
 for at in (6, 12):
     lane("fold_r", strips[at], ["input", "pcascode", *source_keys])
-lane("pbias", 7.76, ["row_e", *source_keys])
+lane("pbias", 7.76, ["row_e", "pcascode", *source_keys])
 lane("pcasc", casc_sink_x + 1.38, ["row_e", "pcascode"])
-out_x = cascodes[3]["strips"][3]
+out_x = cascodes[1]["strips"][1]
 lane("out", out_x, ["cascode", "pcascode"])
 lane("mirror_top", 47.0, ["cascode", "pcascode"])
 lane("mirror_top", mirror_res["mirror_top"], ["cascode", "mirror_res"])
@@ -430,6 +436,7 @@ lane("mirror_gate", mirror_res["mirror_gate"], ["mirror", "mirror_res"])
 lane("pcasc_source", pcasc_res["pcasc_source"], ["pcascode", "pcasc_res"])
 lane("vdda", pcasc_res["vdda"], ["tap_pcascode", "pcasc_res"])
 lane("vdda", 6.3, ["tap_pcascode", *[f"tap_{key}" for key in source_keys]])
+lane("vdda", pbias_diode["strips"][3], ["tap_pcascode_low", "tap_pcascode"])
 lane("vssa", 2.3, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
 lane("vssa", 67.7, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
 

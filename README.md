@@ -114,17 +114,17 @@ make check
 
 The integrator, that is the OTA, the flip and output clamp network, Cint and Cf, is drawn by one
 klayout.db script, `layout/integrator.py`, from the kit's PCells. `make gds` writes
-`build/gds/integrator.gds`. The cell is 93.8 um by 128.8 um, 12,081 um2 (`integrator.area_um2` of
+`build/gds/integrator.gds`. The cell is 93.8 um by 132.2 um, 12,400 um2 (`integrator.area_um2` of
 the sign-off run of signoff/core.toml). Every port is labelled on metal in the top cell, and the OTA's
 inverting input (inn) is a port of its own, which the level above ties to S.
 
 | Group | Matching |
 |---|---|
 | input pair | units of two fingers in the order ABBA ABBA, shorted dummies at both ends |
-| folding sources | four rows of eight units, left and right swapped row by row, so both centroids are the array's |
+| folding sources | one row of eight two-finger units in the order LRRL RLLR, so both centroids are the row's |
 | NMOS mirror | LL RR RR LL between shorted dummies, each cascode over the unit it cascodes |
-| PMOS cascodes | A BB AA BB A, shorted dummies |
-| tail and bias | tail units on both sides of the reference, so the 44 to 5 ratio sees one gradient |
+| PMOS cascodes | A BB A in units of two fingers, shorted dummies |
+| bias | the reference's five fingers in one row with the pbias and pcasc sinks that must track it; the tail, which sets only gm and slew, in a row of its own |
 | Cint and Cf | two equal units each, in one row in the order A BB A, one orientation, dummy units at both ends |
 | switches | each S-side switch mirrored by its P-side twin about the centre line |
 
