@@ -12,14 +12,18 @@ Crossings
 ``make crossings`` runs, outside CI, the shortest bench that shows each row at every crossing that
 the five corners do not reach: each temperature end at each VDDA end on ss and ff, each VDDD end on
 sf and fs, and the resistor and capacitor corners against the opposite MOS corner. It writes the
-configuration of those extra corners under build/ and a CSV of every figure. The figures below were
-run on the schematic integrator before the column bench's repairs of its clock edges, operating
-point and settle wait, except the column bench at ff_3.0V_0C. That run lost its 16th row to the
-clock-edge fault of the old bench and gave no figures, so it was run again on the extracted
-integrator with the repaired bench. No crossing misses a limit.
+configuration of those extra corners under build/ and a CSV of every figure. The figures below come
+from one run of ``make crossings`` on the extracted integrator with its current sources in wide
+fingers, and the column bench capped at a 5 ns step. The droop and buffer benches hold no
+integrator, so they run on schematics. No crossing misses a limit.
+
+The column bench at ss_3.6V_0C was the longest run, 1,358 CPU-seconds. Hand runs of the column deck
+at ss and at tt, side by side, both took about 190,000 Newton iterations over 48,000 time points, and
+the ss run took 1,760 s against 1,156 s, so a run at ss and 0 C costs more for each iteration, not
+for more steps.
 
 The offset bench runs one nominal sample at each crossing, so its residual is the offset that all
-columns share, about -1.5 to -4.3 mV. The specification's row is a sigma over 20 columns and is not
+columns share, -1.82 to +0.21 mV (the last row's, -0.98 to +0.69 mV). The specification's row is a sigma over 20 columns and is not
 judged on one sample.
 
 .. list-table::
@@ -49,6 +53,12 @@ judged on one sample.
      - 3.6 V
      - 1.08 V
      - 85 C
+   * - ff_3.0V_0C
+     - ff
+     - bcs
+     - 3.0 V
+     - 1.32 V
+     - 0 C
    * - ff_3.0V_85C
      - ff
      - bcs
@@ -85,12 +95,6 @@ judged on one sample.
      - 3.6 V
      - 1.32 V
      - 85 C
-   * - ff_3.0V_0C
-     - ff
-     - bcs
-     - 3.0 V
-     - 1.32 V
-     - 0 C
 
 .. column
 
@@ -113,73 +117,73 @@ judged on one sample.
      - 
    * - ss_3.0V_85C
      - 0
-     - 0.0937
-     - 269.4
-     - 284.455
-     - 0.022786
-     - make crossings, schematic
+     - 0.12
+     - 234.3
+     - 284.692
+     - 0.0224587
+     - make crossings, extracted integrator
    * - ss_3.6V_0C
      - 0
-     - 0.0663
-     - 204.2
-     - 341.307
-     - -0.122069
-     - make crossings, schematic
+     - 0.0702
+     - 245.3
+     - 340.324
+     - -0.132477
+     - make crossings, extracted integrator
    * - ss_3.6V_85C
      - 0
-     - 0.0764
-     - 163.1
-     - 341.589
-     - -0.0122699
-     - make crossings, schematic
-   * - ff_3.0V_85C
-     - 0
-     - 0.1232
-     - 192.7
-     - 284.007
-     - 0.205251
-     - make crossings, schematic
-   * - ff_3.6V_0C
-     - 0
-     - 0.0471
-     - 197.8
-     - 341.268
-     - 0.0681148
-     - make crossings, schematic
-   * - sf_vddd_1.32V
-     - 0
-     - 0.0649
-     - 198.9
-     - 341.124
-     - 0.0389983
-     - make crossings, schematic
-   * - fs_vddd_1.08V
-     - 0
-     - 0.1225
-     - 221.2
-     - 284.367
-     - 0.0475043
-     - make crossings, schematic
-   * - ss_passives_bcs
-     - 0
-     - 0.1132
-     - 202.6
-     - 283.665
-     - -0.0851333
-     - make crossings, schematic
-   * - ff_passives_wcs
-     - 0
-     - 0.0584
-     - 203.5
-     - 342.367
-     - 0.171143
-     - make crossings, schematic
+     - 0.0797
+     - 261.5
+     - 341.751
+     - -0.0125606
+     - make crossings, extracted integrator
    * - ff_3.0V_0C
      - 0
-     - 0.0886
-     - 227.5
-     - 283.694
-     - 0.0968879
+     - 0.0881
+     - 231.1
+     - 283.328
+     - 0.0970073
+     - make crossings, extracted integrator
+   * - ff_3.0V_85C
+     - 0
+     - 0.114
+     - 246.7
+     - 284.126
+     - 0.205
+     - make crossings, extracted integrator
+   * - ff_3.6V_0C
+     - 0
+     - 0.0477
+     - 225
+     - 340.788
+     - 0.0680211
+     - make crossings, extracted integrator
+   * - sf_vddd_1.32V
+     - 0
+     - 0.07
+     - 234.3
+     - 339.904
+     - 0.0387834
+     - make crossings, extracted integrator
+   * - fs_vddd_1.08V
+     - 0
+     - 0.1144
+     - 250.4
+     - 284.596
+     - 0.0473304
+     - make crossings, extracted integrator
+   * - ss_passives_bcs
+     - 0
+     - 0.1142
+     - 237.4
+     - 283.068
+     - -0.0853749
+     - make crossings, extracted integrator
+   * - ff_passives_wcs
+     - 0
+     - 0.0697
+     - 253.9
+     - 342.151
+     - 0.170794
      - make crossings, extracted integrator
 
 .. binning and offset
@@ -204,85 +208,85 @@ judged on one sample.
      - printed
      - 
    * - ss_3.0V_85C
-     - 2.00146
-     - 248.171
-     - 2.10581
-     - -2.1218
-     - -1.6874
-     - 8.4168
-     - make crossings, schematic
+     - 1.99442
+     - 217.916
+     - 2.11025
+     - -0.1281
+     - 0.306
+     - 7.9859
+     - make crossings, extracted integrator
    * - ss_3.6V_0C
-     - 2.00149
-     - 187.571
-     - 2.13433
-     - -2.8865
-     - -2.1206
-     - 9.0941
-     - make crossings, schematic
+     - 1.99445
+     - 226.737
+     - 2.13983
+     - -1.1751
+     - -0.4376
+     - 7.8997
+     - make crossings, extracted integrator
    * - ss_3.6V_85C
-     - 2.00142
-     - 171.502
-     - 2.12888
-     - -2.8936
-     - -2.1636
-     - 9.2537
-     - make crossings, schematic
-   * - ff_3.0V_85C
-     - 2.00148
-     - 164.878
-     - 2.07718
-     - -4.3314
-     - -3.8342
-     - 2.6691
-     - make crossings, schematic
-   * - ff_3.6V_0C
-     - 2.00166
-     - 176.827
-     - 2.10483
-     - -4.2358
-     - -3.2854
-     - 4.5635
-     - make crossings, schematic
-   * - sf_vddd_1.32V
-     - 2.0016
-     - 181.499
-     - 2.11936
-     - -3.6621
-     - -2.9228
-     - 6.3587
-     - make crossings, schematic
-   * - fs_vddd_1.08V
-     - 2.00149
-     - 197.947
-     - 2.09574
-     - -3.1118
-     - -2.682
-     - 6.5647
-     - make crossings, schematic
-   * - ss_passives_bcs
-     - 2.00179
-     - 176.113
-     - 2.07103
-     - -1.9308
-     - -1.4463
-     - 5.9325
-     - make crossings, schematic
-   * - ff_passives_wcs
-     - 2.00136
-     - 194.094
-     - 2.14117
-     - -3.5938
-     - -2.8467
-     - 7.8239
-     - make crossings, schematic
+     - 1.99441
+     - 244.418
+     - 2.13379
+     - -1.1313
+     - -0.4284
+     - 8.3686
+     - make crossings, extracted integrator
    * - ff_3.0V_0C
-     - 2.00169
-     - 158.445
-     - 2.08457
-     - -4.1531
-     - -3.6955
-     - 2.4573
-     - make crossings, schematic
+     - 1.99306
+     - 206.649
+     - 2.08302
+     - -1.4027
+     - -0.9343
+     - 6.4314
+     - make crossings, extracted integrator
+   * - ff_3.0V_85C
+     - 1.99289
+     - 223.934
+     - 2.07536
+     - -1.4838
+     - -0.9761
+     - 6.9038
+     - make crossings, extracted integrator
+   * - ff_3.6V_0C
+     - 1.99305
+     - 202.761
+     - 2.10322
+     - -1.8247
+     - -0.9095
+     - 8.0359
+     - make crossings, extracted integrator
+   * - sf_vddd_1.32V
+     - 1.99383
+     - 214.115
+     - 2.12161
+     - -1.5365
+     - -0.8281
+     - 7.3082
+     - make crossings, extracted integrator
+   * - fs_vddd_1.08V
+     - 1.99375
+     - 231.444
+     - 2.09807
+     - -0.8194
+     - -0.3828
+     - 7.7698
+     - make crossings, extracted integrator
+   * - ss_passives_bcs
+     - 1.99315
+     - 214.198
+     - 2.07105
+     - 0.2072
+     - 0.6923
+     - 8.0283
+     - make crossings, extracted integrator
+   * - ff_passives_wcs
+     - 1.99434
+     - 237.715
+     - 2.14474
+     - -1.5423
+     - -0.8388
+     - 8.0694
+     - make crossings, extracted integrator
 
 .. droop, stability, start-up and buffer
 
@@ -306,85 +310,85 @@ judged on one sample.
      - <= 0.2
      - 
    * - ss_3.0V_85C
-     - 3.74
-     - 69.9494
-     - 3.83793
-     - 0.0228422
-     - 1.06893
-     - 0.0149656
-     - make crossings, schematic
+     - 3.738
+     - 67.0636
+     - 3.93479
+     - 0.0221072
+     - 1.06891
+     - 0.0143389
+     - make crossings, extracted integrator, schematic
    * - ss_3.6V_0C
      - not run
-     - 71.7522
-     - 3.50635
-     - -0.119619
-     - 1.04659
-     - 0.0188439
-     - make crossings, schematic
+     - 68.7809
+     - 3.59546
+     - -0.119965
+     - 1.04536
+     - 0.00299742
+     - make crossings, extracted integrator, schematic
    * - ss_3.6V_85C
-     - 4.625
-     - 72.7201
-     - 3.8706
-     - -0.0124458
-     - 1.06708
-     - 0.0486908
-     - make crossings, schematic
+     - 4.626
+     - 69.8019
+     - 3.94754
+     - -0.013124
+     - 1.06705
+     - 0.00847119
+     - make crossings, extracted integrator, schematic
+   * - ff_3.0V_0C
+     - not run
+     - 64.0685
+     - 3.47042
+     - 0.0995961
+     - 1.04613
+     - 0.00491373
+     - make crossings, extracted integrator, schematic
    * - ff_3.0V_85C
-     - 6.83
-     - 67.6868
-     - 3.8145
-     - 0.207015
-     - 1.07177
-     - 0.083569
-     - make crossings, schematic
+     - 6.829
+     - 65.2361
+     - 3.8552
+     - 0.206411
+     - 1.07166
+     - 0.0804741
+     - make crossings, extracted integrator, schematic
    * - ff_3.6V_0C
      - not run
-     - 68.383
-     - 3.46876
-     - 0.0706196
-     - 1.04768
-     - 0.00166929
-     - make crossings, schematic
+     - 65.7631
+     - 3.49745
+     - 0.0696038
+     - 1.0467
+     - 0.00170585
+     - make crossings, extracted integrator, schematic
    * - sf_vddd_1.32V
      - not run
      - not run
-     - 3.4442
+     - 3.50073
      - not run
      - not run
      - not run
-     - make crossings, schematic
+     - make crossings, extracted integrator
    * - fs_vddd_1.08V
-     - 4.21
+     - 4.209
      - not run
-     - 3.8415
+     - 3.91414
      - not run
      - not run
      - not run
-     - make crossings, schematic
+     - make crossings, extracted integrator, schematic
    * - ss_passives_bcs
      - not run
-     - 65.578
-     - 3.48186
-     - -0.0838818
-     - 1.05444
-     - 0.00378262
-     - make crossings, schematic
+     - 62.7326
+     - 3.5765
+     - -0.0842598
+     - 1.05193
+     - 0.00358186
+     - make crossings, extracted integrator, schematic
    * - ff_passives_wcs
-     - 7.457
-     - 72.5265
-     - 3.84458
-     - 0.172206
-     - 1.06598
-     - 0.073699
-     - make crossings, schematic
-   * - ff_3.0V_0C
-     - not run
-     - 66.6055
-     - 3.42228
-     - 0.100231
-     - 1.04745
-     - 0.00494597
-     - make crossings, schematic
+     - 7.456
+     - 69.8146
+     - 3.87218
+     - 0.171611
+     - 1.06599
+     - 0.0704164
+     - make crossings, extracted integrator, schematic
 
 
 Mismatch
