@@ -395,10 +395,9 @@ Mismatch
 --------
 
 ``make mismatch`` runs the column and binning benches with 5 fixed-seed mismatch samples, and the
-nominal one, at ss and at ff, on the extracted integrator. Every sample meets its rows, so no new
-project row was needed. The column bench at ss ran only its nominal sample and sample 1. Samples 2
-to 5 take about 30 CPU-minutes each on the extracted integrator, and they were stopped to give the
-sign-off run the machine.
+nominal one, at ss and at ff, on the extracted integrator with its current sources in wide fingers.
+Every sample meets its rows, so no new project row was needed. The 24 runs took 229.5 CPU-minutes,
+of which the column bench at ss took 142.
 
 .. list-table::
    :header-rows: 1
@@ -410,35 +409,29 @@ sign-off run the machine.
      - settle_ns
      - gain
    * - column ss
-     - nominal, 1
-     - 0, 0
-     - 0.1144, 0.1668
-     - 237.9, 240.5
-     -
-   * - column ss
-     - 2 to 5
-     - not run
-     - not run
-     - not run
+     - nominal, 1 to 5
+     - 0 in every sample
+     - 0.115, 0.1671, 0.0861, 0.0855, 0.1131, 0.1334
+     - 249.3, 255.7, 249.3, 233.0, 270.1, 267.9
      -
    * - column ff
      - nominal, 1 to 5
      - 0 in every sample
-     - 0.0674, 0.1174, 0.0593, 0.0598, 0.0637, 0.0847
-     - 240.8, 239.1, 250.4, 246.3, 245.8, 231.6
+     - 0.0691, 0.1181, 0.0587, 0.0587, 0.0641, 0.0844
+     - 246.9, 246.4, 242.6, 237.0, 251.2, 256.7
      -
    * - binning ss
      - nominal, 1 to 5
      -
      -
-     - 216.6, 216.8, 234.5, 225.3, 215.2, 207.6
-     - 1.9911, 1.9902, 1.9924, 1.9908, 1.9917, 1.9911
+     - 224.7, 205.9, 215.3, 250.6, 237.3, 206.7
+     - 1.9945, 1.9933, 1.9953, 1.9947, 1.9945, 1.9944
    * - binning ff
      - nominal, 1 to 5
      -
      -
-     - 220.7, 220.6, 228.7, 224.8, 222.0, 213.6
-     - 1.9887, 1.9879, 1.9900, 1.9886, 1.9893, 1.9889
+     - 223.7, 217.5, 218.7, 237.7, 231.7, 213.7
+     - 1.9929, 1.9917, 1.9937, 1.9932, 1.9928, 1.9928
 
 Dark level against idle time
 ----------------------------
