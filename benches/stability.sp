@@ -66,6 +66,11 @@ vhold_shift hold_shift s dc {shift}
 lhold_p p vref 1k
 lhold_cell cell mline 1k
 
+* Start the loop's nodes near VREF
+* Without this guess the operating point at sf on the extracted integrator fails gmin and source
+* stepping and comes only from the transient fallback, which leaves the margin 0.1 deg off
+.nodeset v(s)=1.9 v(s_amp)=1.9 v(out)=1.9 v(p)=1.9
+
 * bus
 xbus bus 0 cap_cmim w=36.5u l=36.5u
 

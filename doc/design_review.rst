@@ -235,7 +235,9 @@ CPU time of each bench
 
 The table gives the wall time of every ngspice run of each bench in the sign-off run of a clean
 clone, with the extracted integrator, added up from each run's start to its end. Each run has one
-thread, and the machine's 8 cores were shared, so these are upper bounds of the CPU time.
+thread, and the machine's 8 cores were shared, so these are upper bounds of the CPU time. The run
+is the clean-clone ``.ci/run`` of the commit that drew the current sources in wide fingers, before
+the stability bench got its starting guess.
 
 .. list-table::
    :header-rows: 1
@@ -243,28 +245,37 @@ thread, and the machine's 8 cores were shared, so these are upper bounds of the 
    * - Bench
      - Runs in a sign-off
      - Minutes, all runs
+     - Longest run, minutes
    * - column
      - 6
-     - 112
+     - 68.5
+     - 21.1 (ss, 0 C)
    * - offset
      - 100
-     - 98
+     - 77.9
+     - 1.2
    * - binning
      - 6
-     - 13
+     - 11.3
+     - 2.5
    * - startup
      - 5
-     - 5.8
-   * - stability
-     - 5
-     - 0.8
+     - 5.5
+     - 2.6
    * - buffer
      - 5
-     - 0.7
+     - 0.8
+     - 0.2
+   * - stability
+     - 5, and 3 in signoff/core.toml
+     - 0.9
+     - 0.2
    * - droop
      - 1
-     - 0.2
+     - 0.3
+     - 0.3
 
-The total is about 230 core-minutes. The whole of CI on a clean clone took 37 minutes of wall time on
-this machine's 8 cores, over the 30-minute aim. The column bench with the extracted integrator is the
-longest single run, about 30 minutes at ss and 0 C, which sets the shortest possible CI time.
+The total is about 165 core-minutes, against 230 before the current sources were drawn in wide
+fingers and the column bench's step was capped at 5 ns. The whole of CI on a clean clone took 26
+minutes of wall time on this machine's 8 cores. The column bench at ss and 0 C is the longest single
+run, about 21 minutes.

@@ -228,3 +228,15 @@ pbias diode's. An operating point of the OTA at tt gave a 44.2 uA tail and 9.7 u
 branch, as before. The extracted integrator now has 128 MOS devices. The column bench's step is also
 capped at 5 ns rather than at its 2 ns print step, which gave the same figures at tt and ff within
 1.3 ns of settling and 0.001% of INL, and 29% fewer time points.
+
+Stability bench reached its operating point only through the fallback
+--------------------------------------------------------------------
+
+With the wide-finger current sources, the stability bench in the column's sign-off run at sf (3.6 V,
+0 C) failed gmin and source stepping in its first three operating points, and ngspice took each from
+its transient fallback. The margin from that run, 67.89 degrees, was 0.12 degrees above the one that
+a converged operating point gives. A hand run with ``.option rshunt=1e12`` converged and gave 67.78
+degrees, and an analysis of the extracted netlist found no net without a DC path, so the fault was
+the starting point, not a floating node. The bench now gives ngspice a starting guess of VREF on S,
+the OTA's inverting input, OUT and P, and every corner converges directly (``signoff sim`` of the
+stability bench at the five corners, extracted integrator, and at sf on the schematic).

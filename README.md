@@ -36,31 +36,29 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
-| Residual column offset after suppression, sigma | 1.5 mV | 0.282 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.288 mV | ff | extracted | offset |
-| Offset before suppression, sigma (stretch, printed) | none | 3.62 mV | tt | extracted | offset |
-| Offset suppression ratio (stretch) | 6 | 12.8 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.114% | ss | extracted | column |
-| Integrate settling to 1 mV | 400 ns | 248 ns | fs | extracted | column |
-| Integrate settling to 1 mV, ss at 85 C | 400 ns | 226 ns | ss, 85 C | extracted | column |
-| Settling of a binned pair's second cell | 400 ns | 229 ns | fs | extracted | binning |
-| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 211 ns | ss, 85 C | extracted | binning |
-| Binned gain | 2.00 within 1.5% | 1.9887 | ff | extracted | binning |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.285 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.291 mV | ff | extracted | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 3.79 mV | tt | extracted | offset |
+| Offset suppression ratio (stretch) | 6 | 13.3 | the rows' worst figures | extracted | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.116% | fs | extracted | column |
+| Integrate settling to 1 mV | 400 ns | 250 ns | fs | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 234 ns | ss, 85 C | extracted | column |
+| Settling of a binned pair's second cell | 400 ns | 231 ns | fs | extracted | binning |
+| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 218 ns | ss, 85 C | extracted | binning |
+| Binned gain | 2.00 within 1.5% | 1.9929 | ff | extracted | binning |
 | Memory droop in 33 ms | 15 mV | 9.09 mV | ff | schematic | droop |
 | Power per column | 360 uW | 312 uW | tt | extracted | column |
-| Phase margin, worst feedback phase | 60 deg | 65.1 deg | ss | extracted | stability |
-| Phase margin of the core alone | 60 deg | 65.1 deg | ss | extracted | stability in core.toml |
-| Start-up time, both supply orders | 10 us | 4.24 us | fs | extracted | startup |
+| Phase margin, worst feedback phase | 60 deg | 65.6 deg | ss | extracted | stability |
+| Phase margin of the core alone | 60 deg | 65.6 deg | ss | extracted | stability in core.toml |
+| Start-up time, both supply orders | 10 us | 3.91 us | fs | extracted | startup |
 | Lowest G with a saturated row | -0.2 V | -0.087 V | ss | extracted | column |
 | Stored level of a saturated row | 1.0 V | 1.045 V | ss | schematic | buffer |
 | Shift of an in-range level by the clip | 0.2 mV | 0.048 mV | ff | schematic | buffer |
-| Core area (recorded) | none | 12,081 um2 | | layout | core.toml |
+| Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
 
-The extracted integrator lowered the binned gain from 2.0015 on the schematic to 1.9887, inside its
-limit. The read noise, the binned SNR gain and the model's agreement with the transistors come with
+The read noise, the binned SNR gain and the model's agreement with the transistors come with
 the Python model, and the sequencer's bench and flow rows come with those parts. None of them is
-built yet. The whole CI run took 37 minutes of wall time on 8 cores, in part while other runs shared
-the machine.
+built yet. The whole CI run took 26 minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
