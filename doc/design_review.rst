@@ -277,5 +277,6 @@ the stability bench got its starting guess.
 
 The total is about 165 core-minutes, against 230 before the current sources were drawn in wide
 fingers and the column bench's step was capped at 5 ns. The whole of CI on a clean clone took 26
-minutes of wall time on this machine's 8 cores. The column bench at ss and 0 C is the longest single
+minutes of wall time on this machine's 8 cores in that run, and 28 minutes in the next, on the
+commit that holds this table. The column bench at ss and 0 C is the longest single
 run, about 21 minutes.

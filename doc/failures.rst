@@ -227,7 +227,8 @@ finger, so the tail is 84.15 um for 44 uA, and the folding sources are 130 um to
 pbias diode's. An operating point of the OTA at tt gave a 44.2 uA tail and 9.7 uA in each cascode
 branch, as before. The extracted integrator now has 128 MOS devices. The column bench's step is also
 capped at 5 ns rather than at its 2 ns print step, which gave the same figures at tt and ff within
-1.3 ns of settling and 0.001% of INL, and 29% fewer time points.
+1.3 ns of settling and 0.001% of INL, and 29% fewer time points. The whole of CI on a clean
+clone then took 26 and 28 minutes in two runs.
 
 Stability bench reached its operating point only through the fallback
 --------------------------------------------------------------------

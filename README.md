@@ -58,7 +58,7 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 
 The read noise, the binned SNR gain and the model's agreement with the transistors come with
 the Python model, and the sequencer's bench and flow rows come with those parts. None of them is
-built yet. The whole CI run took 26 minutes of wall time on 8 cores.
+built yet. The whole CI run took 28 minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
