@@ -110,7 +110,7 @@ cbus bus 0 2p $ horizontal bus wire
 .control
 save bus row_valid pixel_transfer pixel_select az signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
-* Cap the step at 5 ns, not at the 2 ns print step, which costs a third more time for the same figures
+* Cap the step at 5 ns, not at the 2 ns print step, which takes a third more time points for the same figures
 tran 2n $&t_stop 0 5n
 
 * Power of every supply and reference

@@ -25,7 +25,7 @@ xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
 
 * tail, 44 uA from 11 fingers of 7.65u
 * draw wide fingers to keep the extracted netlist short; 84.15u rather than 88u, because the
-* narrow-width effect gives the reference's 2u fingers about 4% less current per um
+* narrow-width effect gives the reference's 2u fingers about 5% less current per um
 * more than one folding source carries, so a full slew collapses a folding node and it
 * recovers within the phase, because the settling tail depends on gm rather than on slew
 xtail tail nbias vssa vssa sg13_hv_nmos w=84.15u l=4u ng=11

@@ -439,7 +439,8 @@ Dark level against idle time
 A read that starts within 0.8 us of the end of a frame waits in SETTLE until that time has passed,
 because the pixel's deselect draws VREF down through the closed clamp for that long. The first row's
 dark level against VOUT0, at tt on the schematic integrator in scratch runs of the column bench with
-an all-dark frame, is as follows.
+an all-dark frame, is as follows. These runs predate the current sources in wide fingers and were
+not repeated after that change, which leaves the OTA's bias currents within 1%.
 
 .. list-table::
    :header-rows: 1
@@ -470,4 +471,7 @@ with ``--samples 0``, schematic integrator) gives the last row above the first b
 reduced deck writes the two rows back to back, and the second stores a lower level. P moves by
 0.01 mV over the wait at ff and 85 C, so leakage on P and Cf does not cause it. The bench prints the
 split as ``shading_stored_mv`` and ``shading_p_mv``. In the whole column every row is written with
-the same timing, so this shading belongs to the reduced deck.
+the same timing, so this shading belongs to the reduced deck. These runs also predate the wide
+fingers. The sign-off run of the offset bench, on the extracted integrator with the wide fingers,
+prints the shading of each of its 100 runs. In the clean-clone CI run of commit c429b60 its 20
+samples at tt give 0.488 to 0.517 mV, and all 100 runs 0.379 to 0.888 mV.

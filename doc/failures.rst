@@ -191,7 +191,8 @@ fell. The OTA now has a 72 um input pair at 22 uA (gm about 300 uS), a 44 uA tai
 sources and 80 um PMOS cascodes. A folding node still collapses in a full slew, but the tail that
 sets the 1 mV figure is faster. On the schematic, ``signoff sim`` at ss and 85 C gave 269 ns in the
 column bench and 248 ns in the binning bench, and the OTA draws about 8 uA more. With the extracted
-integrator the sign-off run gives 226 and 211 ns there.
+integrator the sign-off run of that design gave 226 and 211 ns there. With the current sources in
+wide fingers (below) the clean-clone CI run of commit c429b60 gives 234 and 218 ns.
 
 Layout of the integrator
 ------------------------
@@ -207,7 +208,8 @@ Phase margin of the extracted integrator read past one turn
 
 On the extracted integrator the stability bench printed a phase margin of 425 degrees in the az
 phase at ss, because the loop's phase at 1 Hz started a turn away. The bench now folds the margin
-into one turn, which gives 65.1 degrees at ss, and the same figures as before on the schematic.
+into one turn, which gave 65.1 degrees at ss in that design's sign-off run, and the same figures as
+before on the schematic.
 
 CI over its time with the extracted integrator
 ----------------------------------------------
@@ -215,7 +217,7 @@ CI over its time with the extracted integrator
 The first sign-off with every bench on the extracted integrator took 37 minutes on 8 cores, over
 the 30 minutes that CI may take, and the column bench at ss and 0 C once ran past signoff's default
 30-minute limit of a run. Magic extracts every finger as a device of its own, so the integrator
-simulated as 225 MOS devices where its schematic has 43 instances, and the offset bench took twice
+simulated as 225 MOS devices where its schematic has 37 MOS instances, and the offset bench took twice
 as long as on the schematic (``signoff sim`` of the offset bench at tt, 20 samples, 20.6 CPU-minutes
 extracted against 10.8 on the schematic). A hand run of one offset sample with the parallel fingers
 merged by hand took 54 s against 97 s.
@@ -226,9 +228,12 @@ narrow-width effect gives the reference's 2 um fingers about 4% less current per
 finger, so the tail is 84.15 um for 44 uA, and the folding sources are 130 um to make up the 4 um
 pbias diode's. An operating point of the OTA at tt gave a 44.2 uA tail and 9.7 uA in each cascode
 branch, as before. The extracted integrator now has 128 MOS devices. The column bench's step is also
-capped at 5 ns rather than at its 2 ns print step, which gave the same figures at tt and ff within
-1.3 ns of settling and 0.001% of INL, and 29% fewer time points. The whole of CI on a clean
-clone then took 26 and 28 minutes in two runs.
+capped at 5 ns rather than at its 2 ns print step. On the extracted integrator before the wide
+fingers, ``signoff sim`` of the column bench at tt gave settling of 236.9 ns against 238.0 ns, and at
+tt and 85 C 250.7 ns against 251.1 ns, with INL within 0.0011%, from 48,551 time points against
+63,608. Every later run used the 5 ns cap: the five corners, ten crossings and 24 mismatch runs, none
+of which stopped on a time step. The whole of CI on a clean clone then took 26 and 28 minutes in
+two runs.
 
 Stability bench reached its operating point only through the fallback
 --------------------------------------------------------------------

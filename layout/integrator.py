@@ -382,8 +382,8 @@ for fingers in cascode_chains:
     cascodes.append(chain("pcascode", x, y, "p", fingers, start, {"pcasc": "top"},
                           {"fold_l": 1.0, "fold_r": 2.5, "mirror_top": 4.0, "out": 5.5}))
     x = cascodes[-1]["right"] + 0.7
-width = DEVICES["cascode_pl"][4] / DEVICES["cascode_pl"][6]
-pcasc_diode = chain("pcascode", x + 0.4, y + width - 4, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
+cascode_width = DEVICES["cascode_pl"][4] / DEVICES["cascode_pl"][6]
+pcasc_diode = chain("pcascode", x + 0.4, y + cascode_width - 4, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
                     {"pcasc_source": 1.0, "pcasc": 2.5})
 
 # pbias diode, between dummies, under the pcasc diode at a height clear of the cascodes' tracks and
@@ -391,11 +391,11 @@ pcasc_diode = chain("pcascode", x + 0.4, y + width - 4, "p", ["pcasc_diode"] * 4
 # and its gate bar sits below, out of the rails' way
 # its 4u finger is narrower than the sources', which their 130u total makes up
 pbias_diode = chain("pcascode", pcasc_diode["left"] + 0.1, y + 8, "p", ["dummy", "pbias_diode", "dummy"], "pbias",
-                    {"pbias": "bottom"}, {"pbias": 3.0}, rails={"vdda": y + width + 0.95 + 0.5})
+                    {"pbias": "bottom"}, {"pbias": 3.0}, rails={"vdda": y + cascode_width + 0.95 + 0.5})
 
 # ties above and below, since the 20u cascodes would leave their middle over 20 um from one tie (LU.a)
 tap("tap_pcascode_low", "vdda", 7.0, pbias_diode["right"], y - 2.5)
-y += width + 0.95
+y += cascode_width + 0.95
 tap("tap_pcascode", "vdda", 5.7, 89.6, y)
 rect("nwell", 6.3, pmos_cascode - 3.2, pbias_diode["right"] + 0.7, y + 1.7)
 
@@ -409,7 +409,7 @@ sources["source_0"] = chain("source_0", 6.0, y, "p", fingers, "vdda", {"pbias": 
                             rails={"vdda": y - 0.6})
 y += sources["source_0"]["width"] + 0.95
 tap("tap_source_0", "vdda", 5.7, 89.6, y)
-rect("nwell", 5.0, pmos_cascode + width + 0.95 - 0.7, 90.6, y + 1.7)
+rect("nwell", 5.0, pmos_cascode + cascode_width + 0.95 - 0.7, 90.6, y + 1.7)
 ota_top = y + 1
 
 # OTA joins, each a vertical M3 lane over the rows that it joins
