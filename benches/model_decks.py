@@ -274,15 +274,16 @@ def front_row_deck(include):
         "",
     ]
     lines += memory([0, 16]) + [""] + shifters(FRONT_SWITCHES + ["sel0", "sel16"]) + cells_ic(1.5)
-    lines += [".control", "save xpixel.fd xbuffer.g xbuffer.vbuf xmemory.cell0 xmemory.cell16",
+    lines += [".control", "save xpixel.fd xbuffer.g xbuffer.vbuf col xmemory.cell0 xmemory.cell16",
               "tran 1n $&t_stop 0 5n",
               "meas tran fd_reset find v(xpixel.fd) at=$&t_settled",
               "meas tran g_clamped find v(xbuffer.g) at=$&t_settled",
               "meas tran vbuf_dark find v(xbuffer.vbuf) at=$&t_settled",
+              "meas tran col_reset find v(col) at=$&t_settled",
               "meas tran dummy_held find v(xmemory.cell16) at=$&t_written",
               "meas tran row_held find v(xmemory.cell0) at=$&t_written",
               'echo "fd0 = $&fd_reset"', 'echo "g0 = $&g_clamped"', 'echo "vd = $&vbuf_dark"',
-              'echo "dummy_level = $&dummy_held"', 'echo "dark_row_level = $&row_held"',
+              'echo "col_dark = $&col_reset"', 'echo "dummy_level = $&dummy_held"', 'echo "dark_row_level = $&row_held"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -363,4 +364,72 @@ def leakage_deck(include):
         "let low = -i(vlow)", "let high = -i(vhigh)",
         'echo "leakage_low = $&low"', 'echo "leakage_high = $&high"',
         ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Noise analysis: 1 kHz to 10 GHz, so the sum holds every phase's bandwidth
+NOISE_SWEEP = "dec 20 1e3 1e10 1"
+
+# Switch states of each sampling event that reaches a read
+NOISE_STATES = {
+    "clamp": {"clamp": True, "write": True},
+    "write": {"clamp": False, "write": True},
+    "s1": {"ref": True, "fb": True, "az": True, "oclamp": True, "read": True},
+    "s2": {"ref": True, "fb": True, "oclamp": True, "read": True},
+    "reset": {"flip": True, "az": True, "oclamp": True, "read": True},
+    "integrate": {"flip": True, "integ": True, "read": True},
+}
+
+
+def noise_deck(include, event, output, g_level, col_level):
+    """One sampling event's noise, with every switch held in that phase's state.
+
+    COL comes from a noiseless source, because the pixel model's own noise is not the column's.
+    1 MH inductors give floating nodes their DC level and are open above 1 kHz."""
+    states = NOISE_STATES[event]
+    front = {name: states.get(name, False) for name in FRONT_SWITCHES}
+    back = {name: states.get(name, False) for name in INTEGRATOR_SWITCHES}
+    cell = event == "write"
+    selected = {0: cell or event == "integrate", 16: event == "s2"}
+    lines = [f"Noise of the {event} event", ""] + include + [""] + supplies()
+    lines += static_gates(front) + static_gates(back)
+    lines += [f"vsel0_on sel0_on 0 {{{'vdd' if selected[0] else '0'}}}",
+              f"vsel0_off sel0_off 0 {'0' if selected[0] else '2.6'}",
+              f"vsel16_on sel16_on 0 {{{'vdd' if selected[16] else '0'}}}",
+              f"vsel16_off sel16_off 0 {'0' if selected[16] else '2.6'}",
+              f"vcol col 0 dc {col_level:.5f} ac 1",
+              "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
+    lines += memory([0, 16]) + integrator()
+    if not states.get("clamp"):
+        lines += [f"vg g_force 0 {g_level:.5f}", "lg g_force xbuffer.g 1meg"]
+    if not states.get("az"):
+        lines += ["lloop out s 1meg"]
+    if not states.get("ref"):
+        lines += ["lp p vref 1meg"]
+    if not (states.get("oclamp") or states.get("integ")):
+        lines += ["lbus bus vout0 1meg"]
+    if not states.get("fb") and not states.get("flip"):
+        lines += ["lx xintegrator.xnetwork_x p 1meg", "ly xintegrator.xnetwork_y vref 1meg"]
+    for k in (0, 16):
+        if not selected[k]:
+            lines += [f"vcell{k} xmemory.cell{k} 0 1.9"]
+    if not (states.get("read") or states.get("write")):
+        lines += ["lline mline vref 1meg"]
+    lines += [".nodeset v(s)=1.9 v(out)=1.9 v(p)=1.9", "", ".control",
+              f"noise v({output}) vcol {NOISE_SWEEP}", "setplot noise2", "print all",
+              "let total = onoise_total", f'echo "{event}_noise = $&total"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def line_capacitance_deck(include):
+    """Capacitance of MLINE with every cell and the write gate open: C = Im(I) / (2 pi f)."""
+    lines = ["Memory line capacitance", ""] + include + [""] + supplies()
+    lines += static_gates({name: False for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
+    lines += ["vcol col 0 {vdd-1.2}",
+              "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
+    lines += memory([]) + integrator()
+    lines += ["vline mline 0 dc 1.9 ac 1", "rs s vref 1g", "rp p vref 1g", "rbus bus vout0 1g",
+              ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",
+              "let line = -imag(i(vline)) / (2 * pi * 1e6)", 'echo "line_capacitance = $&line"',
+              ".endc", ".end", ""]
     return "\n".join(lines)

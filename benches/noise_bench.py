@@ -1,0 +1,178 @@
+"""Read noise estimate"""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import model_bench  # noqa: E402
+import model_decks  # noqa: E402
+import spice  # noqa: E402
+from model import column  # noqa: E402
+
+# Node whose noise each event freezes
+OUTPUTS = {
+    "clamp": ("clamp", "xbuffer.g"),
+    "write": ("write", "xmemory.cell0"),
+    "s1": ("s1", "s"),
+    "s2": ("s2", "xintegrator.xnetwork_x, xintegrator.xnetwork_y"),
+    "reset_s": ("reset", "s"),
+    "reset_bus": ("reset", "bus"),
+    "integrate": ("integrate", "bus"),
+}
+
+# Gate nets of the integrator's switches, and the schematic switches of the other blocks
+INTEGRATOR_GATES = {name: (name, f"{name}_b") for name in model_decks.INTEGRATOR_SWITCHES}
+SCHEMATIC_SWITCHES = {"clamp": ["n.xbuffer.xclamp"], "write": ["n.xbuffer.xwrite_n", "n.xbuffer.xwrite_p"]}
+CELL_SWITCHES = {0: ["n.xmemory.xseln0", "n.xmemory.xselp0"], 16: ["n.xmemory.xseln16", "n.xmemory.xselp16"]}
+
+
+def device_noise(text):
+    """Integrated output noise of each device, V rms.
+
+    An OSDI device's own line is not a sum of its parts, so take the root sum of squares of its
+    parts (channel, flicker, gate, junction and access resistances)."""
+    lines = re.findall(r"^onoise_total_(.+?) = (\S+)$", text, re.M)
+    whole = {name: float(value) for name, value in lines if " " not in name}
+
+    def part_of(name):
+        for index, letter in enumerate(name):
+            if letter == "_" and name[:index] in whole:
+                return name[:index]
+        return None
+
+    devices, parts = {}, {}
+    for name, value in lines:
+        owner = part_of(name)
+        if owner is None:
+            devices[name] = float(value)
+        else:
+            parts.setdefault(owner, []).append(float(value))
+    for name in devices:
+        if name.startswith("n."):
+            values = parts.get(name, [])
+            devices[name] = math.sqrt(sum(value ** 2 for value in values)) if values else float("nan")
+    return devices
+
+
+def integrator_switches(netlist):
+    """ngspice names of the extracted integrator's switch devices, by the net on their gate."""
+    text = Path(netlist).read_text()
+    body = text[text.index(".subckt integrator"):text.index(".ends", text.index(".subckt integrator"))]
+    found = {name: [] for name in INTEGRATOR_GATES}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            for name, gates in INTEGRATOR_GATES.items():
+                if fields[2] in gates:
+                    model = "nsg13_hv_nmos" if fields[5].endswith("nmos") else "nsg13_hv_pmos"
+                    found[name].append(f"n.xintegrator.{fields[0].lower()}.{model}")
+    empty = [name for name, devices in found.items() if not devices]
+    if empty:
+        raise spice.SimulationError(f"no switch device found in the integrator for {', '.join(empty)}")
+    return found
+
+
+def check_log(event, text, total, switches):
+    """Every closed switch and every rppd makes positive noise, and the parts add up to the total."""
+    devices = device_noise(text)
+    bad = [name for name, value in devices.items() if not math.isfinite(value) or value < 0]
+    if bad:
+        raise spice.SimulationError(f"{event}: negative or undefined noise from {', '.join(bad[:5])}")
+    resistors = [name for name in devices if name.endswith(".nr1")]
+    if not resistors:
+        raise spice.SimulationError(f"{event}: no rppd noise in the log")
+    def loud(switch):
+        return any(value > 0 for name, value in devices.items() if name == switch or name.startswith(switch + "."))
+
+    silent = [name for name in resistors + switches if not loud(name)]
+    if silent:
+        raise spice.SimulationError(f"{event}: no noise from {', '.join(silent)}")
+    added = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if abs(added / total - 1) > 0.05:
+        raise spice.SimulationError(f"{event}: parts add to {added:.3e} V, total {total:.3e} V")
+    return len(resistors), len(switches)
+
+
+def main():
+    env = spice.environment()
+    folder = env["folder"]
+    include = spice.include_lines(env)
+    print(f"noise bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+    print("Estimate from .noise plus sampled kT/C: ngspice has no periodic noise analysis, so each "
+          "sampling event is a .noise run in that phase's switch state, integrated from 1 kHz to 10 GHz", flush=True)
+
+    print("capacitors and OTA gain", flush=True)
+    capacitance, wire_input = model_bench.capacitances(env, folder, include)
+    amplifier = spice.run(folder, "amplifier", model_decks.amplifier_deck(include),
+                          ["open_loop_gain", "input_capacitance"])
+    line = spice.run(folder, "line", model_decks.line_capacitance_deck(include), ["line_capacitance"])
+    input_capacitance = amplifier["input_capacitance"] + wire_input
+    transfer = column.transfer_gain(capacitance["cell"], capacitance["integration"], amplifier["open_loop_gain"],
+                                    input_capacitance)
+    island = capacitance["integration"] + input_capacitance + line["line_capacitance"]
+
+    print("front end", flush=True)
+    names = [f"divider{k}" for k in range(len(model_decks.FD_DROPS))]
+    small = spice.run(folder, "front_end", model_decks.front_end_deck(include, env["vdd"]), names)
+    row = spice.run(folder, "front_row", model_decks.front_row_deck(include), ["g0", "col_dark"])
+    divider = float(np.mean([small[name] for name in names]))
+    g, vbuf = model_bench.curve(folder / "g_sweep.txt")
+    buffer_gain = float(np.interp(row["g0"], g, np.gradient(vbuf, g)))
+
+    switches = integrator_switches(env["netlist"])
+    rms = {}
+    for key, (event, node) in OUTPUTS.items():
+        print(f"event {key}", flush=True)
+        deck = model_decks.noise_deck(include, event, node, row["g0"], row["col_dark"]).replace(
+            f'echo "{event}_noise', f'echo "{key}_noise')
+        rms[key] = spice.run(folder, f"noise_{key}", deck, [f"{key}_noise"])[f"{key}_noise"]
+        states = model_decks.NOISE_STATES[event]
+        closed = [device for name in states for device in switches.get(name, []) + SCHEMATIC_SWITCHES.get(name, [])]
+        closed += CELL_SWITCHES[0] if event in ("write", "integrate") else []
+        closed += CELL_SWITCHES[16] if event == "s2" else []
+        resistors, checked = check_log(key, (folder / f"noise_{key}.log").read_text(), rms[key], closed)
+        print(f"  {rms[key] * 1e6:.1f} uV at {node}; {resistors} rppd and {checked} closed switch devices "
+              f"make noise, and the parts add up to the total", flush=True)
+
+    events = [
+        ("row clamp", rms["clamp"] * buffer_gain * transfer, "cell"),
+        ("row write", rms["write"] * transfer, "cell"),
+        ("dummy clamp", rms["clamp"] * buffer_gain * transfer, "common"),
+        ("dummy write", rms["write"] * transfer, "common"),
+        ("az at S1", rms["s1"] * island / capacitance["flip"] * transfer, "common"),
+        ("Cf storage", rms["s2"] * transfer, "common"),
+        ("az at row reset", rms["reset_s"] * island / capacitance["integration"], "read"),
+        ("VOUT0 on Cint", rms["reset_bus"], "read"),
+        ("integrate", rms["integrate"], "read"),
+    ]
+    to_input = transfer * buffer_gain * divider
+    print("  event              kind      output (uV)   at COL (uV)")
+    for name, value, kind in events:
+        print(f"  {name:18s} {kind:8s} {value * 1e6:12.1f} {value / to_input * 1e6:13.1f}")
+    pairs = [(value, kind) for _, value, kind in events]
+    unbinned = column.read_noise(pairs) / to_input
+    binned = column.read_noise(pairs, binned=True) / to_input
+    print(f"  unbinned {unbinned * 1e6:.1f} uV, binned pair {binned * 1e6:.1f} uV at COL, signal doubled when binned")
+
+    values = {"corner": env["corner"], "temperature": env["temp"], "to_input": to_input,
+              "events": {name: [value, kind] for name, value, kind in events}}
+    (folder / "noise.json").write_text(json.dumps(values, indent=2) + "\n")
+    print(f"read_noise_uv = {unbinned * 1e6:.2f}")
+    print(f"binned_noise_uv = {binned * 1e6:.2f}")
+    print(f"snr_gain_db = {column.snr_gain_db(pairs):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
