@@ -90,8 +90,8 @@ let fullscale = high_out
 echo "gain = $&gain"
 echo "fullscale_out_v = $&fullscale"
 
-* Second cell settling, from its select to 1 mV of the value at the end of integration
-let t_end = t_high_select3 + 23 * 20e-9
+* Second cell settling, from its select to 1 mV of the value a tick before its release
+let t_end = t_high_release3 - 20e-9
 meas tran final find v(bus) at=$&t_end
 let outside = (time gt t_high_select3) * (time lt t_end) * (abs(v(bus) - final) gt 1e-3)
 let settled = vecmax(outside * time)

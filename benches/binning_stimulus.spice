@@ -42,11 +42,15 @@ vsignal signal 0 pwl(0n 0 1200n 0 1210n {signal_low} 3200n {signal_low} 3210n {s
 .csparam t_transfer2=6360e-9
 .csparam t_transfer3=8360e-9
 .csparam t_low_select0=10940e-9
+.csparam t_low_release0=11400e-9
 .csparam t_low_select1=11420e-9
+.csparam t_low_release1=11900e-9
 .csparam t_low_valid=12100e-9
 .csparam t_low_end=12280e-9
 .csparam t_high_select2=12640e-9
+.csparam t_high_release2=13100e-9
 .csparam t_high_select3=13120e-9
+.csparam t_high_release3=13600e-9
 .csparam t_high_valid=13800e-9
 .csparam t_high_end=13980e-9
 .csparam t_stop=14040e-9

@@ -38,8 +38,8 @@ def frame_rows(time, columns, half):
 def read_rows(time, columns, half):
     """Length in seconds of each read row, from its row reset to the end of its hold.
 
-    az closes one tick into a row's reset and row_valid falls as its hold ends, so the first row
-    starts a tick before az closes and every other row where the row before it ends."""
+    az closes RESET_AZ_START ticks into a row's reset and row_valid falls as its hold ends, so the
+    first row starts that long before az closes and every other row where the row before it ends."""
     valid = measure.pulses(time, columns["row_valid"], half)
     if not valid:
         return []
@@ -48,7 +48,7 @@ def read_rows(time, columns, half):
     if not len(before):
         raise measure.MeasureError("az never closed before the first row of the read")
     ends = [end for _, end in valid]
-    starts = [before[-1] - pattern.TICK] + ends[:-1]
+    starts = [before[-1] - pattern.TABLE["RESET_AZ_START"] * pattern.TICK] + ends[:-1]
     return [end - start for start, end in zip(starts, ends)]
 
 

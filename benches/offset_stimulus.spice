@@ -35,12 +35,15 @@ vpixel_transfer pixel_transfer_drive 0 pwl(0n 0)
 
 * Times for the measures, in seconds
 .csparam t_before_select0=3680e-9
+.csparam t_before_release0=4140e-9
 .csparam t_before_valid=4340e-9
 .csparam t_before_end=4520e-9
 .csparam t_residual_select1=5640e-9
+.csparam t_residual_release1=6100e-9
 .csparam t_residual_valid=6300e-9
 .csparam t_residual_end=6480e-9
 .csparam t_last_select2=23640e-9
+.csparam t_last_release2=24100e-9
 .csparam t_last_valid=24300e-9
 .csparam t_last_end=24480e-9
 .csparam t_stop=24540e-9

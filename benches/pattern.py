@@ -20,6 +20,9 @@ FRAME_START = 1.0e-6
 PULSE_TICKS = 2
 EDGE = 10e-9
 
+# The registered outputs show a phase one tick after the edge that enters it
+OUTPUT_LAG_TICKS = 1
+
 # Margins in ticks
 # READ_START comes this long after the frame has ended, so the sequencer is back in IDLE
 READ_MARGIN_TICKS = 10
@@ -34,8 +37,9 @@ def tick_table(path=SEQUENCER):
     text = Path(path).read_text()
     table = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     needed = ["PREAMBLE_TICKS", "ROW_TICKS", "OPEN_TICKS", "S1_TICKS", "S2_TICKS", "S3_TICKS", "RESET_TICKS",
-              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "LAST_ROW", "TRANSFER_START",
-              "PIXEL_RESET_END"]
+              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "DUMMY", "LAST_ROW", "TRANSFER_START",
+              "TRANSFER_END", "PIXEL_RESET_END", "S2_DUMMY_START", "S3_FLIP_START", "RESET_AZ_START", "INTEG_START",
+              "CELL_START", "SECOND_CELL_START", "CLOSE_REF_START"]
     missing = [name for name in needed if name not in table]
     if missing:
         raise ValueError(f"{path} has no localparam {', '.join(missing)}")
@@ -73,11 +77,11 @@ def sampling_edge(time):
 
 def row_start(row):
     """When the switch levels of a frame-transfer row's first tick reach the column."""
-    return sampling_edge(FRAME_START) + (1 + TABLE["PREAMBLE_TICKS"] + row * TABLE["ROW_TICKS"]) * TICK
+    return sampling_edge(FRAME_START) + (OUTPUT_LAG_TICKS + TABLE["PREAMBLE_TICKS"] + row * TABLE["ROW_TICKS"]) * TICK
 
 
 def frame_end():
-    return sampling_edge(FRAME_START) + (1 + frame_ticks()) * TICK
+    return sampling_edge(FRAME_START) + (OUTPUT_LAG_TICKS + frame_ticks()) * TICK
 
 
 def read_start(idle=0.0):
@@ -95,7 +99,7 @@ def settle_ticks(idle=0.0):
 
 
 def stop_time(idle=0.0, binned=False):
-    end = sampling_edge(read_start(idle)) + (1 + settle_ticks(idle) + read_ticks(binned)) * TICK
+    end = sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle) + read_ticks(binned)) * TICK
     return end + STOP_MARGIN_TICKS * TICK
 
 

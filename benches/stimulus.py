@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import pattern  # noqa: E402
 from pattern import TABLE  # noqa: E402
 
 TICK_NS = 20
@@ -14,13 +15,17 @@ PIXEL = ["pixel_select", "pixel_reset", "pixel_transfer"]
 
 
 class Schedule:
-    """High intervals of every control, in ticks, built phase by phase as the sequencer runs them."""
+    """High intervals of every control, in ticks, built phase by phase as the sequencer runs them.
+
+    Read-side phases take their lengths and inner edges from the sequencer's localparams, and each
+    phase goes into phases under the sequencer's own name, so tests can set it beside the RTL's."""
 
     def __init__(self):
         self.now = 0
-        self.high = {name: [] for name in SWITCHES + PIXEL}
+        self.high = {name: [] for name in SWITCHES + PIXEL + ["row_valid"]}
         self.marks = {}
         self.signal = []
+        self.phases = []
 
     def on(self, name, start, end):
         self.high[name].append((self.now + start, self.now + end))
@@ -31,7 +36,12 @@ class Schedule:
     def advance(self, ticks):
         self.now += ticks
 
+    def enter(self, name, ticks, **context):
+        """Record a phase that starts now and lasts ticks; its caller fills it and advances."""
+        self.phases.append({"name": name, "start": self.now, "ticks": ticks, **context})
+
     def idle(self, ticks, write=True, clamp=True):
+        self.enter("IDLE", ticks)
         if clamp:
             self.on("clamp", 0, ticks)
         if write:
@@ -43,6 +53,7 @@ class Schedule:
         self.advance(ticks)
 
     def transfer_row(self, row, dummy=False, transfer=True, signal=None):
+        self.enter("TRANSFER_ROW", 100, row=row)
         if signal is not None:
             self.signal.append((self.now + 10, signal))
         self.on("pixel_select", 0, 100)
@@ -66,50 +77,97 @@ class Schedule:
         self.advance(100)
 
     def open_write(self):
+        ticks = TABLE["OPEN_TICKS"]
+        self.enter("OPEN", ticks)
         for name in ("oclamp", "ref", "clamp", "az", "fb"):
-            self.on(name, 0, 2)
-        self.advance(2)
+            self.on(name, 0, ticks)
+        self.advance(ticks)
 
     def suppress(self):
-        for name in ("fb", "read", "ref"):
-            self.on(name, 0, 35)
-        self.on("oclamp", 0, 38)
-        self.on("az", 0, 15)
-        self.on("sel16", 16, 37)
-        self.on("clamp", 0, 38)
-        self.on("read", 35, 38)
-        self.on("flip", 36, 38)
-        self.advance(38)
+        dummy = f"sel{TABLE['DUMMY']}"
+
+        # S1, OTA in unity gain with Cf shorted
+        ticks = TABLE["S1_TICKS"]
+        self.enter("S1", ticks)
+        for name in ("clamp", "oclamp", "ref", "fb", "az", "read"):
+            self.on(name, 0, ticks)
+        self.advance(ticks)
+
+        # S2, dummy charge onto Cf
+        ticks = TABLE["S2_TICKS"]
+        self.enter("S2", ticks)
+        for name in ("clamp", "oclamp", "ref", "fb", "read"):
+            self.on(name, 0, ticks)
+        self.on(dummy, TABLE["S2_DUMMY_START"], ticks)
+        self.advance(ticks)
+
+        # S3, flip Cf into the loop
+        ticks = TABLE["S3_TICKS"]
+        self.enter("S3", ticks)
+        for name in ("clamp", "oclamp", "read"):
+            self.on(name, 0, ticks)
+        self.on("flip", TABLE["S3_FLIP_START"], ticks)
+        self.on(dummy, 0, ticks - 1)
+        self.advance(ticks)
 
     def read_row(self, rows, suppressed, name):
         flip_or_ref = "flip" if suppressed else "ref"
-        length = 15 + 25 * len(rows) + 20
-        self.on(flip_or_ref, 0, length)
-        self.on("read", 0, length)
-        self.on("clamp", 0, length)
-        self.on("az", 1, 15)
-        self.on("oclamp", 1, 15)
-        self.on("integ", 16, length)
-        self.on(f"sel{rows[0]}", 17, 40)
-        self.mark(f"{name}_select{rows[0]}", 17)
+        steady = (flip_or_ref, "read", "clamp")
+        context = {"rows": tuple(rows), "suppressed": suppressed}
+
+        # Row reset
+        ticks = TABLE["RESET_TICKS"]
+        self.enter("ROW_RESET", ticks, **context)
+        for signal in steady:
+            self.on(signal, 0, ticks)
+        self.on("az", TABLE["RESET_AZ_START"], ticks)
+        self.on("oclamp", TABLE["RESET_AZ_START"], ticks)
+        self.advance(ticks)
+
+        # First cell
+        ticks = TABLE["INTEGRATE_TICKS"]
+        self.enter("INTEGRATE_FIRST", ticks, **context)
+        for signal in steady:
+            self.on(signal, 0, ticks)
+        self.on("integ", TABLE["INTEG_START"], ticks)
+        self.on(f"sel{rows[0]}", TABLE["CELL_START"], ticks)
+        self.mark(f"{name}_select{rows[0]}", TABLE["CELL_START"])
+        self.mark(f"{name}_release{rows[0]}", ticks)
+        self.advance(ticks)
+
+        # Second cell of a binned pair, closed after the first has opened
         if len(rows) == 2:
-            self.on(f"sel{rows[1]}", 41, 65)
-            self.mark(f"{name}_select{rows[1]}", 41)
-        self.mark(f"{name}_valid", length - 10)
-        self.mark(f"{name}_end", length - 1)
-        self.advance(length)
+            self.enter("INTEGRATE_SECOND", ticks, **context)
+            for signal in steady + ("integ",):
+                self.on(signal, 0, ticks)
+            self.on(f"sel{rows[1]}", TABLE["SECOND_CELL_START"], ticks)
+            self.mark(f"{name}_select{rows[1]}", TABLE["SECOND_CELL_START"])
+            self.mark(f"{name}_release{rows[1]}", ticks)
+            self.advance(ticks)
+
+        # Hold, measured over its second half
+        ticks = TABLE["HOLD_TICKS"]
+        self.enter("HOLD", ticks, **context)
+        for signal in steady + ("integ", "row_valid"):
+            self.on(signal, 0, ticks)
+        self.mark(f"{name}_valid", ticks // 2)
+        self.mark(f"{name}_end", ticks - 1)
+        self.advance(ticks)
 
     def rest(self, ticks, suppressed):
         """The integrator waits in row reset, as it does between the rows of a long frame."""
+        self.enter("REST", ticks, suppressed=suppressed)
         flip_or_ref = "flip" if suppressed else "ref"
         for name in (flip_or_ref, "read", "clamp", "az", "oclamp"):
             self.on(name, 0, ticks)
         self.advance(ticks)
 
     def close(self):
-        self.on("clamp", 0, 2)
-        self.on("ref", 1, 2)
-        self.advance(2)
+        ticks = TABLE["CLOSE_TICKS"]
+        self.enter("CLOSE", ticks)
+        self.on("clamp", 0, ticks)
+        self.on("ref", TABLE["CLOSE_REF_START"], ticks)
+        self.advance(ticks)
 
 
 def pwl(intervals, level, invert):
@@ -164,6 +222,11 @@ def offset_schedule():
 
     Row 2 is read after the integrator has waited as long as the rest of a 16-row frame would take."""
     schedule = Schedule()
+
+    # Compressed frame write
+    # Write the dummy and three dark rows in one 125-tick burst rather than a sequencer frame, on
+    # purpose. The bench runs 100 times a sign-off, and a real frame would make it ten times longer.
+    schedule.enter("FRAME_WRITE", 125)
     schedule.on("pixel_select", 0, 125)
     schedule.on("pixel_reset", 0, 30)
     schedule.on("clamp", 0, 90)
@@ -177,12 +240,15 @@ def offset_schedule():
     schedule.on("sel1", 112, 118)
     schedule.on("sel2", 118, 124)
     schedule.advance(125)
+
+    # Reads, with the sequencer's read-side timing
+    # Suppress straight after the first row's hold, without the close and open of a second read
     schedule.idle(TABLE["SETTLE_TICKS"])
     schedule.open_write()
     schedule.read_row([0], suppressed=False, name="before")
     schedule.suppress()
     schedule.read_row([1], suppressed=True, name="residual")
-    schedule.rest(14 * 60, suppressed=True)
+    schedule.rest((pattern.ROWS - 2) * pattern.read_row_ticks(), suppressed=True)
     schedule.read_row([2], suppressed=True, name="last")
     schedule.close()
     return schedule
@@ -191,11 +257,17 @@ def offset_schedule():
 def binning_schedule():
     """Four rows at two pixel steps, read as two binned pairs after suppression."""
     schedule = Schedule()
+
+    # Short frame
+    # Write four rows after a 50-tick preamble rather than a whole frame, on purpose, to keep the
+    # bench short. Each row is the sequencer's frame-transfer row.
     schedule.on("pixel_select", 0, 50)
     schedule.on("pixel_reset", 0, 50)
     schedule.idle(50, write=True)
     for row in range(4):
         schedule.transfer_row(row, dummy=row == 0, signal="signal_low" if row < 2 else "signal_high")
+
+    # Binned reads, with the sequencer's read-side timing
     schedule.idle(TABLE["SETTLE_TICKS"])
     schedule.open_write()
     schedule.suppress()

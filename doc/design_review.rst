@@ -148,9 +148,10 @@ Findings of the review of the drawn core's plan
      - Taking the reduced benches' pulses from a whole sequencer run would make the offset bench ten
        times longer.
      - Serious
-     - The compressed frame write stays, as a stated reduction.
-     - The phase-by-phase test of the schedules against the sequencer's table, which is not built
-       yet and is listed as open with the sequencer's bench.
+     - The compressed frame write stays, as a stated reduction. The read phases' lengths and inner
+       edges come from the sequencer's localparams.
+     - tests/test_schedule.py in Icarus, which checks the offset and binning schedules against the
+       sequencer phase by phase.
    * - D4
      - A model chain driven at COL over 1 V clips on the buffer's lift, and a chain with the pixel
        but no front-end term differs by the follower's gain.

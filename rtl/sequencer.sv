@@ -59,6 +59,16 @@ module sequencer (
   localparam int SELECT_END = 98;
   localparam int WRITE_END = 99;
 
+  // Read edges, in ticks into their phase
+  // Close the dummy only after az has opened, and flip only after fb and ref have
+  localparam int S2_DUMMY_START = 1;
+  localparam int S3_FLIP_START = 1;
+  localparam int RESET_AZ_START = 1;
+  localparam int INTEG_START = 1;
+  localparam int CELL_START = 2;
+  localparam int SECOND_CELL_START = 1;
+  localparam int CLOSE_REF_START = 1;
+
   typedef enum logic [3:0] {
     IDLE,
     PREAMBLE,
@@ -260,7 +270,7 @@ module sequencer (
         az_next = 1'b0;
         fb_next = 1'b1;
         read_next = 1'b1;
-        sel_next[DUMMY] = tick != 0;
+        sel_next[DUMMY] = tick >= S2_DUMMY_START;
       end
 
       S3: begin
@@ -269,7 +279,7 @@ module sequencer (
         fb_next = 1'b0;
         ref_next = 1'b0;
         read_next = 1'b1;
-        flip_next = tick != 0;
+        flip_next = tick >= S3_FLIP_START;
         sel_next[DUMMY] = tick != S3_TICKS - 1;
       end
 
@@ -279,8 +289,8 @@ module sequencer (
         ref_next = !suppressed;
         flip_next = suppressed;
         read_next = 1'b1;
-        az_next = tick != 0;
-        oclamp_next = tick != 0;
+        az_next = tick >= RESET_AZ_START;
+        oclamp_next = tick >= RESET_AZ_START;
       end
 
       INTEGRATE_FIRST: begin
@@ -291,8 +301,8 @@ module sequencer (
         flip_next = suppressed;
         read_next = 1'b1;
         oclamp_next = 1'b0;
-        integ_next = tick != 0;
-        sel_next[row] = tick > 1;
+        integ_next = tick >= INTEG_START;
+        sel_next[row] = tick >= CELL_START;
       end
 
       INTEGRATE_SECOND: begin
@@ -304,7 +314,7 @@ module sequencer (
         read_next = 1'b1;
         oclamp_next = 1'b0;
         integ_next = 1'b1;
-        sel_next[row+1] = tick != 0;
+        sel_next[row+1] = tick >= SECOND_CELL_START;
       end
 
       HOLD: begin
@@ -323,7 +333,7 @@ module sequencer (
         write_next = 1'b0;
         az_next = 1'b0;
         fb_next = 1'b0;
-        ref_next = tick != 0;
+        ref_next = tick >= CLOSE_REF_START;
         oclamp_next = 1'b0;
       end
 

@@ -13,11 +13,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import pattern  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def reads(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the settle wait cannot be checked")
     binary = tmp_path_factory.mktemp("settle") / "settle_tb.vvp"
     print(f"compiling {binary}")
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/cases/settle_tb.sv"),

@@ -78,7 +78,7 @@ def bench_waves(frame_extra=None, read_extra=None, read_rows=None):
     az, valid = [(0, start), (now - pattern.suppress_ticks() * TICK, now - (table["S2_TICKS"] + table["S3_TICKS"]) * TICK)], []
     for row in range(pattern.ROWS if read_rows is None else read_rows):
         length = pattern.read_row_ticks() + read_extra.get(row, 0)
-        az.append((now + TICK, now + table["RESET_TICKS"] * TICK))
+        az.append((now + table["RESET_AZ_START"] * TICK, now + table["RESET_TICKS"] * TICK))
         valid.append((now + (length - table["HOLD_TICKS"]) * TICK, now + length * TICK))
         now += length * TICK
     time = np.arange(0, now + 20 * TICK, STEP)

@@ -93,7 +93,7 @@ make check
 | rtl/ | the sequencer |
 | benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| tests/ | pytest cases of the measurement code and the sequencer's timing, and the planted faults in tests/faults/ |
+| tests/ | pytest cases of the measurement code, the sequencer's timing and the benches' schedules, and the planted faults in tests/faults/ |
 | doc/ | the design review, the design failures, the runs over corners and mismatch, and the layout picture |
 
 ## Blocks
@@ -170,8 +170,9 @@ A read that starts less than 0.8 us (SETTLE_TICKS, 40 ticks) after the end of a 
 until that time has passed. When the pixel is deselected at the end of a frame, the column load
 pulls COL down by up to 1 V through Cc and the closed clamp, which holds VCLP and VREF low for about
 0.8 us, and S2 would store the low VREF on Cf. A read that starts later begins at once. The phase
-lengths are the localparams at the top of `rtl/sequencer.sv`, and the column bench reads them from
-there.
+lengths are the localparams at the top of `rtl/sequencer.sv`. The column bench's pattern and the
+read pulses of the offset and binning benches are computed from them, so a change there reaches
+those benches when you regenerate their stimulus.
 
 | Phase | Ticks | Time |
 |---|---|---|
@@ -182,6 +183,28 @@ there.
 | Read row (reset, integrate, hold) | 15, 25, 20 | 1.2 us |
 | Binned pair (reset, two integrations, hold) | 15, 50, 20 | 1.7 us |
 | Close | 2 | 40 ns |
+
+Inside a read phase, a few switches move some ticks after the phase begins. Those edges are
+localparams as well.
+
+| Edge | Localparam | Ticks into the phase |
+|---|---|---|
+| Dummy select closes in S2, after az has opened | S2_DUMMY_START | 1 |
+| Flip closes in S3, after fb and ref have opened | S3_FLIP_START | 1 |
+| Dummy select opens in S3 | S3_TICKS - 1 | 2 |
+| az and oclamp close in row reset | RESET_AZ_START | 1 |
+| integ closes in the first integration | INTEG_START | 1 |
+| Cell select closes in the first integration | CELL_START | 2 |
+| Second cell of a binned pair closes | SECOND_CELL_START | 1 |
+| ref closes in close | CLOSE_REF_START | 1 |
+
+The offset and binning benches do not run a whole frame. The offset bench writes the dummy and
+three dark rows in a 2.5 us burst, which keeps it fast enough for its 100 runs a sign-off, and it
+suppresses straight after its unsuppressed row rather than closing and opening a second read. The
+binning bench writes four frame-transfer rows after a 1 us preamble. Their read phases are the
+sequencer's. `tests/test_schedule.py` runs the sequencer in Icarus through an unsuppressed read, a
+suppressed one and a binned one, and checks each read phase of the benches' schedules against it,
+tick by tick and switch by switch.
 
 ## Power-up
 
