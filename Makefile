@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table clean
+.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table records clean
 
 all: rtl
 
@@ -70,6 +70,14 @@ mismatch: rtl gds
 # Tables of doc/corners.rst from the last two runs
 corners-table:
 	$(PYTHON) benches/crossings.py rst
+
+# Long records from the model, with the parameters of one model and one noise bench run
+MODEL_RUN ?= build/signoff/column/spec/model/ss
+NOISE_RUN ?= build/signoff/column/spec/noise/ff_temp_85
+records:
+	$(PYTHON) model/records.py linearity $(MODEL_RUN)
+	$(PYTHON) model/records.py droop $(MODEL_RUN)
+	$(PYTHON) model/records.py noise $(NOISE_RUN)
 
 clean:
 	rm -rf build
