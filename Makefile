@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table records clean
+.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table records plots clean
 
 all: rtl
 
@@ -78,6 +78,10 @@ records:
 	$(PYTHON) model/records.py linearity $(MODEL_RUN)
 	$(PYTHON) model/records.py droop $(MODEL_RUN)
 	$(PYTHON) model/records.py noise $(NOISE_RUN)
+
+# Datasheet plots and row table from the last sign-off run and the records, committed with their generator
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
