@@ -246,3 +246,44 @@ degrees, and an analysis of the extracted netlist found no net without a DC path
 the starting point, not a floating node. The bench now gives ngspice a starting guess of VREF on S,
 the OTA's inverting input, OUT and P, and every corner converges directly (``signoff sim`` of the
 stability bench at the five corners, extracted integrator, and at sf on the schematic).
+
+Model missed the dark row by 1.6 mV
+-----------------------------------
+
+The first model took the output of a dark row to be the integrator's own offset, which a short
+read of the integrator with the dummy and a cell started at the same level gives (-0.81 mV at tt).
+The transistor chain read +0.79 mV (model bench at tt, by hand, extracted integrator). The dummy is
+written with write and its select opening in the same tick, so it keeps part of the write gate's
+charge and sits about 3 mV above a row cell written at the same level, and a row cell's transfer
+pulse lifts FD by about 1.8 mV even at zero signal. The model bench now runs the first frame row at
+zero signal through the pixel model, buffer and memory, and takes the dummy's and the dark row's
+levels from it. At tt the agreement went from 2.5 mV to 0.67 mV.
+
+Front-end gain read 2.5% low
+----------------------------
+
+The model's front end takes the FD step per volt of signal from an ac run in which a 1 GOhm resistor
+holds FD at its DC level. At 100 kHz that resistor is only about six times FD's reactance, and the
+gain read 0.806 against the 0.826 that a transient of the pixel gives. The ac run is now at 1 MHz,
+where the resistor is a hundred times the reactance, and reads 0.826.
+
+OTA input capacitance read 13 pF
+--------------------------------
+
+The open-loop run took the OTA's input capacitance from the current into its inverting input at
+100 kHz, where OUT swings by the open-loop gain and the drain and wiring capacitance to the input is
+multiplied by it. The run now holds OUT with a 1 F capacitor for that measurement, which reads 0.2 pF,
+as the input pair's gate capacitance should. The same run first failed its operating point, because
+the bus and Cf's plates had no DC path with every switch but ref open. It now closes flip and holds
+the bus on VOUT0 through 1 GOhm.
+
+A narrow select PMOS did not move the model's agreement
+-------------------------------------------------------
+
+The planted circuit fault aimed at the model's agreement was first a memory select PMOS drawn far
+too narrow (0.3 um), which should leave the charge transfer near 1.9 V to the select NMOS alone. The
+model bench at ss with that patch gave 0.96 mV against 0.56 mV for the product, and with the PMOS
+left out altogether 1.38 mV, both well inside the 3 mV limit. At ss and 0 C the select NMOS, with
+3.0 V on its gate, still completes a transfer that ends near 1.9 V within the 460 ns that a cell is
+selected. The planted fault draws both select transistors 4 um long instead, a slip made to cut
+leakage, which raises their resistance about ninefold. The model bench at ss with it gave 38.7 mV.
