@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table clean
+.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table flow clean
 
 all: rtl
 
@@ -70,6 +70,10 @@ mismatch: rtl gds
 # Tables of doc/corners.rst from the last two runs
 corners-table:
 	$(PYTHON) benches/crossings.py rst
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -57,8 +57,9 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 | Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
 
 The read noise, the binned SNR gain and the model's agreement with the transistors come with
-the Python model, and the sequencer's bench and flow rows come with those parts. None of them is
-built yet. The whole CI run took 28 minutes of wall time on 8 cores.
+the Python model, and the sequencer's bench rows come with its bench. None of them is built yet.
+The sequencer's flow rows, its violations and worst slack after the stock OpenROAD flow, are
+in flow/README.rst. The whole CI run took 28 minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -91,9 +92,10 @@ make check
 | cells/ | one SPICE subcircuit for each block, with `column.spice` above the leaf cells |
 | layout/ | the klayout.db script of the drawn integrator and the script that renders its picture |
 | rtl/ | the sequencer |
+| flow/ | the sequencer's OpenROAD flow settings and constraints, and the script that runs the flow and reads its reports |
 | benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
-| tests/ | pytest cases of the measurement code and the sequencer's timing, and the planted faults in tests/faults/ |
+| tests/ | pytest cases of the measurement code, the sequencer's timing and the flow's report reading, and the planted faults in tests/faults/ |
 | doc/ | the design review, the design failures, the runs over corners and mismatch, and the layout picture |
 
 ## Blocks
