@@ -24,7 +24,7 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 EARLY_DERATE = 0.95
 LATE_DERATE = 1.05
 
-# The corner report rounds to 0.1 ps and the flow's metrics to 1 fs
+# Allow for the corner report's rounding to 0.1 ps
 SLACK_AGREEMENT_NS = 0.0005
 
 
