@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table records plots clean
+.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table records plots flow clean
 
 all: rtl
 
@@ -82,6 +82,10 @@ records:
 # Datasheet plots and row table from the last sign-off run and the records, committed with their generator
 plots:
 	$(PYTHON) doc/plots.py
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
