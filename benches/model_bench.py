@@ -71,6 +71,13 @@ def curve(path):
     return data[:, 0], data[:, 1]
 
 
+def inside(values, sweep, name):
+    """Refuse a level outside its DC sweep, where interpolation would hold the end value."""
+    if min(values) < min(sweep) or max(values) > max(sweep):
+        raise spice.SimulationError(f"{name} from {min(values):.3f} to {max(values):.3f} V leaves its DC sweep "
+                                    f"of {min(sweep):.3f} to {max(sweep):.3f} V")
+
+
 def front_end(folder, vdd, fd0, g0, kfd, divider):
     """Stored step below the dark level for each signal, from the DC curves and the ac gains.
 
@@ -85,8 +92,10 @@ def front_end(folder, vdd, fd0, g0, kfd, divider):
     for step in np.diff(signals):
         gain = np.interp(fd_signal[-1], fd_levels[order], np.array(kfd)[order])
         fd_signal.append(fd_signal[-1] - gain * step)
+    inside(fd_signal, fd, "FD")
     col_signal = np.interp(fd_signal, fd, col)
     g_signal = g0 - divider * (col_signal[0] - col_signal)
+    inside(g_signal, g, "G")
     stored = np.interp(g_signal, g, vbuf)
     return signals, stored[0] - stored, g_signal
 

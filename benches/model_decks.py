@@ -230,7 +230,7 @@ def front_end_deck(include, vdd):
         "alter rg 1",
         f"dc vfd {vdd - 1.3:.3f} {vdd + 0.05:.3f} 0.01",
         "wrdata fd_sweep.txt v(col)",
-        "dc vg -0.05 1.1 0.01",
+        "dc vg -0.05 1.5 0.01",
         "wrdata g_sweep.txt v(xbuffer.vbuf)",
         "* small-signal gains through 1 GOhm",
         "alter rfd 1e9",

@@ -125,6 +125,7 @@ def main():
     row = spice.run(folder, "front_row", model_decks.front_row_deck(include), ["g0", "col_dark"])
     divider = float(np.mean([small[name] for name in names]))
     g, vbuf = model_bench.curve(folder / "g_sweep.txt")
+    model_bench.inside([row["g0"]], g, "G")
     buffer_gain = float(np.interp(row["g0"], g, np.gradient(vbuf, g)))
 
     switches = integrator_switches(env["netlist"])
