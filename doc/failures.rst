@@ -287,3 +287,12 @@ left out altogether 1.38 mV, both well inside the 3 mV limit. At ss and 0 C the 
 3.0 V on its gate, still completes a transfer that ends near 1.9 V within the 460 ns that a cell is
 selected. The planted fault draws both select transistors 4 um long instead, a slip made to cut
 leakage, which raises their resistance about ninefold. The model bench at ss with it gave 38.7 mV.
+
+Model missed by 112 mV at ff
+----------------------------
+
+The first run of the model bench at every corner agreed within 0.74 mV at tt, ss and sf and missed
+by 112 mV at ff and 15 mV at fs. The buffer's DC sweep ran G up to 1.1 V, and at 85 C VCLP and the
+clamped G sit near 1.2 V, so the front end read the end of the sweep for every level near the dark
+one. The sweep now runs to 1.5 V, and the bench refuses a level that lies outside its sweep instead
+of holding the end value. The model bench then agreed within 0.92 mV at ff and 0.59 mV at fs.
