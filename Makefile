@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench signoff check crossings mismatch corners-table clean
+.PHONY: all rtl gds picture pattern tests column bench sequencer signoff check crossings mismatch corners-table clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ column: rtl gds
 
 bench: rtl gds
 	$(SIGNOFF) sim signoff/column.toml $(BENCH) --corner $(CORNER)
+
+# Sequencer bench and reset test in Icarus, into build/sequencer
+sequencer:
+	$(PYTHON) benches/sequencer.py
 
 signoff: rtl gds
 	$(SIGNOFF) run signoff/core.toml

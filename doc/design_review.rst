@@ -51,7 +51,8 @@ Findings of the plan review
      - With integ closed during suppression, Cint shares the dummy's charge with Cf.
      - Minor
      - integ stays open from S1 to S3 in the sequencer.
-     - The offset bench's ``residual_mv``. The sequencer's own bench is not built yet.
+     - The offset bench's ``residual_mv``, and the sequencer bench, whose column model shares the
+       dummy's charge between Cf and Cint if integ closes in S2 and so moves every suppressed row.
    * - R7
      - A 10 kOhm az gate puts a pole near the crossover.
      - Minor
@@ -143,7 +144,8 @@ Findings of the review of the drawn core's plan
        cell in the tick that releases the last escapes it.
      - Serious
      - Break-before-make gaps of one tick, with the first row's precharge as the only overlap.
-     - The sequencer's bench, which is not built yet and is listed as open.
+     - ``sequencer_bench``, whose gap select rule fails the planted fault ``next_cell_early`` once
+       for each binned pair.
    * - D3
      - Taking the reduced benches' pulses from a whole sequencer run would make the offset bench ten
        times longer.

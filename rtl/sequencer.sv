@@ -159,6 +159,75 @@ module sequencer (
     else if (quiet != SETTLE_TICKS) quiet <= quiet + 8'd1;
   end
 
+  // Start requests
+  // Hold a FRAME_START or READ_START that comes while a frame or a read runs, rather than drop it,
+  // and serve it once the sequencer is back in IDLE. One request of each kind waits, a repeat merges
+  // into it, and a held read keeps the BIN and SUPPRESS of its own edge. Both kinds held run in the
+  // order they came, and two edges in one tick take the frame first, as IDLE always did. A request
+  // is the pin's rising edge, so a pulse of several ticks counts once and a pin held high starts one
+  // frame or read, not one after another. A held read still waits in SETTLE for a quiet column.
+  logic frame_start_last;
+  logic read_start_last;
+  logic frame_waiting;
+  logic read_waiting;
+  logic read_first;
+  logic waiting_bin;
+  logic waiting_suppress;
+
+  logic frame_request;
+  logic read_request;
+  logic frame_pending;
+  logic read_pending;
+  logic serve_frame;
+  logic serve_read;
+  logic frame_waiting_next;
+  logic read_waiting_next;
+
+  always_comb begin
+    frame_request = frame_start && !frame_start_last;
+    read_request = read_start && !read_start_last;
+    frame_pending = frame_waiting || frame_request;
+    read_pending = read_waiting || read_request;
+
+    // Held requests before new ones, the older held one first
+    serve_read = 1'b0;
+    serve_frame = 1'b0;
+    if (phase == IDLE) begin
+      serve_read = read_pending && (!frame_pending || (read_waiting && (!frame_waiting || read_first)));
+      serve_frame = frame_pending && !serve_read;
+    end
+
+    frame_waiting_next = frame_pending && !serve_frame;
+    read_waiting_next = read_pending && !serve_read;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      frame_start_last <= 1'b0;
+      read_start_last <= 1'b0;
+      frame_waiting <= 1'b0;
+      read_waiting <= 1'b0;
+      read_first <= 1'b0;
+      waiting_bin <= 1'b0;
+      waiting_suppress <= 1'b0;
+    end else begin
+      frame_start_last <= frame_start;
+      read_start_last <= read_start;
+      frame_waiting <= frame_waiting_next;
+      read_waiting <= read_waiting_next;
+
+      // Order of the two held kinds
+      if (read_waiting_next && !frame_waiting_next) read_first <= 1'b1;
+      else if (!read_waiting_next) read_first <= 1'b0;
+
+      // Mode of a newly held read
+      if (read_request && !read_waiting && read_waiting_next) begin
+        waiting_bin <= bin;
+        waiting_suppress <= suppress;
+      end
+    end
+  end
+
   // Phase sequencing
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -170,13 +239,13 @@ module sequencer (
     end else if (phase == IDLE) begin
       tick <= '0;
       row  <= '0;
-      if (frame_start) begin
+      if (serve_frame) begin
         phase <= PREAMBLE;
-      end else if (read_start) begin
+      end else if (serve_read) begin
         if (quiet == SETTLE_TICKS) phase <= OPEN;
         else phase <= SETTLE;
-        binned <= bin;
-        suppressed <= suppress;
+        binned <= read_waiting ? waiting_bin : bin;
+        suppressed <= read_waiting ? waiting_suppress : suppress;
       end
     end else if (phase == SETTLE) begin
       if (quiet == SETTLE_TICKS) phase <= OPEN;

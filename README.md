@@ -57,8 +57,9 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 | Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
 
 The read noise, the binned SNR gain and the model's agreement with the transistors come with
-the Python model, and the sequencer's bench and flow rows come with those parts. None of them is
-built yet. The whole CI run took 28 minutes of wall time on 8 cores.
+the Python model, and the sequencer's flow rows come with its flow script. Neither is built yet.
+The sequencer's bench and reset test are built, and have not yet been through a CI run. The whole
+CI run took 28 minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -91,6 +92,7 @@ make check
 | cells/ | one SPICE subcircuit for each block, with `column.spice` above the leaf cells |
 | layout/ | the klayout.db script of the drawn integrator and the script that renders its picture |
 | rtl/ | the sequencer |
+| tb/ | the sequencer's self-checking bench around a column model, and its reset test |
 | benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
 | tests/ | pytest cases of the measurement code and the sequencer's timing, and the planted faults in tests/faults/ |
@@ -182,6 +184,46 @@ there.
 | Read row (reset, integrate, hold) | 15, 25, 20 | 1.2 us |
 | Binned pair (reset, two integrations, hold) | 15, 50, 20 | 1.7 us |
 | Close | 2 | 40 ns |
+
+A FRAME_START or READ_START that comes while a frame or a read runs is held until the sequencer
+is back in IDLE, and then served. One request of each kind can wait. A second request of a kind
+that already waits merges with it, and a held read keeps the BIN and SUPPRESS that it had at its
+own edge. When both kinds wait, they run in the order they came, and a held read still waits out
+the settle time after a frame. The sequencer takes the rising edge of each pin, so a pulse of
+several ticks is one request. RST_N clears whatever waits.
+
+### Testing the sequencer
+
+`make sequencer` runs two testbenches in Icarus through `benches/sequencer.py`, which is also the
+sign-off's bench named sequencer. It prints each testbench's progress and then two figures.
+
+| Testbench | Figure | What it checks |
+|---|---|---|
+| tb/sequencer_tb.sv | failures | the bus at each ROW_VALID against a column model, the switch rules at every clock, and the order of held requests |
+| tb/reset_tb.sv | unknown_outputs | output bits that are X or Z after RST_N, with the clock running and stopped, idle, mid-frame and mid-read |
+
+The column model writes the follower's level into the selected cell, integrates the charge of
+each cell read, and leaves a read cell at the virtual ground. Each pixel row has its own signal
+level, and the buffer, clamp and OTA offsets are known, so you can predict every row. With
+SUPPRESS the offsets cancel, and without it they stay on the bus. Each failure names its rule.
+
+| Rule | Meaning |
+|---|---|
+| apart | ref and flip, fb and flip, az and integ, oclamp and integ, write and read are never closed together |
+| gap | of those pairs, one closes no sooner than a tick after the other opens |
+| one select | one cell select at a time, except the first frame row's precharge of cell 0 with the dummy |
+| gap select | a cell select closes no sooner than a tick after another opens |
+| bus | the bus at ROW_VALID differs from the prediction by more than 1 uV, or integ is open |
+| frame rows, read rows | a frame without 16 transfers, a read without 16 rows or 8 pairs |
+| mode | flip used in a read without SUPPRESS, or unused with it |
+| order | a frame or read that no request asked for, out of turn, or never run |
+| held start | a held request that does not start as soon as the one before ends |
+| settle | a read that starts less than SETTLE_TICKS after the end of a frame |
+| idle | the sequencer does not come back to IDLE |
+
+A failure line gives its time in ns and the rule in brackets. The reset test also stops with an
+error when a state register of the sequencer is still unknown after reset, because Icarus can
+hide such a register behind known outputs.
 
 ## Power-up
 
