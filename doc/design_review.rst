@@ -29,7 +29,7 @@ Findings of the plan review
      - Read noise reaches the limit with 1 pF capacitors at ff and 85 C.
      - Serious
      - Cm, Cint, Cf and Cc are 2 pF cap_cmim, and the OTA tail carries 36 uA.
-     - The noise run of the Python model, which is not built yet and is listed as open.
+     - ``read_noise`` at every corner at 85 C, from the noise bench (2 pF everywhere, a 44 uA tail).
    * - R3
      - The hv PMOS's gate-induced drain leakage droops a cell far past 15 mV at ff when its gate
        turns off at VDDA.
@@ -158,14 +158,45 @@ Findings of the review of the drawn core's plan
      - A model chain driven at COL over 1 V clips on the buffer's lift, and a chain with the pixel
        but no front-end term differs by the follower's gain.
      - Serious
-     - The chain is driven from the pixel model, and the model gets a front-end function.
-     - ``model_agreement``, which is listed as open with the model.
+     - The chain is driven from the pixel model, and the model gets a front-end function whose gain
+       and bow come from DC sweeps of the pixel follower and the buffer and ac gains of FD and the
+       Cc divider at the same corner.
+     - ``model_agreement`` at every corner, from the model bench's chain of six levels over 1 V of
+       pixel-model input.
    * - D5
      - A shrunk OTA input pair barely moves the integrated noise of a single-stage loop, and
        settling fails first.
      - Serious
-     - The planted circuit fault of the model is a slip that the model has no mechanism for.
-     - That fault, which is listed as open.
+     - The planted circuit fault of the model is a slip that the model has no mechanism for. A
+       select PMOS drawn far too narrow, or left out, did not serve: at ss the select NMOS alone
+       completes a transfer that ends near 1.9 V, and the agreement moved only from 0.56 mV to 0.96
+       and 1.38 mV. Memory selects drawn 4 um long do serve (38.7 mV at ss).
+     - The planted fault ``long_select``, aimed at ``model_agreement``.
+
+Minor points of the same review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Point
+     - What the design does
+     - Covered by
+   * - The two sequencer rows share one bench name.
+     - One command bench named sequencer runs the self-checking bench and the reset test in Icarus
+       and prints both figures.
+     - ``sequencer_bench`` and ``sequencer_reset``
+   * - Counting the read's noise alone gives about 175 uV and an SNR gain near 6 dB, which is not
+       the specified figure.
+     - The noise sum holds every sampling event that reaches a read: clamp and write of the row and
+       of the dummy, az at S1, Cf's storage, az at row reset, VOUT0 on Cint and the integration.
+       The dummy's, S1's and Cf's terms are common to both cells of a binned pair and add
+       coherently.
+     - ``read_noise`` and the stretch row ``snr_gain``
+   * - Mismatch rows on the whole-column bench cost about 9 CPU-minutes a sample.
+     - Mismatch rows run on the reduced offset deck only.
+     - ``offset_residual`` and ``offset_residual_last_row``, 20 samples at each of five corners
 
 Cases found in the first column
 -------------------------------
