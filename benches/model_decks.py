@@ -111,6 +111,7 @@ def chain_deck(include, levels=LEVELS):
     lines += shifters(FRONT_SWITCHES + INTEGRATOR_SWITCHES + [f"sel{k}" for k in rows + [16]])
     lines += ["* Start every cell at mid range, because a cell behind its open select has no DC path"]
     lines += cells_ic(1.5)
+    lines += [".nodeset v(s)=1.9 v(out)=1.9 v(p)=1.9"]
     lines += [".control", "save bus vout0 col " + " ".join(f"xmemory.cell{k}" for k in rows + [16]),
               "tran 2n $&t_stop 0 10n"]
     for row in rows:
@@ -346,6 +347,7 @@ def dark_read_deck(include, level):
     lines += memory([0, 16]) + integrator() + [""]
     lines += shifters(FRONT_SWITCHES + INTEGRATOR_SWITCHES + ["sel0", "sel16"])
     lines += cells_ic(f"{level:.5f}")
+    lines += [".nodeset v(s)=1.9 v(out)=1.9 v(p)=1.9 v(mline)=1.9"]
     lines += [".control", "save bus vout0", "tran 1n $&t_stop 0 5n",
               "meas tran dark_out avg v(bus) from=$&t_dark_valid to=$&t_dark_end",
               "meas tran dark_ref avg v(vout0) from=$&t_dark_valid to=$&t_dark_end",
