@@ -76,11 +76,12 @@ corners-table:
 	$(PYTHON) benches/crossings.py rst
 
 # Long records from the model, with the parameters of one model and one noise bench run
-MODEL_RUN ?= build/signoff/column/spec/model/ss
+LINEARITY_RUN ?= build/signoff/column/spec/model/ss
+DROOP_RUN ?= build/signoff/column/spec/model/ff
 NOISE_RUN ?= build/signoff/column/spec/noise/ff_temp_85
 records:
-	$(PYTHON) model/records.py linearity $(MODEL_RUN)
-	$(PYTHON) model/records.py droop $(MODEL_RUN)
+	$(PYTHON) model/records.py linearity $(LINEARITY_RUN)
+	$(PYTHON) model/records.py droop $(DROOP_RUN)
 	$(PYTHON) model/records.py noise $(NOISE_RUN)
 
 # Datasheet plots and row table from the last sign-off run and the records, committed with their generator

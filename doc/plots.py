@@ -39,7 +39,7 @@ def figure(run, bench, name):
 
 def transfer(run, records, out):
     """Column bench rows at tt with their least-squares line, and the model's 64-level INL at ss."""
-    text = (run / "spec/column/tt/run.log").read_text()
+    text = (run / "spec/column/tt/post.log").read_text()
     rows = [(float(level), float(read)) for _, level, read, _ in ROW.findall(text)]
     saturated = pattern.ORDER.index(None)
     points = np.array([row for k, row in enumerate(rows[:16]) if k != saturated])
@@ -52,7 +52,7 @@ def transfer(run, records, out):
     plot, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.2), sharex=True)
     upper.plot(levels, reads, "o", label="transistors, tt")
     upper.plot(levels, slope * levels + intercept, "-", linewidth=0.8, label="least-squares line")
-    upper.set_ylabel("BUS - VOUT0 (V)")
+    upper.set_ylabel("BUS (V)")
     upper.legend(fontsize=8)
     lower.plot(levels, inl, "o-", label="transistors, tt (15 levels)")
     lower.plot(model[:, 0], model[:, 2], "-", label="model, ss (64 levels)")
@@ -78,10 +78,12 @@ def settling(run, out, corner="fs_temp_85"):
     end = ends[full_scale]
     rising = time[1:][(selects[1:] >= 0.6) & (selects[:-1] < 0.6)]
     start = rising[rising < end][-1]
-    window = (time >= start - 20e-9) & (time <= end)
-    final = np.interp(end - pattern.TICK * pattern.TABLE["HOLD_TICKS"], time, bus)
+    # settle towards the level at the end of the integration, before the select opens
+    stop = start + (pattern.TABLE["INTEGRATE_TICKS"] - pattern.TABLE["CELL_START"]) * pattern.TICK - 2e-9
+    window = (time >= start - 20e-9) & (time <= stop)
+    final = np.interp(stop, time, bus)
     plot, axis = plt.subplots(figsize=SIZE)
-    axis.semilogy(1e9 * (time[window] - start), 1e3 * np.abs(bus[window] - final) + 1e-4)
+    axis.semilogy(1e9 * (time[window] - start), 1e3 * np.abs(bus[window] - final) + 1e-3)
     axis.axhline(1.0, color="red", linewidth=0.8)
     axis.axvline(400, color="red", linewidth=0.8)
     axis.set_xlabel("time from the cell's select (ns)")
@@ -100,8 +102,7 @@ def noise(run, out, corner="ff_temp_85"):
     axis.barh(names, values, color=[colours[kind] for kind in kinds])
     axis.invert_yaxis()
     axis.set_xlabel("rms at COL (uV)")
-    axis.set_title(f"noise events at {corner.replace('_temp_', ', ')} C; blue: each cell, orange: "
-                   "common to a binned pair, green: once a read", fontsize=7)
+    axis.set_title(f"{corner.replace('_temp_', ', ')} C", fontsize=9)
     save(plot, out / "noise.png")
 
 
@@ -129,8 +130,8 @@ def offsets(run, out):
         raise SystemExit(f"expected 20 offset samples at tt, found {len(before)}")
     columns = np.arange(1, 21)
     plot, axis = plt.subplots(figsize=SIZE)
-    axis.plot(columns, np.array(before) - np.mean(before), "o-", label=f"before, sigma {np.std(before):.2f} mV")
-    axis.plot(columns, np.array(after) - np.mean(after), "s-", label=f"after, sigma {np.std(after):.2f} mV")
+    axis.plot(columns, np.array(before) - np.mean(before), "o-", label=f"before, sigma {np.std(before, ddof=1):.2f} mV")
+    axis.plot(columns, np.array(after) - np.mean(after), "s-", label=f"after, sigma {np.std(after, ddof=1):.2f} mV")
     axis.set_xlabel("column (mismatch sample)")
     axis.set_ylabel("offset about the mean (mV)")
     axis.set_xticks(columns[::2])
