@@ -72,9 +72,9 @@ def cells_ic(level):
 def chain_schedule(levels=LEVELS):
     """Rows written at the pixel levels, then read in full resolution after suppression."""
     schedule = stimulus.Schedule()
-    schedule.on("pixel_select", 0, 50)
-    schedule.on("pixel_reset", 0, 50)
-    schedule.idle(50, write=True)
+    schedule.on("pixel_select", 0, 20)
+    schedule.on("pixel_reset", 0, 20)
+    schedule.idle(20, write=True)
     for row in range(len(levels)):
         schedule.transfer_row(row, dummy=row == 0, signal=f"level{row}")
     schedule.idle(stimulus.TABLE["SETTLE_TICKS"])

@@ -1,0 +1,330 @@
+Frame-memory column
+===================
+
+The frame-memory column is one column of analog frame memory and readout for a snapshot-shutter
+machine-vision imager on IHP SG13G2. During frame transfer it clamps each pixel's reset level,
+takes the signal step through an ac-coupled PMOS follower and writes it onto one of 16 passive
+2 pF memory cells. During readout a column charge integration amplifier moves the charge of one
+cell, or of two cells in binning, onto its 2 pF integration capacitor and drives the 2 pF horizontal
+bus directly. One capacitor flip per frame cancels the OTA's offset together with the follower's,
+which a dummy cell stores at the start of the frame.
+
+Every analog device is sg13_hv MOS, cap_cmim or rppd. The analog supply is 3.0 to 3.6 V, the
+switch logic runs at 1.08 to 1.32 V, and the column works from 0 to 85 C. A synthesisable
+SystemVerilog sequencer runs the frame transfer, the offset suppression, the row reset, the
+integration and the binning.
+
+Block diagram
+-------------
+
+::
+
+   pixel array (the bench's pixel model)
+   FD --SF--select--> COL --Cc--+-- G --PMOS follower--> VBUF --write--+-- MLINE --sel[k]--| Cm |-- VSSA
+                                |                                      |    16 cells and a dummy
+                  VCLP --clamp--+  (VCLP = VREF - Vsg, replica)        read
+                                                                       |
+                    integrator: OTA, Cint, Cf and their switches       S (OTA -)
+                    VREF --ref-- P (OTA +)   Cf: fb (across the OTA) or flip (P to VREF)
+                    Cint from S to the bus   az: OUT to S    oclamp: bus to VOUT0   integ: OUT to bus
+                                                                       BUS (2 pF)
+   sequencer (VDDD) --> 26 level shifters --> switch gates at VDDA, the selects' complements at VHOLD
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - column_buffer
+     - Cc (2 pF), NMOS clamp of G to VCLP, replica diode, PMOS follower with its well on its source,
+       12 uA source, saturation clip and lift, 5 uA pixel-column load, write gate
+   * - memory_column
+     - 17 cells of a transmission gate and a 2 pF cap_cmim; cell 16 is the dummy
+   * - ota
+     - NMOS-input folded cascode, 44 uA tail, wide-swing NMOS mirror, bias mirror from IBIAS
+   * - flip_network
+     - Cint and Cf (2 pF each) and the switches ref, fb, flip, az, oclamp, integ and read
+   * - integrator
+     - ota and flip_network, drawn and extracted (12,400 um2)
+   * - level_shifter
+     - 1.2 V to 3.3 V cross-coupled shifter with true and complement outputs
+   * - sequencer
+     - phase counter and registered switch decoder (rtl/sequencer.sv)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - switch logic supply
+   * - VSSA
+     - supply
+     - 0 V
+     - ground
+   * - IBIAS
+     - in
+     - 5 uA into the pin
+     - bias reference
+   * - VREF
+     - in
+     - 1.9 V
+     - clamp replica and OTA reference
+   * - VOUT0
+     - in
+     - 0.7 V
+     - bus level of a dark row
+   * - VHOLD
+     - in
+     - 2.6 V
+     - off level of the memory selects' PMOS gates
+   * - COL
+     - in
+     - dark level about VDDA - 1.2 V, 0.72 V of swing for 1 V of pixel-model input
+     - pixel column line, loaded by 5 uA
+   * - BUS
+     - out
+     - 0.7 V dark to 1.41 V at full scale, 2.11 V for a full-scale binned pair
+     - horizontal bus of 2 pF
+   * - CLK
+     - in
+     - VDDD logic, 50 MHz
+     - sequencer clock, one tick is 20 ns
+   * - RST_N
+     - in
+     - VDDD logic
+     - asynchronous reset, active low
+   * - FRAME_START
+     - in
+     - VDDD logic
+     - writes a frame of 16 rows
+   * - READ_START
+     - in
+     - VDDD logic
+     - reads the frame back
+   * - BIN
+     - in
+     - VDDD logic
+     - reads two-row pairs by charge summation
+   * - SUPPRESS
+     - in
+     - VDDD logic
+     - runs the capacitor flip before the first row
+   * - ROW_VALID
+     - out
+     - VDDD logic
+     - the bus holds a row
+   * - PIXEL_SELECT, PIXEL_RESET, PIXEL_TRANSFER
+     - out
+     - VDDD logic
+     - row timing for the pixel array's row driver
+
+Give each reference through its own low-impedance source; the benches use 1 kOhm.
+
+Operation
+---------
+
+A frame starts on FRAME_START. The pixel row is selected and reset for 3 us with the clamp closed,
+so that G sits on VCLP. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the
+clamp holds G on VCLP and opens, the pixel transfers its charge and COL falls by the signal, and
+write and the row's select close so that the follower writes the stored level. The select opens
+one tick before write, so that the cell keeps only the select's own charge. On the first row the
+dummy is written with the dark level between the clamp's release and the transfer, which makes the
+clamp's charge and the follower's offset common to the dummy and every cell. The stored levels lie
+between 1.1 V (full scale) and 1.9 V (dark).
+
+A read starts on READ_START. With SUPPRESS high it first runs the offset suppression: in S1 the
+OTA is in unity gain with Cf shorted, in S2 the dummy's charge lands on Cf together with the OTA's
+offset, and in S3 Cf is flipped between VREF and the OTA's positive input, so that the virtual
+ground S sits at the dummy's level. Each row then has a row reset, in which the bus rests on VOUT0,
+and an integration, in which the cell's charge moves onto Cint. The bus settles to
+
+    BUS = VOUT0 + (Cm / Cint) (Vdummy - Vk)
+
+and ROW_VALID is high in the hold that follows. With BIN high the second cell of a pair is
+integrated onto the same charge, so a pair reads at gain two. With SUPPRESS low, ref stays closed
+and Cf idle, and the bus carries the offset before suppression.
+
+A read that starts less than 0.8 us after the end of a frame first waits until that time has
+passed, because the pixel's deselect at the end of a frame pulls VREF low for about that long.
+
+.. list-table:: Phase lengths (ticks of 20 ns)
+   :header-rows: 1
+
+   * - Phase
+     - Ticks
+     - Time
+   * - Frame preamble
+     - 150
+     - 3 us
+   * - Frame-transfer row
+     - 100
+     - 2 us
+   * - Wait after a frame, at most
+     - 40
+     - 0.8 us
+   * - Open, S1, S2, S3
+     - 2, 15, 20, 3
+     - 0.8 us
+   * - Read row (reset, integrate, hold)
+     - 15, 25, 20
+     - 1.2 us
+   * - Binned pair (reset, two integrations, hold)
+     - 15, 50, 20
+     - 1.7 us
+   * - Close
+     - 2
+     - 40 ns
+
+A whole frame transfer takes 35 us, a full-resolution read 20.0 us and a binned read 14.4 us.
+
+.. figure:: plots/timing.png
+
+   Switch timing of the first frame row and of a suppressed read of one row and one binned pair
+   (1 = closed). Drawn by doc/plots.py from the reduced benches' schedules, which
+   tests/test_schedule.py holds equal to the sequencer's, tick by tick.
+
+Start requests while busy
+-------------------------
+
+The sequencer takes the rising edge of FRAME_START and READ_START, so a pulse of several ticks is
+one request. A request that comes while a frame or a read runs is held and served as soon as the
+sequencer is back in IDLE. One request of each kind can wait, and a second request of a kind that
+already waits merges with it. A held read keeps the BIN and SUPPRESS levels that it had at its own
+edge. When both kinds wait, they run in the order they came, and a held read still waits out the
+0.8 us after a frame. RST_N clears whatever waits.
+
+This lets you start the read of a frame while its transfer still runs, and start the next frame
+while the last one is read. A second read of the same frame finds the cells at the virtual-ground
+level that the first read left, so it reads dark.
+
+Characteristics
+---------------
+
+The table holds every row of the specification and of the project's own, from the sign-off run
+SIGNOFF_RUN. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+mismatch samples. The benches simulate the drawn integrator's extracted netlist in place of its
+schematic, and the other blocks as schematics with junction areas and estimated wire loads.
+The sign-off command calls such a row "met on the schematic" because not every block is drawn. In
+that sense, every row below comes from the extracted integrator and the schematic of the rest,
+except these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Source
+   * - read_noise, snr_gain
+     - the model, with its parameters from .noise runs of the same netlists at the corner and 85 C
+   * - model_agreement
+     - the model against a transistor chain of the same netlists
+   * - droop, saturated_store, clip_error, clamp_junction_buffer
+     - schematic only, because these benches hold no integrator
+   * - core_stability
+     - the extracted integrator alone (signoff/core.toml)
+   * - sequencer_bench, sequencer_reset, flow_violations, flow_setup_slack, flow_hold_slack
+     - the sequencer's RTL in Icarus, and its netlist after the stock OpenROAD flow
+   * - offset_before, snr_gain
+     - stretch rows, printed and gating nothing
+
+The stretch row snr_gain misses its 4.5 dB: the dummy's, S1's and Cf's noise is common to both
+cells of a binned pair and adds coherently, so binning gains 2.2 to 2.5 dB. The budget of the plan (Frame-memory
+column architecture, Budgets) found no lever that reaches 4.5 dB without cutting those terms.
+
+.. include:: plots/rows.rst
+
+Curves
+------
+
+Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
+run SIGNOFF_RUN, and the files are committed with their generator.
+
+.. figure:: plots/transfer.png
+
+   Transfer curve of the column bench at tt (15 pattern levels over 1 V of pixel-model input,
+   extracted integrator) with its least-squares line, and the deviation from that line. The model's
+   curve is its 64-level record at ss (``make records``, parameters from the model bench at ss).
+
+.. figure:: plots/settling.png
+
+   Bus of the full-scale row during its integration at fs, where settling is slowest (column bench,
+   extracted integrator), against the level it holds at the end of the integration.
+
+.. figure:: plots/noise.png
+
+   Noise of each sampling event referred to COL at ff and 85 C, the worst corner (noise bench).
+   Blue events happen once for each cell, orange ones are common to both cells of a binned pair,
+   and green ones happen once a read.
+
+.. figure:: plots/droop.png
+
+   Droop of a cell at 1.1 V at ff and 85 C against the hold time: the model's I t / C with the
+   leakage from the model bench's DC run at ff, and the droop bench's 33 ms figure (schematic).
+
+.. figure:: plots/offset.png
+
+   Offset of 20 columns (mismatch samples) at tt before and after suppression, about each set's
+   mean (offset bench, extracted integrator).
+
+.. figure:: integrator_layout.png
+
+   The drawn integrator, 93.8 um by 132.2 um (``make picture``).
+
+The model
+---------
+
+The Python model (model/column.py) has one function for each mechanism, each with its equation:
+the charge-transfer gain (Cm / Cint) / (1 + 1 / (A beta)), injection and feedthrough steps, the
+residual offset that the flip leaves, droop as I t / C, sampled kT/C with an excess factor, and
+the noise sum of one cell and of a binned pair. Its functions take capacitors, currents and
+temperature, and tests/test_model.py checks them against known answers.
+
+The model bench runs the block simulations at each corner: the capacitors of the netlists, the
+OTA's open-loop gain and input capacitance, DC sweeps of the pixel follower and the buffer with ac
+gains of FD and the Cc divider, the first frame row at zero signal (dummy and dark-row levels), the
+select charge on written cells, a dark read of the integrator and the leakage of off cells. The
+model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
+transistor chain of pixel model, buffer, memory and extracted integrator. The worst difference is
+MODEL_AGREE, within the 3 mV limit at every corner.
+
+The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
+10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and
+sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
+that the devices' parts add up to the total. At 85 C the read noise is READ_NOISE at COL, against
+350 uV.
+
+``make records`` writes the model's long records: the 64-level linearity curve at ss, droop against
+hold time at ff, and read noise against temperature at ff.
+
+.. list-table:: Read noise against temperature, ff (model, from the noise bench at ff and 85 C)
+   :header-rows: 1
+
+NOISE_TABLE
+
+What was not run
+----------------
+
+Each row ran at the five corners of the specification (tt; ss at 3.0 V and 0 C; ff at 3.6 V and
+85 C; sf at 3.6 V and 0 C; fs at 3.0 V and 85 C), or at the corners its row names. Mismatch ran on
+the offset bench only, 20 samples at each corner. The following were not run in the sign-off run:
+
+- Mismatch on the whole-column, binning, model and noise benches. ``make mismatch`` ran the column
+  and binning benches with five samples at ss and ff, as the corners document records.
+- The crossings of the supply and temperature ranges beyond the five corners, which
+  ``make crossings`` ran once, as the corners document records.
+- Temporal noise in a transient. The figure is an estimate from .noise and sampled kT/C.
+- A layout of any block but the integrator. The buffer, the memory, the level shifters and the
+  sequencer are schematics or RTL, with estimated wire loads.
+- The sequencer's routed netlist in a gate-level simulation. The flow's figures are its router's
+  DRC count and its static timing at the slow and fast corners.

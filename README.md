@@ -55,10 +55,19 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 | Stored level of a saturated row | 1.0 V | 1.045 V | ss | schematic | buffer |
 | Shift of an in-range level by the clip | 0.2 mV | 0.048 mV | ff | schematic | buffer |
 | Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
+| Read noise at COL, unbinned, 85 C | 350 uV | 307 uV | ff | model on extracted | noise |
+| Binned SNR gain, 85 C (stretch) | 4.5 dB | 2.17 dB, missed | tt | model on extracted | noise |
+| Model against the transistor chain | 3 mV | 0.92 mV | ff | model and extracted | model |
+| Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
+| Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
+| Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
+| Worst setup slack, 5% derate | 0 ns | 14.47 ns | slow and fast | stock flow | flow |
+| Worst hold slack, 5% derate | 0 ns | 0.096 ns | slow and fast | stock flow | flow |
 
-The read noise, the binned SNR gain and the model's agreement with the transistors come with
-the Python model, the sequencer's bench and reset test, and its stock flow, which are now built.
-The whole CI run took 28 minutes of wall time on 8 cores.
+The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
+summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
+doc/datasheet.rst, has every row at every corner, the main curves and what was not run. The whole
+CI run took CI_MINUTES minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -82,7 +91,11 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make bench BENCH=offset CORNER=ss` runs one bench at one corner while you work.
+`make bench BENCH=offset CORNER=ss` runs one bench at one corner while you work. `make records`
+runs the model's long records (64-level linearity, droop against hold time, noise against
+temperature) from the parameters of the last sign-off run, and `make plots` draws the datasheet's
+plots and row table from that run. `make sequencer` and `make flow` run the sequencer's bench and
+its stock flow on their own.
 
 ## Files
 
@@ -93,10 +106,11 @@ make check
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow settings and constraints, and the script that runs the flow and reads its reports |
 | tb/ | the sequencer's self-checking bench around a column model, and its reset test |
-| benches/ | the ngspice decks, the pixel model, and the scripts that write their stimulus and read their results |
+| model/ | the Python model of the column, its parameter file reader and its long records |
+| benches/ | the ngspice decks, the pixel model, the model and noise benches, and the scripts that write their stimulus and read their results |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
 | tests/ | pytest cases of the measurement code, the model, the sequencer's timing, the benches' schedules and the flow's report reading, and the planted faults in tests/faults/ |
-| doc/ | the design review, the design failures, the runs over corners and mismatch, and the layout picture |
+| doc/ | the datasheet and its plots with their generator, the design review, the design failures, the runs over corners and mismatch, and the layout picture |
 
 ## Blocks
 
