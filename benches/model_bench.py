@@ -106,6 +106,24 @@ def main():
     include = spice.include_lines(env)
     print(f"model bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
 
+    # Start the transistor chain first, in two halves of three levels that run beside the blocks
+    print("transistor chain at six levels, in two frames of three", flush=True)
+    half = len(model_decks.LEVELS) // 2
+    chains = spice.start(folder, [
+        (f"chain{k}", model_decks.chain_deck(include, model_decks.LEVELS[k * half:(k + 1) * half], k * half),
+         [f"chain{k * half + j}" for j in range(half)]) for k in range(2)])
+    try:
+        values = blocks(env, folder, include)
+        chain = {}
+        for result in spice.finish(chains):
+            chain.update(result)
+    finally:
+        spice.stop(chains)
+    compare(values, chain)
+
+
+def blocks(env, folder, include):
+    """Block simulations at the corner, and the parameter file they give the model."""
     print("capacitors", flush=True)
     capacitance, wire_input = capacitances(env, folder, include)
 
@@ -160,12 +178,11 @@ def main():
     }
     parameters.save(folder / "parameters.json", values)
     print(f"  parameters in {folder / 'parameters.json'}", flush=True)
+    return parameters.load(folder / "parameters.json")
 
-    print("transistor chain at six levels", flush=True)
-    chain_names = [f"chain{k}" for k in range(len(model_decks.LEVELS))]
-    chain = spice.run(folder, "chain", model_decks.chain_deck(include), chain_names)
 
-    values = parameters.load(folder / "parameters.json")
+def compare(values, chain):
+    """Model against the chain at each level, and the worst difference."""
     transfer = column.transfer_gain(values["cell_capacitance"], values["integration_capacitance"],
                                     values["open_loop_gain"], values["input_capacitance"])
     worst = 0.0

@@ -87,8 +87,10 @@ def chain_schedule(levels=LEVELS):
     return schedule
 
 
-def chain_deck(include, levels=LEVELS):
-    """Pixel model, buffer, memory and integrator: six rows written and read back."""
+def chain_deck(include, levels=LEVELS, first=0):
+    """Pixel model, buffer, memory and integrator: a frame of rows written and read back.
+
+    Its figures are numbered from first, so that two halves of the six levels can run at once."""
     rows = list(range(len(levels)))
     schedule = chain_schedule(levels)
     lines = ["Model agreement chain: pixel model through buffer, memory and integrator", ""]
@@ -120,8 +122,8 @@ def chain_deck(include, levels=LEVELS):
                   f"let stored_time{row} = t_row0_select0 - 100e-9",
                   f"meas tran cell{row} find v(xmemory.cell{row}) at=$&stored_time{row}",
                   f"let chain{row} = out{row} - ref{row}",
-                  f'echo "chain{row} = $&chain{row}"',
-                  f'echo "stored{row} = $&cell{row}"']
+                  f'echo "chain{first + row} = $&chain{row}"',
+                  f'echo "stored{first + row} = $&cell{row}"']
     lines += ["meas tran cell16 find v(xmemory.cell16) at=$&t_read_open", 'echo "dummy = $&cell16"', ".endc", ".end", ""]
     return "\n".join(lines)
 

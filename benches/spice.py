@@ -45,21 +45,53 @@ def run(folder, name, text, expect):
     """Write NAME.sp, run it in batch mode and return the figures it echoes.
 
     Every name in expect must be printed once with a number, or the run fails."""
+    return run_together(folder, [(name, text, expect)])[0]
+
+
+def run_together(folder, decks):
+    """Run several decks at once, each as its own one-thread ngspice, and return their figures."""
+    return finish(start(folder, decks))
+
+
+def start(folder, decks):
+    """Start each of decks, given as (name, text, expect), in ngspice and return the running runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-    print(f"  running {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck} ended with code {done.returncode}, see {log}")
-    return figures(log.read_text(), expect, log)
+    running = []
+    for name, text, expect in decks:
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = folder / f"{name}.log"
+        print(f"  running {deck.name}", flush=True)
+        handle = log.open("w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=handle,
+                                   stderr=subprocess.STDOUT, text=True)
+        running.append((deck, log, handle, process, expect))
+    return running
+
+
+def finish(running):
+    """Wait for every run; each must end cleanly and print every name it was given."""
+    results = []
+    for deck, log, handle, process, expect in running:
+        code = process.wait()
+        handle.close()
+        if code != 0:
+            raise SimulationError(f"{deck} ended with code {code}, see {log}")
+        results.append(figures(log.read_text(), expect, log))
+    return results
+
+
+def stop(running):
+    for _, _, handle, process, _ in running:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        handle.close()
 
 
 def figures(text, expect, source="output"):
