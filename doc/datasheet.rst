@@ -212,8 +212,8 @@ level that the first read left, so it reads dark.
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own, from the sign-off run
-SIGNOFF_RUN. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+The table holds every row of the specification and of the project's own, from the sign-off run in
+the clean-clone ``.ci/run`` of commit 4897e56, whose circuits, benches and logic this datasheet describes unchanged. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the drawn integrator's extracted netlist in place of its
 schematic, and the other blocks as schematics with junction areas and estimated wire loads.
 The sign-off command calls such a row "met on the schematic" because not every block is drawn. In
@@ -248,7 +248,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run SIGNOFF_RUN, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit 4897e56, whose circuits, benches and logic this datasheet describes unchanged, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -296,21 +296,43 @@ gains of FD and the Cc divider, the first frame row at zero signal (dummy and da
 select charge on written cells, a dark read of the integrator and the leakage of off cells. The
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of pixel model, buffer, memory and extracted integrator. The worst difference is
-MODEL_AGREE, within the 3 mV limit at every corner.
+0.91 mV at ff, and 0.55 to 0.71 mV at the other corners, within the 3 mV limit.
 
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and
 sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
-that the devices' parts add up to the total. At 85 C the read noise is READ_NOISE at COL, against
-350 uV.
+that the devices' parts add up to the total. At 85 C the read noise is 289 to 307 uV at COL (ff is
+the worst), against 350 uV.
 
-``make records`` writes the model's long records: the 64-level linearity curve at ss, droop against
-hold time at ff, and read noise against temperature at ff.
+``make records`` writes the model's long records from the parameter files of the same sign-off
+run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),
+droop against hold time at ff (9.10 mV in 33 ms, against the droop bench's 9.09 mV), and read noise
+against temperature at ff. Each event's excess over kT/C is held at its 85 C value, so the noise
+falls as the square root of absolute temperature.
 
 .. list-table:: Read noise against temperature, ff (model, from the noise bench at ff and 85 C)
    :header-rows: 1
 
-NOISE_TABLE
+   * - Temperature
+     - Unbinned (uV at COL)
+     - Binned pair (uV at COL)
+     - Binned SNR gain (dB)
+   * - 0 C
+     - 268.2
+     - 409.7
+     - 2.34
+   * - 27 C
+     - 281.2
+     - 429.5
+     - 2.34
+   * - 55 C
+     - 294.0
+     - 449.1
+     - 2.34
+   * - 85 C
+     - 307.1
+     - 469.2
+     - 2.34
 
 What was not run
 ----------------

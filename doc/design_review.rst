@@ -267,11 +267,11 @@ Cases found in the first column
 CPU time of each bench
 ----------------------
 
-The table gives the wall time of every ngspice run of each bench in the sign-off run of a clean
-clone, with the extracted integrator, added up from each run's start to its end. Each run has one
-thread, and the machine's 8 cores were shared, so these are upper bounds of the CPU time. The run
-is the clean-clone ``.ci/run`` of the commit that drew the current sources in wide fingers, before
-the stability bench got its starting guess.
+The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
+``.ci/run`` of commit 4897e56, with the extracted integrator, added up from each run's start to its
+end. Each ngspice run has one thread, except that the model bench runs its two chain frames beside
+its block simulations, and the flow uses two cores. The machine's 8 cores were shared, so these are
+upper bounds of the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -282,35 +282,50 @@ the stability bench got its starting guess.
      - Longest run, minutes
    * - column
      - 6
-     - 68.5
-     - 21.1 (ss, 0 C)
+     - 71.9
+     - 23.4 (ss, 0 C)
    * - offset
      - 100
-     - 77.9
-     - 1.2
+     - 68.1
+     - 1.1
    * - binning
      - 6
-     - 11.3
-     - 2.5
+     - 11.0
+     - 2.7
+   * - model
+     - 5
+     - 9.0
+     - 2.2
    * - startup
      - 5
-     - 5.5
-     - 2.6
+     - 6.1
+     - 2.8
+   * - noise
+     - 5
+     - 3.5
+     - 0.8
+   * - flow
+     - 1
+     - 2.2
+     - 2.2
+   * - stability
+     - 5, and 3 in signoff/core.toml
+     - 1.2
+     - 0.3
    * - buffer
      - 5
      - 0.8
      - 0.2
-   * - stability
-     - 5, and 3 in signoff/core.toml
-     - 0.9
-     - 0.2
    * - droop
      - 1
-     - 0.3
-     - 0.3
+     - 0.2
+     - 0.2
+   * - sequencer
+     - 1
+     - 0.1
+     - 0.1
 
-The total is about 165 core-minutes, against 230 before the current sources were drawn in wide
-fingers and the column bench's step was capped at 5 ns. The whole of CI on a clean clone took 26
-minutes of wall time on this machine's 8 cores in that run, and 28 minutes in the next, on the
-commit that holds this table. The column bench at ss and 0 C is the longest single
-run, about 21 minutes.
+The total is about 174 minutes. The spec check took 1496 s of wall time and the planted faults
+132 s, and the whole of CI 1648 s, 28 minutes, on this machine's 8 cores. The column bench at ss and
+0 C is the longest single run, and the column bench at ss and 85 C, which the sign-off starts only
+once every offset sample has started, ends last, about 25 minutes into the spec check.

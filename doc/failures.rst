@@ -296,3 +296,19 @@ by 112 mV at ff and 15 mV at fs. The buffer's DC sweep ran G up to 1.1 V, and at
 clamped G sit near 1.2 V, so the front end read the end of the sweep for every level near the dark
 one. The sweep now runs to 1.5 V, and the bench refuses a level that lies outside its sweep instead
 of holding the end value. The model bench then agreed within 0.92 mV at ff and 0.59 mV at fs.
+
+CI over 30 minutes with the model bench
+---------------------------------------
+
+With the model, noise, sequencer and flow benches added, a whole ``signoff run`` of the column took
+2256 s on a shared machine and 1880 s alone (the release run of commit 4ea8f25's sources): the spec
+check 25.3 minutes and the planted faults 6 minutes. The sign-off starts the column bench at ss and
+85 C only once every offset sample has started, so the offset bench's 100 runs set the end of the
+spec check, and the model fault reruns the model bench at five corners, three at a time, with a
+2.5-minute chain at ss. Two changes brought CI back to 28 minutes. The offset bench's step is capped
+at 40 ns rather than 10 ns, which cut its runs by a sixth and moved the residual by 0.02 mV at tt
+and ss. The model bench's chain runs as two frames of three levels, each its own one-thread
+ngspice, beside the block simulations, which cut the bench at ss from about 3 minutes to 67 s
+(``signoff sim`` at ss) with the same agreement within 0.02 mV. Two other cuts failed: a column bench step cap of 10 ns stopped on
+"timestep too small" at tt, and a chain whose frame rows were compressed to 55 ticks missed the
+model by 2.4 mV at ss, because the write no longer settled there.

@@ -27,17 +27,18 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` makes through `make check` on a clean clone,
-`signoff run signoff/column.toml` and `signoff run signoff/core.toml`, on the sources of this
-commit. In every column bench the integrator is its extracted layout and the other blocks are
+`signoff run signoff/column.toml` and `signoff run signoff/core.toml`, here on commit 4897e56, whose
+circuits, benches and logic are those of this commit. In every column bench the integrator is its extracted layout and the other blocks are
 schematics with estimated wire loads, which the Netlist column calls extracted. Worst means the worst
-corner of the five, or the worst corner's sigma over 20 mismatch samples. The core's configuration
-ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+corner of the five, or the worst corner's sigma over 20 mismatch samples. Both configurations
+end in SIGNOFF PASS, and `signoff/pending` holds no row. The stretch row of the binned SNR gain
+is missed and printed, and gates nothing.
 
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
 | Residual column offset after suppression, sigma | 1.5 mV | 0.285 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.291 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.292 mV | ff | extracted | offset |
 | Offset before suppression, sigma (stretch, printed) | none | 3.79 mV | tt | extracted | offset |
 | Offset suppression ratio (stretch) | 6 | 13.3 | the rows' worst figures | extracted | offset |
 | INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.116% | fs | extracted | column |
@@ -57,7 +58,7 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 | Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
 | Read noise at COL, unbinned, 85 C | 350 uV | 307 uV | ff | model on extracted | noise |
 | Binned SNR gain, 85 C (stretch) | 4.5 dB | 2.17 dB, missed | tt | model on extracted | noise |
-| Model against the transistor chain | 3 mV | 0.92 mV | ff | model and extracted | model |
+| Model against the transistor chain | 3 mV | 0.91 mV | ff | model and extracted | model |
 | Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
 | Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
 | Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
@@ -67,7 +68,7 @@ ends in SIGNOFF PASS and the column's in SIGNOFF OPEN, with only the rows of `si
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. The whole
-CI run took CI_MINUTES minutes of wall time on 8 cores.
+CI run took 28 minutes of wall time on 8 cores (1648 s).
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
