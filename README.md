@@ -68,7 +68,9 @@ is missed and printed, and gates nothing.
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. The whole
-CI run took 28 minutes of wall time on 8 cores (1648 s).
+CI run took 28 minutes of wall time on 8 cores (1648 s). `signoff run --release` on both
+configurations, on the sources of commit 08f8589 beside the locked limits, ended in SIGNOFF PASS
+with the same figures.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
