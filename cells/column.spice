@@ -1,6 +1,6 @@
 * Frame-memory column
 
-.subckt column col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ read sel0 sel1
+.subckt column col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read sel0 sel1
 + sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 vdda vddd vssa
 
 * Buffer and memory
@@ -12,8 +12,9 @@ xmemory mline sel0_on sel1_on sel2_on sel3_on sel4_on sel5_on sel6_on sel7_on se
 
 * Integrator
 * tie the OTA's inverting input to S here, outside the drawn cell
-xintegrator s s p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
-+ az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda vssa integrator
+xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on
++ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off vdda vssa
++ integrator
 
 * Switch level shifters
 xshift_clamp clamp clamp_on clamp_off vddd vdda vdda vssa level_shifter
@@ -24,6 +25,7 @@ xshift_flip flip flip_on flip_off vddd vdda vdda vssa level_shifter
 xshift_az az az_on az_off vddd vdda vdda vssa level_shifter
 xshift_oclamp oclamp oclamp_on oclamp_off vddd vdda vdda vssa level_shifter
 xshift_integ integ integ_on integ_off vddd vdda vdda vssa level_shifter
+xshift_colsel colsel colsel_on colsel_off vddd vdda vdda vssa level_shifter
 xshift_read read read_on read_off vddd vdda vdda vssa level_shifter
 
 * Memory select shifters, complement off at VHOLD
@@ -65,6 +67,8 @@ cw_oclamp_on oclamp_on vssa 15f
 cw_oclamp_off oclamp_off vssa 15f
 cw_integ_on integ_on vssa 15f
 cw_integ_off integ_off vssa 15f
+cw_colsel_on colsel_on vssa 15f
+cw_colsel_off colsel_off vssa 15f
 cw_read_on read_on vssa 15f
 cw_read_off read_off vssa 15f
 cw_sel0_on sel0_on vssa 10f

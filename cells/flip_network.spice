@@ -1,9 +1,10 @@
 * Flip and output clamp network
 
-.subckt flip_network s p out bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda vssa
+.subckt flip_network s p out out_col bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b
++ integ integ_b colsel colsel_b read read_b vdda vssa
 
 * integration and flip capacitors, each equal to a memory cell
-xcint s bus cap_cmim w=36.5u l=36.5u
+xcint s out_col cap_cmim w=36.5u l=36.5u
 xcf x y cap_cmim w=36.5u l=36.5u
 
 * reference onto P, minimum for low injection
@@ -27,15 +28,20 @@ xflip_p_p x flip_b p vdda sg13_hv_pmos w=2u l=0.45u
 xflip_vref_n y flip vref vssa sg13_hv_nmos w=1u l=0.45u
 xflip_vref_p y flip_b vref vdda sg13_hv_pmos w=2u l=0.45u
 
-* bus and Cint bottom plate onto VOUT0
-* the bus rests here during row reset, so a dark row never slews from VD
-xoclamp_n bus oclamp vout0 vssa sg13_hv_nmos w=2u l=0.45u
-xoclamp_p bus oclamp_b vout0 vdda sg13_hv_pmos w=4u l=0.45u
+* Cint bottom plate onto VOUT0
+* the bus rests here through colsel during row reset, so a dark row never slews from VD
+xoclamp_n out_col oclamp vout0 vssa sg13_hv_nmos w=2u l=0.45u
+xoclamp_p out_col oclamp_b vout0 vdda sg13_hv_pmos w=4u l=0.45u
 
-* OTA output onto the bus and Cint bottom plate
-* inside the integrate loop with the 2 pF bus behind it, so keep it near 1 kOhm up to 2.4 V
-xinteg_n bus integ out vssa sg13_hv_nmos w=6u l=0.45u
-xinteg_p bus integ_b out vdda sg13_hv_pmos w=16u l=0.45u
+* OTA output onto Cint bottom plate
+* in series with colsel inside the integrate loop, so each takes half of the 1 kOhm up to 2.4 V
+xinteg_n out_col integ out vssa sg13_hv_nmos w=12u l=0.45u
+xinteg_p out_col integ_b out vdda sg13_hv_pmos w=32u l=0.45u
+
+* column select onto the shared bus
+* closed only while this column reads, so an idle column keeps oclamp and Cint off the bus
+xcolsel_n bus colsel out_col vssa sg13_hv_nmos w=12u l=0.45u
+xcolsel_p bus colsel_b out_col vdda sg13_hv_pmos w=32u l=0.45u
 
 * unity-gain reset, 2.1 kOhm at 1.9 V and ss, under the 2.5 kOhm that phase margin needs
 xaz_n out az s vssa sg13_hv_nmos w=2u l=0.45u

@@ -22,11 +22,13 @@ module sequencer (
     output logic        oclamp,
     output logic        integ,
     output logic        read,
+    output logic        colsel,
     output logic [16:0] sel,
     output logic        pixel_select,
     output logic        pixel_reset,
     output logic        pixel_transfer,
-    output logic        row_valid
+    output logic        row_valid,
+    output logic        read_done
 );
 
   // Phase lengths in 20 ns ticks
@@ -52,6 +54,7 @@ module sequencer (
   localparam int PRECHARGE_END = 45;
   localparam int CLAMP_END = 50;
   localparam int DUMMY_START = 52;
+  localparam int DUMMY_SELECT_END = 61;
   localparam int DUMMY_END = 62;
   localparam int TRANSFER_START = 63;
   localparam int TRANSFER_END = 73;
@@ -279,11 +282,13 @@ module sequencer (
   logic        oclamp_next;
   logic        integ_next;
   logic        read_next;
+  logic        colsel_next;
   logic [16:0] sel_next;
   logic        pixel_select_next;
   logic        pixel_reset_next;
   logic        pixel_transfer_next;
   logic        row_valid_next;
+  logic        read_done_next;
 
   // Idle keeps the OTA in unity gain with Cf shorted, so that S, OUT and Cf's plates rest at
   // VREF rather than float between frames
@@ -297,11 +302,21 @@ module sequencer (
     oclamp_next = 1'b1;
     integ_next = 1'b0;
     read_next = 1'b0;
+    colsel_next = 1'b0;
     sel_next = '0;
     pixel_select_next = 1'b0;
     pixel_reset_next = 1'b0;
     pixel_transfer_next = 1'b0;
     row_valid_next = 1'b0;
+    read_done_next = 1'b0;
+
+    // Bus only from OPEN through CLOSE
+    // Open the column select in idle, frame transfer and SETTLE, because an idle column holds oclamp
+    // closed and would clamp a bus that another column drives
+    case (phase)
+      OPEN, S1, S2, S3, ROW_RESET, INTEGRATE_FIRST, INTEGRATE_SECOND, HOLD, CLOSE: colsel_next = 1'b1;
+      default: ;
+    endcase
 
     case (phase)
       PREAMBLE: begin
@@ -317,9 +332,11 @@ module sequencer (
         write_next = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
             || (row == 0 && tick >= DUMMY_START && tick < DUMMY_END)
             || (tick >= WRITE_START && tick < WRITE_END);
+        // Open the dummy's select a tick before write, as every row's, so that the select's charge
+        // lands on the dummy with the follower still driving MLINE
         if (row == 0) begin
           sel_next[DUMMY] = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
-              || (tick >= DUMMY_START && tick < DUMMY_END);
+              || (tick >= DUMMY_START && tick < DUMMY_SELECT_END);
         end
         sel_next[row] = (tick >= PRECHARGE_START && tick < PRECHARGE_END)
             || (tick >= WRITE_START && tick < SELECT_END);
@@ -404,6 +421,7 @@ module sequencer (
         fb_next = 1'b0;
         ref_next = tick >= CLOSE_REF_START;
         oclamp_next = 1'b0;
+        read_done_next = tick == CLOSE_TICKS - 1;
       end
 
       default: ;
@@ -422,11 +440,13 @@ module sequencer (
       oclamp <= 1'b1;
       integ <= 1'b0;
       read <= 1'b0;
+      colsel <= 1'b0;
       sel <= '0;
       pixel_select <= 1'b0;
       pixel_reset <= 1'b0;
       pixel_transfer <= 1'b0;
       row_valid <= 1'b0;
+      read_done <= 1'b0;
     end else begin
       clamp <= clamp_next;
       write <= write_next;
@@ -437,11 +457,13 @@ module sequencer (
       oclamp <= oclamp_next;
       integ <= integ_next;
       read <= read_next;
+      colsel <= colsel_next;
       sel <= sel_next;
       pixel_select <= pixel_select_next;
       pixel_reset <= pixel_reset_next;
       pixel_transfer <= pixel_transfer_next;
       row_valid <= row_valid_next;
+      read_done <= read_done_next;
     end
   end
 
