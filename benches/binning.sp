@@ -32,8 +32,9 @@ xmemory mline sel0_on sel1_on sel2_on sel3_on idle_on idle_on idle_on idle_on id
 + sel0_off sel1_off sel2_off sel3_off vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold
 + sel16_off vdda 0 memory_column
 vidle idle_on 0 0
-xintegrator s s p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on flip_off
-+ az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda 0 integrator
+xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on
++ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off vdda 0
++ integrator
 cbus bus 0 2p $ horizontal bus wire
 
 * Kit inverters and level shifters
@@ -45,6 +46,7 @@ xinv_flip flip flip_n vddd 0 sg13g2_inv_1
 xinv_az az az_n vddd 0 sg13g2_inv_1
 xinv_oclamp oclamp oclamp_n vddd 0 sg13g2_inv_1
 xinv_integ integ integ_n vddd 0 sg13g2_inv_1
+xinv_colsel colsel colsel_n vddd 0 sg13g2_inv_1
 xinv_read read read_n vddd 0 sg13g2_inv_1
 xinv_sel0 sel0 sel0_n vddd 0 sg13g2_inv_1
 xinv_sel1 sel1 sel1_n vddd 0 sg13g2_inv_1
@@ -59,6 +61,7 @@ xshift_flip flip flip_on flip_off vddd vdda vdda 0 level_shifter
 xshift_az az az_on az_off vddd vdda vdda 0 level_shifter
 xshift_oclamp oclamp oclamp_on oclamp_off vddd vdda vdda 0 level_shifter
 xshift_integ integ integ_on integ_off vddd vdda vdda 0 level_shifter
+xshift_colsel colsel colsel_on colsel_off vddd vdda vdda 0 level_shifter
 xshift_read read read_on read_off vddd vdda vdda 0 level_shifter
 xshift_sel0 sel0 sel0_on sel0_off vddd vdda vhold 0 level_shifter
 xshift_sel1 sel1 sel1_on sel1_off vddd vdda vhold 0 level_shifter

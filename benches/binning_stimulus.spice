@@ -9,6 +9,7 @@ vpulse_flip flip_n 0 pwl(0n {vddd} 10560n {vddd} 10561n 0 14000n 0 14001n {vddd}
 vpulse_az az_n 0 pwl(0n 0 10140n 0 10141n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 12320n {vddd} 12321n 0 12600n 0 12601n {vddd})
 vpulse_oclamp oclamp_n 0 pwl(0n 0 10600n 0 10601n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 12320n {vddd} 12321n 0 12600n 0 12601n {vddd})
 vpulse_integ integ_n 0 pwl(0n {vddd} 10920n {vddd} 10921n 0 12300n 0 12301n {vddd} 12620n {vddd} 12621n 0 14000n 0 14001n {vddd})
+vpulse_colsel colsel_n 0 pwl(0n {vddd} 9800n {vddd} 9801n 0 14040n 0 14041n {vddd})
 vpulse_read read_n 0 pwl(0n {vddd} 9840n {vddd} 9841n 0 14000n 0 14001n {vddd})
 vpulse_sel0 sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 10940n {vddd} 10941n 0 11400n 0 11401n {vddd})
 vpulse_sel1 sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 11420n {vddd} 11421n 0 11900n 0 11901n {vddd})
@@ -26,7 +27,7 @@ vpulse_sel12 sel12_n 0 pwl(0n {vddd})
 vpulse_sel13 sel13_n 0 pwl(0n {vddd})
 vpulse_sel14 sel14_n 0 pwl(0n {vddd})
 vpulse_sel15 sel15_n 0 pwl(0n {vddd})
-vpulse_sel16 sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 10160n {vddd} 10161n 0 10580n 0 10581n {vddd})
+vpulse_sel16 sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2220n 0 2221n {vddd} 10160n {vddd} 10161n 0 10580n 0 10581n {vddd})
 
 * Pixel row drive at VDDA, reset above it
 vpixel_select pixel_select_drive 0 pwl(0n {vdd} 9000n {vdd} 9001n 0)

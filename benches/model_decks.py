@@ -14,7 +14,7 @@ PIXEL = ROOT / "benches" / "pixel.spice"
 LEVELS = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0]
 
 # Switches that a full-resolution read toggles, with the memory selects run from VHOLD
-INTEGRATOR_SWITCHES = ["ref", "fb", "flip", "az", "oclamp", "integ", "read"]
+INTEGRATOR_SWITCHES = ["ref", "fb", "flip", "az", "oclamp", "integ", "colsel", "read"]
 FRONT_SWITCHES = ["clamp", "write"]
 
 # FD below its reset level where the small-signal gains are taken
@@ -58,8 +58,9 @@ def memory(selected):
 
 def integrator():
     return [
-        "xintegrator s s p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on",
-        "+ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda 0 integrator",
+        "xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off",
+        "+ flip_on flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on",
+        "+ read_off vdda 0 integrator",
         "cbus bus 0 2p $ horizontal bus wire",
     ]
 
@@ -160,10 +161,12 @@ def amplifier_deck(include):
     lines = ["OTA open-loop gain and input capacitance", ""] + include + [""] + supplies()
     lines += static_gates(states)
     lines += [
-        "xintegrator s inn p out bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on",
-        "+ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off read_on read_off vdda 0 integrator",
+        "xintegrator s inn p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off",
+        "+ flip_on flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on",
+        "+ read_off vdda 0 integrator",
         "cbus bus 0 2p",
         "rbus bus vout0 1g",
+        "rout_col out_col vout0 1g",
         "rmline mline vref 1g",
         "rs s vref 1g",
         "lloop out inn 1meg",
@@ -378,10 +381,10 @@ NOISE_SWEEP = "dec 20 1e3 1e10 1"
 NOISE_STATES = {
     "clamp": {"clamp": True, "write": True},
     "write": {"clamp": False, "write": True},
-    "s1": {"ref": True, "fb": True, "az": True, "oclamp": True, "read": True},
-    "s2": {"ref": True, "fb": True, "oclamp": True, "read": True},
-    "reset": {"flip": True, "az": True, "oclamp": True, "read": True},
-    "integrate": {"flip": True, "integ": True, "read": True},
+    "s1": {"ref": True, "fb": True, "az": True, "oclamp": True, "colsel": True, "read": True},
+    "s2": {"ref": True, "fb": True, "oclamp": True, "colsel": True, "read": True},
+    "reset": {"flip": True, "az": True, "oclamp": True, "colsel": True, "read": True},
+    "integrate": {"flip": True, "integ": True, "colsel": True, "read": True},
 }
 
 
@@ -411,6 +414,8 @@ def noise_deck(include, event, output, g_level, col_level):
     if not states.get("ref"):
         lines += ["lp p vref 1meg"]
     if not (states.get("oclamp") or states.get("integ")):
+        lines += ["lout_col out_col vout0 1meg"]
+    if not states.get("colsel"):
         lines += ["lbus bus vout0 1meg"]
     if not states.get("fb") and not states.get("flip"):
         lines += ["lx xintegrator.xnetwork_x p 1meg", "ly xintegrator.xnetwork_y vref 1meg"]
@@ -433,7 +438,7 @@ def line_capacitance_deck(include):
               "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
     lines += memory([]) + integrator()
     lines += ["vline mline 0 dc 1.9 ac 1", "rs s vref 1g", "rp p vref 1g", "rbus bus vout0 1g",
-              ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",
+              "rout_col out_col vout0 1g", ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",
               "let line = -imag(i(vline)) / (2 * pi * 1e6)", 'echo "line_capacitance = $&line"',
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -39,7 +39,8 @@ def tick_table(path=SEQUENCER):
     needed = ["PREAMBLE_TICKS", "ROW_TICKS", "OPEN_TICKS", "S1_TICKS", "S2_TICKS", "S3_TICKS", "RESET_TICKS",
               "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "DUMMY", "LAST_ROW", "TRANSFER_START",
               "TRANSFER_END", "PIXEL_RESET_END", "S2_DUMMY_START", "S3_FLIP_START", "RESET_AZ_START", "INTEG_START",
-              "CELL_START", "SECOND_CELL_START", "CLOSE_REF_START"]
+              "CELL_START", "SECOND_CELL_START", "CLOSE_REF_START", "PIXEL_RESET_END", "CLAMP_END", "PRECHARGE_START",
+              "PRECHARGE_END", "DUMMY_START", "DUMMY_SELECT_END", "DUMMY_END", "WRITE_START", "SELECT_END", "WRITE_END"]
     missing = [name for name in needed if name not in table]
     if missing:
         raise ValueError(f"{path} has no localparam {', '.join(missing)}")

@@ -10,7 +10,7 @@ from pattern import TABLE  # noqa: E402
 
 TICK_NS = 20
 EDGE_NS = 1
-SWITCHES = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "read"] + [f"sel{k}" for k in range(17)]
+SWITCHES = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "colsel", "read"] + [f"sel{k}" for k in range(17)]
 PIXEL = ["pixel_select", "pixel_reset", "pixel_transfer"]
 
 
@@ -52,34 +52,40 @@ class Schedule:
         self.on("fb", 0, ticks)
         self.advance(ticks)
 
-    def transfer_row(self, row, dummy=False, transfer=True, signal=None):
-        self.enter("TRANSFER_ROW", 100, row=row)
+    def transfer_row(self, row, dummy=False, signal=None):
+        """One frame-transfer row with the sequencer's edges; the first row also writes the dummy."""
+        ticks = TABLE["ROW_TICKS"]
+        dummy_cell = f"sel{TABLE['DUMMY']}"
+        self.enter("TRANSFER_ROW", ticks, row=row)
         if signal is not None:
             self.signal.append((self.now + 10, signal))
-        self.on("pixel_select", 0, 100)
-        self.on("pixel_reset", 0, 20)
-        self.on("clamp", 0, 50)
-        self.on("write", 2, 45)
-        self.on(f"sel{row}", 2, 45)
-        self.on("oclamp", 0, 100)
-        self.on("ref", 0, 100)
-        self.on("az", 0, 100)
-        self.on("fb", 0, 100)
+
+        # Pixel reset, clamp and precharge of the cell
+        self.on("pixel_select", 0, ticks)
+        self.on("pixel_reset", 0, TABLE["PIXEL_RESET_END"])
+        self.on("clamp", 0, TABLE["CLAMP_END"])
+        self.on("write", TABLE["PRECHARGE_START"], TABLE["PRECHARGE_END"])
+        self.on(f"sel{row}", TABLE["PRECHARGE_START"], TABLE["PRECHARGE_END"])
+        for name in ("oclamp", "ref", "az", "fb"):
+            self.on(name, 0, ticks)
+
+        # Dummy, its select opened a tick before write
         if dummy:
-            self.on("sel16", 2, 45)
-            self.on("write", 52, 62)
-            self.on("sel16", 52, 62)
-        if transfer:
-            self.on("pixel_transfer", 63, 73)
-        self.mark(f"transfer{row}", 68)
-        self.on("write", 86, 99)
-        self.on(f"sel{row}", 86, 98)
-        self.advance(100)
+            self.on(dummy_cell, TABLE["PRECHARGE_START"], TABLE["PRECHARGE_END"])
+            self.on("write", TABLE["DUMMY_START"], TABLE["DUMMY_END"])
+            self.on(dummy_cell, TABLE["DUMMY_START"], TABLE["DUMMY_SELECT_END"])
+
+        # Transfer and write, the select opened a tick before write
+        self.on("pixel_transfer", TABLE["TRANSFER_START"], TABLE["TRANSFER_END"])
+        self.mark(f"transfer{row}", (TABLE["TRANSFER_START"] + TABLE["TRANSFER_END"]) // 2)
+        self.on("write", TABLE["WRITE_START"], TABLE["WRITE_END"])
+        self.on(f"sel{row}", TABLE["WRITE_START"], TABLE["SELECT_END"])
+        self.advance(ticks)
 
     def open_write(self):
         ticks = TABLE["OPEN_TICKS"]
         self.enter("OPEN", ticks)
-        for name in ("oclamp", "ref", "clamp", "az", "fb"):
+        for name in ("oclamp", "ref", "clamp", "az", "fb", "colsel"):
             self.on(name, 0, ticks)
         self.advance(ticks)
 
@@ -89,14 +95,14 @@ class Schedule:
         # S1, OTA in unity gain with Cf shorted
         ticks = TABLE["S1_TICKS"]
         self.enter("S1", ticks)
-        for name in ("clamp", "oclamp", "ref", "fb", "az", "read"):
+        for name in ("clamp", "oclamp", "ref", "fb", "az", "read", "colsel"):
             self.on(name, 0, ticks)
         self.advance(ticks)
 
         # S2, dummy charge onto Cf
         ticks = TABLE["S2_TICKS"]
         self.enter("S2", ticks)
-        for name in ("clamp", "oclamp", "ref", "fb", "read"):
+        for name in ("clamp", "oclamp", "ref", "fb", "read", "colsel"):
             self.on(name, 0, ticks)
         self.on(dummy, TABLE["S2_DUMMY_START"], ticks)
         self.advance(ticks)
@@ -104,7 +110,7 @@ class Schedule:
         # S3, flip Cf into the loop
         ticks = TABLE["S3_TICKS"]
         self.enter("S3", ticks)
-        for name in ("clamp", "oclamp", "read"):
+        for name in ("clamp", "oclamp", "read", "colsel"):
             self.on(name, 0, ticks)
         self.on("flip", TABLE["S3_FLIP_START"], ticks)
         self.on(dummy, 0, ticks - 1)
@@ -112,7 +118,7 @@ class Schedule:
 
     def read_row(self, rows, suppressed, name):
         flip_or_ref = "flip" if suppressed else "ref"
-        steady = (flip_or_ref, "read", "clamp")
+        steady = (flip_or_ref, "read", "clamp", "colsel")
         context = {"rows": tuple(rows), "suppressed": suppressed}
 
         # Row reset
@@ -158,7 +164,7 @@ class Schedule:
         """The integrator waits in row reset, as it does between the rows of a long frame."""
         self.enter("REST", ticks, suppressed=suppressed)
         flip_or_ref = "flip" if suppressed else "ref"
-        for name in (flip_or_ref, "read", "clamp", "az", "oclamp"):
+        for name in (flip_or_ref, "read", "clamp", "az", "oclamp", "colsel"):
             self.on(name, 0, ticks)
         self.advance(ticks)
 
@@ -166,6 +172,7 @@ class Schedule:
         ticks = TABLE["CLOSE_TICKS"]
         self.enter("CLOSE", ticks)
         self.on("clamp", 0, ticks)
+        self.on("colsel", 0, ticks)
         self.on("ref", TABLE["CLOSE_REF_START"], ticks)
         self.advance(ticks)
 
@@ -223,23 +230,15 @@ def offset_schedule():
     Row 2 is read after the integrator has waited as long as the rest of a 16-row frame would take."""
     schedule = Schedule()
 
-    # Compressed frame write
-    # Write the dummy and three dark rows in one 125-tick burst rather than a sequencer frame, on
-    # purpose. The bench runs 100 times a sign-off, and a real frame would make it ten times longer.
-    schedule.enter("FRAME_WRITE", 125)
-    schedule.on("pixel_select", 0, 125)
-    schedule.on("pixel_reset", 0, 30)
-    schedule.on("clamp", 0, 90)
-    schedule.on("write", 0, 125)
-    for name in ("oclamp", "ref", "az", "fb"):
-        schedule.on(name, 0, 125)
-    for cell in ("sel16", "sel0", "sel1", "sel2"):
-        schedule.on(cell, 5, 85)
-    schedule.on("sel16", 92, 100)
-    schedule.on("sel0", 102, 110)
-    schedule.on("sel1", 112, 118)
-    schedule.on("sel2", 118, 124)
-    schedule.advance(125)
+    # Short frame
+    # Write the dummy and three dark rows after a 50-tick preamble rather than a whole frame, on
+    # purpose. The bench runs 100 times a sign-off, and 16 rows would make it several times longer.
+    # Each row is the sequencer's frame-transfer row, with its transfer pulse.
+    schedule.on("pixel_select", 0, 50)
+    schedule.on("pixel_reset", 0, 50)
+    schedule.idle(50, write=True)
+    for row in range(3):
+        schedule.transfer_row(row, dummy=row == 0)
 
     # Reads, with the sequencer's read-side timing
     # Suppress straight after the first row's hold, without the close and open of a second read

@@ -20,7 +20,7 @@ SIGNALS = stimulus.SWITCHES + stimulus.PIXEL + ["row_valid"]
 READ_PHASES = ["OPEN", "S1", "S2", "S3", "ROW_RESET", "INTEGRATE_FIRST", "INTEGRATE_SECOND", "HOLD", "CLOSE"]
 
 # Outputs in the testbench's order, sel split into its cells
-PRINTED = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "read"] \
+PRINTED = ["clamp", "write", "ref", "fb", "flip", "az", "oclamp", "integ", "colsel", "read"] \
     + [f"sel{cell}" for cell in range(17)] + stimulus.PIXEL + ["row_valid"]
 
 # Requests of the testbench, as (suppressed, binned)
@@ -57,10 +57,10 @@ def simulate(sequencer, folder):
         if not line.startswith("sample "):
             continue
         fields = line.split()
-        if len(fields) != 19:
+        if len(fields) != 20:
             raise ValueError(f"unparsed testbench line: {line}")
         label, phase, row, tick = fields[1], names[int(fields[2])], int(fields[3]), int(fields[4])
-        bits = fields[5:14] + [fields[14][16 - cell] for cell in range(17)] + fields[15:19]
+        bits = fields[5:15] + [fields[15][16 - cell] for cell in range(17)] + fields[16:20]
         if any(bit not in "01" for bit in bits):
             raise ValueError(f"unknown level in the testbench line: {line}")
         samples.append({"label": label, "phase": phase, "row": row, "tick": tick,

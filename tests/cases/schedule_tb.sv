@@ -10,9 +10,9 @@ module schedule_tb;
   logic suppress = 1'b0;
   logic frame_start = 1'b0;
   logic read_start = 1'b0;
-  logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read;
+  logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, colsel;
   logic [16:0] sel;
-  logic pixel_select, pixel_reset, pixel_transfer, row_valid;
+  logic pixel_select, pixel_reset, pixel_transfer, row_valid, read_done;
 
   sequencer dut (.*);
 
@@ -34,8 +34,8 @@ module schedule_tb;
 
   always @(negedge clk) begin
     if (rst_n)
-      $display("sample %s %0d %0d %0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b", label, shown_phase,
-               shown_row, shown_tick, clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, sel,
+      $display("sample %s %0d %0d %0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", label, shown_phase,
+               shown_row, shown_tick, clamp, write, ref_gate, fb, flip, az, oclamp, integ, colsel, read, sel,
                pixel_select, pixel_reset, pixel_transfer, row_valid);
   end
 
