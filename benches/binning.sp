@@ -4,6 +4,11 @@ binning bench: two binned pairs at two pixel steps
 .include benches/pixel.spice
 .include benches/binning_stimulus.spice
 
+* Solver
+* KLU orders the matrix alike at every corner, and gave this deck's figures to their printed
+* precision in less time than Sparse 1.3
+.option klu
+
 * Pixel steps of the two pairs
 .param signal_low=0.1
 .param signal_high=1.0

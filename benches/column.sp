@@ -4,14 +4,21 @@ column bench: write and read a scrambled pattern through the whole column
 .include benches/pixel.spice
 .include benches/column_pattern.spice
 
+* Solver
+* Use KLU, because Sparse 1.3 ordered this matrix at ss and 0 C with 4.6 times the fill-in of tt and
+* spent eight times as long factoring it
+.option klu
+
 * Supplies and references, each reference through 1 kOhm
 vdda vdda 0 {vdd}
 vddd_column vddd_column 0 {vddd}
 vddd_logic vddd 0 {vddd}
+* An array's shared driver shows each column its impedance times the number of columns
+.param vref_impedance=1k vout0_impedance=1k
 vvref vref_source 0 1.9
-rvref vref_source vref 1k
+rvref vref_source vref {vref_impedance}
 vvout0 vout0_source 0 0.7
-rvout0 vout0_source vout0 1k
+rvout0 vout0_source vout0 {vout0_impedance}
 vvhold vhold_source 0 2.6
 rvhold vhold_source vhold 1k
 ibias vdda ibias 5u
@@ -36,9 +43,9 @@ aclock 0 clock clock_model
 * Take the switch outputs inverted, so the kit inverters below restore them
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write_d ~ref_d ~fb_d
-+ ~flip_d ~az_d ~oclamp_d ~integ_d ~read_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d
++ ~flip_d ~az_d ~oclamp_d ~integ_d ~read_d ~colsel_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d
 + ~sel10_d ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d
-+ pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d ] sequencer_model
++ pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d read_done_d ] sequencer_model
 
 * Logic levels at VDDD, then kit inverters into the column
 * Hold clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the sequencer's reset does.
@@ -51,9 +58,9 @@ areset_fb [fb_d reset_n] fb_reset reset_model
 areset_az [az_d reset_n] az_reset reset_model
 areset_oclamp [oclamp_d reset_n] oclamp_reset reset_model
 .model reset_model d_and rise_delay=1p fall_delay=1p
-aswitches [ clamp_reset write_reset ref_reset fb_reset flip_d az_reset oclamp_reset integ_d read_d
+aswitches [ clamp_reset write_reset ref_reset fb_reset flip_d az_reset oclamp_reset integ_d colsel_d read_d
 + sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d
-+ sel13_d sel14_d sel15_d sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n read_n
++ sel13_d sel14_d sel15_d sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n colsel_n read_n
 + sel0_n sel1_n sel2_n sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n
 + sel13_n sel14_n sel15_n sel16_n ] logic_model
 .model logic_model dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
@@ -65,6 +72,7 @@ xinv_flip flip flip_n vddd 0 sg13g2_inv_1
 xinv_az az az_n vddd 0 sg13g2_inv_1
 xinv_oclamp oclamp oclamp_n vddd 0 sg13g2_inv_1
 xinv_integ integ integ_n vddd 0 sg13g2_inv_1
+xinv_colsel colsel colsel_n vddd 0 sg13g2_inv_1
 xinv_read read read_n vddd 0 sg13g2_inv_1
 xinv_sel0 sel0 sel0_n vddd 0 sg13g2_inv_1
 xinv_sel1 sel1 sel1_n vddd 0 sg13g2_inv_1
@@ -97,10 +105,21 @@ xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
 arow_valid [row_valid_d] [row_valid] logic_model
 
 * Column and its bus
-xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ read sel0 sel1 sel2
+xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read sel0 sel1 sel2
 + sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 vdda vddd_column 0
 + column
 cbus bus 0 2p $ horizontal bus wire
+
+* Previous column on the bus
+* A real bus holds the last row of the column read before this one when colsel closes, at most
+* 2.4 V for a binned full-scale row. Hold the bus there through a kit switch that opens before
+* READ_START, as the previous column's colsel would.
+vprevious previous_source 0 2.4
+rprevious previous_source previous 1k
+vprevious_on previous_on 0 pwl(0 {vdd} {t_previous_release} {vdd} {t_previous_release+1n} 0)
+vprevious_off previous_off 0 pwl(0 0 {t_previous_release} 0 {t_previous_release+1n} {vdd})
+xprevious_n bus previous_on previous 0 sg13_hv_nmos w=12u l=0.45u
+xprevious_p bus previous_off previous vdda sg13_hv_pmos w=32u l=0.45u
 
 * Start every cell at mid range, because a cell behind its open select has no DC path
 * Start the pixel's FD at its reset level and its photogate empty, since both float until the frame
@@ -124,6 +143,22 @@ meas tran vddd_level avg v(vddd_column)
 let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref_current * 1.9 + vout0_current * 0.7 + vhold_current * 2.6)
 echo "power_uw = $&power"
 
+* Charge of each reference and supply in the events that an array's drivers must deliver
+* The frame end lasts the sequencer's SETTLE wait, the suppression runs from OPEN to the end of S3,
+* and the row reset is the first row's. Charge flows into the column, in pC.
+let t_settle_end = t_frame_end + 0.8u
+foreach source vvref vvout0 vvhold vdda
+  meas tran {$source}_frame_end integ i($source) from=$&t_frame_end to=$&t_settle_end
+  meas tran {$source}_suppression integ i($source) from=$&t_read_open to=$&t_suppress_end
+  meas tran {$source}_row_reset integ i($source) from=$&t_suppress_end to=$&t_first_reset_end
+  let charge_frame_end = -1e12 * {$source}_frame_end
+  let charge_suppression = -1e12 * {$source}_suppression
+  let charge_row_reset = -1e12 * {$source}_row_reset
+  echo "charge_{$source}_frame_end_pc = $&charge_frame_end"
+  echo "charge_{$source}_suppression_pc = $&charge_suppression"
+  echo "charge_{$source}_row_reset_pc = $&charge_row_reset"
+end
+
 * Lowest G, in the saturated row too
 meas tran g_min min v(xcolumn.xbuffer.g) from=$&t_frame_rows to=$&t_frame_end
 echo "g_min_v = $&g_min"
@@ -131,6 +166,11 @@ echo "g_min_v = $&g_min"
 * Waveforms for benches/column_post.py
 let select = v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15)
 wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select v(pixel_select) v(az)
+
+* Sequencer outputs at their own event times, for the row lengths and the measuring windows
+* Switch outputs are inverted here, so each _d node is high while its switch is open
+eprvcd pixel_select_d pixel_transfer_d row_valid_d az_d integ_d colsel_d sel0_d sel1_d sel2_d sel3_d sel4_d
++ sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d > column.vcd
 .endc
 
 .end

@@ -7,8 +7,14 @@ vframe_start frame_start_drive 0 pwl(0 0 1000.000n 0 1001.000n {vddd} 1040.000n 
 vread_start read_start_drive 0 pwl(0 0 36240.000n 0 36241.000n {vddd} 36280.000n {vddd} 36281.000n 0)
 vbin bin_drive 0 0
 
+* The previous column releases the bus a tick before READ_START
+.param t_previous_release=3.622000e-05
+
 * Times for the measures, in seconds
 .csparam t_frame_rows=4.035000e-06
 .csparam t_frame_end=3.603500e-05
 .csparam t_read_start=3.624000e-05
+.csparam t_read_open=3.685500e-05
+.csparam t_suppress_end=3.765500e-05
+.csparam t_first_reset_end=3.795500e-05
 .csparam t_stop=5.709500e-05

@@ -12,40 +12,38 @@ import measure  # noqa: E402
 import pattern  # noqa: E402
 
 NAMES = ["bus", "row_valid", "transfer", "signal", "integ", "select", "pixel_select", "az"]
+CELLS = [f"sel{cell}_d" for cell in range(pattern.ROWS)]
+EVENTS = ["pixel_select_d", "pixel_transfer_d", "row_valid_d", "az_d", "integ_d"] + CELLS
 ROWS = len(pattern.ORDER)
 SETTLE_TOLERANCE = 1e-3
 
-# A row may differ from its length in ticks by a quarter tick. Each output edge lands on the first
-# SPICE step after its Verilog time, up to 2 ns late, while a lost or late clock edge costs 10 or 20 ns.
+# A row may differ from its length in ticks by a quarter tick. Edges are the sequencer's own output
+# events, so they do not move with the simulator's steps, while a lost or late clock edge costs 20 ns.
 TIMING_TOLERANCE = pattern.TICK / 4
 
 
-def frame_rows(time, columns, half):
+def frame_rows(transfers, selects):
     """Length in seconds of the preamble and of each frame-transfer row.
 
     A row runs from its first tick to the next row's, found from pixel_transfer, which rises at
     TRANSFER_START of every row; the last row ends where pixel_select falls."""
     offset = pattern.TABLE["TRANSFER_START"] * pattern.TICK
-    transfers = [start for start, _ in measure.pulses(time, columns["transfer"], half)]
-    selects = measure.pulses(time, columns["pixel_select"], half)
     if len(selects) != 1 or not transfers:
         raise measure.MeasureError(f"expected one frame with transfers, found {len(selects)} selects and {len(transfers)} transfers")
     select_start, select_end = selects[0]
-    starts = [transfer - offset for transfer in transfers] + [select_end]
+    starts = [start - offset for start, _ in transfers] + [select_end]
     return starts[0] - select_start, list(np.diff(starts))
 
 
-def read_rows(time, columns, half):
+def read_rows(valid, az_closing):
     """Length in seconds of each read row, from its row reset to the end of its hold.
 
     az closes RESET_AZ_START ticks into a row's reset and row_valid falls as its hold ends, so the
     first row starts that long before az closes and every other row where the row before it ends."""
-    valid = measure.pulses(time, columns["row_valid"], half)
     if not valid:
         return []
-    closing = measure.crossings(time, columns["az"], half, rising=True)
-    before = closing[closing < valid[0][0]]
-    if not len(before):
+    before = [time for time in az_closing if time < valid[0][0]]
+    if not before:
         raise measure.MeasureError("az never closed before the first row of the read")
     ends = [end for _, end in valid]
     starts = [before[-1] - pattern.TABLE["RESET_AZ_START"] * pattern.TICK] + ends[:-1]
@@ -73,16 +71,27 @@ def timing_errors(frame, reads, binned=False):
     return errors
 
 
-def figures(path, vddd, binned=False):
-    time, columns = measure.load_table(path, NAMES)
-    half = vddd / 2
-    transfers = measure.pulses(time, columns["transfer"], half)
+def settling_windows(events):
+    """From each cell select's closing to its opening, for the selects that close while integ is closed."""
+    integrating = measure.event_pulses(events["integ_d"], invert=True)
+    windows = []
+    for cell in CELLS:
+        for start, end in measure.event_pulses(events[cell], invert=True):
+            if any(on <= start and end <= off for on, off in integrating):
+                windows.append((start, end))
+    return sorted(windows)
+
+
+def figures(folder, binned=False):
+    time, columns = measure.load_table(folder / "column.dat", NAMES)
+    events = measure.load_vcd(folder / "column.vcd", EVENTS)
+    transfers = measure.event_pulses(events["pixel_transfer_d"])
     if len(transfers) != ROWS:
         raise measure.MeasureError(f"expected {ROWS} transfer pulses, found {len(transfers)}")
     inputs = [measure.mean_between(time, columns["signal"], start, end) for start, end in transfers]
 
     # Read value of each row, in the middle of its valid window
-    valid = measure.pulses(time, columns["row_valid"], half)
+    valid = measure.event_pulses(events["row_valid_d"])
     reads = [measure.mean_between(time, columns["bus"], start + 0.25 * (end - start), end - 0.25 * (end - start))
              for start, end in valid]
     expected = ROWS // 2 if binned else ROWS
@@ -90,26 +99,23 @@ def figures(path, vddd, binned=False):
     print(f"rows read: {len(valid)} of {expected}")
 
     # Settling of each integration, from the select's closing to its opening
-    integrating = measure.pulses(time, columns["integ"], half)
-    selects = measure.pulses(time, columns["select"], half)
-    windows = [(start, end) for start, end in selects
-               if any(on <= start and end <= off + 1e-9 for on, off in integrating)]
+    windows = settling_windows(events)
     settles = [measure.settle_time(time, columns["bus"], start, end - 2e-9, SETTLE_TOLERANCE) for start, end in windows]
     if not settles:
         raise measure.MeasureError("no integration window was found")
 
     # Length of every row against the sequencer's tick table
-    timing = timing_errors(frame_rows(time, columns, half), read_rows(time, columns, half), binned)
+    az_closing = [end for _, end in measure.event_pulses(events["az_d"])]
+    frame = frame_rows(transfers, measure.event_pulses(events["pixel_select_d"]))
+    timing = timing_errors(frame, read_rows(valid, az_closing), binned)
     return inputs, reads, missing, settles, timing
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    path = folder / "column.dat"
-    print(f"reading {path}")
+    print(f"reading column.dat and column.vcd in {folder}")
     try:
-        inputs, reads, missing, settles, timing = figures(path, vddd)
+        inputs, reads, missing, settles, timing = figures(folder)
         saturated_row = pattern.ORDER.index(None)
         levels = [value for row, value in enumerate(inputs) if row != saturated_row]
         outputs = [value for row, value in enumerate(reads[:ROWS]) if row != saturated_row]

@@ -1,6 +1,7 @@
 """Column bench measurements"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -23,6 +24,68 @@ def load_table(path, names):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, {name: raw[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def load_vcd(path, names):
+    """Read the value changes of one-bit signals from a VCD file, {name: [(seconds, level), ...]}.
+
+    ngspice's eprvcd writes one such file of event nodes, each change at its event's own time."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    scale = None
+    codes = {}
+    changes = {}
+    now = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "$timescale":
+            units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+            if len(fields) < 4 or fields[2] not in units or not fields[1].isdigit():
+                raise MeasureError(f"{path}:{number}: unparsed timescale: {line}")
+            scale = int(fields[1]) * units[fields[2]]
+        elif fields[0] == "$var":
+            if len(fields) < 6 or fields[2] != "1":
+                raise MeasureError(f"{path}:{number}: unparsed variable: {line}")
+            codes[fields[3]] = fields[4]
+            changes[fields[4]] = []
+        elif fields[0].startswith("#"):
+            if not fields[0][1:].isdigit():
+                raise MeasureError(f"{path}:{number}: unparsed time: {line}")
+            now = int(fields[0][1:])
+        elif fields[0][0] in "01xXzZ" and fields[0][1:] in codes:
+            if fields[0][0] not in "01":
+                raise MeasureError(f"{path}:{number}: {codes[fields[0][1:]]} is unknown")
+            changes[codes[fields[0][1:]]].append((0 if now is None else now, int(fields[0][0])))
+        elif not fields[0].startswith("$"):
+            raise MeasureError(f"{path}:{number}: unparsed line: {line}")
+    if scale is None:
+        raise MeasureError(f"{path}: no timescale")
+    missing = [name for name in names if name not in changes]
+    if missing:
+        raise MeasureError(f"{path}: no signal {', '.join(missing)}")
+    return {name: [(tick * scale, level) for tick, level in changes[name]] for name in names}
+
+
+def event_pulses(changes, invert=False):
+    """(start, end) of each high pulse of a one-bit signal's changes; a pulse still high at the end is dropped."""
+    found = []
+    start = None
+    level = None
+    for time, value in changes:
+        value = 1 - value if invert else value
+        if value == level:
+            continue
+        if value and start is None:
+            start = time
+        elif not value and start is not None:
+            found.append((start, time))
+            start = None
+        level = value
+    return found
 
 
 def crossings(time, value, level, rising=True):
@@ -97,20 +160,25 @@ def endpoint_inl_percent(x, y):
 
 
 def settle_time(time, value, start, end, tolerance):
-    """Time from start until value stays within tolerance of its value at end."""
+    """Time from start until value stays within tolerance of its value at end.
+
+    The last exit from the band is interpolated between the time points on either side of it, so
+    that the figure does not jump by a whole step with the simulator's step placement."""
     if not start < end:
         raise MeasureError("a settling window must end after it starts")
     final = sample(time, value, end)
     inside = (time > start) & (time < end)
-    outside = inside & (np.abs(value - final) > tolerance)
+    error = np.abs(value - final)
+    outside = inside & (error > tolerance)
     if not np.any(inside):
         raise MeasureError("no samples inside the settling window")
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
-    if last + 1 >= len(time):
+    if last + 1 >= len(time) or time[last + 1] >= end:
         return float(end - start)
-    return float(time[last + 1] - start)
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
 def decode_errors(levels, outputs, saturated, gain_range=(0.5, 1.5)):

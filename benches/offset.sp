@@ -4,6 +4,11 @@ offset bench: dark rows read without suppression, then with it at the start and 
 .include benches/pixel.spice
 .include benches/offset_stimulus.spice
 
+* Solver
+* KLU orders the matrix alike at every corner, and gave this deck's figures to their printed
+* precision in less time than Sparse 1.3
+.option klu
+
 * Supplies and references, each through 1 kOhm
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -30,6 +30,8 @@ READ_MARGIN_TICKS = 10
 STOP_MARGIN_TICKS = 10
 # The pixel signal changes this long into a row's reset
 LEVEL_SETUP_TICKS = 10
+# The previous column's stand-in opens the bus this long before READ_START
+PREVIOUS_RELEASE_TICKS = 1
 
 
 def tick_table(path=SEQUENCER):
@@ -99,6 +101,11 @@ def settle_ticks(idle=0.0):
     return max(0, TABLE["SETTLE_TICKS"] - quiet)
 
 
+def read_open(idle=0.0):
+    """When the read's OPEN phase reaches the column, after any wait in SETTLE."""
+    return sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle)) * TICK
+
+
 def stop_time(idle=0.0, binned=False):
     end = sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle) + read_ticks(binned)) * TICK
     return end + STOP_MARGIN_TICKS * TICK
@@ -137,10 +144,16 @@ def write(path, full_scale, idle=0.0, binned=False):
             f"vread_start read_start_drive 0 {pulse(start)}",
             f"vbin bin_drive 0 {'{vddd}' if binned else 0}",
             "",
+            "* The previous column releases the bus a tick before READ_START",
+            f".param t_previous_release={start - PREVIOUS_RELEASE_TICKS * TICK:.6e}",
+            "",
             "* Times for the measures, in seconds",
             f".csparam t_frame_rows={row_start(0):.6e}",
             f".csparam t_frame_end={frame_end():.6e}",
             f".csparam t_read_start={start:.6e}",
+            f".csparam t_read_open={read_open(idle):.6e}",
+            f".csparam t_suppress_end={read_open(idle) + suppress_ticks() * TICK:.6e}",
+            f".csparam t_first_reset_end={read_open(idle) + (suppress_ticks() + TABLE['RESET_TICKS']) * TICK:.6e}",
             f".csparam t_stop={stop_time(idle, binned):.6e}",
             ""]
     Path(path).write_text("\n".join(text))

@@ -3,6 +3,11 @@ Column start-up, both supply orders
 .include cells/column.spice
 .include benches/pixel.spice
 
+* Solver
+* KLU orders the matrix alike at every corner, and gave this deck's figures to their printed
+* precision in less time than Sparse 1.3
+.option klu
+
 * One column bench in reset
 * analog_start and digital_start set the supply order, the later one starts at 2 us
 .subckt reset_bench vdda vddd params: analog_start=0 digital_start=2u
@@ -29,8 +34,16 @@ rtransfer pixel_transfer 0 1k
 rsignal signal 0 1k
 xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
 
-* Bus
+* Bus, off this column while colsel is open
 cbus bus 0 2p $ estimated horizontal bus wire
+
+* Expected bias levels
+* A kit unit of each mirror, diode-connected at its design current of 1 uA, gives the level that
+* nbias and pbias must reach, independently of the OTA's own bias loop
+iexpected_n vdda expected_nbias pulse(0 1u {analog_start} 1u 1u 1 2)
+xexpected_n expected_nbias expected_nbias 0 0 sg13_hv_nmos w=2u l=4u
+iexpected_p expected_pbias 0 pulse(0 1u {analog_start} 1u 1u 1 2)
+xexpected_p expected_pbias expected_pbias vdda vdda sg13_hv_pmos w=4u l=4u
 
 * Sequencer in reset
 * inverter input on vddd gives a low control, on 0 a high one that rises with vddd
@@ -42,6 +55,7 @@ xinv_flip flip vddd vddd 0 sg13g2_inv_1
 xinv_az az 0 vddd 0 sg13g2_inv_1
 xinv_oclamp oclamp 0 vddd 0 sg13g2_inv_1
 xinv_integ integ vddd vddd 0 sg13g2_inv_1
+xinv_colsel colsel vddd vddd 0 sg13g2_inv_1
 xinv_read read vddd vddd 0 sg13g2_inv_1
 xinv_sel0 sel0 vddd vddd 0 sg13g2_inv_1
 xinv_sel1 sel1 vddd vddd 0 sg13g2_inv_1
@@ -62,7 +76,7 @@ xinv_sel15 sel15 vddd vddd 0 sg13g2_inv_1
 xinv_sel16 sel16 vddd vddd 0 sg13g2_inv_1
 
 * Column
-xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ read
+xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + vdda vddd 0 column
 
@@ -78,12 +92,13 @@ xdigital_first digital_first_vdda digital_first_vddd reset_bench analog_start=2u
 set t_stop = 20u
 let ramp_end = 2.9u
 set orders = ( analog_first digital_first )
-set gates = ( clamp write ref oclamp az fb flip integ read sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 )
+set gates = ( clamp write ref oclamp az fb flip integ colsel read sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 )
 
 * Saved nodes
 foreach order $orders
-  save {$order}_vdda {$order}_vddd x{$order}.bus x{$order}.vhold
-  save x{$order}.xcolumn.nbias x{$order}.xcolumn.pbias x{$order}.xcolumn.s
+  save {$order}_vdda {$order}_vddd x{$order}.vhold x{$order}.vref
+  save x{$order}.xcolumn.nbias x{$order}.xcolumn.pbias x{$order}.xcolumn.s x{$order}.xcolumn.out
+  save x{$order}.expected_nbias x{$order}.expected_pbias
   foreach name $gates
     save x{$order}.xcolumn.{$name}_on x{$order}.xcolumn.{$name}_off
   end
@@ -102,30 +117,27 @@ foreach order $orders
   let vhold_final = v(x{$order}.vhold)[last]
   let nbias_final = v(x{$order}.xcolumn.nbias)[last]
   let pbias_final = v(x{$order}.xcolumn.pbias)[last]
-  let out_final = v(x{$order}.bus)[last]
+  let nbias_expected = v(x{$order}.expected_nbias)[last]
+  let pbias_expected = v(x{$order}.expected_pbias)[last]
+  let vref_final = v(x{$order}.vref)[last]
+  let out_final = v(x{$order}.xcolumn.out)[last]
   let s_final = v(x{$order}.xcolumn.s)[last]
-  echo "  final nbias $&nbias_final V, pbias $&pbias_final V, out $&out_final V, s $&s_final V"
+  echo "  final nbias $&nbias_final V (expected $&nbias_expected), pbias $&pbias_final V (expected $&pbias_expected)"
+  echo "  final out $&out_final V, s $&s_final V, vref $&vref_final V"
 
-* Bias within 1% of its gate drive or 2 mV
-  let band = 0.01*nbias_final
-  if band lt 2m
-    let band = 2m
-  end
-  let nbias_outside = abs(v(x{$order}.xcolumn.nbias) - nbias_final) gt band
-  let band = 0.01*(vdda_final - pbias_final)
-  if band lt 2m
-    let band = 2m
-  end
-  let pbias_outside = abs(v(x{$order}.xcolumn.pbias) - pbias_final) gt band
+* Bias within 20 mV of a kit unit at 1 uA
+  let nbias_outside = abs(v(x{$order}.xcolumn.nbias) - nbias_expected) gt 20m
+  let pbias_outside = abs(v(x{$order}.xcolumn.pbias) - pbias_expected) gt 20m
 
-* OTA output within 10 mV
-* in reset az closes the OTA in unity gain on VREF
-  let out_outside = abs(v(x{$order}.bus) - out_final) gt 10m
+* OTA output and S within 20 mV of VREF
+* in reset az and ref close the OTA in unity gain on VREF, so a wrong loop sign latches OUT to a rail
+  let out_outside = abs(v(x{$order}.xcolumn.out) - v(x{$order}.vref)) gt 20m
+  let out_outside = out_outside + (abs(v(x{$order}.xcolumn.s) - v(x{$order}.vref)) gt 20m)
 
   let nbias_us = (vecmax(time*nbias_outside) - ramp_end)*1e6
   let pbias_us = (vecmax(time*pbias_outside) - ramp_end)*1e6
   let out_us = (vecmax(time*out_outside) - ramp_end)*1e6
-  echo "  settled after the later supply, nbias $&nbias_us us, pbias $&pbias_us us, out $&out_us us"
+  echo "  settled after the later supply, nbias $&nbias_us us, pbias $&pbias_us us, out and s $&out_us us"
   let outside = nbias_outside + pbias_outside + out_outside
 
 * Switch gates within 10% of their swing
@@ -145,7 +157,7 @@ foreach order $orders
       let level_off = vdda_final
       let band_off = band
     end
-    if index ge 9
+    if index ge 10
       let level_off = vhold_final
       let band_off = 0.1*vhold_final
     end

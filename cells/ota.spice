@@ -24,10 +24,11 @@ xpcasc_sink pcasc_sink nbias vssa vssa sg13_hv_nmos w=4u l=4u ng=2
 xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
 
 * tail, 44 uA from 11 fingers of 7.65u
-* draw wide fingers to keep the extracted netlist short; 84.15u rather than 88u, because the
-* narrow-width effect gives the reference's 2u fingers about 5% less current per um
-* more than one folding source carries, so a full slew collapses a folding node and it
-* recovers within the phase, because the settling tail depends on gm rather than on slew
+* The tail also sets each cascode branch, the folding source's 32.5 uA less half the tail, 10.5 uA.
+* Draw wide fingers to keep the extracted netlist short, 84.15u rather than 88u, because the
+* narrow-width effect gives the reference's 2u fingers about 5% less current per um.
+* A full slew steers the whole 44 uA into one folding node, more than its source's 32.5 uA, so
+* that node collapses and recovers within the phase; the settling tail depends on gm, not slew.
 xtail tail nbias vssa vssa sg13_hv_nmos w=84.15u l=4u ng=11
 
 * input pair, 72 um wide for near weak inversion at 22 uA, gm about 300 uS
@@ -35,12 +36,12 @@ xtail tail nbias vssa vssa sg13_hv_nmos w=84.15u l=4u ng=11
 xinput_p fold_l inp tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
 xinput_n fold_r inn tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
 
-* folding sources, 32 uA each from 8 fingers of 16.25u, which set the slew current
+* folding sources, 32.5 uA each from 8 fingers of 16.25u, which set the slew current
 * 130u rather than 128u makes up the 4u diode's narrow-width effect
 xsource_l fold_l pbias vdda vdda sg13_hv_pmos w=130u l=4u ng=8
 xsource_r fold_r pbias vdda vdda sg13_hv_pmos w=130u l=4u ng=8
 
-* PMOS cascodes, 10 uA, wide so that their Vsg rises little in a slew
+* PMOS cascodes, 10.5 uA, wide so that their Vsg rises little in a slew
 * a narrow cascode eats the folding sources' 0.28 V and starves the slew current
 xcascode_pl mirror_top pcasc fold_l vdda sg13_hv_pmos w=80u l=1u ng=4
 xcascode_pr out pcasc fold_r vdda sg13_hv_pmos w=80u l=1u ng=4

@@ -63,6 +63,18 @@ def test_settle_time_of_a_falling_step():
     assert measure.settle_time(time, value, 0.0, 599e-9, 1e-3) == pytest.approx(242e-9, rel=0.02)
 
 
+def test_settle_time_does_not_follow_the_step_placement():
+    # The same exponential on two 5 ns grids offset by half a step, as two solvers might place them
+    found = []
+    for offset in (0.0, 2.5e-9):
+        time = np.concatenate(([0.0], np.arange(offset + 5e-9, 600e-9, 5e-9)))
+        value = 1.0 - np.exp(-time / 35e-9)
+        found.append(measure.settle_time(time, value, 0.0, 595e-9, 1e-3))
+    print(f"settled in {found[0] * 1e9:.2f} and {found[1] * 1e9:.2f} ns")
+    assert abs(found[0] - found[1]) < 0.3e-9
+    assert found[0] == pytest.approx(35e-9 * np.log(1000), abs=0.3e-9)
+
+
 def test_settle_window_must_be_ordered():
     time = np.arange(0, 1e-6, 1e-9)
     with pytest.raises(measure.MeasureError):
@@ -122,3 +134,48 @@ def test_load_table_refuses_garbled_input(tmp_path, text):
 def test_load_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.load_table(tmp_path / "absent.dat", ["a"])
+
+
+VCD = """$timescale 1 ps $end
+$var wire 1 ! row_valid_d $end
+$var wire 1 " az_d $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#1000
+1!
+#3500
+0!
+0"
+#9000
+1!
+"""
+
+
+def test_vcd_events_at_their_own_times(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD)
+    events = measure.load_vcd(path, ["row_valid_d", "az_d"])
+    assert measure.event_pulses(events["row_valid_d"]) == [(pytest.approx(1e-9), pytest.approx(3.5e-9))]
+    assert measure.event_pulses(events["az_d"], invert=True) == []
+    assert measure.event_pulses(events["az_d"]) == [(0.0, pytest.approx(3.5e-9))]
+
+
+@pytest.mark.parametrize("text", [VCD.replace("#3500", "#3.5e3"), VCD.replace("$timescale 1 ps $end", ""),
+                                  VCD.replace("0!\n0\"", "x!\n0\""), VCD + "garbage\n"])
+def test_vcd_refuses_garbled_input(tmp_path, text):
+    path = tmp_path / "events.vcd"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_vcd(path, ["row_valid_d", "az_d"])
+
+
+def test_vcd_needs_every_signal_and_the_file(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD)
+    with pytest.raises(measure.MeasureError, match="integ_d"):
+        measure.load_vcd(path, ["row_valid_d", "integ_d"])
+    with pytest.raises(measure.MeasureError):
+        measure.load_vcd(tmp_path / "absent.vcd", ["row_valid_d"])

@@ -1,6 +1,8 @@
 """Column bench timing"""
 
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -56,15 +58,8 @@ def test_signal_changes_inside_each_rows_reset():
         assert pattern.row_start(row) + 2 * TICK < change < pattern.row_start(row) + (reset_end - 2) * TICK
 
 
-def waveform(time, intervals):
-    value = np.zeros_like(time)
-    for start, end in intervals:
-        value[(time >= start) & (time < end)] = 1.2
-    return value
-
-
-def bench_waves(frame_extra=None, read_extra=None, read_rows=None):
-    """Sequencer outputs of an ideal run, with extra ticks in one frame row or one read row."""
+def bench_events(frame_extra=None, read_extra=None, read_rows=None):
+    """Sequencer output pulses of an ideal run, with extra ticks in one frame row or one read row."""
     table = pattern.TABLE
     frame_extra = frame_extra or {}
     read_extra = read_extra or {}
@@ -75,41 +70,122 @@ def bench_waves(frame_extra=None, read_extra=None, read_rows=None):
         now += (table["ROW_TICKS"] + frame_extra.get(row, 0)) * TICK
     select = [(start, now)]
     now = pattern.sampling_edge(pattern.read_start()) + (1 + pattern.settle_ticks() + pattern.suppress_ticks()) * TICK
-    az, valid = [(0, start), (now - pattern.suppress_ticks() * TICK, now - (table["S2_TICKS"] + table["S3_TICKS"]) * TICK)], []
+    az_closing, valid = [now - pattern.suppress_ticks() * TICK], []
     for row in range(pattern.ROWS if read_rows is None else read_rows):
         length = pattern.read_row_ticks() + read_extra.get(row, 0)
-        az.append((now + table["RESET_AZ_START"] * TICK, now + table["RESET_TICKS"] * TICK))
+        az_closing.append(now + table["RESET_AZ_START"] * TICK)
         valid.append((now + (length - table["HOLD_TICKS"]) * TICK, now + length * TICK))
         now += length * TICK
-    time = np.arange(0, now + 20 * TICK, STEP)
-    columns = {"transfer": waveform(time, transfers), "pixel_select": waveform(time, select),
-               "row_valid": waveform(time, valid), "az": waveform(time, az)}
-    return time, columns
+    return transfers, select, valid, az_closing
 
 
-def count(time, columns):
-    frame = column_post.frame_rows(time, columns, 0.6)
-    reads = column_post.read_rows(time, columns, 0.6)
+def count(transfers, select, valid, az_closing):
+    frame = column_post.frame_rows(transfers, select)
+    reads = column_post.read_rows(valid, az_closing)
     return column_post.timing_errors(frame, reads)
 
 
 def test_rows_of_an_ideal_run_keep_the_table():
-    time, columns = bench_waves()
-    assert count(time, columns) == 0
+    assert count(*bench_events()) == 0
 
 
 @pytest.mark.parametrize("row", [0, 7, 15])
 def test_a_lost_clock_edge_breaks_one_frame_row(row):
-    time, columns = bench_waves(frame_extra={row: 1})
-    assert count(time, columns) == 1
+    assert count(*bench_events(frame_extra={row: 1})) == 1
 
 
 @pytest.mark.parametrize("row", [0, 9, 15])
 def test_a_lost_clock_edge_breaks_one_read_row(row):
-    time, columns = bench_waves(read_extra={row: 1})
-    assert count(time, columns) == 1
+    assert count(*bench_events(read_extra={row: 1})) == 1
 
 
 def test_a_row_missing_from_the_read_counts():
-    time, columns = bench_waves(read_rows=15)
-    assert count(time, columns) == 1
+    assert count(*bench_events(read_rows=15)) == 1
+
+
+def clock_file(path, stop, late=None, lost=None):
+    """A d_source file of the bench's 50 MHz clock, with one rising edge lost, or one late by a tick.
+
+    A late edge delays every edge after it too, as a clock that stalls for one period would."""
+    lines = ["0.0 0s"]
+    edge = 0
+    rise = pattern.FIRST_EDGE
+    while rise < stop:
+        if edge == late:
+            rise += TICK
+        fall = rise - TICK / 2
+        if fall > 0:
+            lines.append(f"{fall:.4e} 0s")
+        if edge != lost:
+            lines.append(f"{rise:.4e} 1s")
+        edge += 1
+        rise += TICK
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sequencer_events(folder, late=None, lost=None):
+    """Run the sequencer alone in ngspice's d_cosim through a frame and a read, and read its output events."""
+    for tool in ("iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the row timing cannot be checked through d_cosim")
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "sequencer.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(pattern.SEQUENCER)], check=True)
+    stop = pattern.stop_time()
+    clock_file(folder / "clock.txt", stop, late, lost)
+    read = pattern.read_start()
+    frame = pattern.FRAME_START
+    width = pattern.PULSE_TICKS * TICK
+    deck = f"""Sequencer timing through d_cosim
+aclock [clock] clock_source
+.model clock_source d_source input_file="{folder / 'clock.txt'}"
+vreset_n reset_n_drive 0 pwl(0 0 100n 0 101n 1.2)
+vframe frame_drive 0 pwl(0 0 {frame} 0 {frame + 1e-9} 1.2 {frame + width} 1.2 {frame + width + 1e-9} 0)
+vread read_drive 0 pwl(0 0 {read} 0 {read + 1e-9} 1.2 {read + width} 1.2 {read + width + 1e-9} 0)
+vlow low_drive 0 0
+vhigh high_drive 0 1.2
+ainputs [reset_n_drive low_drive high_drive frame_drive read_drive] [reset_n bin suppress frame_start read_start] input_model
+.model input_model adc_bridge in_low=0.6 in_high=0.6
+.model sequencer_model d_cosim simulation="ivlng" sim_args=["{binary}"]
+asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write_d ~ref_d ~fb_d ~flip_d
++ ~az_d ~oclamp_d ~integ_d ~read_d ~colsel_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d ~sel10_d
++ ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d pixel_select_d
++ pixel_reset_d pixel_transfer_d row_valid_d read_done_d ] sequencer_model
+rload low_drive 0 1k
+.control
+tran 2n {stop} 0 5n
+eprvcd pixel_select_d pixel_transfer_d row_valid_d az_d > {folder / 'events.vcd'}
+.endc
+.end
+"""
+    (folder / "timing.sp").write_text(deck)
+    print(f"running the sequencer in ngspice in {folder}")
+    done = subprocess.run(["ngspice", "-b", str(folder / "timing.sp")], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice failed, see {folder / 'ngspice.log'}"
+    events = column_post.measure.load_vcd(folder / "events.vcd", ["pixel_select_d", "pixel_transfer_d", "row_valid_d", "az_d"])
+    pulses = column_post.measure.event_pulses
+    return (pulses(events["pixel_transfer_d"]), pulses(events["pixel_select_d"]), pulses(events["row_valid_d"]),
+            [end for _, end in pulses(events["az_d"])])
+
+
+def edge_in_frame_row(row):
+    """Index of a clock edge in the middle of a frame-transfer row."""
+    start = pattern.sampling_edge(pattern.FRAME_START)
+    middle = start + (pattern.TABLE["PREAMBLE_TICKS"] + row * pattern.TABLE["ROW_TICKS"] + 50) * TICK
+    return round((middle - pattern.FIRST_EDGE) / TICK)
+
+
+def test_the_sequencer_in_d_cosim_keeps_the_table(tmp_path):
+    errors = count(*sequencer_events(tmp_path))
+    print(f"{errors} rows off the table")
+    assert errors == 0
+
+
+@pytest.mark.parametrize("kind", ["late", "lost"])
+def test_a_planted_clock_fault_in_d_cosim_is_caught(tmp_path, kind):
+    edge = edge_in_frame_row(7)
+    print(f"clock edge {edge} {kind}")
+    errors = count(*sequencer_events(tmp_path, **{kind: edge}))
+    print(f"{errors} rows off the table")
+    assert errors >= 1
