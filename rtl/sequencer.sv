@@ -272,6 +272,16 @@ module sequencer (
     end
   end
 
+  // End of a read
+  // Raise READ_DONE on the edge on which colsel opens, a tick after CLOSE's last decode, because
+  // every output is registered
+  logic close_ended;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) close_ended <= 1'b0;
+    else close_ended <= phase == CLOSE && tick == last_tick;
+  end
+
   // Switch decoding
   logic        clamp_next;
   logic        write_next;
@@ -308,7 +318,7 @@ module sequencer (
     pixel_reset_next = 1'b0;
     pixel_transfer_next = 1'b0;
     row_valid_next = 1'b0;
-    read_done_next = 1'b0;
+    read_done_next = close_ended;
 
     // Bus only from OPEN through CLOSE
     // Open the column select in idle, frame transfer and SETTLE, because an idle column holds oclamp
@@ -421,7 +431,6 @@ module sequencer (
         fb_next = 1'b0;
         ref_next = tick >= CLOSE_REF_START;
         oclamp_next = 1'b0;
-        read_done_next = tick == CLOSE_TICKS - 1;
       end
 
       default: ;

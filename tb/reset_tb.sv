@@ -5,7 +5,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 30;
+  localparam int OUTPUTS = 32;
 
   logic clk = 1'b0;
   logic running = 1'b0;
@@ -14,9 +14,9 @@ module reset_tb;
   logic suppress = 1'b1;
   logic frame_start = 1'b0;
   logic read_start = 1'b0;
-  logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read;
+  logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, colsel;
   logic [16:0] sel;
-  logic pixel_select, pixel_reset, pixel_transfer, row_valid;
+  logic pixel_select, pixel_reset, pixel_transfer, row_valid, read_done;
 
   sequencer dut (.*);
 
@@ -40,13 +40,13 @@ module reset_tb;
     int found;
     int state;
 
-    outputs = {clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, sel, pixel_select, pixel_reset,
-               pixel_transfer, row_valid};
+    outputs = {clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, colsel, sel, pixel_select,
+               pixel_reset, pixel_transfer, row_valid, read_done};
     found = unknown_bits(outputs, OUTPUTS);
     state = unknown_bits(dut.phase, 4) + unknown_bits(dut.tick, 8) + unknown_bits(dut.row, 4)
         + unknown_bits(dut.quiet, 8) + unknown_bits({dut.binned, dut.suppressed}, 2)
         + unknown_bits({dut.frame_start_last, dut.read_start_last, dut.frame_waiting, dut.read_waiting,
-                        dut.read_first, dut.waiting_bin, dut.waiting_suppress}, 7);
+                        dut.read_first, dut.waiting_bin, dut.waiting_suppress, dut.close_ended}, 8);
     unknown_outputs += found;
     unknown_state += state;
     $display("  %0d ns, %s: %0d of %0d output bits unknown, %0d state bits unknown", $time, when, found,
@@ -87,12 +87,12 @@ module reset_tb;
 
     // Before any reset every output must read unknown, or the count below proves nothing
     #5;
-    at_power_up = {clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, sel, pixel_select, pixel_reset,
-              pixel_transfer, row_valid};
+    at_power_up = {clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, colsel, sel, pixel_select,
+                   pixel_reset, pixel_transfer, row_valid, read_done};
     $display("power-up without a clock, RST_N not yet driven: %0d of %0d output bits unknown",
              unknown_bits(at_power_up, OUTPUTS), OUTPUTS);
     if (unknown_bits(at_power_up, OUTPUTS) != OUTPUTS)
-      $fatal(1, "bench setup: the outputs are known at_power_up any reset, so unknown ones can't be seen");
+      $fatal(1, "bench setup: the outputs are known before any reset, so unknown ones can't be seen");
 
     // RST_N comes up low from an undriven pin, as at power-up
     $display("reset at power-up, clock stopped");

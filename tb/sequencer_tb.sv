@@ -1,8 +1,21 @@
-// Sequencer bench with a column model
+// Sequencer bench with column models on one bus
 
 `timescale 10ns / 10ns
 
-module sequencer_tb;
+// One column's sequencer and its column model
+module column_tile #(
+    parameter string NAME = "A",
+    parameter int COLUMN = 0
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic bin,
+    input  logic suppress,
+    input  logic frame_start,
+    input  logic read_start,
+    output logic colsel,
+    output logic read_done
+);
 
   // Column levels in volts, Cm = Cint = Cf
   localparam real VREF = 1.9;
@@ -13,55 +26,51 @@ module sequencer_tb;
   localparam real DARK_COL = 1.8;
   localparam real TOLERANCE = 1e-6;
 
+  // Each column's rows sit this much above the column before, so that no row reads as another's
+  localparam real COLUMN_STEP = 0.0003;
+
   localparam int CELLS = 16;
   localparam int DUMMY = 16;
 
-  // The sequencer's own settle wait, compared with it at the start
+  // The sequencer's own phase lengths, compared with it at the start
   localparam int SETTLE_TICKS = 40;
-
-  // Ticks without a frame or a read that end a scenario, longer than any wait inside one
-  localparam int QUIET_TICKS = 100;
-  localparam int SCENARIO_TICKS = 12000;
+  localparam int OPEN_TICKS = 2;
+  localparam int CLOSE_TICKS = 2;
 
   // A held start must follow the end of the one before within this, SETTLE included
   localparam int HELD_START_TICKS = SETTLE_TICKS + 10;
 
+  // Ticks of read and colsel kept, enough for OPEN and CLOSE on either side of a tick
+  localparam int HISTORY = OPEN_TICKS + CLOSE_TICKS + 2;
+
   localparam int FRAME = 0;
   localparam int READ = 1;
 
-  // Bench pins
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic bin = 1'b0;
-  logic suppress = 1'b0;
-  logic frame_start = 1'b0;
-  logic read_start = 1'b0;
   logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read;
   logic [16:0] sel;
   logic pixel_select, pixel_reset, pixel_transfer, row_valid;
 
   sequencer dut (.*);
 
-  always #1 clk = !clk;
-
   int failures = 0;
   int tick = 0;
 
   task automatic fail(input string rule, input string what);
     failures++;
-    $display("FAIL at %0d ns [%s] %s", $time * 10, rule, what);
+    $display("FAIL at %0d ns [%s] column %s, %s", $time * 10, rule, NAME, what);
   endtask
 
   // Pixel rows, a permutation of 16 levels whose binned pairs differ too, moved 1 mV a frame
+  // Rotate the permutation five rows a column, so that neighbouring columns differ in every row
   function automatic real pixel_signal(input int frame, input int row);
     int level;
-    case (row)
+    case ((row + 5 * COLUMN) % CELLS)
       0: level = 0;    1: level = 11;   2: level = 8;    3: level = 14;
       4: level = 7;    5: level = 12;   6: level = 4;    7: level = 10;
       8: level = 15;   9: level = 5;    10: level = 2;   11: level = 13;
       12: level = 3;   13: level = 6;   14: level = 9;   default: level = 1;
     endcase
-    return 0.02 + 0.06 * level + 0.001 * (frame % 8);
+    return 0.02 + 0.06 * level + 0.001 * (frame % 8) + COLUMN_STEP * COLUMN;
   endfunction
 
   // Expected activities, in order
@@ -110,6 +119,13 @@ module sequencer_tb;
   real col_at_clamp = DARK_COL;
   real vbuf = VREF + BUFFER_OFFSET;
 
+  // Output node behind colsel, on VOUT0 through oclamp, on OUT through integ, else held by Cint
+  real out_col = VOUT0;
+
+  initial begin
+    for (int k = 0; k <= DUMMY; k++) stored[k] = 0.0;
+  end
+
   // Activity state
   int frames_seen = 0;
   int transfers = 0;
@@ -129,6 +145,12 @@ module sequencer_tb;
   logic was_az = 1'b1, was_oclamp = 1'b1, was_integ = 1'b0, was_read = 1'b0;
   logic [16:0] was_sel = '0;
   logic was_pixel_select = 1'b0, was_pixel_transfer = 1'b0, was_row_valid = 1'b0;
+
+  // read and colsel over the last ticks, bit k from k ticks ago
+  logic [HISTORY-1:0] read_history = '0;
+  logic [HISTORY-1:0] colsel_history = '0;
+  logic colsel_wrong = 1'b0;
+  logic done_wrong = 1'b0;
 
   // Break-before-make of one pair, both ways
   task automatic check_pair(input string first_name, input logic first, input logic first_before,
@@ -168,6 +190,30 @@ module sequencer_tb;
         end
       end
     end
+  endtask
+
+  // Column select and READ_DONE against read
+  // Judge colsel OPEN_TICKS late, once the read it belongs to has shown. It is due closed in every
+  // tick that has read closed within OPEN_TICKS after it or CLOSE_TICKS before it, and READ_DONE is
+  // due high in the one tick that ends CLOSE, CLOSE_TICKS after read opens. Count a failure once for
+  // each run of wrong ticks.
+  task automatic check_column_select();
+    logic due;
+    logic shown;
+    logic done_due;
+
+    due = |read_history[OPEN_TICKS+CLOSE_TICKS:0];
+    shown = colsel_history[OPEN_TICKS];
+    if (shown != due && !colsel_wrong)
+      fail("colsel", $sformatf("colsel %s at %0d ns, %s a read's OPEN through CLOSE", shown ? "closed" : "open",
+                               ($time - 2 * OPEN_TICKS) * 10, shown ? "outside" : "inside"));
+    colsel_wrong = shown != due;
+
+    done_due = read_history[CLOSE_TICKS+1] && !read_history[CLOSE_TICKS];
+    if (read_done != done_due && !done_wrong)
+      fail("read done", read_done ? "READ_DONE high where no read's CLOSE ends"
+                                  : "a read's CLOSE ended without READ_DONE");
+    done_wrong = read_done != done_due;
   endtask
 
   // Pixel, follower and memory writes
@@ -266,19 +312,28 @@ module sequencer_tb;
     if (expected_kind.pop_front() != kind)
       fail("order", $sformatf("a %s started where the other kind was due", name));
     if (kind == FRAME) begin
-      $display("  %0d ns: frame %0d starts", $time * 10, frames_seen);
+      $display("  %0d ns: column %s, frame %0d starts", $time * 10, NAME, frames_seen);
     end else begin
-      $display("  %0d ns: read starts, bin %0d, suppress %0d", $time * 10, active_bin, active_suppress);
+      $display("  %0d ns: column %s, read starts, bin %0d, suppress %0d", $time * 10, NAME, active_bin,
+               active_suppress);
       if (tick - last_frame_end_tick < SETTLE_TICKS)
         fail("settle", $sformatf("read closed %0d ticks after the frame ended", tick - last_frame_end_tick));
     end
   endtask
 
-  // Every clock, after the registered outputs have moved
-  always @(negedge clk) begin
+  // Every clock, once the registered outputs have moved, up to the output node
+  task automatic advance();
     tick++;
-    if (rst_n) begin
+    if (!rst_n) begin
+      read_history = '0;
+      colsel_history = '0;
+      colsel_wrong = 1'b0;
+      done_wrong = 1'b0;
+    end else begin
+      read_history = {read_history[HISTORY-2:0], read};
+      colsel_history = {colsel_history[HISTORY-2:0], colsel};
       check_switches();
+      check_column_select();
 
       // Frames
       if (pixel_select && !was_pixel_select) begin
@@ -302,13 +357,24 @@ module sequencer_tb;
       end
       if (flip) flip_seen = 1;
       model_read_side();
+    end
+
+    if (integ) out_col = VOUT0 + integrated;
+    else if (oclamp) out_col = VOUT0;
+  endtask
+
+  // Every clock, once the bus is known
+  task automatic observe(input real bus);
+    if (rst_n) begin
       if (row_valid && !was_row_valid) begin
         if (!integ) begin
           fail("bus", "ROW_VALID with integ open");
+        end else if (!colsel) begin
+          fail("bus", "ROW_VALID with colsel open");
         end else if (rows_seen >= (active_bin ? CELLS / 2 : CELLS)) begin
           fail("read rows", "ROW_VALID after the last row");
-        end else if ((VOUT0 + integrated - predicted_bus(rows_seen)) ** 2 > TOLERANCE ** 2) begin
-          fail("bus", $sformatf("row %0d reads %.6f V, predicted %.6f V", rows_seen, VOUT0 + integrated,
+        end else if ((bus - predicted_bus(rows_seen)) ** 2 > TOLERANCE ** 2) begin
+          fail("bus", $sformatf("row %0d reads %.6f V, predicted %.6f V", rows_seen, bus,
                                 predicted_bus(rows_seen)));
         end
         rows_seen++;
@@ -320,12 +386,12 @@ module sequencer_tb;
         if (flip_seen != active_suppress)
           fail("mode", $sformatf("flip %s in a read with suppress %0d", flip_seen ? "used" : "unused",
                                  active_suppress));
-        $display("  %0d ns: read ends, %0d rows", $time * 10, rows_seen);
+        $display("  %0d ns: column %s, read ends, %0d rows", $time * 10, NAME, rows_seen);
         last_end_tick = tick;
         active_kind = -1;
       end
 
-      if (pixel_select || read) quiet_ticks = 0;
+      if (pixel_select || read || colsel) quiet_ticks = 0;
       else quiet_ticks++;
     end
 
@@ -342,10 +408,98 @@ module sequencer_tb;
     was_pixel_select = pixel_select;
     was_pixel_transfer = pixel_transfer;
     was_row_valid = row_valid;
+  endtask
+
+  // Requests that never ran, at the end of a scenario
+  task automatic drain_expected();
+    while (expected_kind.size() > 0) begin
+      fail("order", $sformatf("a requested %s never ran", expected_kind[0] == FRAME ? "frame" : "read"));
+      void'(expected_kind.pop_front());
+      void'(expected_bin.pop_front());
+      void'(expected_suppress.pop_front());
+      void'(expected_frame.pop_front());
+      void'(expected_held.pop_front());
+    end
+  endtask
+
+endmodule
+
+// Two columns on one bus, with the array controller's hand-over
+module sequencer_tb;
+
+  localparam real VOUT0 = 0.7;
+
+  // Ticks without a frame or a read that end a scenario, longer than any wait inside one
+  localparam int QUIET_TICKS = 100;
+  localparam int SCENARIO_TICKS = 12000;
+
+  // Bench pins
+  // Column A takes every request of the bench, column B its frames and the controller's READ_START
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic bin = 1'b0;
+  logic suppress = 1'b0;
+  logic frame_start = 1'b0;
+  logic read_start = 1'b0;
+  logic bin_b = 1'b0;
+  logic suppress_b = 1'b0;
+  logic frame_start_b = 1'b0;
+  logic hand_over = 1'b0;
+  logic colsel_a, colsel_b, read_done_a, read_done_b;
+
+  // Controller
+  // Give B its READ_START on A's READ_DONE, with no register between, the tightest hand-over
+  logic read_start_b;
+  assign read_start_b = hand_over && read_done_a;
+
+  column_tile #(.NAME("A"), .COLUMN(0)) column_a (
+      .clk, .rst_n, .bin, .suppress, .frame_start, .read_start, .colsel(colsel_a), .read_done(read_done_a));
+  column_tile #(.NAME("B"), .COLUMN(1)) column_b (
+      .clk, .rst_n, .bin(bin_b), .suppress(suppress_b), .frame_start(frame_start_b), .read_start(read_start_b),
+      .colsel(colsel_b), .read_done(read_done_b));
+
+  always #1 clk = !clk;
+
+  int failures = 0;
+
+  task automatic fail(input string rule, input string what);
+    failures++;
+    $display("FAIL at %0d ns [%s] %s", $time * 10, rule, what);
+  endtask
+
+  // Bus
+  // The closed column's output node drives it, and with both columns open it holds its level
+  real bus = VOUT0;
+  logic was_colsel_a = 1'b0, was_colsel_b = 1'b0;
+
+  always @(negedge clk) begin
+    column_a.advance();
+    column_b.advance();
+
+    // One column on the bus, each closing a tick after the other opens
+    if (rst_n) begin
+      if (colsel_a && colsel_b) begin
+        if (!(was_colsel_a && was_colsel_b)) fail("one colsel", "colsel of A and B closed together");
+      end else if (colsel_a && !was_colsel_a && was_colsel_b) begin
+        fail("one colsel", "colsel of A closed in the tick that B's opened");
+      end else if (colsel_b && !was_colsel_b && was_colsel_a) begin
+        fail("one colsel", "colsel of B closed in the tick that A's opened");
+      end
+    end
+
+    // Two closed outputs fight, and the bus takes neither's level
+    if (colsel_a && colsel_b) bus = (column_a.out_col + column_b.out_col) / 2.0;
+    else if (colsel_a) bus = column_a.out_col;
+    else if (colsel_b) bus = column_b.out_col;
+
+    column_a.observe(bus);
+    column_b.observe(bus);
+    was_colsel_a = colsel_a;
+    was_colsel_b = colsel_b;
   end
 
-  // Requests, driven a tick wide or more, with BIN and SUPPRESS turned over afterwards so that a
-  // held read shows whether it kept the ones of its own edge
+  // Requests to A, driven a tick wide or more, with BIN and SUPPRESS turned over afterwards so that
+  // a held read shows whether it kept the ones of its own edge
   task automatic request_frame(input int width);
     @(posedge clk) frame_start <= 1'b1;
     repeat (width) @(posedge clk);
@@ -379,70 +533,102 @@ module sequencer_tb;
     end
   endtask
 
-  // Waits, each bounded by a tick count
+  // FRAME_START to both columns in one tick, as the array writes every column at once
+  task automatic request_frames();
+    @(posedge clk) begin
+      frame_start <= 1'b1;
+      frame_start_b <= 1'b1;
+    end
+    repeat (2) @(posedge clk);
+    frame_start <= 1'b0;
+    frame_start_b <= 1'b0;
+  endtask
+
+  // Waits on column A, each bounded by a tick count
   task automatic wait_ticks(input int ticks);
     repeat (ticks) @(posedge clk);
   endtask
 
   task automatic wait_frame(input int into);
     int waited = 0;
-    while (!pixel_select && waited < SCENARIO_TICKS) begin
+    while (!column_a.pixel_select && waited < SCENARIO_TICKS) begin
       @(posedge clk);
       waited++;
     end
-    if (!pixel_select) fail("order", "no frame started");
+    if (!column_a.pixel_select) fail("order", "no frame started in column A");
     wait_ticks(into);
   endtask
 
   task automatic wait_read(input int into);
     int waited = 0;
-    while (!read && waited < SCENARIO_TICKS) begin
+    while (!column_a.read && waited < SCENARIO_TICKS) begin
       @(posedge clk);
       waited++;
     end
-    if (!read) fail("order", "no read started");
+    if (!column_a.read) fail("order", "no read started in column A");
     wait_ticks(into);
   endtask
 
   task automatic wait_frame_end(input int after);
     int waited = 0;
-    while (pixel_select && waited < SCENARIO_TICKS) begin
+    while (column_a.pixel_select && waited < SCENARIO_TICKS) begin
       @(posedge clk);
       waited++;
     end
     wait_ticks(after);
   endtask
 
-  // The scenario ends once the column has been quiet for QUIET_TICKS
+  // The scenario ends once both columns have been quiet for QUIET_TICKS
   task automatic finish_scenario();
     int waited = 0;
     @(posedge clk);
-    quiet_ticks = 0;
-    while (quiet_ticks < QUIET_TICKS && waited < SCENARIO_TICKS) begin
+    column_a.quiet_ticks = 0;
+    column_b.quiet_ticks = 0;
+    while ((column_a.quiet_ticks < QUIET_TICKS || column_b.quiet_ticks < QUIET_TICKS) && waited < SCENARIO_TICKS)
+    begin
       @(posedge clk);
       waited++;
     end
-    if (quiet_ticks < QUIET_TICKS) fail("idle", "the sequencer did not return to IDLE");
-    while (expected_kind.size() > 0) begin
-      fail("order", $sformatf("a requested %s never ran", expected_kind[0] == FRAME ? "frame" : "read"));
-      void'(expected_kind.pop_front());
-      void'(expected_bin.pop_front());
-      void'(expected_suppress.pop_front());
-      void'(expected_frame.pop_front());
-      void'(expected_held.pop_front());
-    end
-    $display("  %0d failures so far", failures);
+    if (column_a.quiet_ticks < QUIET_TICKS) fail("idle", "sequencer A did not return to IDLE");
+    if (column_b.quiet_ticks < QUIET_TICKS) fail("idle", "sequencer B did not return to IDLE");
+    column_a.drain_expected();
+    column_b.drain_expected();
+    $display("  %0d failures so far", failures + column_a.failures + column_b.failures);
   endtask
 
   task automatic announce(input string name);
     $display("%0d ns: %s", $time * 10, name);
   endtask
 
+  // Both columns write a frame, A reads once idle ticks have passed after it, and B reads on A's
+  // READ_DONE
+  task automatic hand_over_frame(input int bin_first, input int suppress_first, input int bin_second,
+                                 input int suppress_second, input int idle);
+    announce($sformatf("two columns, A reads %0d ticks after the frame with bin %0d, suppress %0d, B on A's READ_DONE with bin %0d, suppress %0d",
+                       idle, bin_first, suppress_first, bin_second, suppress_second));
+    column_a.expect_frame(0);
+    column_a.expect_read(bin_first, suppress_first, 0);
+    column_b.expect_frame(0);
+    column_b.expect_read(bin_second, suppress_second, 0);
+    @(posedge clk) begin
+      bin_b <= bin_second;
+      suppress_b <= suppress_second;
+      hand_over <= 1'b1;
+    end
+    request_frames();
+    wait_frame(0);
+    wait_frame_end(idle);
+    request_read(bin_first, suppress_first, 2);
+    finish_scenario();
+    hand_over <= 1'b0;
+  endtask
+
   initial begin
-    if (dut.SETTLE_TICKS != SETTLE_TICKS)
-      $fatal(1, "bench setup: the sequencer waits %0d ticks after a frame, the bench %0d", dut.SETTLE_TICKS,
-             SETTLE_TICKS);
-    for (int k = 0; k <= DUMMY; k++) stored[k] = 0.0;
+    if (column_a.dut.SETTLE_TICKS != column_a.SETTLE_TICKS || column_a.dut.OPEN_TICKS != column_a.OPEN_TICKS
+        || column_a.dut.CLOSE_TICKS != column_a.CLOSE_TICKS)
+      $fatal(1, "bench setup: the sequencer's SETTLE, OPEN and CLOSE take %0d, %0d and %0d ticks, the bench's %0d, %0d and %0d",
+             column_a.dut.SETTLE_TICKS, column_a.dut.OPEN_TICKS, column_a.dut.CLOSE_TICKS,
+             column_a.SETTLE_TICKS, column_a.OPEN_TICKS, column_a.CLOSE_TICKS);
 
     repeat (3) @(posedge clk);
     rst_n <= 1'b1;
@@ -451,8 +637,8 @@ module sequencer_tb;
     // Frame, then a read once the frame has ended, in each mode
     for (int mode = 0; mode < 4; mode++) begin
       announce($sformatf("frame and read, bin %0d, suppress %0d", mode % 2, mode / 2));
-      expect_frame(0);
-      expect_read(mode % 2, mode / 2, 0);
+      column_a.expect_frame(0);
+      column_a.expect_read(mode % 2, mode / 2, 0);
       request_frame(2);
       wait_frame(0);
       wait_frame_end(10);
@@ -461,18 +647,18 @@ module sequencer_tb;
     end
 
     announce("READ_START during a frame, the read follows the frame");
-    expect_frame(0);
-    expect_read(0, 1, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(0, 1, 1);
     request_frame(2);
     wait_frame(400);
     request_read(0, 1, 2);
     finish_scenario();
 
     announce("FRAME_START during a read, the frame follows the read");
-    expect_frame(0);
-    expect_read(1, 1, 0);
-    expect_frame(1);
-    expect_read(0, 1, 0);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 1, 0);
+    column_a.expect_frame(1);
+    column_a.expect_read(0, 1, 0);
     request_frame(2);
     wait_frame_end(5);
     request_read(1, 1, 2);
@@ -484,8 +670,8 @@ module sequencer_tb;
     finish_scenario();
 
     announce("READ_START twice during a frame, one read keeps the first one's mode");
-    expect_frame(0);
-    expect_read(1, 1, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 1, 1);
     request_frame(2);
     wait_frame(200);
     request_read(1, 1, 2);
@@ -494,9 +680,9 @@ module sequencer_tb;
     finish_scenario();
 
     announce("FRAME_START twice during a read, one frame follows");
-    expect_frame(0);
-    expect_read(0, 0, 0);
-    expect_frame(1);
+    column_a.expect_frame(0);
+    column_a.expect_read(0, 0, 0);
+    column_a.expect_frame(1);
     request_frame(2);
     wait_frame_end(50);
     request_read(0, 0, 2);
@@ -507,10 +693,10 @@ module sequencer_tb;
     finish_scenario();
 
     announce("READ_START, then FRAME_START during a read, served in that order");
-    expect_read(1, 0, 0);
-    expect_read(0, 0, 1);
-    expect_frame(1);
-    expect_read(0, 1, 0);
+    column_a.expect_read(1, 0, 0);
+    column_a.expect_read(0, 0, 1);
+    column_a.expect_frame(1);
+    column_a.expect_read(0, 1, 0);
     request_read(1, 0, 2);
     wait_read(100);
     request_read(0, 0, 2);
@@ -522,10 +708,10 @@ module sequencer_tb;
     finish_scenario();
 
     announce("FRAME_START, then READ_START during a read, served in that order");
-    expect_frame(0);
-    expect_read(1, 1, 0);
-    expect_frame(1);
-    expect_read(1, 0, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 1, 0);
+    column_a.expect_frame(1);
+    column_a.expect_read(1, 0, 1);
     request_frame(2);
     wait_frame(0);
     wait_frame_end(0);
@@ -537,10 +723,10 @@ module sequencer_tb;
     finish_scenario();
 
     announce("READ_START, then FRAME_START during a frame, served in that order");
-    expect_frame(0);
-    expect_read(1, 1, 1);
-    expect_frame(1);
-    expect_read(0, 0, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 1, 1);
+    column_a.expect_frame(1);
+    column_a.expect_read(0, 0, 1);
     request_frame(2);
     wait_frame(300);
     request_read(1, 1, 2);
@@ -551,9 +737,9 @@ module sequencer_tb;
     finish_scenario();
 
     announce("FRAME_START, then READ_START during a frame, served in that order");
-    expect_frame(0);
-    expect_frame(1);
-    expect_read(0, 1, 1);
+    column_a.expect_frame(0);
+    column_a.expect_frame(1);
+    column_a.expect_read(0, 1, 1);
     request_frame(2);
     wait_frame(300);
     request_frame(2);
@@ -562,10 +748,10 @@ module sequencer_tb;
     finish_scenario();
 
     announce("both in one tick during a read, the frame first");
-    expect_frame(0);
-    expect_read(1, 0, 0);
-    expect_frame(1);
-    expect_read(1, 0, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 0, 0);
+    column_a.expect_frame(1);
+    column_a.expect_read(1, 0, 1);
     request_frame(2);
     wait_frame(0);
     wait_frame_end(0);
@@ -575,13 +761,18 @@ module sequencer_tb;
     finish_scenario();
 
     announce("both in one tick while idle, the frame, then the read");
-    expect_frame(0);
-    expect_read(0, 1, 1);
+    column_a.expect_frame(0);
+    column_a.expect_read(0, 1, 1);
     request_both(0, 1);
     finish_scenario();
 
+    // Hand-over after a read that waits out SETTLE, and after one that starts at once
+    hand_over_frame(0, 1, 1, 1, 0);
+    hand_over_frame(1, 0, 0, 0, 100);
+    hand_over_frame(1, 1, 0, 1, 20);
+
     announce("RST_N in mid-frame clears a held read");
-    expect_frame(0);
+    column_a.expect_frame(0);
     request_frame(2);
     wait_frame(400);
     request_read(0, 1, 2);
@@ -592,17 +783,18 @@ module sequencer_tb;
     finish_scenario();
 
     announce("frame and read after the reset");
-    expect_frame(0);
-    expect_read(1, 1, 0);
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 1, 0);
     request_frame(2);
     wait_frame(0);
     wait_frame_end(20);
     request_read(1, 1, 2);
     finish_scenario();
 
-    if (rows_checked == 0) fail("coverage", "no row was checked");
-    $display("%0d rows checked", rows_checked);
-    $display("failures = %0d", failures);
+    if (column_a.rows_checked == 0) fail("coverage", "no row of column A was checked");
+    if (column_b.rows_checked == 0) fail("coverage", "no row of column B was checked");
+    $display("%0d rows checked in column A, %0d in column B", column_a.rows_checked, column_b.rows_checked);
+    $display("failures = %0d", failures + column_a.failures + column_b.failures);
     $finish;
   end
 

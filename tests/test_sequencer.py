@@ -1,4 +1,4 @@
-"""Sequencer settle wait in Icarus"""
+"""Sequencer settle wait and bus edges in Icarus"""
 
 import re
 import shutil
@@ -15,7 +15,7 @@ import pattern  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def reads(tmp_path_factory):
+def printout(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed, so the settle wait cannot be checked")
@@ -25,8 +25,20 @@ def reads(tmp_path_factory):
                     str(ROOT / "rtl/sequencer.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
     print(done.stdout)
-    found = re.findall(r"(\w+) read: read closes (\d+) ticks after the frame, (\d+) after READ_START", done.stdout)
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def reads(printout):
+    found = re.findall(r"(\w+) read: read closes (\d+) ticks after the frame, (\d+) after READ_START", printout)
     return {name: (int(frame), int(start)) for name, frame, start in found}
+
+
+@pytest.fixture(scope="module")
+def bus_edges(printout):
+    found = re.findall(r"(\w+) read: colsel closes (\d+) ticks before read, opens (\d+) ticks after read, "
+                       r"READ_DONE rises (\d+) ticks after read", printout)
+    return {name: tuple(int(ticks) for ticks in edges) for name, *edges in found}
 
 
 def test_a_read_right_after_the_frame_waits_for_the_column(reads):
@@ -38,3 +50,17 @@ def test_a_read_right_after_the_frame_waits_for_the_column(reads):
 def test_a_late_read_starts_at_once(reads):
     _, start = reads["late"]
     assert start == pattern.TABLE["OPEN_TICKS"] + 2
+
+
+@pytest.mark.parametrize("name", ["immediate", "late"])
+def test_colsel_closes_only_from_open(bus_edges, name):
+    # A read after the frame waits in SETTLE with the column off the bus
+    closes, _, _ = bus_edges[name]
+    assert closes == pattern.TABLE["OPEN_TICKS"]
+
+
+@pytest.mark.parametrize("name", ["immediate", "late"])
+def test_read_done_rises_as_colsel_opens_after_close(bus_edges, name):
+    _, opens, done = bus_edges[name]
+    assert opens == pattern.TABLE["CLOSE_TICKS"]
+    assert done == opens

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sequencer  # noqa: E402
 
 PRINTOUT = """450 ns: frame and read, bin 0, suppress 0
-FAIL at 924600 ns [gap select] sel[3] closed in the tick that sel[2] opened
-240 rows checked
+FAIL at 1155060 ns [colsel] column A, colsel closed at 1155020 ns, outside a read's OPEN through CLOSE
+280 rows checked in column A, 40 in column B
 failures = 1
 """
 
