@@ -3,14 +3,17 @@ Reference and bus loads of one idle column
 .include cells/column.spice
 .include benches/pixel.spice
 
-* Supplies, and each reference straight on its pin so that its AC current is the pin's
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vvref vref 0 dc 1.9 ac 0
-vvout0 vout0 0 dc 0.7 ac 0
-vvhold vhold 0 dc 2.6 ac 0
-vbus bus 0 dc 1.5 ac 0
-ibias vdda ibias 5u
+* Supplies from 0, ramped in 1 us like the start-up bench, so that no operating point is needed
+* Each reference sits straight on its pin, so that its current is the pin's, and steps by 10 mV
+* once the column has settled in idle.
+.param step=10m
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+vvref vref 0 pwl(0 0 1u 1.9 12u 1.9 {12u+1n} {1.9+step})
+vvout0 vout0 0 pwl(0 0 1u 0.7 14u 0.7 {14u+1n} {0.7+step})
+vvhold vhold 0 pwl(0 0 1u 2.6 16u 2.6 {16u+1n} {2.6+step})
+vbus bus 0 pwl(0 0 1u 1.5 18u 1.5 {18u+1n} {1.5+step})
+ibias vdda ibias pwl(0 0 1u 5u)
 
 * Pixel, not selected
 rselect pixel_select 0 1k
@@ -54,8 +57,11 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ c
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + vdda vddd 0 column
 
+* Start the pixel's FD at its reset level and its photogate empty, since both float
+.ic v(xpixel.fd)={vdd} v(xpixel.photogate)=0
+
 * Start the held cells at mid range, since each sits behind an open select
-.nodeset v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5
+.ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5
 + v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5
 + v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5
 + v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5
@@ -63,29 +69,27 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ c
 + v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
-* DC current of each pin in idle, into the column, in uA
-op
-let idle_vdda = -1e6 * i(vdda)
-let idle_vddd = -1e6 * i(vddd)
-let idle_vref = -1e6 * i(vvref)
-let idle_vout0 = -1e6 * i(vvout0)
-let idle_vhold = -1e6 * i(vvhold)
-let idle_bus = -1e6 * i(vbus)
-echo "idle_vdda_ua = $&idle_vdda"
-echo "idle_vddd_ua = $&idle_vddd"
-echo "idle_vref_ua = $&idle_vref"
-echo "idle_vout0_ua = $&idle_vout0"
-echo "idle_vhold_ua = $&idle_vhold"
-echo "idle_bus_ua = $&idle_bus"
+save vdda#branch vddd#branch vvref#branch vvout0#branch vvhold#branch vbus#branch
+tran 2n 20u 0 20n uic
 
-* Load capacitance of each pin at 1 MHz, C = Im(I) / (2 pi f), in fF
+* DC current of each pin in idle, into the column, in uA
+foreach source vdda vddd vvref vvout0 vvhold vbus
+  meas tran idle_{$source} avg i($source) from=10u to=11.5u
+  let idle = -1e6 * idle_{$source}
+  echo "idle_{$source}_ua = $&idle"
+end
+
+* Load capacitance of each pin, C = Q / 10 mV over 1.5 us after its step, less the new DC current
 * BUS's figure is the load that one idle column, its colsel open, adds to a shared bus
+let start = 12u
 foreach source vvref vvout0 vvhold vbus
-  alter $source acmag=1
-  ac lin 1 1meg 1meg
-  let load = -1e15 * imag(i($source)) / (2 * pi * 1e6)
+  let end = start + 1.5u
+  let late = end - 0.2u
+  meas tran charge_{$source} integ i($source) from=$&start to=$&end
+  meas tran late_{$source} avg i($source) from=$&late to=$&end
+  let load = -1e15 * (charge_{$source} - late_{$source} * 1.5u) / 10m
   echo "load_{$source}_ff = $&load"
-  alter $source acmag=0
+  let start = start + 2u
 end
 .endc
 
