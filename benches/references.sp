@@ -57,17 +57,6 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ c
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + vdda vddd 0 column
 
-* Start the pixel's FD at its reset level and its photogate empty, since both float
-.ic v(xpixel.fd)={vdd} v(xpixel.photogate)=0
-
-* Start the held cells at mid range, since each sits behind an open select
-.ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5
-+ v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5
-+ v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5
-+ v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5
-+ v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5
-+ v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
-
 .control
 save vdda#branch vddd#branch vvref#branch vvout0#branch vvhold#branch vbus#branch
 tran 2n 20u 0 20n uic
