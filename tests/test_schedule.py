@@ -198,7 +198,7 @@ def test_bench_schedules_follow_the_sequencer(recorded, bench):
         found += differences(counterpart(recorded, planned), schedule, planned)
     names = {phase["name"] for phase in checked}
     print(f"{bench} bench: {len(checked)} phases checked ({', '.join(sorted(names))}), {len(found)} differences")
-    expected = set(READ_PHASES) - ({"INTEGRATE_SECOND"} if bench == "offset" else set())
+    expected = set(READ_PHASES + ["TRANSFER_ROW"]) - ({"INTEGRATE_SECOND"} if bench == "offset" else set())
     assert expected <= names, f"the {bench} schedule lacks {sorted(expected - names)}"
     assert not found, "\n".join(found)
 
@@ -253,3 +253,19 @@ def test_a_drifted_table_is_caught():
     _, found = compare_read(simulate(folder / "sequencer.sv", folder), "suppressed")
     print("\n".join(found[:4]))
     assert any(line.startswith("S2 at schedule tick") and "ticks in the sequencer" in line for line in found)
+
+
+@pytest.mark.parametrize("bench", ["offset", "binning"])
+def test_a_dummy_select_that_opens_with_write_is_caught(recorded, bench):
+    # The race of an earlier sequencer: sel16 and write opened in the same tick of the first row
+    schedule = getattr(stimulus, f"{bench}_schedule")()
+    first = next(phase for phase in schedule.phases if phase["name"] == "TRANSFER_ROW" and phase["row"] == 0)
+    dummy = f"sel{pattern.TABLE['DUMMY']}"
+    intervals = schedule.high[dummy]
+    late = first["start"] + pattern.TABLE["DUMMY_SELECT_END"]
+    index = intervals.index(next(interval for interval in intervals if interval[1] == late))
+    intervals[index] = (intervals[index][0], first["start"] + pattern.TABLE["DUMMY_END"])
+    print(f"{dummy} of the {bench} bench now opens with write, at tick {pattern.TABLE['DUMMY_END']} of row 0")
+    found = differences(counterpart(recorded, first), schedule, first)
+    print("\n".join(found))
+    assert len(found) == 1 and f": {dummy} " in found[0]
