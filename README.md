@@ -4,8 +4,13 @@ One column of analog frame memory and readout for a snapshot-shutter machine-vis
 SG13G2. During frame transfer an ac-coupled PMOS follower writes each pixel's clamped signal onto
 one of 16 passive 2 pF memory cells. During readout a column charge integration amplifier moves the
 charge of one cell, or of two cells when binning, onto its integration capacitor and drives the 2 pF
-horizontal bus directly. One capacitor flip per frame cancels the OTA's offset together with the
-buffer's, which a dummy cell stores at the start of the frame.
+horizontal bus directly through its column select. One capacitor flip per frame cancels the OTA's
+offset together with the buffer's, which a dummy cell stores at the start of the frame.
+
+The column is a tile of an imager's readout. Every column of an array shares the bus and the
+references, and each has its own sequencer, level shifters and memory selects. The column select
+joins a column's output to the bus only while that column reads, and the sequencer's READ_DONE
+tells the array's controller when to start the next column.
 
 Every analog device is sg13_hv MOS, cap_cmim or rppd. The analog supply is 3.0 to 3.6 V, the
 switch logic runs at 1.08 to 1.32 V, and the column works from 0 to 85 C. A SystemVerilog sequencer
@@ -19,9 +24,10 @@ runs frame transfer, offset suppression, row reset, integration and binning.
                                                                |
             integrator = ota + flip_network                    S (OTA -)
                  VREF --ref-- P (OTA +)      Cf: fb (X-S, Y-OUT) or flip (X-P, Y-VREF)
-                 Cint: A on S, B on the bus        az: OUT-S
-                 bus on VOUT0 (oclamp) in reset, or on OUT (integ)    BUS (2 pF)
- sequencer (rtl/, VDDD) --> kit inverters --> 26 level_shifter --> switch gates
+                 Cint: A on S, B on OUT_COL        az: OUT-S
+                 OUT_COL on VOUT0 (oclamp) in reset, or on OUT (integ)
+                 OUT_COL --colsel--> BUS (2 pF, shared by every column)
+ sequencer (rtl/, VDDD) --> kit inverters --> 27 level_shifter --> switch gates
 ```
 
 ## Results
@@ -81,12 +87,18 @@ Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `
 judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. A
 run that ends in SIGNOFF OPEN has passed everything except the rows in `signoff/pending`.
 
-On a fresh machine, install the Python packages and run the whole column at the typical corner:
+On a fresh machine, install the Python packages into a virtual environment of the project's own,
+as CI does, and run the whole column at the typical corner:
 
 ```
-python3 -m pip install -r requirements.txt
+python3 -m venv build/venv
+build/venv/bin/python -m pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
 make column
 ```
+
+A system Python refuses `pip install` outside a virtual environment (PEP 668), so install nothing
+into it. The benches' scripts run as `python3` from PATH.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -122,10 +134,10 @@ its stock flow on their own.
 | column_buffer | col mline clamp clamp_b write write_b vref nbias pbias vdda vssa |
 | memory_column | mline sel0..sel16 sel_b0..sel_b16 vdda vssa |
 | ota | inp inn out ibias nbias pbias vdda vssa |
-| flip_network | s p out bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b read read_b vdda vssa |
+| flip_network | s p out out_col bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b colsel colsel_b read read_b vdda vssa |
 | level_shifter | in out out_b vddd vdda vhold vssa |
-| integrator | s inn p out bus mline vref vout0 ibias nbias pbias, the seven gate pairs, vdda vssa |
-| column | col bus vref vout0 vhold ibias, the 26 switch controls, vdda vddd vssa |
+| integrator | s inn p out out_col bus mline vref vout0 ibias nbias pbias, the eight gate pairs, vdda vssa |
+| column | col bus vref vout0 vhold ibias, the 27 switch controls, vdda vddd vssa |
 
 ## The drawn core
 
@@ -164,8 +176,8 @@ layout below with KLayout (generated file, committed with its generator).
 | VOUT0 | 0.7 V | output level of a dark row |
 | VHOLD | 2.6 V | off level of the memory cells' PMOS gates |
 | COL | dark level about VDDA - 1.2 V, 0.75 V of swing | pixel column line, loaded by 5 uA |
-| BUS | 0.7 to 2.4 V | horizontal bus of 2 pF, VOUT0 for a dark row |
-| clamp ... sel16 | VDDD logic | the sequencer's switch controls |
+| BUS | 0.7 to 2.4 V | horizontal bus of 2 pF shared by the array's columns, VOUT0 for a dark row |
+| clamp ... sel16, colsel | VDDD logic | the sequencer's 27 switch controls |
 
 ## Sequencer
 
@@ -178,7 +190,15 @@ layout below with KLayout (generated file, committed with its generator).
 | BIN | in | reads two-row pairs by charge summation |
 | SUPPRESS | in | runs the capacitor flip before the first row |
 | ROW_VALID | out | the bus holds a row |
+| READ_DONE | out | one tick high as the read ends and the column select opens |
+| colsel | out | the column select, closed from OPEN through CLOSE of a read only |
 | pixel_select, pixel_reset, pixel_transfer | out | row timing for the pixel array's row driver |
+
+In an array, give every column FRAME_START at once, then give one column READ_START, and give the
+next column READ_START when the one before pulses READ_DONE. READ_DONE rises on the clock edge on
+which colsel opens, and the next column closes its colsel no sooner than two ticks later, so two
+columns never drive the bus together. A fixed scan interval does not work, because a read lasts 722
+to 1002 ticks plus up to 40 ticks of SETTLE.
 
 A frame starts with 3 us in which pixel 0 is selected and in reset with the clamp closed, so that G
 sits on VCLP before the first row. Each row then takes 2 us. READ_START reads all 16 rows without a
@@ -218,12 +238,14 @@ localparams as well.
 | ref closes in close | CLOSE_REF_START | 1 |
 
 The offset and binning benches do not run a whole frame. The offset bench writes the dummy and
-three dark rows in a 2.5 us burst, which keeps it fast enough for its 100 runs a sign-off, and it
-suppresses straight after its unsuppressed row rather than closing and opening a second read. The
-binning bench writes four frame-transfer rows after a 1 us preamble. Their read phases are the
-sequencer's. `tests/test_schedule.py` runs the sequencer in Icarus through an unsuppressed read, a
-suppressed one and a binned one, and checks each read phase of the benches' schedules against it,
-tick by tick and switch by switch.
+three dark rows after a 1 us preamble, which keeps it fast enough for its 100 runs a sign-off, and
+it suppresses straight after its unsuppressed row rather than closing and opening a second read.
+The binning bench writes four rows after the same preamble. Both write with the sequencer's
+frame-transfer rows, transfer pulse included, and read with its read phases.
+`tests/test_schedule.py` runs the sequencer in Icarus through a frame, an unsuppressed read, a
+suppressed one and a binned one, and checks each frame row and each read phase of the benches'
+schedules against it, tick by tick and switch by switch.
+
 A FRAME_START or READ_START that comes while a frame or a read runs is held until the sequencer
 is back in IDLE, and then served. One request of each kind can wait. A second request of a kind
 that already waits merges with it, and a held read keeps the BIN and SUPPRESS that it had at its
@@ -238,13 +260,16 @@ sign-off's bench named sequencer. It prints each testbench's progress and then t
 
 | Testbench | Figure | What it checks |
 |---|---|---|
-| tb/sequencer_tb.sv | failures | the bus at each ROW_VALID against a column model, the switch rules at every clock, and the order of held requests |
+| tb/sequencer_tb.sv | failures | the bus at each ROW_VALID against a column model, the switch rules at every clock, the order of held requests, and two columns A and B handing one bus over on READ_DONE |
 | tb/reset_tb.sv | unknown_outputs | output bits that are X or Z after RST_N, with the clock running and stopped, idle, mid-frame and mid-read |
 
 The column model writes the follower's level into the selected cell, integrates the charge of
 each cell read, and leaves a read cell at the virtual ground. Each pixel row has its own signal
 level, and the buffer, clamp and OTA offsets are known, so you can predict every row. With
-SUPPRESS the offsets cancel, and without it they stay on the bus. Each failure names its rule.
+SUPPRESS the offsets cancel, and without it they stay on the bus. Column A runs every case alone.
+Then both columns write a frame together, A reads, and B starts on A's READ_DONE, three times with
+A's read at a different distance from the frame. B's pixel levels differ from A's, and the bus
+carries the output of whichever column has colsel closed. Each failure names its column and rule.
 
 | Rule | Meaning |
 |---|---|
@@ -252,13 +277,17 @@ SUPPRESS the offsets cancel, and without it they stay on the bus. Each failure n
 | gap | of those pairs, one closes no sooner than a tick after the other opens |
 | one select | one cell select at a time, except the first frame row's precharge of cell 0 with the dummy |
 | gap select | a cell select closes no sooner than a tick after another opens |
-| bus | the bus at ROW_VALID differs from the prediction by more than 1 uV, or integ is open |
+| bus | the bus at ROW_VALID differs from its own column's prediction by more than 1 uV, or integ or colsel is open |
+| one colsel | A's and B's colsel closed in the same tick, or one closing in the tick that the other opens |
+| colsel | a colsel closed outside its read, from OPEN to the end of CLOSE, or open inside it |
+| read done | READ_DONE not exactly one one-tick pulse per read, on the edge on which colsel opens |
 | frame rows, read rows | a frame without 16 transfers, a read without 16 rows or 8 pairs |
 | mode | flip used in a read without SUPPRESS, or unused with it |
 | order | a frame or read that no request asked for, out of turn, or never run |
 | held start | a held request that does not start as soon as the one before ends |
 | settle | a read that starts less than SETTLE_TICKS after the end of a frame |
 | idle | the sequencer does not come back to IDLE |
+| coverage | no row of column A or of column B was checked |
 
 A failure line gives its time in ns and the rule in brackets. The reset test also stops with an
 error when a state register of the sequencer is still unknown after reset, because Icarus can
@@ -267,9 +296,11 @@ hide such a register behind known outputs.
 ## Power-up
 
 The column starts without a clock. Hold the sequencer in reset while the supplies come up, so that
-clamp, write, ref, oclamp, az and fb are closed and the OTA rests in unity gain on VREF. The start-up
-bench gives 3.4 us or less at every corner from the later supply to settled bias and every switch
-gate in its reset state, in both supply orders.
+clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on VREF, and colsel
+keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
+later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
+a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
+STARTUP_FIGURE
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
