@@ -1,7 +1,7 @@
 Integrator loop stability by double injection
 
 * switch states, 1 closed and 0 open, set again for each phase below
-.param on_ref=0 on_fb=0 on_flip=1 on_az=1 on_oclamp=1 on_integ=0 on_read=1 on_select=0
+.param on_ref=0 on_fb=0 on_flip=1 on_az=1 on_oclamp=1 on_integ=0 on_colsel=1 on_read=1 on_select=0
 * dc level of OUT above S
 .param shift=0
 * injection amplitudes, one at a time
@@ -41,6 +41,10 @@ vinteg_g integ_g 0 {on_integ*vdd}
 xinteg_g integ_g integ 0 rppd w=1u l=3.6u
 vinteg_gb integ_gb 0 {(1-on_integ)*vdd}
 xinteg_gb integ_gb integ_b 0 rppd w=1u l=3.6u
+vcolsel_g colsel_g 0 {on_colsel*vdd}
+xcolsel_g colsel_g colsel 0 rppd w=1u l=3.6u
+vcolsel_gb colsel_gb 0 {(1-on_colsel)*vdd}
+xcolsel_gb colsel_gb colsel_b 0 rppd w=1u l=3.6u
 vread_g read_g 0 {on_read*vdd}
 xread_g read_g read 0 rppd w=1u l=3.6u
 vread_gb read_gb 0 {(1-on_read)*vdd}
@@ -51,8 +55,8 @@ vselect_gb select_gb 0 {(1-on_select)*vdd}
 xselect_gb select_gb select_b 0 rppd w=1u l=3.6u
 
 * integrator, with the loop opened between S and the OTA's inverting input
-xintegrator s s_amp p out bus mline vref vout0 ibias nbias pbias ref ref_b fb fb_b flip flip_b az az_b
-+ oclamp oclamp_b integ integ_b read read_b vdda 0 integrator
+xintegrator s s_amp p out out_col bus mline vref vout0 ibias nbias pbias ref ref_b fb fb_b flip flip_b az az_b
++ oclamp oclamp_b integ integ_b colsel colsel_b read read_b vdda 0 integrator
 
 * double injection at the inverting input
 vinject s_amp s dc 0 ac {inject_v}
@@ -65,13 +69,18 @@ lhold_out out hold_shift 1k
 vhold_shift hold_shift s dc {shift}
 lhold_p p vref 1k
 lhold_cell cell mline 1k
+* the bus keeps the level of out_col while colsel is open in S2
+lhold_bus bus out_col 1k
 
 * Start the loop's nodes near VREF
 * Without this guess the operating point at sf on the extracted integrator fails gmin and source
 * stepping and comes only from the transient fallback, which leaves the margin 0.1 deg off
 .nodeset v(s)=1.9 v(s_amp)=1.9 v(out)=1.9 v(p)=1.9
+* Shunt every node with 1 TOhm, because on the extracted integrator at ss in S2 gmin stepping still
+* fails and the transient fallback leaves OUT at the rail; the margins move by less than 0.01 deg
+.option rshunt=1e12
 
-* bus
+* bus, behind colsel
 xbus bus 0 cap_cmim w=36.5u l=36.5u
 
 * memory line, 0.3 pF, and one cell behind a memory-cell gate
@@ -100,6 +109,7 @@ echo "nbias_unit_ua = $&nbias_ua"
 echo "pbias_unit_ua = $&pbias_ua"
 
 * phases: 1 az (row reset), 2 S2 (dummy onto Cf), 3 integrate
+* colsel is closed in az and integrate, with the bus behind it, and open in S2
 foreach phase 1 2 3
   if $phase = 1
     set name = az
@@ -109,6 +119,7 @@ foreach phase 1 2 3
     alterparam on_az=1
     alterparam on_oclamp=1
     alterparam on_integ=0
+    alterparam on_colsel=1
     alterparam on_select=0
     alterparam shift=0
   end
@@ -120,6 +131,7 @@ foreach phase 1 2 3
     alterparam on_az=0
     alterparam on_oclamp=1
     alterparam on_integ=0
+    alterparam on_colsel=0
     alterparam on_select=1
     alterparam shift=0
   end
@@ -131,6 +143,7 @@ foreach phase 1 2 3
     alterparam on_az=0
     alterparam on_oclamp=0
     alterparam on_integ=1
+    alterparam on_colsel=1
     alterparam on_select=1
     alterparam shift=-0.8
   end

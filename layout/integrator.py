@@ -6,32 +6,32 @@ import klayout.db as db
 # Device table: model, drain, gate, source, total W, L, fingers drawn
 # Fingers are equal PCells in parallel, so W / fingers is the drawn finger width.
 DEVICES = {
-    # OTA bias
+    # OTA bias, the reference's unit fingers of 2u kept for the sinks that track it
     "reference": ("n", "nbias", "nbias", "vssa", 10, 4, 5),
     "reference_top": ("n", "ibias", "ibias", "nbias", 10, 1, 5),
     "pbias_diode": ("p", "pbias", "pbias", "vdda", 4, 4, 1),
     "pbias_sink": ("n", "pbias_sink", "nbias", "vssa", 2, 4, 1),
     "pbias_cascode": ("n", "pbias", "ibias", "pbias_sink", 2, 1, 1),
-    "pcasc_diode": ("p", "pcasc", "pcasc", "pcasc_source", 16, 1, 4),
+    "pcasc_diode": ("p", "pcasc", "pcasc", "pcasc_source", 16, 1, 1),  # one finger, near the cascodes' 20u
     "pcasc_sink": ("n", "pcasc_sink", "nbias", "vssa", 4, 4, 2),
     "pcasc_cascode": ("n", "pcasc", "ibias", "pcasc_sink", 4, 1, 2),
-    "tail": ("n", "tail", "nbias", "vssa", 84.15, 4, 11),
+    "tail": ("n", "tail", "nbias", "vssa", 84.15, 4, 5),  # matches nothing, so five wide fingers
     # OTA signal path
-    "input_p": ("n", "fold_l", "p", "tail", 72, 1.2, 8),
-    "input_n": ("n", "fold_r", "inn", "tail", 72, 1.2, 8),
+    "input_p": ("n", "fold_l", "p", "tail", 72, 1.2, 4),  # 18u fingers, two units of two
+    "input_n": ("n", "fold_r", "inn", "tail", 72, 1.2, 4),
     "source_l": ("p", "fold_l", "pbias", "vdda", 130, 4, 8),
     "source_r": ("p", "fold_r", "pbias", "vdda", 130, 4, 8),
     "cascode_pl": ("p", "mirror_top", "pcasc", "fold_l", 80, 1, 4),
     "cascode_pr": ("p", "out", "pcasc", "fold_r", 80, 1, 4),
-    "cascode_nl": ("n", "mirror_gate", "mirror_top", "mirror_l", 20, 1, 4),
-    "cascode_nr": ("n", "out", "mirror_top", "mirror_r", 20, 1, 4),
-    "mirror_l": ("n", "mirror_l", "mirror_gate", "vssa", 20, 2, 4),
-    "mirror_r": ("n", "mirror_r", "mirror_gate", "vssa", 20, 2, 4),
-    # switches, NMOS and PMOS of each pair
+    "cascode_nl": ("n", "mirror_gate", "mirror_top", "mirror_l", 20, 1, 2),  # 10u fingers, one over each mirror finger
+    "cascode_nr": ("n", "out", "mirror_top", "mirror_r", 20, 1, 2),
+    "mirror_l": ("n", "mirror_l", "mirror_gate", "vssa", 20, 2, 2),  # 10u fingers sharing their sources
+    "mirror_r": ("n", "mirror_r", "mirror_gate", "vssa", 20, 2, 2),
+    # switches, NMOS and PMOS of each pair; fingers up to 6u NMOS and 8u PMOS, the switch band's rows
     "ref_n": ("n", "vref", "ref", "p", 1, 0.45, 1),
     "ref_p": ("p", "vref", "ref_b", "p", 2, 0.45, 1),
     "read_n": ("n", "mline", "read", "s", 2, 0.45, 1),
-    "read_p": ("p", "mline", "read_b", "s", 8, 0.45, 2),
+    "read_p": ("p", "mline", "read_b", "s", 8, 0.45, 1),
     "fb_s_n": ("n", "x", "fb", "s", 1, 0.45, 1),
     "fb_s_p": ("p", "x", "fb_b", "s", 2, 0.45, 1),
     "fb_out_n": ("n", "y", "fb", "out", 1, 0.45, 1),
@@ -40,12 +40,14 @@ DEVICES = {
     "flip_p_p": ("p", "x", "flip_b", "p", 2, 0.45, 1),
     "flip_vref_n": ("n", "y", "flip", "vref", 1, 0.45, 1),
     "flip_vref_p": ("p", "y", "flip_b", "vref", 2, 0.45, 1),
-    "oclamp_n": ("n", "bus", "oclamp", "vout0", 2, 0.45, 1),
-    "oclamp_p": ("p", "bus", "oclamp_b", "vout0", 4, 0.45, 1),
-    "integ_n": ("n", "bus", "integ", "out", 6, 0.45, 2),
-    "integ_p": ("p", "bus", "integ_b", "out", 16, 0.45, 4),
+    "oclamp_n": ("n", "out_col", "oclamp", "vout0", 2, 0.45, 1),
+    "oclamp_p": ("p", "out_col", "oclamp_b", "vout0", 4, 0.45, 1),
+    "integ_n": ("n", "out_col", "integ", "out", 12, 0.45, 2),
+    "integ_p": ("p", "out_col", "integ_b", "out", 32, 0.45, 4),
+    "colsel_n": ("n", "bus", "colsel", "out_col", 12, 0.45, 2),
+    "colsel_p": ("p", "bus", "colsel_b", "out_col", 32, 0.45, 4),
     "az_n": ("n", "out", "az", "s", 2, 0.45, 1),
-    "az_p": ("p", "out", "az_b", "s", 6, 0.45, 2),
+    "az_p": ("p", "out", "az_b", "s", 6, 0.45, 1),
 }
 
 # Resistors: ends, W, L, straight segments in series
@@ -56,7 +58,7 @@ RESISTORS = {
 
 # Capacitors: top plate, bottom plate, W, L, units in parallel
 CAPACITORS = {
-    "cint": ("s", "bus", 36.5, 36.5, 2),
+    "cint": ("s", "out_col", 36.5, 36.5, 2),
     "cf": ("x", "y", 36.5, 36.5, 2),
 }
 
@@ -163,16 +165,19 @@ def line(net, height, x0, x1):
     rect("m4", x0, height - 0.15, x1, height + 0.15)
 
 
-def chain(key, x, y, kind, fingers, start, bars, tracks, rails=None):
+def chain(key, x, y, kind, fingers, start, bars, tracks, rails=None, size=None):
     """A row of single-finger PCells that share diffusions, from x, activ bottom at y.
 
     fingers names a device or "dummy" (gate, drain and source on the diffusion beside it) for each gate;
     start is the net of the leftmost diffusion. bars gives each gate net its side, "top" or "bottom".
     tracks gives each diffusion net the height of its M2 track above y. rails gives nets whose
-    strips run in Metal1 to the height given, a tap's rail.
+    strips run in Metal1 to the height given, a tap's rail. size gives the finger's W and L of a chain
+    of dummies alone.
     """
     real = [name for name in fingers if name != "dummy"]
     width, length = [DEVICES[name][4] / DEVICES[name][6] for name in real], [DEVICES[name][5] for name in real]
+    if not real:
+        width, length = [size[0]], [size[1]]
     assert len(set(width)) == 1 and len(set(length)) == 1, f"{key}: one finger size a chain"
     width, length = width[0], length[0]
     pitch = length + 0.38
@@ -286,65 +291,72 @@ def checked(lanes):
                 raise ValueError(f"M3 lane of {net} at {x:.2f} meets {other} at {u:.2f}")
 
 
-# Floorplan, bottom up: bias bank, input pair and NMOS mirror, PMOS cascodes, folding sources,
-# switches, capacitors. Rows are stacked at a pitch of their width plus 2.45 um, which leaves room
-# for a gate bar on top and a 1 um tie strip between rows.
-ROW = 2.45
+# Floorplan, bottom up: bias bank, middle band (tail, input pair, NMOS mirror and its cascodes,
+# resistors), PMOS cascodes, folding sources, switches, capacitors. Rows are stacked at a pitch of
+# their width plus 2.45 um, which leaves room for a gate bar on top and a 1 um tie strip between rows.
 bank_x = 2.0
+tail_x = 3.0
+input_x = tail_x + chain_width(["tail"] * 5, 4) + 1.3
+mirror_x = input_x + chain_width(["input_p"] * 10, 1.2) + 1.9
+bank_right = bank_x + 44.4
+tie_right = mirror_x + 2 * chain_width(["dummy"], 2) + chain_width(["mirror_l"] * 4, 2) + 1.1
 
 # NMOS bias bank, every gate on nbias, l = 4 um
-# tail in a row of its own, in wide fingers; it sets only gm and slew, so it needs no centroid with
-# the reference, whose 2u fingers share a row with the two sinks that must track it
-bank_rows = {
-    "bank_tail": (["dummy"] + ["tail"] * 11 + ["dummy"], "vssa"),
-    "bank_bias": (["dummy", "pbias_sink", "pcasc_sink", "pcasc_sink"] + ["reference"] * 5 + ["dummy"], "pbias_sink"),
-}
+# the reference's 2u fingers share a row with the two sinks that must track it
 y = 0.5
-tap("tap_0", "vssa", bank_x - 0.3, bank_x + 66.3, y)
-bank = {}
-for key, (fingers, start) in bank_rows.items():
-    y += 1.5
-    bank[key] = chain(key, bank_x, y, "n", fingers, start, {"nbias": "top"},
-                      {"tail": 1.22, "nbias": 0.74, "pbias_sink": 0.74, "pcasc_sink": 0.74}, rails={"vssa": y - 0.6})
-    y += bank[key]["width"] + 0.95
-    tap(f"tap_{key}", "vssa", bank_x - 0.3, bank_x + 66.3, y)
+tap("tap_0", "vssa", bank_x - 0.3, bank_right, y)
+y += 1.5
+bank_fingers = ["dummy", "pbias_sink", "pcasc_sink", "pcasc_sink"] + ["reference"] * 5 + ["dummy"]
+bank = chain("bank_bias", bank_x, y, "n", bank_fingers, "pbias_sink", {"nbias": "top"},
+             {"nbias": 0.74, "pbias_sink": 0.74, "pcasc_sink": 0.74}, rails={"vssa": y - 0.6})
+y += bank["width"] + 0.95
+tap("tap_bank_bias", "vssa", bank_x - 0.3, bank_right, y)
 
 # ibias row, l = 1 um: each cascode sits over the sink it cascodes, so that their joins run straight up
 y += 1.5
 row_e = y
-sink_x = bank["bank_bias"]["strips"][1]
+sink_x = bank["strips"][1]
 chain("row_e", sink_x - 0.15, y, "n", ["pbias_cascode"], "pbias_sink", {"ibias": "top"}, {"pbias_sink": 0.74, "pbias": 1.22})
-casc_sink_x = bank["bank_bias"]["strips"][3]
+casc_sink_x = bank["strips"][3]
 chain("row_e", casc_sink_x - 0.15, y, "n", ["pcasc_cascode"] * 2, "pcasc_sink", {"ibias": "top"}, {"pcasc_sink": 0.74, "pcasc": 1.22})
-nbias_x = bank["bank_bias"]["strips"][7]
+nbias_x = bank["strips"][7]
 reference_top = chain("row_e", nbias_x - 0.15 - 3 * 1.38, y, "n", ["reference_top"] * 5, "ibias", {"ibias": "top"},
                       {"ibias": 1.22, "nbias": 0.74})
 y += 2 + 0.95
-tap("tap_e", "vssa", bank_x - 0.3, bank_x + 66.3, y)
+tap("tap_e", "vssa", bank_x - 0.3, tie_right, y)
 
 # bias joins
 lane("pbias_sink", sink_x, ["bank_bias", "row_e"])
 lane("pcasc_sink", casc_sink_x, ["bank_bias", "row_e"])
-lane("nbias", nbias_x, ["bank_tail", "bank_bias", "row_e"])
+lane("nbias", nbias_x, ["bank_bias", "row_e"])
 lane("ibias", reference_top["strips"][4], ["row_e"])
 
-# Middle band: input pair on the left under the folding nodes, NMOS mirror and its cascodes on the right
+# Middle band: tail, input pair under the folding nodes, NMOS mirror with its cascodes, resistors
 y += 1.5
 middle = y
 
-# input pair, l = 1.2 um, units of two fingers about a shared drain in the order ABBA ABBA
+# tail, l = 4 um, five wide fingers; its drains share the input pair's M2 track of tail
+chain("input", tail_x, y, "n", ["tail"] * 5, "vssa", {"nbias": "top"}, {"tail": 1.95}, rails={"vssa": y - 0.6})
+
+# input pair, l = 1.2 um, units of two fingers about a shared drain in the order A BB A
 # dummies at both ends, shorted to tail; raised so that its lower gate bar clears the tie
-pair = ["input_p"] * 2 + ["input_n"] * 4 + ["input_p"] * 4 + ["input_n"] * 4 + ["input_p"] * 2
-input_pair = chain("input", 8.0, y + 0.45, "n", ["dummy"] + pair + ["dummy"], "tail", {"p": "top", "inn": "bottom"},
+pair = ["input_p"] * 2 + ["input_n"] * 4 + ["input_p"] * 2
+input_pair = chain("input", input_x, y + 0.45, "n", ["dummy"] + pair + ["dummy"], "tail", {"p": "top", "inn": "bottom"},
                    {"tail": 1.5, "fold_l": 4.0, "fold_r": 6.5})
 
-# NMOS mirror, l = 2 um, LL RR RR LL between shorted dummies, sources down to the tie below
-mirror_x = 44.0
-mirror = chain("mirror", mirror_x, y, "n", ["dummy"] + ["mirror_l"] * 2 + ["mirror_r"] * 4 + ["mirror_l"] * 2 + ["dummy"], "vssa",
+# NMOS mirror, l = 2 um, one finger each in the order L RR L, the two sides sharing their sources,
+# between dummies on vssa; sources down to the tie below
+# give the dummies diffusions of their own: shorted to mirror_l, as a shared diffusion would make them,
+# they cost 3 deg of phase margin in row reset
+mirror_width = DEVICES["mirror_l"][4] / DEVICES["mirror_l"][6]
+chain("mirror", mirror_x, y, "n", ["dummy"], "vssa", {}, {}, rails={"vssa": y - 0.6}, size=(mirror_width, 2))
+mirror_core = mirror_x + chain_width(["dummy"], 2) + 0.3
+mirror = chain("mirror", mirror_core, y, "n", ["mirror_l", "mirror_r", "mirror_r", "mirror_l"], "mirror_l",
                {"mirror_gate": "top"}, {"mirror_l": 1.0, "mirror_r": 2.0}, rails={"vssa": y - 0.6})
+chain("mirror", mirror["right"] + 0.3, y, "n", ["dummy"], "vssa", {}, {}, rails={"vssa": y - 0.6}, size=(mirror_width, 2))
 
-# NMOS cascodes, each unit over the mirror unit that it cascodes, gate bar facing the mirror's
-y_cascode = y + 5 + 1.85
+# NMOS cascodes, each finger over the mirror finger that it cascodes, gate bar facing the mirror's
+y_cascode = y + mirror_width + 1.85
 
 
 def centred(centre, fingers, length):
@@ -359,45 +371,45 @@ def span_centre(row, first, last, pitch, length):
 
 
 cascode_tracks = {"mirror_l": 1.0, "mirror_gate": 2.0, "mirror_r": 3.0, "out": 4.0}
-cascode_units = [(["dummy", "cascode_nl", "cascode_nl"], "mirror_l", 1, 2),
-                 (["cascode_nr"] * 4, "mirror_r", 3, 6),
-                 (["cascode_nl", "cascode_nl", "dummy"], "mirror_l", 7, 8)]
+cascode_units = [(["cascode_nl"], "mirror_l", 0, 0), (["cascode_nr"] * 2, "mirror_r", 1, 2),
+                 (["cascode_nl"], "mirror_gate", 3, 3)]
 for fingers, start, first, last in cascode_units:
-    chain("cascode", centred(span_centre(mirror_x, first, last, 2.38, 2), fingers, 1), y_cascode, "n", fingers, start,
+    chain("cascode", centred(span_centre(mirror_core, first, last, 2.38, 2), fingers, 1), y_cascode, "n", fingers, start,
           {"mirror_top": "bottom"}, cascode_tracks)
 
 # resistors beside the mirror, out of every well
 pcasc_res = resistor("pcasc_res", 70.0, y)
 mirror_res = resistor("mirror_res", 86.0, y)
 
-# PMOS cascodes, l = 1 um, units of two fingers in the order A BB A, dummies shorted to fold_l
-# the pcasc diode shares their gate bar, top-aligned with them
-y = middle + 15.0
+# PMOS cascodes, l = 1 um, over the input pair, units of two fingers in the order A BB A,
+# dummies shorted to fold_l
+# the pcasc diode shares their gate bar, top-aligned with them, on their left beside the pbias diode
+cascode_width = DEVICES["cascode_pl"][4] / DEVICES["cascode_pl"][6]
+y = middle + 22.6
 pmos_cascode = y
 cascode_chains = [["dummy", "cascode_pl", "cascode_pl"], ["cascode_pr"] * 4, ["cascode_pl", "cascode_pl", "dummy"]]
-x = input_pair["left"]
+x = input_x
 cascodes = []
 for fingers in cascode_chains:
     start = "fold_l" if "cascode_pl" in fingers else "fold_r"
     cascodes.append(chain("pcascode", x, y, "p", fingers, start, {"pcasc": "top"},
                           {"fold_l": 1.0, "fold_r": 2.5, "mirror_top": 4.0, "out": 5.5}))
     x = cascodes[-1]["right"] + 0.7
-cascode_width = DEVICES["cascode_pl"][4] / DEVICES["cascode_pl"][6]
-pcasc_diode = chain("pcascode", x + 0.4, y + cascode_width - 4, "p", ["pcasc_diode"] * 4, "pcasc_source", {"pcasc": "top"},
-                    {"pcasc_source": 1.0, "pcasc": 2.5})
+pcasc_x = input_x - 3.5
+pcasc_diode = chain("pcascode", pcasc_x, y + cascode_width - 16, "p", ["pcasc_diode"], "pcasc_source", {"pcasc": "top"},
+                    {"pcasc_source": 3.0, "pcasc": 5.0})
 
-# pbias diode, between dummies, under the pcasc diode at a height clear of the cascodes' tracks and
-# gate bar; its source strips lie right of the pcasc diode, so that their rails reach the tie above,
-# and its gate bar sits below, out of the rails' way
-# its 4u finger is narrower than the sources', which their 130u total makes up
-pbias_diode = chain("pcascode", pcasc_diode["left"] + 0.1, y + 8, "p", ["dummy", "pbias_diode", "dummy"], "pbias",
+# pbias diode, left of the pcasc diode and top-aligned with it, its source rail up to the tie above
+# and its gate bar below; its 4u finger is narrower than the sources', which their 130u total makes up
+pbias_x = 9.0
+pbias_diode = chain("pcascode", pbias_x, y + cascode_width - 4, "p", ["pbias_diode"], "pbias",
                     {"pbias": "bottom"}, {"pbias": 3.0}, rails={"vdda": y + cascode_width + 0.95 + 0.5})
 
 # ties above and below, since the 20u cascodes would leave their middle over 20 um from one tie (LU.a)
-tap("tap_pcascode_low", "vdda", 7.0, pbias_diode["right"], y - 2.5)
+tap("tap_pcascode_low", "vdda", pbias_x - 1.0, cascodes[-1]["right"], y - 2.5)
 y += cascode_width + 0.95
 tap("tap_pcascode", "vdda", 5.7, 89.6, y)
-rect("nwell", 6.3, pmos_cascode - 3.2, pbias_diode["right"] + 0.7, y + 1.7)
+rect("nwell", pbias_x - 1.7, pmos_cascode - 3.2, cascodes[-1]["right"] + 0.7, y + 1.7)
 
 # folding sources, l = 4 um, one row of eight two-finger units in the order LRRL RLLR,
 # so that each side's centroid is the row's
@@ -414,67 +426,72 @@ ota_top = y + 1
 
 # OTA joins, each a vertical M3 lane over the rows that it joins
 strips = input_pair["strips"]
-for at in (5, 13):
-    lane("tail", strips[at], ["bank_tail", "input"])
 source_keys = list(sources)
-for at in (2, 16):
+for at in (2, 8):
     lane("fold_l", strips[at], ["input", "pcascode", *source_keys])
-for at in (6, 12):
+for at in (4, 6):
     lane("fold_r", strips[at], ["input", "pcascode", *source_keys])
+lane("nbias", input_x - 0.9, ["bank_bias", "input"])
 lane("pbias", 7.76, ["row_e", "pcascode", *source_keys])
 lane("pcasc", casc_sink_x + 1.38, ["row_e", "pcascode"])
-out_x = cascodes[1]["strips"][1]
-lane("out", out_x, ["cascode", "pcascode"])
-lane("mirror_top", 47.0, ["cascode", "pcascode"])
+out_x = strips[5]
+lane("mirror_top", input_x + chain_width(["input_p"] * 10, 1.2) + 0.9, ["cascode", "pcascode"])
 lane("mirror_top", mirror_res["mirror_top"], ["cascode", "mirror_res"])
-mirror_strips = [one for one in range(len(cascode_units))]
-lane("mirror_l", 50.29, ["cascode", "mirror"])
-lane("mirror_l", 61.81, ["cascode", "mirror"])
-lane("mirror_r", 56.05, ["cascode", "mirror"])
-lane("mirror_gate", 63.19, ["cascode", "mirror"])
+mirror_strips = mirror["strips"]
+lane("mirror_l", mirror_strips[0], ["cascode", "mirror"])
+lane("mirror_l", mirror_strips[4], ["cascode", "mirror"])
+lane("mirror_r", mirror_strips[2], ["cascode", "mirror"])
+lane("mirror_gate", (mirror_strips[0] + mirror_strips[2]) / 2, ["cascode", "mirror"])
 lane("mirror_gate", mirror_res["mirror_gate"], ["mirror", "mirror_res"])
 lane("pcasc_source", pcasc_res["pcasc_source"], ["pcascode", "pcasc_res"])
 lane("vdda", pcasc_res["vdda"], ["tap_pcascode", "pcasc_res"])
 lane("vdda", 6.3, ["tap_pcascode", *[f"tap_{key}" for key in source_keys]])
-lane("vdda", pbias_diode["strips"][3], ["tap_pcascode_low", "tap_pcascode"])
-lane("vssa", 2.3, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
-lane("vssa", 67.7, ["tap_0", *[f"tap_{key}" for key in bank_rows], "tap_e"])
+lane("vdda", pcasc_x - 0.7, ["tap_pcascode_low", "tap_pcascode"])
+lane("vssa", 2.3, ["tap_0", "tap_bank_bias", "tap_e"])
+lane("vssa", bank_right - 0.5, ["tap_0", "tap_bank_bias", "tap_e"])
 
 
 # Switch band
-# Each switch is a column, PMOS below in the OTA's well, NMOS above. Columns of the S side sit left of
-# the centre line, their P-side twins mirrored right of it, and fb_s and flip_p share the lane of X on it.
-# The gate of each device runs up or down its column's centre to an M4 line that leaves at the left edge.
-switch_p = y + 1.5
-switch_n = switch_p + 5.85
-centre = 52.0
+# Each switch is a column, PMOS below in the OTA's well, top-aligned, NMOS above, bottom-aligned.
+# Columns of the S side sit left of the centre line, their P-side twins right of it in mirrored
+# diffusion order, and fb_s and flip_p share the lane of X on it. The gate of each device runs up or
+# down its column's centre to an M4 line that leaves at the left edge.
+# Fingers are up to 8 um (PMOS) and 6 um (NMOS) tall, so that integ and colsel need few of them.
+P_TALL, N_TALL = 8.0, 6.0
+p_top = y + 1.5 + P_TALL
+n_bottom = p_top + 1.85
+centre = 56.0
 gate_height = {}
-for at, net in enumerate(["ref_b", "read_b", "fb_b", "flip_b", "az_b", "oclamp_b", "integ_b"]):
-    gate_height[net] = switch_p + 0.4 + 0.6 * at
-for at, net in enumerate(["ref", "read", "fb", "flip", "az", "oclamp", "integ"]):
-    gate_height[net] = switch_n + 0.3 + 0.6 * at
-net_height = {net: switch_n + 4.7 + 0.6 * at for at, net in enumerate(["vout0", "mline", "vref", "y", "x", "p", "s", "inn", "out", "bus"])}
+for at, net in enumerate(["ref_b", "read_b", "fb_b", "flip_b", "az_b", "oclamp_b", "integ_b", "colsel_b"]):
+    gate_height[net] = p_top - 4.4 + 0.6 * at
+for at, net in enumerate(["ref", "read", "fb", "flip", "az", "oclamp", "integ", "colsel"]):
+    gate_height[net] = n_bottom + 0.3 + 0.6 * at
+net_order = ["vout0", "mline", "vref", "y", "x", "p", "s", "inn", "out", "out_col", "bus"]
+net_height = {net: n_bottom + 5.1 + 0.6 * at for at, net in enumerate(net_order)}
 
 
 def switch_column(name, x, outer, inner, right):
     """One switch pair centred on x, its outer net on the far side of the centre line; returns its lanes' x."""
     columns = []
-    for kind, y0 in (("p", None), ("n", switch_n)):
+    for kind in "pn":
         device = f"{name}_{kind}"
         count, width = DEVICES[device][6], DEVICES[device][4] / DEVICES[device][6]
         size = chain_width([device] * count, 0.45)
         if kind == "p":
-            y0, tracks = switch_p + 4 - width, {outer: width - 1.5, inner: width - 0.5}
+            assert width <= P_TALL, f"{device}: finger taller than the PMOS row"
+            y0, tracks = p_top - width, {outer: width - 1.5, inner: width - 0.5}
         else:
-            tracks = {outer: 0.26, inner: 0.74}
+            assert width <= N_TALL, f"{device}: finger taller than the NMOS row"
+            y0, tracks = n_bottom, {outer: 0.26, inner: 0.74}
         gate = DEVICES[device][2]
         chain(f"{name}_{kind}", x - size / 2, y0, kind, [device] * count, inner if right else outer,
               {gate: "top" if kind == "p" else "bottom"}, tracks)
         columns.append(size)
-        bar = switch_p + 4.6 if kind == "p" else switch_n - 0.6
+        bar = p_top + 0.6 if kind == "p" else n_bottom - 0.6
         via(x, bar, "m2", "m3", ends=False)
         via(x, gate_height[gate], "m3", "m4", ends=False)
         rect("m3", x - 0.15, min(bar, gate_height[gate]) - 0.2, x + 0.15, max(bar, gate_height[gate]) + 0.2)
+        lanes.append((x, min(bar, gate_height[gate]), max(bar, gate_height[gate]), gate))
         line(gate, gate_height[gate], 0.3, x + 0.3)
     half = max(columns) / 2 + 0.55
     sides = (x + half, x - half) if right else (x - half, x + half)
@@ -484,9 +501,10 @@ def switch_column(name, x, outer, inner, right):
 
 
 # pairs from the centre out: the left one on S or its side, the right one its P-side twin
+# integ and colsel, both on out_col, close the row as a pair of equal size
 pairs = [("fb_s", "s", "x", "flip_p", "p", "x"), ("read", "mline", "s", "ref", "vref", "p"),
-         ("az", "out", "s", "oclamp", "vout0", "bus"), ("fb_out", "out", "y", "flip_vref", "vref", "y"),
-         ("integ", "bus", "out", None, None, None)]
+         ("az", "out", "s", "oclamp", "vout0", "out_col"), ("fb_out", "out", "y", "flip_vref", "vref", "y"),
+         ("integ", "out", "out_col", "colsel", "bus", "out_col")]
 inner_lane = centre
 span = {}
 for left, left_outer, left_inner, right, right_outer, right_inner in pairs:
@@ -497,21 +515,20 @@ for left, left_outer, left_inner, right, right_outer, right_inner in pairs:
         switch_column(right, centre + offset, right_outer, right_inner, True)
     inner_lane = outer_lane - 0.8
     span[left] = centre - offset
-rect("nwell", 5.0, switch_p - 1.5, 90.6, switch_p + 4.7)
-tap("tap_switch", "vssa", 1.7, 92.2, switch_n + 3.5)
+rect("nwell", 5.0, p_top - P_TALL - 1.5, 90.6, p_top + 0.7)
+switch_tie = n_bottom + N_TALL + 0.5
+tap("tap_switch", "vssa", 1.7, 92.2, switch_tie)
 lane("vssa", 2.3, ["tap_e", "tap_switch"])
 
 # OTA input and output up to their lines
-lane("p", 20.5, ["input"], lines=[net_height["p"]])
-lane("inn", 23.5, ["input"], lines=[net_height["inn"]])
-rect("m3", out_x - 0.15, y_cascode + 3.8, out_x + 0.15, net_height["out"] + 0.2)
-via(out_x, net_height["out"], "m3", "m4", ends=False)
-lanes.append((out_x, y_cascode + 4, net_height["out"], "out"))
+lane("p", strips[7], ["input"], lines=[net_height["p"]])
+lane("inn", strips[3], ["input"], lines=[net_height["inn"]])
+lane("out", out_x, ["cascode", "pcascode"], lines=[net_height["out"]])
 
 # Capacitors: Cint and Cf as two equal units each, in one row in the order A BB A, one orientation,
 # between narrow dummies with both plates on vssa. Each unit drops its plates to the lines below,
 # a top plate through TopMetal1 and TopVia1, a bottom plate straight down in Metal5.
-cap_y = switch_n + 12.0
+cap_y = n_bottom + 13.0
 gap = 2.0
 order = ["dummy", "cint", "cf", "cf", "cint", "dummy"]
 cap_x, x = {}, 2.5
@@ -548,7 +565,7 @@ for at in (1, 4):
     middle = (left + right) / 2
     top_plate(middle + inward * 4, "s")
     drop(middle + inward * 4, "s", cap_y - 1.3)
-    drop(middle - inward * 4, "bus", cap_y - 0.3, 1.0)
+    drop(middle - inward * 4, "out_col", cap_y - 0.3, 1.0)
 
 # Cf's two units joined plate to plate across their gap
 # the kit draws a large unit's TopMetal1 inside its MIM, so the strap starts on that plate
@@ -566,12 +583,12 @@ for at, x in ((0, 4.5), (5, 91.5)):
     top_plate(x, "vssa")
     rect("m5", x - 0.31, cap_y - 1.3, x + 0.31, cap_y)
     via(x, cap_y - 1.3, "m3", "m5")
-    via(x, switch_n + 4.0, "m2", "m3", ends=False)
-    rect("m3", x - 0.15, switch_n + 3.8, x + 0.15, cap_y - 1.1)
-    lanes.append((x, switch_n + 4.0, cap_y - 1.3, "vssa"))
+    via(x, switch_tie + 0.5, "m2", "m3", ends=False)
+    rect("m3", x - 0.15, switch_tie + 0.3, x + 0.15, cap_y - 1.1)
+    lanes.append((x, switch_tie + 0.5, cap_y - 1.3, "vssa"))
 
 # M4 lines of the switch nets, ports from the left edge
-ports = ["s", "inn", "p", "out", "bus", "mline", "vref", "vout0"]
+ports = ["s", "inn", "p", "out", "out_col", "bus", "mline", "vref", "vout0"]
 for net, found in reach.items():
     if net in net_height:
         line(net, net_height[net], 0.3 if net in ports else min(found) - 0.6, max(found) + 0.6)
@@ -586,6 +603,7 @@ label("nbias", "m3", nbias_x, row_e + 0.74)
 label("pbias", "m3", 7.76, row_e + 1.22)
 label("vdda", "m2", 3.0 + 5.7, ota_top - 0.5)
 label("vssa", "m2", 3.0, 1.0)
+
 
 def finish():
     for found in segments.values():
