@@ -18,23 +18,23 @@ xpbias_cascode pbias ibias pbias_sink vssa sg13_hv_nmos w=2u l=1u
 * 137 kOhm drops 0.28 V, which becomes the Vsd of the folding sources
 xpcasc_res vdda pcasc_source vssa rppd w=0.5u l=270u
 * a fifth of the cascode width at a fifth of its current
-xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=16u l=1u ng=4
+xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=16u l=1u ng=1
 * two nbias units, cascoded like the pbias sink
 xpcasc_sink pcasc_sink nbias vssa vssa sg13_hv_nmos w=4u l=4u ng=2
 xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
 
-* tail, 44 uA from 11 fingers of 7.65u
+* tail, 44 uA from 5 fingers of 16.83u
 * The tail also sets each cascode branch, the folding source's 32.5 uA less half the tail, 10.5 uA.
 * Draw wide fingers to keep the extracted netlist short, 84.15u rather than 88u, because the
 * narrow-width effect gives the reference's 2u fingers about 5% less current per um.
 * A full slew steers the whole 44 uA into one folding node, more than its source's 32.5 uA, so
 * that node collapses and recovers within the phase; the settling tail depends on gm, not slew.
-xtail tail nbias vssa vssa sg13_hv_nmos w=84.15u l=4u ng=11
+xtail tail nbias vssa vssa sg13_hv_nmos w=84.15u l=4u ng=5
 
 * input pair, 72 um wide for near weak inversion at 22 uA, gm about 300 uS
 * Cgg about 0.2 pF on S and P, which costs only a few percent of the feedback factor
-xinput_p fold_l inp tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
-xinput_n fold_r inn tail vssa sg13_hv_nmos w=72u l=1.2u ng=8
+xinput_p fold_l inp tail vssa sg13_hv_nmos w=72u l=1.2u ng=4
+xinput_n fold_r inn tail vssa sg13_hv_nmos w=72u l=1.2u ng=4
 
 * folding sources, 32.5 uA each from 8 fingers of 16.25u, which set the slew current
 * 130u rather than 128u makes up the 4u diode's narrow-width effect
