@@ -7,7 +7,7 @@ tile bench: two columns write at once and read one after the other on one bus
 
 * Order the matrix with KLU
 * Use KLU because Sparse 1.3 orders this matrix badly at ss, where it ran past 13 CPU-minutes against
-* about 4 with KLU. At tt KLU gave the same rows to 0.01 mV in a quarter less CPU time.
+* about 4 with KLU. At tt KLU gave the same rows to 0.01 mV in no more CPU time.
 .option klu
 
 * Supplies and references, shared, each reference through 1 kOhm

@@ -146,7 +146,7 @@ def main():
     # A's rows beside B's side of the bus
     for row, (level, value, drop, b_out) in enumerate(rows):
         print(f"A row {row} on the bus: {value:8.5f} V, {1e6 * drop:+8.1f} uV across A's closed colsel, "
-              f"B's out_col {b_out:8.5f} V behind its open colsel")
+              f"B's out_col {b_out:8.5f} V behind its own colsel")
 
     # Print millivolts to the nanovolt, because a held cell moves by microvolts in a read
     for name, digits in [("errors", 0), ("errors_a", 0), ("errors_b", 0), ("gain_a", 4), ("gain_b", 4),
