@@ -106,10 +106,10 @@ def figures(path, tiles):
     start = tile_stimulus.mark(tiles["a"], "a_open") - TICK
     end = tile_stimulus.mark(tiles["a"], "a_closed")
     net, peak = moves(time, [data[name] for name in HELD], start, end)
-    found["held_move_mv"] = 1e3 * abs(worst(net)[0])
-    found["held_peak_mv"] = 1e3 * max(peak)
+    found["held_move_uv"] = 1e6 * abs(worst(net)[0])
+    found["held_peak_uv"] = 1e6 * max(peak)
     dummy_net, _ = moves(time, [data["b_dummy"]], start, end)
-    found["held_dummy_move_mv"] = 1e3 * abs(dummy_net[0])
+    found["held_dummy_move_uv"] = 1e6 * abs(dummy_net[0])
 
     # B's side of its open select, and the drop across A's closed one, in A's rows
     windows = tile_stimulus.row_windows(tiles["a"])
@@ -148,10 +148,10 @@ def main():
         print(f"A row {row} on the bus: {value:8.5f} V, {1e6 * drop:+8.1f} uV across A's closed colsel, "
               f"B's out_col {b_out:8.5f} V behind its own colsel")
 
-    # Print millivolts to the nanovolt, because a held cell moves by microvolts in a read
+    # Print a held cell's move in microvolts, because it moves by far less than a millivolt in a read
     for name, digits in [("errors", 0), ("errors_a", 0), ("errors_b", 0), ("gain_a", 4), ("gain_b", 4),
-                         ("colsel_overlap_ns", 2), ("handover_gap_ns", 2), ("held_move_mv", 6), ("held_peak_mv", 6),
-                         ("held_dummy_move_mv", 6), ("a_colsel_drop_mv", 6), ("b_out_col_mv", 6)]:
+                         ("colsel_overlap_ns", 2), ("handover_gap_ns", 2), ("held_move_uv", 3), ("held_peak_uv", 3),
+                         ("held_dummy_move_uv", 3), ("a_colsel_drop_mv", 6), ("b_out_col_mv", 6)]:
         print(f"{name} = {found[name]:.{digits}f}")
     return 0
 

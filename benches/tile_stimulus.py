@@ -22,10 +22,11 @@ ROWS = len(LEVELS["a"])
 PREAMBLE_TICKS = 50
 
 # Ticks between A's CLOSE and B's OPEN
-# A's READ_DONE, wired to B's READ_START, is high in the last tick of A's CLOSE. B takes it at the
-# end of that tick and enters OPEN, whose registered outputs show one tick later, so one idle tick
-# lies between the two reads. A controller that registers READ_DONE only widens the gap.
-HANDOVER_TICKS = 1
+# A's READ_DONE, wired to B's READ_START, is high in the first tick after A's CLOSE, as A's colsel
+# opens. B takes it at the end of that tick and enters OPEN, whose registered outputs show one tick
+# later, so two idle ticks lie between the two reads. A controller that registers READ_DONE only
+# widens the gap.
+HANDOVER_TICKS = 2
 
 # The run goes on this long after B's CLOSE
 STOP_MARGIN_TICKS = 10

@@ -1,13 +1,13 @@
 * Tile bench pulses, written by benches/tile_stimulus.py; do not edit
 
 * Tile A: switch pulses into kit inverters at VDDD
-vpulse_a_clamp a_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21300n 0 21301n {vddd})
-vpulse_a_write a_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 9800n 0 9801n {vddd} 15440n {vddd} 15441n 0 21300n 0 21301n {vddd})
-vpulse_a_ref a_ref_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15420n {vddd} 15421n 0 21300n 0 21301n {vddd})
-vpulse_a_fb a_fb_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15440n {vddd} 15441n 0 21300n 0 21301n {vddd})
+vpulse_a_clamp a_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21320n 0 21321n {vddd})
+vpulse_a_write a_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 9800n 0 9801n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
+vpulse_a_ref a_ref_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15420n {vddd} 15421n 0 21320n 0 21321n {vddd})
+vpulse_a_fb a_fb_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
 vpulse_a_flip a_flip_n 0 pwl(0n {vddd} 10560n {vddd} 10561n 0 15400n 0 15401n {vddd})
-vpulse_a_az a_az_n 0 pwl(0n 0 10140n 0 10141n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21300n 0 21301n {vddd})
-vpulse_a_oclamp a_oclamp_n 0 pwl(0n 0 10600n 0 10601n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21300n 0 21301n {vddd})
+vpulse_a_az a_az_n 0 pwl(0n 0 10140n 0 10141n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
+vpulse_a_oclamp a_oclamp_n 0 pwl(0n 0 10600n 0 10601n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
 vpulse_a_integ a_integ_n 0 pwl(0n {vddd} 10920n {vddd} 10921n 0 11800n 0 11801n {vddd} 12120n {vddd} 12121n 0 13000n 0 13001n {vddd} 13320n {vddd} 13321n 0 14200n 0 14201n {vddd} 14520n {vddd} 14521n 0 15400n 0 15401n {vddd})
 vpulse_a_colsel a_colsel_n 0 pwl(0n {vddd} 9800n {vddd} 9801n 0 15440n 0 15441n {vddd})
 vpulse_a_read a_read_n 0 pwl(0n {vddd} 9840n {vddd} 9841n 0 15400n 0 15401n {vddd})
@@ -63,20 +63,20 @@ va_pixel_transfer a_pixel_transfer_drive 0 pwl(0n 0 2260n 0 2261n {vdd} 2460n {v
 va_signal a_signal 0 pwl(0n 0.0 1200n 0.0 1210n 0.6 3200n 0.6 3210n 0.0 5200n 0.0 5210n 0.9 7200n 0.9 7210n 0.3)
 
 * Tile B: switch pulses into kit inverters at VDDD
-vpulse_b_clamp b_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21300n 0 21301n {vddd})
-vpulse_b_write b_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 15460n 0 15461n {vddd} 21100n {vddd} 21101n 0 21300n 0 21301n {vddd})
-vpulse_b_ref b_ref_n 0 pwl(0n 0 16200n 0 16201n {vddd} 21080n {vddd} 21081n 0 21300n 0 21301n {vddd})
-vpulse_b_fb b_fb_n 0 pwl(0n 0 16200n 0 16201n {vddd} 21100n {vddd} 21101n 0 21300n 0 21301n {vddd})
-vpulse_b_flip b_flip_n 0 pwl(0n {vddd} 16220n {vddd} 16221n 0 21060n 0 21061n {vddd})
-vpulse_b_az b_az_n 0 pwl(0n 0 15800n 0 15801n {vddd} 16280n {vddd} 16281n 0 16560n 0 16561n {vddd} 17480n {vddd} 17481n 0 17760n 0 17761n {vddd} 18680n {vddd} 18681n 0 18960n 0 18961n {vddd} 19880n {vddd} 19881n 0 20160n 0 20161n {vddd} 21100n {vddd} 21101n 0 21300n 0 21301n {vddd})
-vpulse_b_oclamp b_oclamp_n 0 pwl(0n 0 16260n 0 16261n {vddd} 16280n {vddd} 16281n 0 16560n 0 16561n {vddd} 17480n {vddd} 17481n 0 17760n 0 17761n {vddd} 18680n {vddd} 18681n 0 18960n 0 18961n {vddd} 19880n {vddd} 19881n 0 20160n 0 20161n {vddd} 21100n {vddd} 21101n 0 21300n 0 21301n {vddd})
-vpulse_b_integ b_integ_n 0 pwl(0n {vddd} 16580n {vddd} 16581n 0 17460n 0 17461n {vddd} 17780n {vddd} 17781n 0 18660n 0 18661n {vddd} 18980n {vddd} 18981n 0 19860n 0 19861n {vddd} 20180n {vddd} 20181n 0 21060n 0 21061n {vddd})
-vpulse_b_colsel b_colsel_n 0 pwl(0n {vddd} 15460n {vddd} 15461n 0 21100n 0 21101n {vddd})
-vpulse_b_read b_read_n 0 pwl(0n {vddd} 15500n {vddd} 15501n 0 21060n 0 21061n {vddd})
-vpulse_b_sel0 b_sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 16600n {vddd} 16601n 0 17060n 0 17061n {vddd})
-vpulse_b_sel1 b_sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 17800n {vddd} 17801n 0 18260n 0 18261n {vddd})
-vpulse_b_sel2 b_sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 19000n {vddd} 19001n 0 19460n 0 19461n {vddd})
-vpulse_b_sel3 b_sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 20200n {vddd} 20201n 0 20660n 0 20661n {vddd})
+vpulse_b_clamp b_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21320n 0 21321n {vddd})
+vpulse_b_write b_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 15480n 0 15481n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
+vpulse_b_ref b_ref_n 0 pwl(0n 0 16220n 0 16221n {vddd} 21100n {vddd} 21101n 0 21320n 0 21321n {vddd})
+vpulse_b_fb b_fb_n 0 pwl(0n 0 16220n 0 16221n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
+vpulse_b_flip b_flip_n 0 pwl(0n {vddd} 16240n {vddd} 16241n 0 21080n 0 21081n {vddd})
+vpulse_b_az b_az_n 0 pwl(0n 0 15820n 0 15821n {vddd} 16300n {vddd} 16301n 0 16580n 0 16581n {vddd} 17500n {vddd} 17501n 0 17780n 0 17781n {vddd} 18700n {vddd} 18701n 0 18980n 0 18981n {vddd} 19900n {vddd} 19901n 0 20180n 0 20181n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
+vpulse_b_oclamp b_oclamp_n 0 pwl(0n 0 16280n 0 16281n {vddd} 16300n {vddd} 16301n 0 16580n 0 16581n {vddd} 17500n {vddd} 17501n 0 17780n 0 17781n {vddd} 18700n {vddd} 18701n 0 18980n 0 18981n {vddd} 19900n {vddd} 19901n 0 20180n 0 20181n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
+vpulse_b_integ b_integ_n 0 pwl(0n {vddd} 16600n {vddd} 16601n 0 17480n 0 17481n {vddd} 17800n {vddd} 17801n 0 18680n 0 18681n {vddd} 19000n {vddd} 19001n 0 19880n 0 19881n {vddd} 20200n {vddd} 20201n 0 21080n 0 21081n {vddd})
+vpulse_b_colsel b_colsel_n 0 pwl(0n {vddd} 15480n {vddd} 15481n 0 21120n 0 21121n {vddd})
+vpulse_b_read b_read_n 0 pwl(0n {vddd} 15520n {vddd} 15521n 0 21080n 0 21081n {vddd})
+vpulse_b_sel0 b_sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 16620n {vddd} 16621n 0 17080n 0 17081n {vddd})
+vpulse_b_sel1 b_sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 17820n {vddd} 17821n 0 18280n 0 18281n {vddd})
+vpulse_b_sel2 b_sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 19020n {vddd} 19021n 0 19480n 0 19481n {vddd})
+vpulse_b_sel3 b_sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 20220n {vddd} 20221n 0 20680n 0 20681n {vddd})
 vpulse_b_sel4 b_sel4_n 0 pwl(0n {vddd})
 vpulse_b_sel5 b_sel5_n 0 pwl(0n {vddd})
 vpulse_b_sel6 b_sel6_n 0 pwl(0n {vddd})
@@ -89,7 +89,7 @@ vpulse_b_sel12 b_sel12_n 0 pwl(0n {vddd})
 vpulse_b_sel13 b_sel13_n 0 pwl(0n {vddd})
 vpulse_b_sel14 b_sel14_n 0 pwl(0n {vddd})
 vpulse_b_sel15 b_sel15_n 0 pwl(0n {vddd})
-vpulse_b_sel16 b_sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2220n 0 2221n {vddd} 15820n {vddd} 15821n 0 16240n 0 16241n {vddd})
+vpulse_b_sel16 b_sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2220n 0 2221n {vddd} 15840n {vddd} 15841n 0 16260n 0 16261n {vddd})
 xinv_b_clamp b_clamp b_clamp_n vddd 0 sg13g2_inv_1
 xinv_b_write b_write b_write_n vddd 0 sg13g2_inv_1
 xinv_b_ref b_ref b_ref_n vddd 0 sg13g2_inv_1
@@ -127,6 +127,6 @@ vb_signal b_signal 0 pwl(0n 0.0 1200n 0.0 1210n 0.15 3200n 0.15 3210n 1.0 5200n 
 * Times for the measures, in seconds
 .csparam t_a_open=9800e-9
 .csparam t_a_closed=15440e-9
-.csparam t_b_open=15460e-9
-.csparam t_b_closed=21100e-9
-.csparam t_stop=21300e-9
+.csparam t_b_open=15480e-9
+.csparam t_b_closed=21120e-9
+.csparam t_stop=21320e-9

@@ -67,7 +67,7 @@ def test_an_ideal_run_reads_every_row_and_one_select_at_a_time(tmp_path, tiles):
     assert found["gain_a"] == pytest.approx(GAIN) and found["gain_b"] == pytest.approx(GAIN)
     assert found["colsel_overlap_ns"] == pytest.approx(0.0, abs=1e-6)
     assert found["handover_gap_ns"] == pytest.approx(tile_stimulus.HANDOVER_TICKS * tile_stimulus.TICK_NS, abs=1.0)
-    assert found["held_move_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["held_move_uv"] == pytest.approx(0.0, abs=1e-6)
     assert found["a_colsel_drop_mv"] == pytest.approx(0.0, abs=1e-9)
     assert len(rows) == tile_stimulus.ROWS
 
@@ -137,8 +137,8 @@ def test_held_move_is_the_largest_net_move(tmp_path, tiles, moved):
 
     changes = {tile_post.HELD[0]: ramp(moved[0]), tile_post.HELD[-1]: ramp(moved[1])}
     found, _, _ = tile_post.figures(write(tmp_path / "tile.dat", *record_of(tiles, changes)), tiles)
-    print(f"moves {moved}: held_move_mv = {found['held_move_mv']:.4f}")
-    assert found["held_move_mv"] == pytest.approx(3.0, rel=1e-3)
+    print(f"moves {moved}: held_move_uv = {found['held_move_uv']:.1f}")
+    assert found["held_move_uv"] == pytest.approx(3000.0, rel=1e-3)
 
 
 def test_a_kick_that_recovers_is_a_peak_and_no_move(tmp_path, tiles):
@@ -148,8 +148,8 @@ def test_a_kick_that_recovers_is_a_peak_and_no_move(tmp_path, tiles):
         return 1.5 + 2e-3 * ((time > start + 100e-9) & (time < start + 200e-9))
 
     found, _, _ = tile_post.figures(write(tmp_path / "tile.dat", *record_of(tiles, {tile_post.HELD[1]: kick})), tiles)
-    assert found["held_move_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert found["held_peak_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert found["held_move_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["held_peak_uv"] == pytest.approx(2000.0, rel=1e-3)
 
 
 def test_a_load_on_the_bus_shows_across_a_closed_select(tmp_path, tiles):
@@ -241,5 +241,5 @@ def test_the_handover_gap_is_the_sequencers(tmp_path):
     assert first and second and done
     print(f"first column's colsel ticks {first[0]} to {first[-1]}, READ_DONE at {done}, second's from {second[0]}")
     assert not set(first) & set(second)
-    assert done == [first[-1]]
+    assert done == [first[-1] + 1]
     assert second[0] - first[-1] - 1 == tile_stimulus.HANDOVER_TICKS
