@@ -14,10 +14,11 @@ vdda vdda 0 {vdd}
 vddd_column vddd_column 0 {vddd}
 vddd_logic vddd 0 {vddd}
 * An array's shared driver shows each column its impedance times the number of columns
-.param vref_impedance=1k vout0_impedance=1k
+.param vref_impedance=1k vout0_impedance=1k vout0_level=0.7
 vvref vref_source 0 1.9
 rvref vref_source vref {vref_impedance}
-vvout0 vout0_source 0 0.7
+vvout0 vout0_source 0 {vout0_level}
+.csparam vout0_setting={vout0_level}
 rvout0 vout0_source vout0 {vout0_impedance}
 vvhold vhold_source 0 2.6
 rvhold vhold_source vhold 1k
@@ -140,7 +141,7 @@ meas tran vout0_current avg i(vvout0)
 meas tran vhold_current avg i(vvhold)
 meas tran vdda_level avg v(vdda)
 meas tran vddd_level avg v(vddd_column)
-let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref_current * 1.9 + vout0_current * 0.7 + vhold_current * 2.6)
+let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref_current * 1.9 + vout0_current * vout0_setting + vhold_current * 2.6)
 echo "power_uw = $&power"
 
 * Charge of each reference and supply in the events that an array's drivers must deliver

@@ -87,6 +87,12 @@ def crossings():
                        and (bench != "droop" or entry["temp"] == max(TEMPERATURES))]
             add(f"{corner}_vddd_{vddd:.2f}V", corner, entry["vdd"], entry["temp"], vddd, benches)
 
+    # Lowest dark level at the slow, hot corner
+    # With VOUT0 at 0.6 V the sequencer's row lengths once failed on the simulator's step placement
+    entry = known["ss"]
+    add("ss_85C_vout0_0.6V", "ss", entry["vdd"], max(TEMPERATURES), entry["params"]["vddd"], ["column"])
+    found[-1]["params"] = {"vout0_level": 0.6}
+
     # Passives against the opposite MOS corner, as corners of the generated configuration
     for corner, passives in (("ss", "bcs"), ("ff", "wcs")):
         entry = known[corner]
@@ -215,6 +221,7 @@ def run_crossing(config, crossing, bench, job, total, started):
     conditions = {"temp": crossing["temp"], "vdd": crossing["vdd"]}
     if bench not in WITHOUT_VDDD:
         conditions["vddd"] = crossing["vddd"]
+    conditions.update(crossing.get("params", {}))
 
     # Leave the offset rows' 20 samples out, so that one nominal run stands
     samples = 0 if bench == "offset" else None

@@ -6,8 +6,12 @@ machine-vision imager on IHP SG13G2. During frame transfer it clamps each pixel'
 takes the signal step through an ac-coupled PMOS follower and writes it onto one of 16 passive
 2 pF memory cells. During readout a column charge integration amplifier moves the charge of one
 cell, or of two cells in binning, onto its 2 pF integration capacitor and drives the 2 pF horizontal
-bus directly. One capacitor flip per frame cancels the OTA's offset together with the follower's,
-which a dummy cell stores at the start of the frame.
+bus directly through its column select. One capacitor flip per frame cancels the OTA's offset
+together with the follower's, which a dummy cell stores at the start of the frame.
+
+The column is a tile of the imager's readout. The columns of an array share the bus and the
+references, and each keeps its own sequencer, level shifters and memory selects. A column joins the
+bus only while it reads, and its READ_DONE starts the next column.
 
 Every analog device is sg13_hv MOS, cap_cmim or rppd. The analog supply is 3.0 to 3.6 V, the
 switch logic runs at 1.08 to 1.32 V, and the column works from 0 to 85 C. A synthesisable
@@ -26,9 +30,9 @@ Block diagram
                                                                        |
                     integrator: OTA, Cint, Cf and their switches       S (OTA -)
                     VREF --ref-- P (OTA +)   Cf: fb (across the OTA) or flip (P to VREF)
-                    Cint from S to the bus   az: OUT to S    oclamp: bus to VOUT0   integ: OUT to bus
-                                                                       BUS (2 pF)
-   sequencer (VDDD) --> 26 level shifters --> switch gates at VDDA, the selects' complements at VHOLD
+                    Cint from S to OUT_COL   az: OUT to S   oclamp: OUT_COL to VOUT0   integ: OUT to OUT_COL
+                    colsel: OUT_COL to BUS (2 pF, shared by the array's columns)
+   sequencer (VDDD) --> 27 level shifters --> switch gates at VDDA, the selects' complements at VHOLD
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +47,9 @@ Block diagram
    * - ota
      - NMOS-input folded cascode, 44 uA tail, wide-swing NMOS mirror, bias mirror from IBIAS
    * - flip_network
-     - Cint and Cf (2 pF each) and the switches ref, fb, flip, az, oclamp, integ and read
+     - Cint and Cf (2 pF each) and the switches ref, fb, flip, az, oclamp, integ, colsel and read
    * - integrator
-     - ota and flip_network, drawn and extracted (12,400 um2)
+     - ota and flip_network, drawn and extracted (12,635 um2)
    * - level_shifter
      - 1.2 V to 3.3 V cross-coupled shifter with true and complement outputs
    * - sequencer
@@ -96,7 +100,7 @@ Pins
    * - BUS
      - out
      - 0.7 V dark to 1.41 V at full scale, 2.11 V for a full-scale binned pair
-     - horizontal bus of 2 pF
+     - horizontal bus of 2 pF, shared by the array's columns
    * - CLK
      - in
      - VDDD logic, 50 MHz
@@ -125,12 +129,18 @@ Pins
      - out
      - VDDD logic
      - the bus holds a row
+   * - READ_DONE
+     - out
+     - VDDD logic
+     - one tick high as the read ends and the column select opens; starts the next column
    * - PIXEL_SELECT, PIXEL_RESET, PIXEL_TRANSFER
      - out
      - VDDD logic
      - row timing for the pixel array's row driver
 
-Give each reference through its own low-impedance source; the benches use 1 kOhm.
+Give each reference through a low-impedance source. The benches give one column each reference
+through 1 kOhm. An array's driver feeds every column, so see "In an array" below for what it must
+deliver.
 
 Operation
 ---------
