@@ -168,9 +168,9 @@ echo "g_min_v = $&g_min"
 let select = v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15)
 wrdata column.dat v(bus) v(row_valid) v(pixel_transfer) v(signal) v(integ) select v(pixel_select) v(az)
 
-* Sequencer outputs at their own event times, for the row lengths and the measuring windows
+* Clock and sequencer outputs at their own event times, for the row lengths and the measuring windows
 * Switch outputs are inverted here, so each _d node is high while its switch is open
-eprvcd pixel_select_d pixel_transfer_d row_valid_d az_d integ_d colsel_d sel0_d sel1_d sel2_d sel3_d sel4_d
+eprvcd clock pixel_select_d pixel_transfer_d row_valid_d az_d integ_d colsel_d sel0_d sel1_d sel2_d sel3_d sel4_d
 + sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d > column.vcd
 .endc
 

@@ -13,13 +13,35 @@ import pattern  # noqa: E402
 
 NAMES = ["bus", "row_valid", "transfer", "signal", "integ", "select", "pixel_select", "az"]
 CELLS = [f"sel{cell}_d" for cell in range(pattern.ROWS)]
-EVENTS = ["pixel_select_d", "pixel_transfer_d", "row_valid_d", "az_d", "integ_d"] + CELLS
+EVENTS = ["clock", "pixel_select_d", "pixel_transfer_d", "row_valid_d", "az_d", "integ_d"] + CELLS
 ROWS = len(pattern.ORDER)
 SETTLE_TOLERANCE = 1e-3
 
-# A row may differ from its length in ticks by a quarter tick. Edges are the sequencer's own output
-# events, so they do not move with the simulator's steps, while a lost or late clock edge costs 20 ns.
+# A row may differ from its length in ticks by a quarter tick. Each edge is taken at the clock edge
+# that registered it, so it does not move with the simulator's steps, while a lost or late clock
+# edge costs a whole tick.
 TIMING_TOLERANCE = pattern.TICK / 4
+
+
+def registered_at(times, clock_edges):
+    """The clock edge at or before each output event, the one whose register gave it.
+
+    d_cosim posts an output at the first analog time point after Icarus has run the edge, up to one
+    step (5 ns) late, so an event sits less than a period after its own edge."""
+    edges = np.asarray(clock_edges, float)
+    found = []
+    for time in times:
+        before = edges[edges <= time + 1e-12]
+        if not len(before) or time - before[-1] >= pattern.TICK:
+            raise measure.MeasureError(f"an output event at {time * 1e9:.3f} ns has no clock edge in the period before it")
+        found.append(float(before[-1]))
+    return found
+
+
+def registered_pulses(pulses, clock_edges):
+    starts = registered_at([start for start, _ in pulses], clock_edges)
+    ends = registered_at([end for _, end in pulses], clock_edges)
+    return list(zip(starts, ends))
 
 
 def frame_rows(transfers, selects):
@@ -104,10 +126,12 @@ def figures(folder, binned=False):
     if not settles:
         raise measure.MeasureError("no integration window was found")
 
-    # Length of every row against the sequencer's tick table
-    az_closing = [end for _, end in measure.event_pulses(events["az_d"])]
-    frame = frame_rows(transfers, measure.event_pulses(events["pixel_select_d"]))
-    timing = timing_errors(frame, read_rows(valid, az_closing), binned)
+    # Length of every row against the sequencer's tick table, at the clock edges that set them
+    clock = [start for start, _ in measure.event_pulses(events["clock"])]
+    az_closing = registered_at([end for _, end in measure.event_pulses(events["az_d"])], clock)
+    selects = registered_pulses(measure.event_pulses(events["pixel_select_d"]), clock)
+    frame = frame_rows(registered_pulses(transfers, clock), selects)
+    timing = timing_errors(frame, read_rows(registered_pulses(valid, clock), az_closing), binned)
     return inputs, reads, missing, settles, timing
 
 

@@ -264,6 +264,132 @@ Cases found in the first column
      - ``shading_mv``, ``shading_stored_mv`` and ``shading_p_mv`` of the offset bench, in the
        corners document.
 
+Review of the column as built and of the array tile
+---------------------------------------------------
+
+The landed column was read as a design review, and the plan of the array tile was reviewed against
+it. The runs named below are ``signoff sim`` runs of this commit's sources with the extracted
+integrator, one thread a run, unless the entry names the sign-off run of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Two columns on one bus. Cint's bottom plate, integ and oclamp sat on BUS, and an idle column
+       holds oclamp closed, so it clamped the bus to VOUT0 through about 3 kOhm while the other
+       column integrated.
+     - Serious
+     - Cint's bottom plate, integ and oclamp moved onto the column's own node out_col, and colsel
+       joins out_col to BUS only from OPEN through CLOSE of the column's read.
+     - The tile bench at tt and ss (rows tile_function, tile_colsel_overlap, tile_held_move). With
+       B's colsel held closed in a scratch copy on the schematic integrator at tt, A read 4 of 4
+       rows wrong with 5642 ns of overlap.
+   * - G2
+     - The sequencer opened write and sel16 in the same tick at the end of the dummy's write, a race
+       between two shifters. The offset bench opened sel16 first and wrote with no transfer pulse,
+       so its samples never saw the race.
+     - Serious
+     - sel16 opens one tick before write (DUMMY_SELECT_END). The offset bench writes its three rows
+       with the sequencer's frame-transfer rows, transfer pulse included.
+     - tests/test_schedule.py checks every frame row of the offset and binning schedules against the
+       sequencer, and catches a dummy select that opens with write. Offset rows at tt, 20 samples,
+       before and after, in the corners document.
+   * - G3
+     - The start-up bench checked BUS as the OTA's output, though oclamp holds it on VOUT0 in reset,
+       and compared the biases only with their own final values. With the OTA's inputs exchanged,
+       OUT latched to a rail and ready_us did not move.
+     - Serious
+     - The bench checks S and OUT against VREF within 20 mV, and nbias and pbias within 20 mV of a
+       kit mirror unit diode-connected at its design current of 1 uA.
+     - ``startup`` at every corner, and the planted fault ``ota_inputs_exchanged`` (schematic and
+       layout alike, so LVS still matches), aimed at it.
+   * - G4
+     - The documents gave figures that the design no longer produced (83 degrees of margin, a
+       residual of 0.12 mV, a start-up of 3.4 us) and called switch pairs mirrored that are not.
+     - Serious
+     - Every figure in the README, the datasheet, the failure notes and this review names its run.
+       The layout table says which pairs are mirrored. The OTA's comments give the tail's share of
+       the cascode branches (32.5 less 22 uA).
+     - Reading the documents against the sign-off run of CI that they name.
+   * - G5
+     - At ss and 85 C with VOUT0 at 0.6 V a frame row measured 100.27 ticks and failed the column
+       bench, because output edges were taken from analog waveforms at the steps the simulator chose.
+     - Serious
+     - The row lengths and the measuring windows come from the sequencer's own output events,
+       written by ngspice's eprvcd at their event times. The quarter-tick tolerance stays.
+     - The crossing ss_85C_vout0_0.6V in the corners document. tests/test_timing.py runs the
+       sequencer in d_cosim with a lost and a late clock edge, and both are caught.
+   * - G6
+     - The column bench at ss and 0 C took 1658 s of a 2076 s CI, because Sparse 1.3 ordered its
+       matrix with 4.6 times the fill-in of tt. With KLU the settling at ss and 85 C moved by 4.6 ns.
+     - Serious
+     - Every transient deck but the model's uses KLU. The settling exit is interpolated between
+       the time points around it, instead of taken at the next point.
+     - Both solvers' column figures in the corners document, the settling at ss and 85 C within
+       1 ns between them, and the CPU table below.
+   * - F1
+     - colsel on the OTA output would rest the bus on VD in every row reset and bring back the 1.2 V
+       slew of a dark row.
+     - Serious
+     - colsel sits between out_col and BUS, never on OUT. integ and colsel are 12/32 um each, so
+       the pair stays under 1 kOhm up to 2.4 V.
+     - ``settling`` and ``settling_slow_hot``, and ``stability`` and ``core_stability``, whose az and
+       integrate phases have colsel closed in the loop.
+   * - F3
+     - Row selects shared between columns would join column B's cell to B's MLINE while A reads.
+     - Serious
+     - A tile keeps its own sequencer, level shifters and memory selects.
+     - The tile bench, wired as an array is, where B's held cells must not move in A's read.
+   * - F4
+     - A controller stepping at a fixed interval would start the next column inside the last row.
+     - Serious
+     - The sequencer pulses READ_DONE on the edge on which colsel opens, and decodes colsel from
+       OPEN through CLOSE only.
+     - The sequencer bench with two sequencers handing one bus over on READ_DONE, its rules one
+       colsel, colsel and read done, and the planted fault ``colsel_late``.
+   * - F5
+     - The drawn buffer, colsel, a 27th shifter and a two-column bench would push CI past 30 minutes.
+     - Serious
+     - KLU in the transient decks, fewer and wider fingers in the integrator (101 MOS devices
+       extracted against 128), and the tile bench at tt and ss only.
+     - The CPU table below and the time of CI. The buffer and memory layouts are not drawn yet.
+
+Minor points of the same review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Point
+     - What the design does
+     - Covered by
+   * - The replica and the follower have wells on different nets, so they can be matched only by
+       well.
+     - Not yet drawn. The column buffer is still a schematic, and its layout stands in the pending
+       list.
+     - The pending row buffer_inl.
+   * - The buffer's INL bench must write into a 2 pF cell, so that the write gate's injection lands on
+       the right capacitance.
+     - Not yet built, with the buffer's layout.
+     - The pending row buffer_inl.
+   * - The datasheet must give each reference's load per column, and BUS's per off colsel.
+     - The references bench measures each pin's idle current and its load by a 10 mV step, and the
+       column bench integrates each reference's charge over the frame end, the suppression and a row
+       reset.
+     - The datasheet's section on arrays, from the sign-off run of CI.
+   * - Droop at 1.0 and 2.0 V is the worst pair, an off colsel leaks about 70 pA, and colsel
+       switches only at the ends of a read.
+     - Checked and sound by the review's hand calculation. colsel adds no row offset, because it
+       stays closed through the read. The leakage of an off colsel was not simulated on its own.
+     - The droop rows, and the tile bench's ``held_move_uv``.
+
 CPU time of each bench
 ----------------------
 

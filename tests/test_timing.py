@@ -154,7 +154,7 @@ asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write
 rload low_drive 0 1k
 .control
 tran 2n {stop} 0 5n
-eprvcd pixel_select_d pixel_transfer_d row_valid_d az_d > {folder / 'events.vcd'}
+eprvcd clock pixel_select_d pixel_transfer_d row_valid_d az_d > {folder / 'events.vcd'}
 .endc
 .end
 """
@@ -163,10 +163,16 @@ eprvcd pixel_select_d pixel_transfer_d row_valid_d az_d > {folder / 'events.vcd'
     done = subprocess.run(["ngspice", "-b", str(folder / "timing.sp")], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"ngspice failed, see {folder / 'ngspice.log'}"
-    events = column_post.measure.load_vcd(folder / "events.vcd", ["pixel_select_d", "pixel_transfer_d", "row_valid_d", "az_d"])
+    events = column_post.measure.load_vcd(folder / "events.vcd", ["clock", "pixel_select_d", "pixel_transfer_d",
+                                                                    "row_valid_d", "az_d"])
     pulses = column_post.measure.event_pulses
-    return (pulses(events["pixel_transfer_d"]), pulses(events["pixel_select_d"]), pulses(events["row_valid_d"]),
-            [end for _, end in pulses(events["az_d"])])
+    clock = [start for start, _ in pulses(events["clock"])]
+    late = [time - column_post.registered_at([time], clock)[0] for time, _ in events["row_valid_d"][1:]]
+    print(f"row_valid events {1e9 * min(late):.2f} to {1e9 * max(late):.2f} ns after their clock edges")
+    return (column_post.registered_pulses(pulses(events["pixel_transfer_d"]), clock),
+            column_post.registered_pulses(pulses(events["pixel_select_d"]), clock),
+            column_post.registered_pulses(pulses(events["row_valid_d"]), clock),
+            column_post.registered_at([end for _, end in pulses(events["az_d"])], clock))
 
 
 def edge_in_frame_row(row):
@@ -189,3 +195,12 @@ def test_a_planted_clock_fault_in_d_cosim_is_caught(tmp_path, kind):
     errors = count(*sequencer_events(tmp_path, **{kind: edge}))
     print(f"{errors} rows off the table")
     assert errors >= 1
+
+
+def test_an_event_is_taken_at_the_clock_edge_before_it():
+    edges = [15e-9, 35e-9, 55e-9]
+    assert column_post.registered_at([15e-9, 19.5e-9, 54.9e-9], edges) == [15e-9, 15e-9, 35e-9]
+    with pytest.raises(column_post.measure.MeasureError):
+        column_post.registered_at([10e-9], edges)
+    with pytest.raises(column_post.measure.MeasureError):
+        column_post.registered_at([80e-9], edges)
