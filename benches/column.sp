@@ -146,12 +146,12 @@ echo "power_uw = $&power"
 
 * Charge of each reference and supply in the events that an array's drivers must deliver
 * The frame end lasts the sequencer's SETTLE wait, the suppression runs from OPEN to the end of S3,
-* and the row reset is the first row's. Charge flows into the column, in pC.
+* and the row reset is the one after the full-scale row. Charge flows into the column, in pC.
 let t_settle_end = t_frame_end + 0.8u
 foreach source vvref vvout0 vvhold vdda
   meas tran {$source}_frame_end integ i($source) from=$&t_frame_end to=$&t_settle_end
   meas tran {$source}_suppression integ i($source) from=$&t_read_open to=$&t_suppress_end
-  meas tran {$source}_row_reset integ i($source) from=$&t_suppress_end to=$&t_first_reset_end
+  meas tran {$source}_row_reset integ i($source) from=$&t_bright_reset to=$&t_bright_reset_end
   let charge_frame_end = -1e12 * {$source}_frame_end
   let charge_suppression = -1e12 * {$source}_suppression
   let charge_row_reset = -1e12 * {$source}_row_reset

@@ -16,5 +16,6 @@ vbin bin_drive 0 0
 .csparam t_read_start=3.624000e-05
 .csparam t_read_open=3.685500e-05
 .csparam t_suppress_end=3.765500e-05
-.csparam t_first_reset_end=3.795500e-05
+.csparam t_bright_reset=4.725500e-05
+.csparam t_bright_reset_end=4.755500e-05
 .csparam t_stop=5.709500e-05

@@ -106,6 +106,12 @@ def read_open(idle=0.0):
     return sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle)) * TICK
 
 
+def bright_reset(idle=0.0):
+    """Start of the row reset after the full-scale row of a suppressed read, which returns the most charge."""
+    row = ORDER.index(LEVELS - 1) + 1
+    return read_open(idle) + (suppress_ticks() + row * read_row_ticks()) * TICK
+
+
 def stop_time(idle=0.0, binned=False):
     end = sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle) + read_ticks(binned)) * TICK
     return end + STOP_MARGIN_TICKS * TICK
@@ -153,7 +159,8 @@ def write(path, full_scale, idle=0.0, binned=False):
             f".csparam t_read_start={start:.6e}",
             f".csparam t_read_open={read_open(idle):.6e}",
             f".csparam t_suppress_end={read_open(idle) + suppress_ticks() * TICK:.6e}",
-            f".csparam t_first_reset_end={read_open(idle) + (suppress_ticks() + TABLE['RESET_TICKS']) * TICK:.6e}",
+            f".csparam t_bright_reset={bright_reset(idle):.6e}",
+            f".csparam t_bright_reset_end={bright_reset(idle) + TABLE['RESET_TICKS'] * TICK:.6e}",
             f".csparam t_stop={stop_time(idle, binned):.6e}",
             ""]
     Path(path).write_text("\n".join(text))
