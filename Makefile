@@ -51,17 +51,19 @@ sequencer:
 	$(PYTHON) benches/sequencer.py
 
 signoff: rtl gds
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/column.toml
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # What CI runs
-# Run both configurations, and fail if either fails
+# Run every configuration in signoff/, the drawn core first, and fail if any fails
+CONFIGS = signoff/core.toml $(filter-out signoff/core.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
 check: rtl gds tests
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@status=0; \
-	echo "== sign-off of the drawn core"; $(SIGNOFF) run signoff/core.toml || status=1; \
-	echo "== sign-off of the column"; $(SIGNOFF) run signoff/column.toml || status=1; \
+	for config in $(CONFIGS); do \
+	  echo "== sign-off of $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; \
 	exit $$status
 
 # Runs outside CI, recorded in doc/corners.rst
