@@ -7,7 +7,7 @@ SIGNAL_FULL_SCALE ?= 1.0
 PYTHON_EXE ?= python3
 JOBS ?= 2
 
-.PHONY: all rtl gds picture pattern tests column bench sequencer signoff check crossings mismatch corners-table records plots flow clean
+.PHONY: all rtl gds picture pattern tests column bench sequencer signoff check references crossings mismatch corners-table records plots flow clean
 
 all: rtl
 
@@ -65,6 +65,10 @@ check: rtl gds tests
 	  echo "== sign-off of $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Reference and bus loads of one idle column, for the datasheet; no row uses them, so CI skips them
+references: rtl gds
+	$(SIGNOFF) sim signoff/column.toml references --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/references
 
 # Runs outside CI, recorded in doc/corners.rst
 crossings: rtl gds

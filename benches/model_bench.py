@@ -20,7 +20,7 @@ HOLD_TIME = 33e-3
 def netlist_capacitors(path):
     """cap_cmim geometries on the nets that the model needs, and the extracted wire capacitance."""
     text = Path(path).read_text()
-    wanted = {("cell0", "vssa"): "cell", ("g", "col"): "coupling", ("s", "bus"): "integration",
+    wanted = {("cell0", "vssa"): "cell", ("g", "col"): "coupling", ("s", "out_col"): "integration",
               ("xnetwork_x", "xnetwork_y"): "flip"}
     found = {name: [] for name in wanted.values()}
     wire = {"integration": 0.0, "flip": 0.0, "input": 0.0}
@@ -34,7 +34,7 @@ def netlist_capacitors(path):
         elif fields and fields[0][0] in "Cc" and len(fields) == 4 and not fields[0].lower().startswith("cbus"):
             nets = {fields[1], fields[2]}
             value = spice_number(fields[3])
-            if nets == {"s", "bus"}:
+            if nets == {"s", "out_col"}:
                 wire["integration"] += value
             elif nets == {"xnetwork_x", "xnetwork_y"}:
                 wire["flip"] += value

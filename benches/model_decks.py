@@ -388,7 +388,7 @@ NOISE_STATES = {
 }
 
 
-def noise_deck(include, event, output, g_level, col_level):
+def noise_deck(include, event, output, g_level, col_level, observer=None):
     """One sampling event's noise, with every switch held in that phase's state.
 
     COL comes from a noiseless source, because the pixel model's own noise is not the column's.
@@ -424,6 +424,13 @@ def noise_deck(include, event, output, g_level, col_level):
             lines += [f"vcell{k} xmemory.cell{k} 0 1.9"]
     if not (states.get("read") or states.get("write")):
         lines += ["lline mline vref 1meg"]
+    if observer is not None:
+        # Charge of the S island, read by a noiseless probe with no load on the circuit
+        # S and out_col freeze together, and Cint carries out_col's noise onto S, so their noise must
+        # be taken as one quantity, k_s v(s) - k_out_col v(out_col), not summed as independent
+        k_s, k_out_col = observer
+        lines += [f"eobserve observe 0 poly(2) s 0 out_col 0 0 {k_s:.6g} {-k_out_col:.6g}"]
+        output = "observe"
     lines += [".nodeset v(s)=1.9 v(out)=1.9 v(p)=1.9", "", ".control",
               f"noise v({output}) vcol {NOISE_SWEEP}", "setplot noise2", "print all",
               "let total = onoise_total", f'echo "{event}_noise = $&total"', ".endc", ".end", ""]
@@ -433,7 +440,10 @@ def noise_deck(include, event, output, g_level, col_level):
 def line_capacitance_deck(include):
     """Capacitance of MLINE with every cell and the write gate open: C = Im(I) / (2 pi f)."""
     lines = ["Memory line capacitance", ""] + include + [""] + supplies()
-    lines += static_gates({name: False for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
+
+    # Hold the OTA in unity gain on VREF, because open loop its output at a rail left the extracted
+    # mirror's nodes without a solution at fs; read stays open, so MLINE sees neither
+    lines += static_gates({name: name in ("ref", "az") for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
     lines += ["vcol col 0 {vdd-1.2}",
               "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
     lines += memory([]) + integrator()

@@ -18,15 +18,17 @@ import spice  # noqa: E402
 from model import column  # noqa: E402
 
 # Node whose noise each event freezes
+# S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which
+# ISLAND_EVENTS reads through a probe
 OUTPUTS = {
     "clamp": ("clamp", "xbuffer.g"),
     "write": ("write", "xmemory.cell0"),
     "s1": ("s1", "s"),
     "s2": ("s2", "xintegrator.xnetwork_x, xintegrator.xnetwork_y"),
-    "reset_s": ("reset", "s"),
-    "reset_bus": ("reset", "bus"),
+    "reset": ("reset", "s"),
     "integrate": ("integrate", "bus"),
 }
+ISLAND_EVENTS = ("s1", "reset")
 
 # Gate nets of the integrator's switches, and the schematic switches of the other blocks
 INTEGRATOR_GATES = {name: (name, f"{name}_b") for name in model_decks.INTEGRATOR_SWITCHES}
@@ -130,9 +132,12 @@ def main():
 
     switches = integrator_switches(env["netlist"])
     rms = {}
+    # S island's charge in volts across Cint
+    observer = (island / capacitance["integration"], 1.0)
     for key, (event, node) in OUTPUTS.items():
         print(f"event {key}", flush=True)
-        deck = model_decks.noise_deck(include, event, node, row["g0"], row["col_dark"]).replace(
+        probe = observer if key in ISLAND_EVENTS else None
+        deck = model_decks.noise_deck(include, event, node, row["g0"], row["col_dark"], probe).replace(
             f'echo "{event}_noise', f'echo "{key}_noise')
         rms[key] = spice.run(folder, f"noise_{key}", deck, [f"{key}_noise"])[f"{key}_noise"]
         states = model_decks.NOISE_STATES[event]
@@ -140,7 +145,8 @@ def main():
         closed += CELL_SWITCHES[0] if event in ("write", "integrate") else []
         closed += CELL_SWITCHES[16] if event == "s2" else []
         resistors, checked = check_log(key, (folder / f"noise_{key}.log").read_text(), rms[key], closed)
-        print(f"  {rms[key] * 1e6:.1f} uV at {node}; {resistors} rppd and {checked} closed switch devices "
+        where = "the S island's charge over Cint" if probe else node
+        print(f"  {rms[key] * 1e6:.1f} uV at {where}; {resistors} rppd and {checked} closed switch devices "
               f"make noise, and the parts add up to the total", flush=True)
 
     events = [
@@ -148,10 +154,9 @@ def main():
         ("row write", rms["write"] * transfer, "cell"),
         ("dummy clamp", rms["clamp"] * buffer_gain * transfer, "common"),
         ("dummy write", rms["write"] * transfer, "common"),
-        ("az at S1", rms["s1"] * island / capacitance["flip"] * transfer, "common"),
+        ("az at S1", rms["s1"] * capacitance["integration"] / capacitance["flip"] * transfer, "common"),
         ("Cf storage", rms["s2"] * transfer, "common"),
-        ("az at row reset", rms["reset_s"] * island / capacitance["integration"], "read"),
-        ("VOUT0 on Cint", rms["reset_bus"], "read"),
+        ("row reset, az and VOUT0 on Cint", rms["reset"], "read"),
         ("integrate", rms["integrate"], "read"),
     ]
     to_input = transfer * buffer_gain * divider

@@ -475,3 +475,234 @@ the same timing, so this shading belongs to the reduced deck. These runs also pr
 fingers. The sign-off run of the offset bench, on the extracted integrator with the wide fingers,
 prints the shading of each of its 100 runs. In the clean-clone CI run of commit c429b60 its 20
 samples at tt give 0.488 to 0.517 mV, and all 100 runs 0.379 to 0.888 mV.
+
+With the offset bench now writing its rows with the sequencer's own frame-transfer rows, the
+shading is gone. Its 20 samples at tt (``signoff sim`` of the offset bench with ``--samples 20``, on
+this commit's extracted integrator) give a mean of 0.001 mV, against 0.467 mV with the burst write of
+commit 5063b90.
+
+Offset rows before and after the dummy's write order
+----------------------------------------------------
+
+Commit 5063b90 opened write and the dummy's select in the same tick, and its offset bench wrote the
+rows in a compressed burst without a transfer pulse. This commit opens the dummy's select a tick
+before write and writes the offset bench's rows with the sequencer's frame-transfer rows. It also
+carries colsel and the redrawn integrator, so the two runs differ by all of these. Both are
+``signoff sim`` of the offset bench at tt with 20 fixed-seed samples, on each commit's extracted
+integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, mV
+     - 5063b90, sigma
+     - 5063b90, mean
+     - this commit, sigma
+     - this commit, mean
+   * - residual_mv
+     - 0.258
+     - -1.362
+     - 0.306
+     - -0.588
+   * - residual_last_mv
+     - 0.262
+     - -0.894
+     - 0.307
+     - -0.587
+   * - before_mv
+     - 3.785
+     - 6.466
+     - 4.362
+     - 5.835
+
+The mean residual moved by 0.77 mV towards zero, which is the dummy-to-row difference of the race
+and of the burst write together. Both sigmas stay far inside the 1.5 mV of the specification.
+
+Solvers
+-------
+
+Every transient deck except the model bench's uses KLU. Sparse 1.3, ngspice's default, ordered the
+column bench's matrix at ss and 0 C with several times the fill-in of tt. The column bench was run
+with both solvers on this commit's sources and extracted integrator, by ``signoff sim`` at tt and ss,
+each of which also runs its 85 C point for the rows settling_slow_hot. A copy of the deck without
+``.option klu`` gave the Sparse runs. Wall times are of runs that shared the machine with others,
+so they bound the CPU time from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Solver
+     - errors
+     - inl_pct
+     - settle_ns
+     - power_uw
+     - g_min_v
+     - Wall, s
+   * - tt
+     - KLU
+     - 0
+     - 0.0886
+     - 253.2
+     - 312.241
+     - 0.01838
+     - 436
+   * - tt
+     - Sparse
+     - 0
+     - 0.0898
+     - 253.2
+     - 312.241
+     - 0.01838
+     - 544
+   * - tt, 85 C
+     - KLU
+     - 0
+     - 0.0982
+     - 261.9
+     - 313.011
+     - 0.09532
+     - 850
+   * - tt, 85 C
+     - Sparse
+     - 0
+     - 0.0986
+     - 261.9
+     - 313.011
+     - 0.09532
+     - 535
+   * - ss
+     - KLU
+     - 0
+     - 0.1143
+     - 254.6
+     - 283.521
+     - -0.08703
+     - 525
+   * - ss
+     - Sparse
+     - 0
+     - 0.1143
+     - 254.6
+     - 283.521
+     - -0.08703
+     - 1366
+   * - ss, 85 C
+     - KLU
+     - 0
+     - 0.1232
+     - 234.8
+     - 284.767
+     - 0.02247
+     - 506
+   * - ss, 85 C
+     - Sparse
+     - 0
+     - 0.1153
+     - 234.8
+     - 284.767
+     - 0.02249
+     - 542
+
+The settling agrees to its printed 0.1 ns at every point, now that the last exit from the 1 mV band
+is interpolated between the time points on either side of it.
+
+Source impedance of the references
+----------------------------------
+
+In an array one driver feeds every column. In a flat frame, where every column draws at once, each
+column sees the driver's impedance times the number of columns. The column bench was run at ss and
+85 C with VREF's and then VOUT0's source impedance swept (``signoff sim`` with ``--at
+vref_impedance=...`` and ``--at vout0_impedance=...``, this commit's extracted integrator). The
+nominal is 1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Impedance per column
+     - errors
+     - inl_pct
+     - settle_ns
+     - g_min_v
+     - Every row holds
+   * - VREF
+     - 3 kOhm
+     - 0
+     - 0.1163
+     - 248.0
+     - 0.0161
+     - yes
+   * - VREF
+     - 10 kOhm
+     - 0
+     - 0.1151
+     - 273.5
+     - -0.0062
+     - yes
+   * - VREF
+     - 30 kOhm
+     - 0
+     - 0.2143
+     - 313.9
+     - -0.0703
+     - yes
+   * - VREF
+     - 100 kOhm
+     - 2
+     - 5.648
+     - 328.2
+     - -0.2935
+     - no
+   * - VREF
+     - 300 kOhm
+     - 7
+     - 8.432
+     - 238.0
+     - -0.6229
+     - no
+   * - VOUT0
+     - 3 kOhm
+     - 0
+     - 0.1158
+     - 234.9
+     - 0.0225
+     - yes
+   * - VOUT0
+     - 10 kOhm
+     - 0
+     - 0.4492
+     - 235.3
+     - 0.0224
+     - no, INL
+   * - VOUT0
+     - 30 kOhm
+     - 6
+     - 10.85
+     - 243.5
+     - 0.0225
+     - no
+   * - VOUT0
+     - 100 kOhm
+     - 12
+     - 36.16
+     - 225.3
+     - 0.0225
+     - no
+
+Every row of the column bench holds up to 30 kOhm per column on VREF and up to 3 kOhm on VOUT0, and
+the first swept step above each misses. For 1,000 columns a VREF driver must therefore stay under
+30 Ohm and a VOUT0 driver under 3 Ohm, up to the frequencies of a row (a few MHz). The VREF figure
+includes the frame end, which draws VREF down through each column's replica, so the 0.8 us wait in
+SETTLE holds with such a driver. VOUT0's figure is the conservative one. In a read only the reading
+column returns its bus charge to VOUT0 in each row reset, while the idle columns only add their
+capacitance to it.
+
+Folding sources' headroom
+-------------------------
+
+The folding sources of the OTA run on the 0.28 V that the cascode bias resistor drops. At ff with
+the bcs resistors and 85 C, where that drop is smallest, the operating point of the stability
+bench's az phase (``signoff sim`` at ff with ``--schematic``, the folding sources' values read from
+the op) gives a source-drain voltage of 0.255 V against a saturation voltage of 0.233 V, 22 mV of
+margin, with 31.8 uA in each source. The open-loop gain there is 80.7 dB.

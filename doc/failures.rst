@@ -312,3 +312,76 @@ ngspice, beside the block simulations, which cut the bench at ss from about 3 mi
 (``signoff sim`` at ss) with the same agreement within 0.02 mV. Two other cuts failed: a column bench step cap of 10 ns stopped on
 "timestep too small" at tt, and a chain whose frame rows were compressed to 55 ticks missed the
 model by 2.4 mV at ss, because the write no longer settled there.
+
+READ_DONE a tick before the column left the bus
+-----------------------------------------------
+
+The first READ_DONE was decoded in CLOSE's last tick. Every output is registered, so it rose on
+the edge on which colsel still stayed closed for one more tick, and a controller that started the
+next column on it would have had two columns on the bus. The sequencer bench with two sequencers
+on one bus failed 27 times under its rule read done, once for each read. The sequencer now sets a
+register in CLOSE's last tick and decodes READ_DONE from it, so that READ_DONE rises on the edge on
+which colsel opens, and the next column closes its colsel two ticks after that.
+
+Phase margin lost to colsel in the az phase
+-------------------------------------------
+
+With colsel closed in row reset, the bus's 2 pF hangs on out_col behind oclamp, and the az phase's
+margin at ss fell from 72.9 degrees with colsel open to 63.3 degrees with it closed (stability bench
+at ss on the first redrawn integrator). The NMOS mirror's end dummies were then shorted to
+mirror_l, as a shared diffusion made them, which added their junction capacitance to the mirror's
+gate side and cost 3.4 degrees. The dummies now sit in their own diffusions on VSSA, and the worst
+margin is 66.2 degrees at ss in the sign-off of the drawn core.
+
+Stability bench's S2 operating point with colsel open
+-----------------------------------------------------
+
+With colsel open in S2, the first stability run of the redrawn integrator at ss reached its
+operating point only through ngspice's transient fallback, with OUT at a rail. The extracted cell
+has nodes that only an open switch's junctions reach. The bench now sets ``.option rshunt=1e12``,
+which moved no margin by more than 0.002 degrees, and gives the bus a DC path to out_col through
+1 kH.
+
+References bench without an operating point
+-------------------------------------------
+
+The first references bench took each pin's load from an AC analysis at the idle column's operating
+point. gmin stepping and source stepping failed at tt, ss and ff, and the transient fallback reached
+a point only at tt and ss. Nodesets on every level shifter's latch and on the OTA's loop did not
+help. The bench now ramps its supplies from zero as the start-up bench does, measures each pin's idle
+current in the settled column, and takes each pin's load from the charge that a 10 mV step draws,
+so that it needs no operating point.
+
+Row lengths that moved with the simulator's steps
+-------------------------------------------------
+
+With the column bench's edges taken from analog waveforms, a frame row measured 100.27 ticks at ss
+and 85 C with VOUT0 at 0.6 V and failed the quarter-tick check. Taking the edges from the
+sequencer's output events, written by eprvcd, was not enough. In the same case those events sat
+1.0 to 4.2 ns after the clock edges that made them, because d_cosim posts an output at the first
+analog time point after Icarus has run the edge, and the rows measured 99.84 to 100.17 and 59.78 to
+60.22 ticks. The check now takes each output event at the clock edge before it, which is the edge
+whose register made it. A lost or late clock edge still moves a row by a whole tick, and the
+d_cosim test in tests/test_timing.py catches both.
+
+Settling figure that moved with the solver
+------------------------------------------
+
+The settling measure took the first time point after the bus's last exit from the 1 mV band. With a
+5 ns step cap, the figure jumped by up to a step with the step placement, and with KLU in place of
+Sparse it moved from 234.3 to 238.9 ns at ss and 85 C. The exit is now interpolated between the time
+points on either side of it, and both solvers give 234.8 ns there.
+
+Read noise at the limit with the column select
+----------------------------------------------
+
+With colsel closed in S1 and in the row reset, the noise bench gave 347.5 to 349.7 uV at COL at
+85 C (ff the worst, ``signoff sim`` of the noise bench at every corner), against 307 uV before
+colsel and the 350 uV of the specification. Taking Cint's bottom plate at out_col rather than at
+the bus, as the new topology requires, raised it to 367.5 uV at ff. The bench summed the noise of
+S and of out_col as independent events. colsel and the 2 pF bus behind it form a loop whose noise
+reaches out_col up to a few hundred MHz, far above the OTA's 21 MHz loop, and Cint carries it onto
+S, so the two nodes' noise was largely one noise counted twice. What S1 and the row reset freeze is
+the charge of the S island, island v(s) - Cint v(out_col). The bench now reads that quantity through
+a noiseless probe that loads nothing, and a known-answer test shows that the probe cancels noise
+that Cint couples onto a floating node. The read noise is then 247 to 270 uV at 85 C, ff the worst.

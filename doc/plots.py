@@ -150,7 +150,7 @@ def timing(out):
     read.read_row([0], suppressed=True, name="first")
     read.read_row([1, 2], suppressed=True, name="pair")
     names = ["pixel_reset", "clamp", "pixel_transfer", "write", "sel0", "sel16", "read", "az", "fb", "ref", "flip",
-             "oclamp", "integ", "sel1", "sel2"]
+             "oclamp", "integ", "colsel", "sel1", "sel2"]
     plot, axes = plt.subplots(1, 2, figsize=(8.0, 4.2), gridspec_kw={"width_ratios": [1, 2.4]}, sharey=True)
     for axis, schedule, title in ((axes[0], frame, "first frame row"), (axes[1], read, "suppression, a row and a binned pair")):
         for index, name in enumerate(names):

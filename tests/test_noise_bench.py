@@ -1,6 +1,9 @@
 """Noise bench log reading"""
 
 import math
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model_decks  # noqa: E402
 import noise_bench  # noqa: E402
 import spice  # noqa: E402
 
@@ -53,3 +57,48 @@ def test_figures_need_every_name():
         spice.figures("gain = nan", ["gain"])
     with pytest.raises(spice.SimulationError, match="Error"):
         spice.figures("Error: no such vector out\ngain = 1", ["gain"])
+
+
+def test_island_probe_in_the_noise_deck():
+    deck = model_decks.noise_deck(["* models"], "reset", "s", 0.5, 2.1, observer=(1.25, 1.0))
+    assert "eobserve observe 0 poly(2) s 0 out_col 0 0 1.25 -1" in deck
+    assert "noise v(observe) vcol" in deck
+    plain = model_decks.noise_deck(["* models"], "reset", "s", 0.5, 2.1)
+    assert "eobserve" not in plain and "noise v(s) vcol" in plain
+
+
+def test_island_probe_cancels_noise_coupled_through_cint(tmp_path):
+    # A noisy 10 kOhm on out_col couples through Cint (2 pF) onto a floating S with 0.5 pF to ground.
+    # S alone shows that noise, while the island's charge, 2.5 v(s) - 2 v(out_col), holds none of it.
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the probe cannot be checked")
+    deck = tmp_path / "probe.sp"
+    deck.write_text("""Island probe known answer
+vdrive drive 0 dc 0 ac 1
+rsource drive out_col 10k
+cint s out_col 2p
+cground s 0 0.5p
+rleak s 0 1e15 noisy=0
+eobserve observe 0 poly(2) s 0 out_col 0 0 1.25 -1
+.control
+noise v(s) vdrive dec 20 1e3 1e10 1
+setplot noise2
+let s_total = onoise_total
+echo "s_noise = $&s_total"
+noise v(observe) vdrive dec 20 1e3 1e10 1
+setplot noise4
+let probe_total = onoise_total
+echo "probe_noise = $&probe_total"
+.endc
+.end
+""")
+    print("running the island probe's known-answer deck")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    values = dict(re.findall(r"^(\w+_noise) = (\S+)$", done.stdout, re.M))
+    assert set(values) == {"s_noise", "probe_noise"}, done.stdout[-2000:]
+    s_noise, probe_noise = float(values["s_noise"]), float(values["probe_noise"])
+    print(f"S {s_noise * 1e6:.2f} uV, island probe {probe_noise * 1e6:.4f} uV")
+    # kT/C of the series 2 pF and 0.5 pF, scaled by the divider 2 / 2.5 onto S
+    expected = math.sqrt(1.380649e-23 * 300.15 / 0.4e-12) * 0.8
+    assert s_noise == pytest.approx(expected, rel=0.05)
+    assert probe_noise < s_noise / 100

@@ -141,21 +141,29 @@ its stock flow on their own.
 
 ## The drawn core
 
-The integrator, that is the OTA, the flip and output clamp network, Cint and Cf, is drawn by one
-klayout.db script, `layout/integrator.py`, from the kit's PCells. `make gds` writes
-`build/gds/integrator.gds`. The cell is 93.8 um by 132.2 um, 12,400 um2 (`integrator.area_um2` of
-the sign-off run of signoff/core.toml). Every port is labelled on metal in the top cell, and the OTA's
-inverting input (inn) is a port of its own, which the level above ties to S.
+The integrator, that is the OTA, the flip and output clamp network with the column select, Cint
+and Cf, is drawn by one klayout.db script, `layout/integrator.py`, from the kit's PCells. `make gds`
+writes `build/gds/integrator.gds`. The cell is 93.8 um by 134.7 um, 12,635 um2
+(`integrator.area_um2` of the sign-off run of signoff/core.toml), and its extracted netlist holds 101
+MOS devices, 10 of them shorted dummies. Every port is labelled on metal in the top cell, out_col
+among them, and the OTA's inverting input (inn) is a port of its own, which the level above ties to
+S.
 
-| Group | Matching |
+| Group | Drawn |
 |---|---|
-| input pair | units of two fingers in the order ABBA ABBA, shorted dummies at both ends |
-| folding sources | one row of eight two-finger units in the order LRRL RLLR, so both centroids are the row's |
-| NMOS mirror | LL RR RR LL between shorted dummies, each cascode over the unit it cascodes |
-| PMOS cascodes | A BB A in units of two fingers, shorted dummies |
-| bias | the reference's five fingers in one row with the pbias and pcasc sinks that must track it; the tail, which sets only gm and slew, in a row of its own |
+| input pair | four fingers of 18 um each side, in units of two about a shared drain in the order A BB A, shorted dummies on the tail at both ends |
+| folding sources | one row of eight two-finger units in the order LRRL RLLR, so both centroids are the row's, dummies at both ends |
+| NMOS mirror | one 10 um finger each in the order L RR L sharing sources, dummies on VSSA in diffusions of their own at both ends, each cascode finger over its mirror finger, the cascodes without dummies |
+| PMOS cascodes | A BB A in units of two 20 um fingers, both dummies shorted to fold_l |
+| bias | the reference's five 2 um fingers in one row with the pbias and pcasc sinks that must track it, dummies at both ends, each cascode over its sink; the tail, which matches nothing, in five wide fingers beside the input pair |
 | Cint and Cf | two equal units each, in one row in the order A BB A, one orientation, dummy units at both ends |
-| switches | each S-side switch mirrored by its P-side twin about the centre line |
+| switches | each pair at equal distance either side of the centre line, the right column in mirrored diffusion order |
+
+Only three switch pairs are mirror images of each other: fb_s and flip_p, which share the X lane on
+the centre line, fb_out and flip_vref, and integ and colsel. read (2/8 um) faces ref (1/2 um) and az
+(2/6 um) faces oclamp (2/4 um), so those pairs are placed alike but not mirrored. Every gate line
+leaves at the left edge, so the gate wiring is not mirrored either. Both PMOS cascode dummies sit on
+fold_l, so Magic's extraction gives fold_l 93 um2 of junction against 46 um2 on fold_r.
 
 The core has its own sign-off, `signoff run signoff/core.toml`: zero DRC errors, an LVS match, and
 the phase margin of the extracted integrator alone at tt, ss and ff. In signoff/column.toml every
