@@ -17,6 +17,13 @@ from one run of ``make crossings`` on the extracted integrator with its current 
 fingers, and the column bench capped at a 5 ns step. The droop and buffer benches hold no
 integrator, so they run on schematics. No crossing misses a limit.
 
+That run predates the column select. The integrator has since been redrawn with colsel and out_col,
+and the crossings were not run again on it, except the case ss_85C_vout0_0.6V below. Its column
+bench (``signoff sim`` at ss and 85 C with ``--at vout0_level=0.6``, this commit's extracted
+integrator) reads every row right, with an INL of 0.117%, a settling of 235.1 ns, and every frame
+row exactly 100.00 ticks and every read row 60.00 ticks long, since each edge is now taken at the
+clock edge that registered it.
+
 The column bench at ss_3.6V_0C was the longest run, 1,358 CPU-seconds. Hand runs of the column deck
 at ss and at tt, side by side, both took about 190,000 Newton iterations over 48,000 time points, and
 the ss run took 1,760 s against 1,156 s, so a run at ss and 0 C costs more for each iteration, not

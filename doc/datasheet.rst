@@ -219,6 +219,72 @@ This lets you start the read of a frame while its transfer still runs, and start
 while the last one is read. A second read of the same frame finds the cells at the virtual-ground
 level that the first read left, so it reads dark.
 
+In an array
+-----------
+
+The columns of an array share BUS, VREF, VOUT0, VHOLD, IBIAS's supply and the power rails. Give
+every column FRAME_START at once, then READ_START to one column, and READ_START to the next when the
+one before pulses READ_DONE. colsel joins a column to BUS from OPEN through CLOSE of its own read
+only, and the next column closes its colsel two ticks after READ_DONE. The tile bench (two columns
+on one 2 pF bus, each with its own pattern) reads every row of both columns right at tt and ss, with
+no time in which both colsel are closed.
+
+An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
+bench, extracted integrator, ``make references``). The specification's 2 pF stands for the wire and
+every off colsel together, so it covers about 60 columns on one bus segment.
+
+.. list-table:: Load of one column on each pin (``make references`` and the column bench of CI's sign-off run, extracted integrator; range over the five corners)
+   :header-rows: 1
+
+   * - Pin
+     - Idle DC current into the column
+     - Load capacitance in idle
+     - Frame end (0.8 us)
+     - Suppression (OPEN to S3)
+     - Row reset after a full-scale row
+   * - VDDA
+     - 91.7 to 92.0 uA
+     -
+     - 71.2 to 72.2 pC
+     - 75.0 to 75.9 pC
+     - 28.2 to 28.4 pC
+   * - VREF
+     - 3.13 to 3.15 uA
+     - 1.89 to 2.29 pF
+     - 4.21 to 4.76 pC
+     - 2.50 to 2.53 pC
+     - 0.94 to 0.95 pC
+   * - VOUT0
+     - under 0.1 uA
+     - 1.87 to 2.26 pF
+     - under 0.01 pC
+     - -3.58 pC
+     - -2.74 to -3.08 pC
+   * - VHOLD
+     - under 0.001 uA
+     - 0.29 to 0.30 pF
+     - under 0.01 pC
+     - 0.04 to 0.05 pC
+     - under 0.001 pC
+   * - VDDD
+     - under 0.2 uA
+     -
+     -
+     -
+     -
+
+A charge is positive into the column. In the suppression and in each row reset the bus returns
+its charge to VOUT0 through oclamp, so VOUT0 sinks it. Only the reading column does so, while every
+column draws on VREF at the frame end at once.
+
+In a flat frame every column draws at once, so each sees its driver's impedance times the number of
+columns. At ss and 85 C every row of the column bench holds with up to 30 kOhm per column on VREF and
+up to 3 kOhm on VOUT0 (the corners document, Source impedance of the references). For 1,000 columns
+a VREF driver must therefore stay under 30 Ohm, which also keeps the 0.8 us wait after a frame
+sufficient, and must deliver 3.1 mA of DC current and about 4.8 nC in each frame end. A VOUT0
+driver must stay under 3 Ohm by the same reckoning, which is conservative, because in a read only
+one column returns its charge to VOUT0.
+
 Characteristics
 ---------------
 

@@ -308,7 +308,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-STARTUP_FIGURE
+In the sign-off run of CI on commit b4b4be3 that time is 3.28 us at its worst corner (fs).
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
