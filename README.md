@@ -32,6 +32,12 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 
 ## Results
 
+The table below is still that of the sign-off run on commit 4897e56, before the column select. The
+clean-clone CI run of commit b4b4be3, with colsel and the redrawn integrator, ended in SIGNOFF PASS
+on both configurations in 1906 s, and its figures have not yet replaced these. Its read noise comes
+from the island-charge reading of the noise bench (247 to 270 uV at 85 C), and its tile rows are
+met at tt and ss.
+
 The figures come from the sign-off run that `.ci/run` makes through `make check` on a clean clone,
 `signoff run signoff/column.toml` and `signoff run signoff/core.toml`, here on commit 4897e56, whose
 circuits, benches and logic are those of this commit. In every column bench the integrator is its extracted layout and the other blocks are
