@@ -19,8 +19,8 @@ integrator, so they run on schematics. No crossing misses a limit.
 
 That run predates the column select. The integrator has since been redrawn with colsel and out_col,
 and the crossings were not run again on it, except the case ss_85C_vout0_0.6V below. Its column
-bench (``signoff sim`` at ss and 85 C with ``--at vout0_level=0.6``, this commit's extracted
-integrator) reads every row right, with an INL of 0.117%, a settling of 235.1 ns, and every frame
+bench (``signoff sim`` at ss and 85 C with ``--at vout0_level=0.6``, the extracted
+integrator of commit 6f0975a) reads every row right, with an INL of 0.117%, a settling of 235.1 ns, and every frame
 row exactly 100.00 ticks and every read row 60.00 ticks long, since each edge is now taken at the
 clock edge that registered it.
 
@@ -485,14 +485,14 @@ samples at tt give 0.488 to 0.517 mV, and all 100 runs 0.379 to 0.888 mV.
 
 With the offset bench now writing its rows with the sequencer's own frame-transfer rows, the
 shading is gone. Its 20 samples at tt (``signoff sim`` of the offset bench with ``--samples 20``, on
-this commit's extracted integrator) give a mean of 0.001 mV, against 0.467 mV with the burst write of
+the extracted integrator of commit 6f0975a) give a mean of 0.001 mV, against 0.467 mV with the burst write of
 commit 5063b90.
 
 Offset rows before and after the dummy's write order
 ----------------------------------------------------
 
 Commit 5063b90 opened write and the dummy's select in the same tick, and its offset bench wrote the
-rows in a compressed burst without a transfer pulse. This commit opens the dummy's select a tick
+rows in a compressed burst without a transfer pulse. Commit 6f0975a opens the dummy's select a tick
 before write and writes the offset bench's rows with the sequencer's frame-transfer rows. It also
 carries colsel and the redrawn integrator, so the two runs differ by all of these. Both are
 ``signoff sim`` of the offset bench at tt with 20 fixed-seed samples, on each commit's extracted
@@ -504,8 +504,8 @@ integrator.
    * - Figure, mV
      - 5063b90, sigma
      - 5063b90, mean
-     - this commit, sigma
-     - this commit, mean
+     - 6f0975a, sigma
+     - 6f0975a, mean
    * - residual_mv
      - 0.258
      - -1.362
@@ -530,7 +530,7 @@ Solvers
 
 Every transient deck except the model bench's uses KLU. Sparse 1.3, ngspice's default, ordered the
 column bench's matrix at ss and 0 C with several times the fill-in of tt. The column bench was run
-with both solvers on this commit's sources and extracted integrator, by ``signoff sim`` at tt and ss,
+with both solvers on the sources and extracted integrator of commit 6f0975a, by ``signoff sim`` at tt and ss,
 each of which also runs its 85 C point for the rows settling_slow_hot. A copy of the deck without
 ``.option klu`` gave the Sparse runs. Wall times are of runs that shared the machine with others,
 so they bound the CPU time from above.
@@ -620,7 +620,7 @@ Source impedance of the references
 In an array one driver feeds every column. In a flat frame, where every column draws at once, each
 column sees the driver's impedance times the number of columns. The column bench was run at ss and
 85 C with VREF's and then VOUT0's source impedance swept (``signoff sim`` with ``--at
-vref_impedance=...`` and ``--at vout0_impedance=...``, this commit's extracted integrator). The
+vref_impedance=...`` and ``--at vout0_impedance=...``, the extracted integrator of commit 6f0975a). The
 nominal is 1 kOhm.
 
 .. list-table::

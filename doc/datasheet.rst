@@ -233,7 +233,7 @@ An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five cor
 bench, extracted integrator, ``make references``). The specification's 2 pF stands for the wire and
 every off colsel together, so it covers about 60 columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (``make references`` and the column bench of CI's sign-off run, extracted integrator; range over the five corners)
+.. list-table:: Load of one column on each pin (``make references`` and the column bench of CI's sign-off run on commit b4b4be3, extracted integrator; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -377,8 +377,9 @@ transistor chain of pixel model, buffer, memory and extracted integrator. The wo
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and
 sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
-that the devices' parts add up to the total. At 85 C the read noise is 289 to 307 uV at COL (ff is
-the worst), against 350 uV.
+that the devices' parts add up to the total. S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which the
+bench reads through a noiseless probe. At 85 C the read noise is 247 to 270 uV at COL (ff is the
+worst) in the sign-off run of CI on commit b4b4be3, against 350 uV.
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off
 run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),

@@ -268,7 +268,7 @@ Review of the column as built and of the array tile
 ---------------------------------------------------
 
 The landed column was read as a design review, and the plan of the array tile was reviewed against
-it. The runs named below are ``signoff sim`` runs of this commit's sources with the extracted
+it. The runs named below are ``signoff sim`` runs of the sources of commit 6f0975a or later, whose circuits are the same, with the extracted
 integrator, one thread a run, unless the entry names the sign-off run of CI.
 
 .. list-table::
@@ -392,6 +392,9 @@ Minor points of the same review
 
 CPU time of each bench
 ----------------------
+
+This table is still that of commit 4897e56, before the column select. The clean-clone CI run of
+commit b4b4be3 took 1906 s, over the 30 minutes, and its per-bench times are not yet entered here.
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
 ``.ci/run`` of commit 4897e56, with the extracted integrator, added up from each run's start to its
