@@ -54,17 +54,31 @@ signoff: rtl gds
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # What CI runs
-# Run every configuration in signoff/, the drawn core first, and fail if any fails
-CONFIGS = signoff/core.toml $(filter-out signoff/core.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+# Run every configuration in signoff/ and fail if any fails. The column's sign-off takes all the
+# cores for most of CI, so run the others beside it, each line of theirs tagged with its name.
+COLUMN_CONFIG = signoff/column.toml
+CONFIGS = $(COLUMN_CONFIG) $(filter-out $(COLUMN_CONFIG) signoff/%.limits.toml,$(wildcard signoff/*.toml))
+BESIDE = $(filter-out $(COLUMN_CONFIG),$(CONFIGS))
 
 check: rtl gds tests
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== sign-off of $$config"; $(SIGNOFF) run $$config || status=1; \
-	done; \
-	exit $$status
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== sign-off of $$config, beside the column's"; \
+	  ( $(SIGNOFF) run $$config 2>&1; echo $$? > build/check/$$name.status ) | sed -u "s/^/[$$name] /" & \
+	 done; \
+	 echo "== sign-off of $(COLUMN_CONFIG)"; \
+	 status=0; $(SIGNOFF) run $(COLUMN_CONFIG) || status=1; \
+	 wait; \
+	 for config in $(BESIDE); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/check/$$name.status 2>/dev/null || echo missing); \
+	  echo "== $$config ended with $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	 done; \
+	 exit $$status
 
 # Reference and bus loads of one idle column, for the datasheet; no row uses them, so CI skips them
 references: rtl gds

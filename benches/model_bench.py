@@ -54,16 +54,13 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def capacitances(env, folder, include):
-    sizes, wire = netlist_capacitors(env["netlist"])
-    geometries = sorted({size for group in sizes.values() for size in group})
-    values = spice.run(folder, "capacitors", model_decks.capacitor_deck(include, geometries),
-                       [f"capacitor{k}" for k in range(len(geometries))])
+def capacitances(sizes, wire, geometries, values):
+    """Capacitance of each group, from the simulated value of each geometry and the wire."""
     each = {size: values[f"capacitor{k}"] for k, size in enumerate(geometries)}
     total = {name: sum(each[size] for size in group) for name, group in sizes.items()}
     total["integration"] += wire["integration"]
     total["flip"] += wire["flip"]
-    return total, wire["input"]
+    return total
 
 
 def curve(path):
@@ -106,12 +103,15 @@ def main():
     include = spice.include_lines(env)
     print(f"model bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
 
-    # Start the transistor chain first, in two halves of three levels that run beside the blocks
-    print("transistor chain at six levels, in two frames of three", flush=True)
-    half = len(model_decks.LEVELS) // 2
+    # Start the transistor chain first, in three frames of two levels that run beside the blocks
+    # Three short frames rather than two long ones keep the chain off the critical path of a fault
+    # run, which simulates this bench at one corner after another
+    frames = 3
+    size = len(model_decks.LEVELS) // frames
+    print(f"transistor chain at {len(model_decks.LEVELS)} levels, in {frames} frames of {size}", flush=True)
     chains = spice.start(folder, [
-        (f"chain{k}", model_decks.chain_deck(include, model_decks.LEVELS[k * half:(k + 1) * half], k * half),
-         [f"chain{k * half + j}" for j in range(half)]) for k in range(2)])
+        (f"chain{k}", model_decks.chain_deck(include, model_decks.LEVELS[k * size:(k + 1) * size], k * size),
+         [f"chain{k * size + j}" for j in range(size)]) for k in range(frames)])
     try:
         values = blocks(env, folder, include)
         chain = {}
@@ -123,39 +123,49 @@ def main():
 
 
 def blocks(env, folder, include):
-    """Block simulations at the corner, and the parameter file they give the model."""
-    print("capacitors", flush=True)
-    capacitance, wire_input = capacitances(env, folder, include)
+    """Block simulations at the corner, and the parameter file they give the model.
 
-    print("OTA open loop", flush=True)
-    amplifier = spice.run(folder, "amplifier", model_decks.amplifier_deck(include),
-                          ["open_loop_gain", "input_capacitance"])
-
-    print("front end at DC", flush=True)
+    The decks that need nothing from another run at once, then the two that need the front end."""
+    print("capacitors, OTA open loop, front end at DC, front row and leakage of off cells", flush=True)
+    sizes, wire = netlist_capacitors(env["netlist"])
+    geometries = sorted({size for group in sizes.values() for size in group})
     names = [f"kfd{k}" for k in range(len(model_decks.FD_DROPS))]
     names += [f"divider{k}" for k in range(len(model_decks.FD_DROPS))] + ["vclp"]
-    small = spice.run(folder, "front_end", model_decks.front_end_deck(include, env["vdd"]), names)
-    reset = spice.run(folder, "front_row", model_decks.front_row_deck(include),
-                      ["fd0", "g0", "vd", "dummy_level", "dark_row_level"])
+    first = spice.start(folder, [
+        ("capacitors", model_decks.capacitor_deck(include, geometries),
+         [f"capacitor{k}" for k in range(len(geometries))]),
+        ("amplifier", model_decks.amplifier_deck(include), ["open_loop_gain", "input_capacitance"]),
+        ("front_end", model_decks.front_end_deck(include, env["vdd"]), names),
+        ("front_row", model_decks.front_row_deck(include), ["fd0", "g0", "vd", "dummy_level", "dark_row_level"]),
+        ("leakage", model_decks.leakage_deck(include), ["leakage_low", "leakage_high"]),
+    ])
+    try:
+        sized, amplifier, small, reset, leakage = spice.finish(first)
+    finally:
+        spice.stop(first)
+    capacitance = capacitances(sizes, wire, geometries, sized)
+    wire_input = wire["input"]
+
     kfd = [small[f"kfd{k}"] for k in range(len(model_decks.FD_DROPS))]
     divider = float(np.mean([small[f"divider{k}"] for k in range(len(model_decks.FD_DROPS))]))
     signals, steps, g_signal = front_end(folder, env["vdd"], reset["fd0"], reset["g0"], kfd, divider)
     gain, bow = column.fit_front_end(signals, steps)
     print(f"  front end: gain {gain:.5f}, bow {bow:.5f} /V, Cc divider {divider:.5f}", flush=True)
 
-    print("select charge on written cells", flush=True)
+    print("select charge on written cells and integrator dark read", flush=True)
     levels = np.interp(model_decks.LEVELS, signals, g_signal)
-    written = spice.run(folder, "write", model_decks.write_deck(include, levels),
-                        [f"{kind}{k}" for k in range(len(levels)) for kind in ("buffer", "cell")])
+    second = spice.start(folder, [
+        ("write", model_decks.write_deck(include, levels),
+         [f"{kind}{k}" for k in range(len(levels)) for kind in ("buffer", "cell")]),
+        ("dark_read", model_decks.dark_read_deck(include, reset["vd"]), ["dark_offset"]),
+    ])
+    try:
+        written, dark = spice.finish(second)
+    finally:
+        spice.stop(second)
     buffer = np.array([written[f"buffer{k}"] for k in range(len(levels))])
     held = np.array([written[f"cell{k}"] for k in range(len(levels))])
     select_slope, _ = np.polyfit(buffer, held - buffer, 1)
-
-    print("integrator dark read", flush=True)
-    dark = spice.run(folder, "dark_read", model_decks.dark_read_deck(include, reset["vd"]), ["dark_offset"])
-
-    print("leakage of off cells", flush=True)
-    leakage = spice.run(folder, "leakage", model_decks.leakage_deck(include), ["leakage_low", "leakage_high"])
 
     values = {
         "corner": env["corner"],

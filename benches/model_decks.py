@@ -91,7 +91,7 @@ def chain_schedule(levels=LEVELS):
 def chain_deck(include, levels=LEVELS, first=0):
     """Pixel model, buffer, memory and integrator: a frame of rows written and read back.
 
-    Its figures are numbered from first, so that two halves of the six levels can run at once."""
+    Its figures are numbered from first, so that frames of a few levels each can run at once."""
     rows = list(range(len(levels)))
     schedule = chain_schedule(levels)
     lines = ["Model agreement chain: pixel model through buffer, memory and integrator", ""]
