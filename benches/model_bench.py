@@ -54,13 +54,28 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def capacitances(sizes, wire, geometries, values):
+def capacitor_run(env, include):
+    """Geometries of the netlist's capacitors, and the deck that simulates each of them."""
+    sizes, wire = netlist_capacitors(env["netlist"])
+    geometries = sorted({size for group in sizes.values() for size in group})
+    deck = ("capacitors", model_decks.capacitor_deck(include, geometries),
+            [f"capacitor{k}" for k in range(len(geometries))])
+    return sizes, wire, geometries, deck
+
+
+def capacitor_totals(sizes, wire, geometries, values):
     """Capacitance of each group, from the simulated value of each geometry and the wire."""
     each = {size: values[f"capacitor{k}"] for k, size in enumerate(geometries)}
     total = {name: sum(each[size] for size in group) for name, group in sizes.items()}
     total["integration"] += wire["integration"]
     total["flip"] += wire["flip"]
-    return total
+    return total, wire["input"]
+
+
+def capacitances(env, folder, include):
+    """Capacitance of each group and the wire on the OTA's input, from one run of its own."""
+    sizes, wire, geometries, deck = capacitor_run(env, include)
+    return capacitor_totals(sizes, wire, geometries, spice.run(folder, *deck))
 
 
 def curve(path):
@@ -127,13 +142,11 @@ def blocks(env, folder, include):
 
     The decks that need nothing from another run at once, then the two that need the front end."""
     print("capacitors, OTA open loop, front end at DC, front row and leakage of off cells", flush=True)
-    sizes, wire = netlist_capacitors(env["netlist"])
-    geometries = sorted({size for group in sizes.values() for size in group})
+    sizes, wire, geometries, capacitor_deck = capacitor_run(env, include)
     names = [f"kfd{k}" for k in range(len(model_decks.FD_DROPS))]
     names += [f"divider{k}" for k in range(len(model_decks.FD_DROPS))] + ["vclp"]
     first = spice.start(folder, [
-        ("capacitors", model_decks.capacitor_deck(include, geometries),
-         [f"capacitor{k}" for k in range(len(geometries))]),
+        capacitor_deck,
         ("amplifier", model_decks.amplifier_deck(include), ["open_loop_gain", "input_capacitance"]),
         ("front_end", model_decks.front_end_deck(include, env["vdd"]), names),
         ("front_row", model_decks.front_row_deck(include), ["fd0", "g0", "vd", "dummy_level", "dark_row_level"]),
@@ -143,8 +156,7 @@ def blocks(env, folder, include):
         sized, amplifier, small, reset, leakage = spice.finish(first)
     finally:
         spice.stop(first)
-    capacitance = capacitances(sizes, wire, geometries, sized)
-    wire_input = wire["input"]
+    capacitance, wire_input = capacitor_totals(sizes, wire, geometries, sized)
 
     kfd = [small[f"kfd{k}"] for k in range(len(model_decks.FD_DROPS))]
     divider = float(np.mean([small[f"divider{k}"] for k in range(len(model_decks.FD_DROPS))]))
