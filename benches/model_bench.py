@@ -23,7 +23,7 @@ def netlist_capacitors(path):
     wanted = {("cell0", "vssa"): "cell", ("g", "col"): "coupling", ("s", "out_col"): "integration",
               ("xnetwork_x", "xnetwork_y"): "flip"}
     found = {name: [] for name in wanted.values()}
-    wire = {"integration": 0.0, "flip": 0.0, "input": 0.0}
+    wire = {"integration": 0.0, "flip": 0.0, "input": 0.0, "cell": 0.0}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) >= 4 and "cap_cmim" in fields:
@@ -40,6 +40,8 @@ def netlist_capacitors(path):
                 wire["flip"] += value
             elif nets & {"s", "inn"}:
                 wire["input"] += value
+            elif "cell0" in nets:
+                wire["cell"] += value
     empty = [name for name, sizes in found.items() if not sizes]
     if empty:
         raise spice.SimulationError(f"{path}: no cap_cmim found for {', '.join(empty)}")
@@ -69,6 +71,7 @@ def capacitor_totals(sizes, wire, geometries, values):
     total = {name: sum(each[size] for size in group) for name, group in sizes.items()}
     total["integration"] += wire["integration"]
     total["flip"] += wire["flip"]
+    total["cell"] += wire["cell"]
     return total, wire["input"]
 
 

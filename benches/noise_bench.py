@@ -30,11 +30,15 @@ OUTPUTS = {
 }
 ISLAND_EVENTS = ("s1", "reset")
 
-# Gate nets of the integrator's switches, and the schematic switches of the other blocks
+# Switches of each block, found by their gate nets and the nets their channel joins
+# A drawn block's extracted netlist renames its devices, so no bench may look a switch up by name
 INTEGRATOR_GATES = {name: (name, f"{name}_b") for name in model_decks.INTEGRATOR_SWITCHES}
-SCHEMATIC_SWITCHES = {"clamp": ["n.xbuffer.xclamp"], "write": ["n.xbuffer.xwrite_n", "n.xbuffer.xwrite_p"]}
-CELL_SWITCHES = {0: ["n.xmemory.xseln0", "n.xmemory.xselp0"], 16: ["n.xmemory.xseln16", "n.xmemory.xselp16"]}
-
+BLOCK_SWITCHES = {
+    "clamp": ("column_buffer", "xbuffer", ("clamp", "clamp_b"), {"g", "vclp"}),
+    "write": ("column_buffer", "xbuffer", ("write", "write_b"), {"vbuf", "mline"}),
+    "cell0": ("memory_column", "xmemory", ("sel0", "sel_b0"), {"mline", "cell0"}),
+    "cell16": ("memory_column", "xmemory", ("sel16", "sel_b16"), {"mline", "cell16"}),
+}
 
 def device_noise(text):
     """Integrated output noise of each device, V rms.
@@ -64,23 +68,37 @@ def device_noise(text):
     return devices
 
 
-def integrator_switches(netlist):
-    """ngspice names of the extracted integrator's switch devices, by the net on their gate."""
-    text = Path(netlist).read_text()
-    body = text[text.index(".subckt integrator"):text.index(".ends", text.index(".subckt integrator"))]
-    found = {name: [] for name in INTEGRATOR_GATES}
-    for line in body.splitlines():
+def subcircuit(text, cell):
+    """Device lines of one subcircuit of the netlist."""
+    start = text.find(f".subckt {cell} ")
+    if start < 0:
+        raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
+    return text[start:text.index(".ends", start)].splitlines()
+
+
+def devices_on(lines, instance, gates, channel=None):
+    """ngspice names of the MOS devices whose gate is one of gates, and whose channel joins channel."""
+    found = []
+    for line in lines:
         fields = line.split()
-        if len(fields) >= 6 and fields[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            for name, gates in INTEGRATOR_GATES.items():
-                if fields[2] in gates:
-                    model = "nsg13_hv_nmos" if fields[5].endswith("nmos") else "nsg13_hv_pmos"
-                    found[name].append(f"n.xintegrator.{fields[0].lower()}.{model}")
-    empty = [name for name, devices in found.items() if not devices]
-    if empty:
-        raise spice.SimulationError(f"no switch device found in the integrator for {', '.join(empty)}")
+        if len(fields) >= 6 and fields[5] in ("sg13_hv_nmos", "sg13_hv_pmos") and fields[2] in gates:
+            if channel is None or {fields[1], fields[3]} == channel:
+                model = "nsg13_hv_nmos" if fields[5].endswith("nmos") else "nsg13_hv_pmos"
+                found.append(f"n.{instance}.{fields[0].lower()}.{model}")
     return found
 
+
+def block_switches(netlist):
+    """Switch devices of every block, from the netlist that the bench simulates."""
+    text = Path(netlist).read_text()
+    integrator = subcircuit(text, "integrator")
+    found = {name: devices_on(integrator, "xintegrator", gates) for name, gates in INTEGRATOR_GATES.items()}
+    for name, (cell, instance, gates, channel) in BLOCK_SWITCHES.items():
+        found[name] = devices_on(subcircuit(text, cell), instance, gates, channel)
+    empty = [name for name, devices in found.items() if not devices]
+    if empty:
+        raise spice.SimulationError(f"no switch device found for {', '.join(empty)}")
+    return found
 
 def check_log(event, text, total, switches):
     """Every closed switch and every rppd makes positive noise, and the parts add up to the total."""
@@ -130,7 +148,7 @@ def main():
     model_bench.inside([row["g0"]], g, "G")
     buffer_gain = float(np.interp(row["g0"], g, np.gradient(vbuf, g)))
 
-    switches = integrator_switches(env["netlist"])
+    switches = block_switches(env["netlist"])
     rms = {}
     # S island's charge in volts across Cint
     observer = (island / capacitance["integration"], 1.0)
@@ -141,9 +159,9 @@ def main():
             f'echo "{event}_noise', f'echo "{key}_noise')
         rms[key] = spice.run(folder, f"noise_{key}", deck, [f"{key}_noise"])[f"{key}_noise"]
         states = model_decks.NOISE_STATES[event]
-        closed = [device for name in states for device in switches.get(name, []) + SCHEMATIC_SWITCHES.get(name, [])]
-        closed += CELL_SWITCHES[0] if event in ("write", "integrate") else []
-        closed += CELL_SWITCHES[16] if event == "s2" else []
+        closed = [device for name, shut in states.items() if shut for device in switches.get(name, [])]
+        closed += switches["cell0"] if event in ("write", "integrate") else []
+        closed += switches["cell16"] if event == "s2" else []
         resistors, checked = check_log(key, (folder / f"noise_{key}.log").read_text(), rms[key], closed)
         where = "the S island's charge over Cint" if probe else node
         print(f"  {rms[key] * 1e6:.1f} uV at {where}; {resistors} rppd and {checked} closed switch devices "
