@@ -38,7 +38,14 @@ def spiceinit(folder):
     if not kit.exists():
         raise SimulationError(f"missing {kit}")
     text = kit.read_text() + "\nset num_threads=1\n"
-    (Path(folder) / ".spiceinit").write_text(text)
+    target = Path(folder) / ".spiceinit"
+
+    # Write it once, and by rename: a run started a moment earlier may be reading it
+    if target.exists() and target.read_text() == text:
+        return
+    partial = target.with_name(f".spiceinit.{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(target)
 
 
 def run(folder, name, text, expect):
