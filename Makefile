@@ -22,15 +22,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-gds: build/gds/integrator.gds
+gds: build/gds/integrator.gds build/gds/column_buffer.gds
 
 build/gds/integrator.gds: layout/integrator.py
 	mkdir -p build/gds
 	klayout -zz -r layout/integrator.py
 
-# Layout picture for the README, committed with its generator
-picture: build/gds/integrator.gds
+build/gds/column_buffer.gds: layout/column_buffer.py
+	mkdir -p build/gds
+	klayout -zz -r layout/column_buffer.py
+
+# Layout pictures for the README, committed with their generator
+picture: build/gds/integrator.gds build/gds/column_buffer.gds
 	$(PYTHON_EXE) layout/render.py
+	$(PYTHON_EXE) layout/render.py build/gds/column_buffer.gds doc/column_buffer_layout.png
 
 # Column bench stimulus, committed with its generator
 pattern:
