@@ -22,7 +22,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-gds: build/gds/integrator.gds build/gds/memory_column.gds
+gds: build/gds/integrator.gds build/gds/memory_column.gds build/gds/column_buffer.gds build/gds/column.gds
 
 build/gds/integrator.gds: layout/integrator.py
 	mkdir -p build/gds
@@ -32,10 +32,20 @@ build/gds/memory_column.gds: layout/memory_column.py
 	mkdir -p build/gds
 	klayout -zz -r layout/memory_column.py
 
+build/gds/column_buffer.gds: layout/column_buffer.py
+	mkdir -p build/gds
+	klayout -zz -r layout/column_buffer.py
+
+# The three drawn blocks stacked in the column's strip, placement only
+build/gds/column.gds: layout/column.py build/gds/integrator.gds build/gds/memory_column.gds build/gds/column_buffer.gds
+	$(PYTHON_EXE) layout/column.py
+
 # Layout pictures for the README, committed with their generator
-picture: build/gds/integrator.gds build/gds/memory_column.gds
+picture: gds
 	$(PYTHON_EXE) layout/render.py
-	$(PYTHON_EXE) layout/render.py build/gds/memory_column.gds doc/memory_column_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/memory_column.gds doc/memory_column_layout.png 300
+	$(PYTHON_EXE) layout/render.py build/gds/column_buffer.gds doc/column_buffer_layout.png 600
+	$(PYTHON_EXE) layout/render.py build/gds/column.gds doc/column_layout.png 300
 
 # Column bench stimulus, committed with its generator
 pattern:
