@@ -66,7 +66,8 @@ xbuffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa column_
 * Memory cell load
 xcell_n mline cell_gate cell vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate
 xcell_p mline cell_gate_b cell vdda sg13_hv_pmos w=1.5u l=0.45u ; memory cell gate
-xcell cell vssa cap_cmim w=36.5u l=36.5u ; 2 pF cell
+xcell_a cell vssa cap_cmim w=18.25u l=36.5u ; 2 pF cell, two storage units as in the memory
+xcell_b cell vssa cap_cmim w=18.25u l=36.5u
 
 * Reference copy with the clip held off
 * The tie-offs reach into the copy by its flattened node names, so the cell itself needs no extra port.
@@ -86,7 +87,8 @@ xrclip_off xbuffer_reference.clip_gate vssa vssa rppd w=1u l=3.6u ; 1 kOhm, hold
 xrlift_off xbuffer_reference.lift vssa vssa rppd w=1u l=3.6u ; 1 kOhm, holds the lift of G off
 xcell_reference_n mline_reference cell_gate_reference cell_reference vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate
 xcell_reference_p mline_reference cell_gate_b_reference cell_reference vdda sg13_hv_pmos w=1.5u l=0.45u ; memory cell gate
-xcell_reference cell_reference vssa cap_cmim w=36.5u l=36.5u ; 2 pF cell
+xcell_reference_a cell_reference vssa cap_cmim w=18.25u l=36.5u ; 2 pF cell
+xcell_reference_b cell_reference vssa cap_cmim w=18.25u l=36.5u
 
 * Start every node that has no DC path before the first row, in both copies
 * Cells at mid range, G at about VCLP and MLINE at about VD, as the clamp and write leave them,

@@ -47,63 +47,67 @@ xshift_sel14 sel14 sel14_on sel14_off vddd vdda vhold vssa level_shifter
 xshift_sel15 sel15 sel15_on sel15_off vddd vdda vhold vssa level_shifter
 xshift_sel16 sel16 sel16_on sel16_off vddd vdda vhold vssa level_shifter
 
-* Estimated wire loads
-cw_mline mline vssa 120f $ 17 cell taps along about 700 um of Metal2
-cw_nbias nbias vssa 30f $ bias line to the buffer
-cw_pbias pbias vssa 30f $ bias line to the buffer
-cw_clamp_on clamp_on vssa 15f
-cw_clamp_off clamp_off vssa 15f
-cw_write_on write_on vssa 15f
-cw_write_off write_off vssa 15f
-cw_ref_on ref_on vssa 15f
-cw_ref_off ref_off vssa 15f
-cw_fb_on fb_on vssa 15f
-cw_fb_off fb_off vssa 15f
-cw_flip_on flip_on vssa 15f
-cw_flip_off flip_off vssa 15f
-cw_az_on az_on vssa 15f
-cw_az_off az_off vssa 15f
-cw_oclamp_on oclamp_on vssa 15f
-cw_oclamp_off oclamp_off vssa 15f
-cw_integ_on integ_on vssa 15f
-cw_integ_off integ_off vssa 15f
-cw_colsel_on colsel_on vssa 15f
-cw_colsel_off colsel_off vssa 15f
-cw_read_on read_on vssa 15f
-cw_read_off read_off vssa 15f
-cw_sel0_on sel0_on vssa 10f
-cw_sel0_off sel0_off vssa 10f
-cw_sel1_on sel1_on vssa 10f
-cw_sel1_off sel1_off vssa 10f
-cw_sel2_on sel2_on vssa 10f
-cw_sel2_off sel2_off vssa 10f
-cw_sel3_on sel3_on vssa 10f
-cw_sel3_off sel3_off vssa 10f
-cw_sel4_on sel4_on vssa 10f
-cw_sel4_off sel4_off vssa 10f
-cw_sel5_on sel5_on vssa 10f
-cw_sel5_off sel5_off vssa 10f
-cw_sel6_on sel6_on vssa 10f
-cw_sel6_off sel6_off vssa 10f
-cw_sel7_on sel7_on vssa 10f
-cw_sel7_off sel7_off vssa 10f
-cw_sel8_on sel8_on vssa 10f
-cw_sel8_off sel8_off vssa 10f
-cw_sel9_on sel9_on vssa 10f
-cw_sel9_off sel9_off vssa 10f
-cw_sel10_on sel10_on vssa 10f
-cw_sel10_off sel10_off vssa 10f
-cw_sel11_on sel11_on vssa 10f
-cw_sel11_off sel11_off vssa 10f
-cw_sel12_on sel12_on vssa 10f
-cw_sel12_off sel12_off vssa 10f
-cw_sel13_on sel13_on vssa 10f
-cw_sel13_off sel13_off vssa 10f
-cw_sel14_on sel14_on vssa 10f
-cw_sel14_off sel14_off vssa 10f
-cw_sel15_on sel15_on vssa 10f
-cw_sel15_off sel15_off vssa 10f
-cw_sel16_on sel16_on vssa 10f
-cw_sel16_off sel16_off vssa 10f
+* Wire loads between the drawn blocks and from the shifters
+* The blocks draw their own wires, which their extracted netlists hold. These stand for the
+* wires of the strip (layout/column.py) at 0.12 fF/um of 0.5 um Metal2, and for the shifter bank,
+* which stands beside the strip with each shifter at its pin's height, about 25 um from its pin.
+cw_mline mline vssa 26.5f $ 221 um, buffer to the memory's MLINE and the memory to the integrator
+cw_nbias nbias vssa 57f $ 476 um, the integrator's bias down the strip to the buffer
+cw_pbias pbias vssa 53f $ 440 um, the same for pbias
+* gate lines, 25 um from each shifter to its pin
+cw_clamp_on clamp_on vssa 3f
+cw_clamp_off clamp_off vssa 3f
+cw_write_on write_on vssa 3f
+cw_write_off write_off vssa 3f
+cw_ref_on ref_on vssa 3f
+cw_ref_off ref_off vssa 3f
+cw_fb_on fb_on vssa 3f
+cw_fb_off fb_off vssa 3f
+cw_flip_on flip_on vssa 3f
+cw_flip_off flip_off vssa 3f
+cw_az_on az_on vssa 3f
+cw_az_off az_off vssa 3f
+cw_oclamp_on oclamp_on vssa 3f
+cw_oclamp_off oclamp_off vssa 3f
+cw_integ_on integ_on vssa 3f
+cw_integ_off integ_off vssa 3f
+cw_colsel_on colsel_on vssa 3f
+cw_colsel_off colsel_off vssa 3f
+cw_read_on read_on vssa 3f
+cw_read_off read_off vssa 3f
+cw_sel0_on sel0_on vssa 3f
+cw_sel0_off sel0_off vssa 3f
+cw_sel1_on sel1_on vssa 3f
+cw_sel1_off sel1_off vssa 3f
+cw_sel2_on sel2_on vssa 3f
+cw_sel2_off sel2_off vssa 3f
+cw_sel3_on sel3_on vssa 3f
+cw_sel3_off sel3_off vssa 3f
+cw_sel4_on sel4_on vssa 3f
+cw_sel4_off sel4_off vssa 3f
+cw_sel5_on sel5_on vssa 3f
+cw_sel5_off sel5_off vssa 3f
+cw_sel6_on sel6_on vssa 3f
+cw_sel6_off sel6_off vssa 3f
+cw_sel7_on sel7_on vssa 3f
+cw_sel7_off sel7_off vssa 3f
+cw_sel8_on sel8_on vssa 3f
+cw_sel8_off sel8_off vssa 3f
+cw_sel9_on sel9_on vssa 3f
+cw_sel9_off sel9_off vssa 3f
+cw_sel10_on sel10_on vssa 3f
+cw_sel10_off sel10_off vssa 3f
+cw_sel11_on sel11_on vssa 3f
+cw_sel11_off sel11_off vssa 3f
+cw_sel12_on sel12_on vssa 3f
+cw_sel12_off sel12_off vssa 3f
+cw_sel13_on sel13_on vssa 3f
+cw_sel13_off sel13_off vssa 3f
+cw_sel14_on sel14_on vssa 3f
+cw_sel14_off sel14_off vssa 3f
+cw_sel15_on sel15_on vssa 3f
+cw_sel15_off sel15_off vssa 3f
+cw_sel16_on sel16_on vssa 3f
+cw_sel16_off sel16_off vssa 3f
 
 .ends column

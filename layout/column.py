@@ -10,8 +10,11 @@ GAP = 2.0  # um between blocks, for the wells' spacing; no wire is drawn here
 LABEL_DATATYPE = 25
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
 
-# Nets that run between blocks, and the line drawn for them in the strip
-SHARED = ["mline", "nbias", "pbias", "vref", "vdda", "vssa"]
+# Nets that run between blocks and carry an estimated wire load in the column's netlist
+SHARED = ["mline", "nbias", "pbias"]
+
+# Nets that a block draws along its whole height, so that its neighbours meet them at its edges
+THROUGH = {"memory_column": ["mline"]}
 FARAD_PER_UM = 0.12e-15  # 0.5 um Metal2: 18.2 aF/um2 area and 2 x 34.8 aF/um edge, plus half again for neighbours
 
 folder = os.environ.get("GDS_FOLDER", "build/gds")
@@ -50,6 +53,9 @@ for name in BLOCKS:
     shift = db.DVector(-box.left, y - box.bottom)
     top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(shift)))
     placed[name] = {net: [(x + shift.x, yy + shift.y) for x, yy in points] for net, points in pins(cell).items()}
+    for net in THROUGH.get(name, []):
+        x = placed[name][net][0][0]
+        placed[name][net] = [(x, y), (x, y + box.height())]
     widths.append(box.width())
     print(f"{name:14s} {box.width():6.1f} x {box.height():6.1f} um at y = {y:6.1f} um, {len(placed[name])} labelled nets")
     y += box.height() + GAP

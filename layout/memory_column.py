@@ -194,7 +194,8 @@ for row, (left_cell, right_cell) in zip(rows, SLOTS):
     ntap_y = p_bottom + p_width + 1.7
     track(centre + 3.35, centre + supply_x + 0.2, ntap_y, 0.8)
     via(centre + supply_x, ntap_y, "m2", "m3", ends=False)
-    rect("nwell", centre - 4.12, p_bottom - 0.65, centre + 4.12, ntap_y + 0.5 + 0.62)
+    well = max(4.12, gate_x + SELECTS["p"][2] / 2 + 0.34 + 0.62 + 0.05)
+    rect("nwell", centre - well, p_bottom - 0.65, centre + well, ntap_y + 0.5 + 0.62)
 
     # One transmission gate a cell, NMOS under PMOS in one column
     # each side's cell strip faces outward and its mline strip faces the centre line
@@ -202,8 +203,11 @@ for row, (left_cell, right_cell) in zip(rows, SLOTS):
     for side, cell in ((-1, left_cell), (1, right_cell)):
         if cell is None:
             continue
-        x = centre - 3.13 if side < 0 else centre + 2.0
-        inner, outer = (x + 0.95, x + 0.18) if side < 0 else (x + 0.18, x + 0.95)
+        # gates on the lanes at +-gate_x, so a longer gate grows the device both ways from its lane
+        length = SELECTS["n"][2]
+        x = centre + side * gate_x - 0.34 - length / 2
+        near, far = x + 0.18, x + 0.5 + length
+        inner, outer = (far, near) if side < 0 else (near, far)
         gate_n = select("n", x, n_bottom, "bottom")
         gate_p = select("p", x, p_bottom, "top")
 
