@@ -385,3 +385,45 @@ S, so the two nodes' noise was largely one noise counted twice. What S1 and the 
 the charge of the S island, island v(s) - Cint v(out_col). The bench now reads that quantity through
 a noiseless probe that loads nothing, and a known-answer test shows that the probe cancels noise
 that Cint couples onto a floating node. The read noise is then 247 to 270 uV at 85 C, ff the worst.
+
+Metal2 tracks ending flush on their vias in the memory column
+-------------------------------------------------------------
+
+The first DRC run of the drawn memory column gave 34 M2.c1 and 17 V2.c1 errors, because every Metal2
+track of the select band ended flush on its via. The tracks now run 0.2 um past each end.
+
+Vias off the manufacturing grid
+-------------------------------
+
+The first DRC runs of the memory column (9 V1.a errors, on its substrate ties) and of the column
+buffer gave Via1 cuts 0.185 or 0.195 um wide in place of 0.19 um. Each edge was snapped to the 5 nm
+grid on its own from a centre that lay off the grid. Both scripts now snap the centre first.
+layout/integrator.py's via function has the same flaw, but its coordinates land on the grid.
+
+Well and implant spacing in the column buffer
+---------------------------------------------
+
+The first DRC run of the drawn column buffer gave NW.e1, because a well was drawn 0.2 um round its
+tie in place of 0.62 um, pSD.b, because PMOS diffusions 0.6 um apart left 0.24 um of pSD space
+against 0.31 um, and V4.c1, because a Metal4 line ended 0.3 um past a Metal5 drop whose two Via4
+sit at 0.25 um either side. The well is wider, the diffusions are 0.8 um apart, and line ends are
+taken from the via positions.
+
+Select faults that LVS caught before their rows
+-----------------------------------------------
+
+The planted faults wide_select and long_select changed only the memory column's schematic. With the
+memory column drawn, LVS would stop them before the droop row and the model row that they aim at.
+Both patches now change layout/memory_column.py alike and build with ``make gds``. The select band
+placed its devices from fixed offsets that held only for 0.45 um gates, so a 4 um select could not
+be drawn. The script now places each select about its gate lane and sizes the well from the gate
+length, which draws the 0.45 um selects exactly as before.
+
+The model bench's start-up file read empty
+------------------------------------------
+
+In the clean-clone CI run of commit 223fa3a, the planted fault long_select was not caught, because
+one chain frame of the model bench at fs stopped at once with PSP models unknown. The bench had
+just been changed to start its block decks beside the chain frames, and every start rewrote the
+folder's ngspice start-up file, which the frame was reading at that moment. The file is now written
+once, and by rename.
