@@ -393,68 +393,71 @@ Minor points of the same review
 CPU time of each bench
 ----------------------
 
-This table is still that of commit 4897e56, before the column select. The clean-clone CI run of
-commit b4b4be3 took 1906 s, over the 30 minutes, and its per-bench times are not yet entered here.
-
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 4897e56, with the extracted integrator, added up from each run's start to its
-end. Each ngspice run has one thread, except that the model bench runs its two chain frames beside
-its block simulations, and the flow uses two cores. The machine's 8 cores were shared, so these are
-upper bounds of the CPU time.
+``.ci/run`` of commit 8d02966, with the extracted integrator, added up from each run's start to its
+end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its five block
+decks, then its two dependent ones, beside three chain frames of two levels, and the flow uses two
+cores. Other simulations shared the machine's 8 cores during that run, so these are upper bounds,
+and the run's 37.5 minutes do not show whether CI keeps to its 30.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in a sign-off
+     - Runs
      - Minutes, all runs
      - Longest run, minutes
-   * - column
-     - 6
-     - 71.9
-     - 23.4 (ss, 0 C)
    * - offset
      - 100
-     - 68.1
-     - 1.1
+     - 109.3
+     - 1.6 (sf_sample_14)
+   * - column
+     - 6
+     - 90.7
+     - 32.7 (ss_temp_85)
    * - binning
      - 6
+     - 11.4
+     - 2.1 (fs)
+   * - tile
+     - 2
      - 11.0
-     - 2.7
+     - 5.6 (tt)
    * - model
      - 5
-     - 9.0
-     - 2.2
+     - 9.9
+     - 2.5 (ss)
    * - startup
      - 5
-     - 6.1
-     - 2.8
+     - 5.3
+     - 1.2 (ff)
    * - noise
      - 5
-     - 3.5
-     - 0.8
+     - 5.0
+     - 1.4 (fs_temp_85)
    * - flow
      - 1
-     - 2.2
-     - 2.2
+     - 2.0
+     - 2.0 (tt)
    * - stability
-     - 5, and 3 in signoff/core.toml
-     - 1.2
-     - 0.3
+     - 5
+     - 1.3
+     - 0.3 (tt)
    * - buffer
      - 5
-     - 0.8
-     - 0.2
+     - 0.9
+     - 0.2 (ss)
    * - droop
      - 1
      - 0.2
-     - 0.2
+     - 0.2 (ff)
    * - sequencer
      - 1
-     - 0.1
-     - 0.1
+     - 0.2
+     - 0.2 (tt)
 
-The total is about 174 minutes. The spec check took 1496 s of wall time and the planted faults
-132 s, and the whole of CI 1648 s, 28 minutes, on this machine's 8 cores. The column bench at ss and
-0 C is the longest single run, and the column bench at ss and 85 C, which the sign-off starts only
-once every offset sample has started, ends last, about 25 minutes into the spec check.
+The total is about 247 minutes. The spec check took 1949 s of wall time and the planted faults
+270 s. The sign-off starts runs in the order of the rows that need them, so the column bench at ss
+and 85 C, which the row ``settling_slow_hot`` needs, starts only once every offset sample and the
+binning runs have started, and it ends last. The other configurations run beside the column's, so
+the core's sign-off adds no wall time.

@@ -32,57 +32,53 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 
 ## Results
 
-The table below is still that of the sign-off run on commit 4897e56, before the column select. The
-clean-clone CI run of commit b4b4be3, with colsel and the redrawn integrator, ended in SIGNOFF PASS
-on both configurations in 1906 s, and its figures have not yet replaced these. Its read noise comes
-from the island-charge reading of the noise bench (247 to 270 uV at 85 C), and its tile rows are
-met at tt and ss.
-
-The figures come from the sign-off run that `.ci/run` makes through `make check` on a clean clone,
-`signoff run signoff/column.toml` and `signoff run signoff/core.toml`, here on commit 4897e56, whose
-circuits, benches and logic are those of this commit. In every column bench the integrator is its extracted layout and the other blocks are
-schematics with estimated wire loads, which the Netlist column calls extracted. Worst means the worst
-corner of the five, or the worst corner's sigma over 20 mismatch samples. Both configurations
-end in SIGNOFF PASS, and `signoff/pending` holds no row. The stretch row of the binned SNR gain
-is missed and printed, and gates nothing.
+The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
+commit 8d02966, `signoff run signoff/column.toml` and `signoff run signoff/core.toml`. In every
+column bench the integrator is its extracted layout, and the buffer, the memory and the level
+shifters are schematics with estimated wire loads, which the Netlist column calls extracted. Worst
+means the worst corner of the five, or the worst corner's sigma over 20 mismatch samples. Both
+configurations end in SIGNOFF PASS with all six planted faults caught. The stretch row of the
+binned SNR gain is missed and printed, and gates nothing.
 
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
-| Residual column offset after suppression, sigma | 1.5 mV | 0.285 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.292 mV | ff | extracted | offset |
-| Offset before suppression, sigma (stretch, printed) | none | 3.79 mV | tt | extracted | offset |
-| Offset suppression ratio (stretch) | 6 | 13.3 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.116% | fs | extracted | column |
-| Integrate settling to 1 mV | 400 ns | 250 ns | fs | extracted | column |
-| Integrate settling to 1 mV, ss at 85 C | 400 ns | 234 ns | ss, 85 C | extracted | column |
-| Settling of a binned pair's second cell | 400 ns | 231 ns | fs | extracted | binning |
-| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 218 ns | ss, 85 C | extracted | binning |
-| Binned gain | 2.00 within 1.5% | 1.9929 | ff | extracted | binning |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.337 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.338 mV | ff | extracted | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 4.45 mV | fs | extracted | offset |
+| Offset suppression ratio (stretch) | 6 | 12.9 | the rows' worst figures | extracted | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.117% | fs | extracted | column |
+| Integrate settling to 1 mV | 400 ns | 260 ns | fs | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 235 ns | ss, 85 C | extracted | column |
+| Settling of a binned pair's second cell | 400 ns | 240 ns | fs | extracted | binning |
+| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 221 ns | ss, 85 C | extracted | binning |
+| Binned gain | 2.00 within 1.5% | 1.9894 | ff | extracted | binning |
 | Memory droop in 33 ms | 15 mV | 9.09 mV | ff | schematic | droop |
 | Power per column | 360 uW | 312 uW | tt | extracted | column |
-| Phase margin, worst feedback phase | 60 deg | 65.6 deg | ss | extracted | stability |
-| Phase margin of the core alone | 60 deg | 65.6 deg | ss | extracted | stability in core.toml |
-| Start-up time, both supply orders | 10 us | 3.91 us | fs | extracted | startup |
+| Phase margin, worst feedback phase | 60 deg | 66.2 deg | ss | extracted | stability |
+| Phase margin of the core alone | 60 deg | 66.2 deg | ss | extracted | stability in core.toml |
+| Start-up time, both supply orders | 10 us | 3.28 us | fs | extracted | startup |
 | Lowest G with a saturated row | -0.2 V | -0.087 V | ss | extracted | column |
 | Stored level of a saturated row | 1.0 V | 1.045 V | ss | schematic | buffer |
-| Shift of an in-range level by the clip | 0.2 mV | 0.048 mV | ff | schematic | buffer |
-| Core area (recorded) | none | 12,400 um2 | | layout | core.toml |
-| Read noise at COL, unbinned, 85 C | 350 uV | 307 uV | ff | model on extracted | noise |
-| Binned SNR gain, 85 C (stretch) | 4.5 dB | 2.17 dB, missed | tt | model on extracted | noise |
-| Model against the transistor chain | 3 mV | 0.91 mV | ff | model and extracted | model |
+| Shift of an in-range level by the clip | 0.2 mV | 0.049 mV | ff | schematic | buffer |
+| Core area (recorded) | none | 12,635 um2 | | layout | core.toml |
+| Read noise at COL, unbinned, 85 C | 350 uV | 270 uV | ff | model on extracted | noise |
+| Binned SNR gain, 85 C (stretch) | 4.5 dB | 1.95 dB, missed | tt | model on extracted | noise |
+| Model against the transistor chain | 3 mV | 0.28 mV | ss | model and extracted | model |
 | Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
 | Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
 | Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
-| Worst setup slack, 5% derate | 0 ns | 14.47 ns | slow and fast | stock flow | flow |
-| Worst hold slack, 5% derate | 0 ns | 0.096 ns | slow and fast | stock flow | flow |
+| Worst setup slack, 5% derate | 0 ns | 14.49 ns | slow and fast | stock flow | flow |
+| Worst hold slack, 5% derate | 0 ns | 0.113 ns | slow and fast | stock flow | flow |
+| Rows read back wrong, two tiles on one bus | 0 | 0 | tt and ss | extracted | tile |
+| Time both columns' colsel are closed | 0 ns | 0 ns | tt and ss | extracted | tile |
+| Largest move of a held cell in the other column's read | 2.5 uV | 0.006 uV | ss | extracted | tile |
 
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
-doc/datasheet.rst, has every row at every corner, the main curves and what was not run. The whole
-CI run took 28 minutes of wall time on 8 cores (1648 s). `signoff run --release` on both
-configurations, on the sources of commit 08f8589 beside the locked limits, ended in SIGNOFF PASS
-with the same figures.
+doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
+took 37.5 minutes of wall time on 8 cores that other simulations shared, so it does not show
+whether CI keeps to its 30 minutes, and signoff/pending lists that as open.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
