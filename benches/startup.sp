@@ -106,8 +106,10 @@ end
 
 * Transient from zero supplies
 * the operating point at t = 0 has every source at 0, so no uic is needed
+* cap the step at 50 ns, which the ramps and edges undercut anyway: the ready time is taken
+* at the first point inside its bands, so the cap can lengthen it by one step and never shorten it
 echo "start-up transient to $t_stop"
-tran 2n $t_stop 0 10n
+tran 2n $t_stop 0 50n
 
 * Ready time of each order
 foreach order $orders
@@ -180,8 +182,10 @@ foreach order $orders
   let slowest_us = (slowest_last - ramp_end)*1e6
   echo "  slowest gate $slowest, $&slowest_us us, $&stuck gates not in reset"
 
-* Last time outside, from the later supply at 90%
-  let ready = (vecmax(time*(outside gt 0)) - ramp_end)*1e6
+* First time point after the last one outside, from the later supply at 90%
+* take the point after, not the last one outside, so that a coarse step never shortens the figure
+  let last_outside = vecmax(time*(outside gt 0))
+  let ready = (vecmin(time + (time le last_outside)) - ramp_end)*1e6
   if ready lt 0
     let ready = 0
   end

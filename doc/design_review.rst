@@ -341,6 +341,16 @@ integrator, one thread a run, unless the entry names the sign-off run of CI.
        the pair stays under 1 kOhm up to 2.4 V.
      - ``settling`` and ``settling_slow_hot``, and ``stability`` and ``core_stability``, whose az and
        integrate phases have colsel closed in the loop.
+   * - F2
+     - Extraction hides the nets that benches probe. The benches read cell0 to cell16, G, VBUF and
+       VCLP, set .ic on the cells and G, and the noise bench looked its switches up by name, none of
+       which a flat extracted block keeps.
+     - Serious
+     - The memory column labels cell0 to cell16 and the buffer g, vbuf, vclp, clip_gate and lift in
+       their top cells, and the labels survive LVS as net names. The noise bench finds every switch
+       by its gate nets and the nets its channel joins, in the schematic and the extracted netlist
+       alike.
+     - Every bench of signoff/column.toml on the three extracted blocks, in the sign-off run of CI.
    * - F3
      - Row selects shared between columns would join column B's cell to B's MLINE while A reads.
      - Serious
@@ -357,8 +367,10 @@ integrator, one thread a run, unless the entry names the sign-off run of CI.
      - The drawn buffer, colsel, a 27th shifter and a two-column bench would push CI past 30 minutes.
      - Serious
      - KLU in the transient decks, fewer and wider fingers in the integrator (101 MOS devices
-       extracted against 128), and the tile bench at tt and ss only.
-     - The CPU table below and the time of CI. The buffer and memory layouts are not drawn yet.
+       extracted against 128), one finger a select in the memory (34 MOS), the tile bench at tt and
+       ss only, the model bench's decks run beside each other, and the other configurations signed
+       off beside the column's.
+     - The CPU table below and the time of CI.
 
 Minor points of the same review
 -------------------------------
@@ -372,13 +384,14 @@ Minor points of the same review
      - Covered by
    * - The replica and the follower have wells on different nets, so they can be matched only by
        well.
-     - Not yet drawn. The column buffer is still a schematic, and its layout stands in the pending
-       list.
-     - The pending row buffer_inl.
+     - The buffer draws five wells in the order follower, replica, reference follower, replica,
+       follower, about one centre.
+     - The buffer_inl row of signoff/buffer.toml, and the column's INL row, both on the extracted
+       buffer.
    * - The buffer's INL bench must write into a 2 pF cell, so that the write gate's injection lands on
        the right capacitance.
-     - Not yet built, with the buffer's layout.
-     - The pending row buffer_inl.
+     - benches/buffer_inl.sp writes a cell of two storage units behind a memory cell's selects.
+     - The buffer_inl row at tt, ss and ff.
    * - The datasheet must give each reference's load per column, and BUS's per off colsel.
      - The references bench measures each pin's idle current and its load by a 10 mV step, and the
        column bench integrates each reference's charge over the frame end, the suppression and a row

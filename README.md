@@ -119,7 +119,7 @@ its stock flow on their own.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit for each block, with `column.spice` above the leaf cells |
-| layout/ | the klayout.db script of the drawn integrator and the script that renders its picture |
+| layout/ | the klayout.db scripts of the integrator, the memory column and the column buffer, the strip that stacks them, and the script that renders their pictures |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow settings and constraints, and the script that runs the flow and reads its reports |
 | tb/ | the sequencer's self-checking bench around a column model, and its reset test |
@@ -141,15 +141,34 @@ its stock flow on their own.
 | integrator | s inn p out out_col bus mline vref vout0 ibias nbias pbias, the eight gate pairs, vdda vssa |
 | column | col bus vref vout0 vhold ibias, the 27 switch controls, vdda vddd vssa |
 
-## The drawn core
+## The drawn signal path
 
-The integrator, that is the OTA, the flip and output clamp network with the column select, Cint
-and Cf, is drawn by one klayout.db script, `layout/integrator.py`, from the kit's PCells. `make gds`
-writes `build/gds/integrator.gds`. The cell is 93.8 um by 134.7 um, 12,635 um2
-(`integrator.area_um2` of the sign-off run of signoff/core.toml), and its extracted netlist holds 101
-MOS devices, 10 of them shorted dummies. Every port is labelled on metal in the top cell, out_col
-among them, and the OTA's inverting input (inn) is a port of its own, which the level above ties to
-S.
+The column's signal path is drawn in three blocks, each by a short klayout.db script from the kit's
+PCells: the integrator (`layout/integrator.py`), the memory column (`layout/memory_column.py`) and
+the column buffer (`layout/column_buffer.py`). `make gds` writes them to `build/gds/`, and
+`layout/column.py` stacks them into the column's strip, buffer at the bottom where COL enters from
+the pixel array, memory in the middle and the integrator on top beside the bus. The strip places
+the blocks only and draws no wire between them. The level shifters stay schematics with estimated
+wire loads.
+
+| Block | Size | Area | Extracted devices | Sign-off of its own |
+|---|---|---|---|---|
+| column_buffer | 93.0 by 64.2 um | 5,972 um2 | 42 MOS, 3 cap_cmim | signoff/buffer.toml, row buffer_inl |
+| memory_column | 93.8 by 379.6 um | 35,606 um2 | 34 MOS, 34 storage and 32 dummy cap_cmim units | signoff/memory.toml, row memory_droop |
+| integrator | 93.8 by 134.7 um | 12,635 um2 | 101 MOS, 10 of them shorted dummies | signoff/core.toml, row core_stability |
+| strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
+
+The areas are each block's `area_um2` from its sign-off, and the strip's comes from `make gds`.
+Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
+probes or starts with `.ic`: cell0 to cell16 in the memory, and g, vbuf, vclp, clip_gate and lift in
+the buffer. The benches find switches by the nets on their gates, never by device name, so no
+figure is lost to extraction. In signoff/column.toml every bench simulates the three extracted
+blocks in place of their schematics.
+
+Every storage capacitor, Cint, Cf, Cc and the 17 memory cells, is made of one unit, a cap_cmim of
+18.25 by 36.5 um, two units a capacitor, all in one orientation.
+
+### Integrator
 
 | Group | Drawn |
 |---|---|
@@ -167,12 +186,38 @@ the centre line, fb_out and flip_vref, and integ and colsel. read (2/8 um) faces
 leaves at the left edge, so the gate wiring is not mirrored either. Both PMOS cascode dummies sit on
 fold_l, so Magic's extraction gives fold_l 93 um2 of junction against 46 um2 on fold_r.
 
-The core has its own sign-off, `signoff run signoff/core.toml`: zero DRC errors, an LVS match, and
-the phase margin of the extracted integrator alone at tt, ss and ff. In signoff/column.toml every
-bench simulates the extracted integrator in place of its schematic. `make picture` renders the
-layout below with KLayout (generated file, committed with its generator).
+### Memory column
 
-![Layout of the integrator](doc/integrator_layout.png)
+| Group | Drawn |
+|---|---|
+| storage units | four columns by nine rows at the integrator's column positions, 2 um apart across and 4 um between rows, each cell two units side by side with their top plates strapped in TopMetal1 |
+| edge dummies | a ring of 4 um dummy units round the array, both plates on VSSA, so every active unit sees a MIM edge at the same distance |
+| dummy cell | cell 16 in the middle row's left slot, with row cells above, below and beside it, so its wiring load (19.6 fF) equals a row cell's (19.4 to 19.6 fF) |
+| selects | one NMOS and one PMOS of one finger each under the inner units of every row, the PMOS in a well on VDDA |
+| MLINE | Metal3 along the centre line over the whole height, tapped in every row |
+| VSSA plane | Metal5 under every bottom plate, cut only where a cell node drops through, which shields the cells from the gate lines below |
+
+### Column buffer
+
+| Group | Drawn |
+|---|---|
+| Cc | two units side by side, bottom plate on COL |
+| follower, replica and reference follower | common-centroid by well in the order follower, replica, reference follower, replica, follower, because their wells sit on VBUF, VREF and REFERENCE |
+| pbias sources | interdigitated 4 um units, twelve of the follower's about the reference source's one, both centroids at the row's centre |
+| nbias sinks | interdigitated 2 um units of the replica, the clip reference and the comparator, the replica's centroid 0.2 pitch off the row's centre |
+| load, clip, comparator, divider | each alone, as they match nothing, the clip in four 10 um fingers |
+| clamp, lift, write gate | one small finger each, for the least charge onto G and MLINE |
+
+The wire between the blocks, MLINE from the buffer to the memory and on to the integrator, and the
+bias lines from the integrator down to the buffer, is not drawn. `layout/column.py` prints its
+length from the strip's pins, and cells/column.spice carries it as a load at 0.12 fF per um of
+0.5 um Metal2: 26.5 fF on MLINE (221 um), 57 fF on NBIAS (476 um) and 53 fF on PBIAS (440 um). Each
+switch gate line carries 3 fF for 25 um from a shifter bank that stands beside the strip. `make
+picture` renders the pictures below with KLayout (generated files, committed with their generator).
+
+| Column strip | Integrator | Memory column | Column buffer |
+|---|---|---|---|
+| ![Column strip](doc/column_layout.png) | ![Integrator](doc/integrator_layout.png) | ![Memory column](doc/memory_column_layout.png) | ![Column buffer](doc/column_buffer_layout.png) |
 
 ## Pins of the column
 
