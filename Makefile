@@ -22,19 +22,24 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# Give each KLayout run a temporary folder of its own: the kit's PCell library writes its
+# preprocessed modules into the temporary folder under fixed names and deletes them, so two runs
+# at once, as in two planted faults' builds, break each other
+KLAYOUT = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r
+
 gds: build/gds/integrator.gds build/gds/memory_column.gds build/gds/column_buffer.gds build/gds/column.gds
 
 build/gds/integrator.gds: layout/integrator.py
 	mkdir -p build/gds
-	klayout -zz -r layout/integrator.py
+	$(KLAYOUT) layout/integrator.py && rm -rf $$tmp
 
 build/gds/memory_column.gds: layout/memory_column.py
 	mkdir -p build/gds
-	klayout -zz -r layout/memory_column.py
+	$(KLAYOUT) layout/memory_column.py && rm -rf $$tmp
 
 build/gds/column_buffer.gds: layout/column_buffer.py
 	mkdir -p build/gds
-	klayout -zz -r layout/column_buffer.py
+	$(KLAYOUT) layout/column_buffer.py && rm -rf $$tmp
 
 # The three drawn blocks stacked in the column's strip, placement only
 build/gds/column.gds: layout/column.py build/gds/integrator.gds build/gds/memory_column.gds build/gds/column_buffer.gds

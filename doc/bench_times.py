@@ -5,9 +5,11 @@ from pathlib import Path
 
 
 def span(folder):
-    """Seconds from the first to the last file written in a run's folder."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return (min(times), max(times)) if times else None
+    """Start and end of a run, from its files' change and write times.
+
+    A copied file keeps its source's write time, so the start is the earliest change time."""
+    stats = [path.lstat() for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
+    return (min(stat.st_ctime for stat in stats), max(stat.st_mtime for stat in stats)) if stats else None
 
 
 def main():
