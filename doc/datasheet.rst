@@ -41,9 +41,11 @@ Block diagram
      - Contents
    * - column_buffer
      - Cc (2 pF), NMOS clamp of G to VCLP, replica diode, PMOS follower with its well on its source,
-       12 uA source, saturation clip and lift, 5 uA pixel-column load, write gate
+       12 uA source, saturation clip and lift, 5 uA pixel-column load, write gate; drawn and
+       extracted (5,972 um2)
    * - memory_column
-     - 17 cells of a transmission gate and a 2 pF cap_cmim; cell 16 is the dummy
+     - 17 cells of a transmission gate and a 2 pF capacitor of two cap_cmim units; cell 16 is the
+       dummy; drawn and extracted (35,606 um2)
    * - ota
      - NMOS-input folded cascode, 44 uA tail, wide-swing NMOS mirror, bias mirror from IBIAS
    * - flip_network
@@ -233,7 +235,7 @@ An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five cor
 bench, extracted integrator, ``make references``). The specification's 2 pF stands for the wire and
 every off colsel together, so it covers about 60 columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (``make references`` and the column bench of CI's sign-off run on commit b4b4be3, extracted integrator; range over the five corners)
+.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit b4b4be3 with the extracted integrator and the schematic memory and buffer; charges from the column bench of CI's sign-off run on commit c0b4c1d with all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -245,26 +247,26 @@ every off colsel together, so it covers about 60 columns on one bus segment.
    * - VDDA
      - 91.7 to 92.0 uA
      -
-     - 71.2 to 72.2 pC
-     - 75.0 to 75.9 pC
-     - 28.2 to 28.4 pC
+     - 71.4 to 72.3 pC
+     - 74.9 to 75.8 pC
+     - 28.1 to 28.3 pC
    * - VREF
      - 3.13 to 3.15 uA
      - 1.89 to 2.29 pF
-     - 4.21 to 4.76 pC
-     - 2.50 to 2.53 pC
-     - 0.94 to 0.95 pC
+     - 4.12 to 4.67 pC
+     - 2.41 to 2.44 pC
+     - 0.91 to 0.92 pC
    * - VOUT0
      - under 0.1 uA
      - 1.87 to 2.26 pF
      - under 0.01 pC
-     - -3.58 pC
+     - -3.59 pC
      - -2.74 to -3.08 pC
    * - VHOLD
      - under 0.001 uA
      - 0.29 to 0.30 pF
      - under 0.01 pC
-     - 0.04 to 0.05 pC
+     - 0.05 to 0.06 pC
      - under 0.001 pC
    * - VDDD
      - under 0.2 uA
@@ -281,7 +283,7 @@ In a flat frame every column draws at once, so each sees its driver's impedance 
 columns. At ss and 85 C every row of the column bench holds with up to 30 kOhm per column on VREF and
 up to 3 kOhm on VOUT0 (the corners document, Source impedance of the references). For 1,000 columns
 a VREF driver must therefore stay under 30 Ohm, which also keeps the 0.8 us wait after a frame
-sufficient, and must deliver 3.1 mA of DC current and about 4.8 nC in each frame end. A VOUT0
+sufficient, and must deliver 3.1 mA of DC current and about 4.7 nC in each frame end. A VOUT0
 driver must stay under 3 Ohm by the same reckoning, which is conservative, because in a read only
 one column returns its charge to VOUT0.
 
@@ -289,12 +291,12 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit 4897e56, whose circuits, benches and logic this datasheet describes unchanged. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
-mismatch samples. The benches simulate the drawn integrator's extracted netlist in place of its
-schematic, and the other blocks as schematics with junction areas and estimated wire loads.
-The sign-off command calls such a row "met on the schematic" because not every block is drawn. In
-that sense, every row below comes from the extracted integrator and the schematic of the rest,
-except these:
+the clean-clone ``.ci/run`` of commit c0b4c1d, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
+the memory column and the column buffer, in place of their schematics, and the level shifters as
+schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
+because the level shifters are not drawn. In that sense, every row below comes from the three
+extracted blocks and the schematic shifters, except these:
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +308,10 @@ except these:
    * - model_agreement
      - the model against a transistor chain of the same netlists
    * - droop, saturated_store, clip_error, clamp_junction_buffer
-     - schematic only, because these benches hold no integrator
+     - the extracted buffer and memory, because these benches hold no integrator
+   * - memory_droop, buffer_inl
+     - the extracted memory column alone (signoff/memory.toml) and the extracted buffer alone
+       (signoff/buffer.toml)
    * - core_stability
      - the extracted integrator alone (signoff/core.toml)
    * - sequencer_bench, sequencer_reset, flow_violations, flow_setup_slack, flow_hold_slack
@@ -315,7 +320,7 @@ except these:
      - stretch rows, printed and gating nothing
 
 The stretch row snr_gain misses its 4.5 dB: the dummy's, S1's and Cf's noise is common to both
-cells of a binned pair and adds coherently, so binning gains 2.2 to 2.5 dB. The budget of the plan (Frame-memory
+cells of a binned pair and adds coherently, so binning gains 1.8 to 2.3 dB. The budget of the plan (Frame-memory
 column architecture, Budgets) found no lever that reaches 4.5 dB without cutting those terms.
 
 .. include:: plots/rows.rst
@@ -324,7 +329,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit 4897e56, whose circuits, benches and logic this datasheet describes unchanged, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit c0b4c1d, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -351,11 +356,12 @@ run in the clean-clone ``.ci/run`` of commit 4897e56, whose circuits, benches an
 .. figure:: plots/offset.png
 
    Offset of 20 columns (mismatch samples) at tt before and after suppression, about each set's
-   mean (offset bench, extracted integrator).
+   mean (offset bench, extracted integrator, memory and buffer).
 
-.. figure:: integrator_layout.png
+.. figure:: column_layout.png
 
-   The drawn integrator, 93.8 um by 132.2 um (``make picture``).
+   The column's strip, 93.8 um by 582.5 um: the drawn column buffer at the bottom, the memory
+   column and the integrator on top (``make picture``).
 
 The model
 ---------
@@ -371,19 +377,20 @@ OTA's open-loop gain and input capacitance, DC sweeps of the pixel follower and 
 gains of FD and the Cc divider, the first frame row at zero signal (dummy and dark-row levels), the
 select charge on written cells, a dark read of the integrator and the leakage of off cells. The
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
-transistor chain of pixel model, buffer, memory and extracted integrator. The worst difference is
-0.91 mV at ff, and 0.55 to 0.71 mV at the other corners, within the 3 mV limit.
+transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
+difference is 1.27 mV at fs, and 1.11 to 1.19 mV at the other corners, within the 3 mV limit. The
+drawn memory couples each cell to its neighbours by about 2 fF, which the model leaves out.
 
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and
 sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
 that the devices' parts add up to the total. S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which the
-bench reads through a noiseless probe. At 85 C the read noise is 247 to 270 uV at COL (ff is the
-worst) in the sign-off run of CI on commit b4b4be3, against 350 uV.
+bench reads through a noiseless probe. At 85 C the read noise is 245 to 269 uV at COL (ff is the
+worst) in the sign-off run of CI on commit c0b4c1d, against 350 uV.
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off
 run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),
-droop against hold time at ff (9.10 mV in 33 ms, against the droop bench's 9.09 mV), and read noise
+droop against hold time at ff (7.14 mV in 33 ms, against the droop bench's 7.02 mV), and read noise
 against temperature at ff. Each event's excess over kT/C is held at its 85 C value, so the noise
 falls as the square root of absolute temperature.
 
@@ -393,23 +400,23 @@ falls as the square root of absolute temperature.
    * - Temperature
      - Unbinned (uV at COL)
      - Binned pair (uV at COL)
-     - Binned SNR gain (dB)
+     - SNR gain (dB)
    * - 0 C
-     - 268.2
-     - 409.7
-     - 2.34
+     - 235.1
+     - 367.7
+     - 2.14
    * - 27 C
-     - 281.2
-     - 429.5
-     - 2.34
+     - 246.4
+     - 385.4
+     - 2.14
    * - 55 C
-     - 294.0
-     - 449.1
-     - 2.34
+     - 257.7
+     - 403.0
+     - 2.14
    * - 85 C
-     - 307.1
-     - 469.2
-     - 2.34
+     - 269.2
+     - 421.0
+     - 2.14
 
 What was not run
 ----------------
@@ -423,7 +430,8 @@ the offset bench only, 20 samples at each corner. The following were not run in 
 - The crossings of the supply and temperature ranges beyond the five corners, which
   ``make crossings`` ran once, as the corners document records.
 - Temporal noise in a transient. The figure is an estimate from .noise and sampled kT/C.
-- A layout of any block but the integrator. The buffer, the memory, the level shifters and the
-  sequencer are schematics or RTL, with estimated wire loads.
+- A layout of the level shifters and the sequencer, which are schematics or RTL with estimated
+  wire loads, and of the wires between the three drawn blocks, which the strip's distances give as
+  loads.
 - The sequencer's routed netlist in a gate-level simulation. The flow's figures are its router's
   DRC count and its static timing at the slow and fast corners.

@@ -407,11 +407,10 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 8d02966, with the extracted integrator, added up from each run's start to its
-end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its five block
-decks, then its two dependent ones, beside three chain frames of two levels, and the flow uses two
-cores. Other simulations shared the machine's 8 cores during that run, so these are upper bounds,
-and the run's 37.5 minutes do not show whether CI keeps to its 30.
+``.ci/run`` of commit c0b4c1d, with the three drawn blocks extracted, added up from each run's
+start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
+five block decks, then its two dependent ones, beside three chain frames of two levels, and the
+flow uses two cores. Nothing else ran on the machine's 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -422,44 +421,44 @@ and the run's 37.5 minutes do not show whether CI keeps to its 30.
      - Longest run, minutes
    * - offset
      - 100
-     - 109.3
-     - 1.6 (sf_sample_14)
+     - 90.3
+     - 1.2 (tt_sample_18)
    * - column
      - 6
-     - 90.7
-     - 32.7 (ss_temp_85)
-   * - binning
-     - 6
-     - 11.4
-     - 2.1 (fs)
-   * - tile
-     - 2
-     - 11.0
-     - 5.6 (tt)
+     - 63.8
+     - 12.7 (ss_temp_85)
    * - model
      - 5
-     - 9.9
-     - 2.5 (ss)
-   * - startup
-     - 5
-     - 5.3
-     - 1.2 (ff)
+     - 14.6
+     - 3.4 (ss)
+   * - tile
+     - 2
+     - 12.8
+     - 6.5 (tt)
+   * - binning
+     - 6
+     - 11.8
+     - 2.1 (tt)
    * - noise
      - 5
-     - 5.0
-     - 1.4 (fs_temp_85)
+     - 6.0
+     - 2.5 (fs_temp_85)
+   * - startup
+     - 5
+     - 3.7
+     - 1.0 (tt)
    * - flow
      - 1
-     - 2.0
-     - 2.0 (tt)
+     - 2.1
+     - 2.1 (tt)
    * - stability
      - 5
-     - 1.3
-     - 0.3 (tt)
+     - 1.8
+     - 0.5 (tt)
    * - buffer
      - 5
-     - 0.9
-     - 0.2 (ss)
+     - 1.4
+     - 0.3 (tt)
    * - droop
      - 1
      - 0.2
@@ -469,8 +468,37 @@ and the run's 37.5 minutes do not show whether CI keeps to its 30.
      - 0.2
      - 0.2 (tt)
 
-The total is about 247 minutes. The spec check took 1949 s of wall time and the planted faults
-270 s. The sign-off starts runs in the order of the rows that need them, so the column bench at ss
-and 85 C, which the row ``settling_slow_hot`` needs, starts only once every offset sample and the
-binning runs have started, and it ends last. The other configurations run beside the column's, so
-the core's sign-off adds no wall time.
+The total is about 209 minutes. The whole CI run took 36.5 minutes (2193 s), over its 30: the
+spec check took 1845 s of wall time and the planted faults 313 s, and the memory, buffer and core
+sign-offs ran beside the column's and added none. The sign-off starts runs in the order of the rows
+that need them, so the column bench at ss and 85 C, which the row ``settling_slow_hot`` needs,
+started 1071 s into the spec check, once all 100 offset samples and the binning runs had started,
+and it ran 12.7 minutes on its own at the end. The faults take as long as their slowest,
+long_select (310 s), which rebuilds the layouts and runs the model bench at the five corners one
+after another. Drawing the memory and the buffer raised an offset sample from about 48 to 54 s and
+a column run from about 580 to 640 s, as the shifters' 324 of the column bench's 510 devices stay
+and the drawn blocks add parasitic capacitance and 19 buffer fingers.
+
+These were tried against the CI time, each in a run named here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Effect
+   * - The other configurations beside the column's, the model bench's decks at once and its chain
+       in three frames (commit 223fa3a)
+     - The core's 35 s hidden, and the faults from 312 to 270 s in the run of commit 8d02966
+   * - The start-up bench's step capped at 50 ns rather than 10 ns, its ready time taken at the
+       first point inside the bands (commit 1cf88e6)
+     - 53 to 33 s a run at tt alone, ready time 3.047 to 3.053 us; ota_inputs_exchanged from 221
+       to 177 s
+   * - The column bench's step capped at 10 ns rather than 5 ns (``signoff sim`` at tt, not kept)
+     - slower than with 5 ns, with more rejected steps; it had not ended when the 5 ns run had
+   * - The offset bench's step capped at 200 ns rather than 40 ns (one run at tt, not kept)
+     - 8% fewer time points and no shorter run, and the measures of the before and residual windows
+       failed
+   * - The integrator's parallel fingers merged, and apart from that its shorted dummies dropped, in
+       copies of its extracted netlist (one offset run at tt each, not kept)
+     - 4% and 9% less time on a shared machine, within the spread of repeated runs of one deck, so
+       no redraw of the integrator was made for it

@@ -427,3 +427,13 @@ one chain frame of the model bench at fs stopped at once with PSP models unknown
 just been changed to start its block decks beside the chain frames, and every start rewrote the
 folder's ngspice start-up file, which the frame was reading at that moment. The file is now written
 once, and by rename.
+
+Two planted faults' builds at once broke the kit's PCell library
+----------------------------------------------------------------
+
+In the clean-clone CI run of commit 1cf88e6, the planted faults wide_select and
+ota_inputs_exchanged both rebuilt the layouts with ``make gds`` at the same moment, and both builds
+stopped with a missing file under /tmp. The kit's PCell library writes each preprocessed PCell
+module into the temporary folder under a fixed name and deletes it after loading, so one KLayout
+run deleted the other's module. The Makefile now gives every KLayout run a temporary folder of its
+own (TMPDIR), and three ``make gds`` at once in three copies of the project all passed.
