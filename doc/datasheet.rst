@@ -379,7 +379,8 @@ select charge on written cells, a dark read of the integrator and the leakage of
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
 difference is 1.27 mV at fs, and 1.11 to 1.19 mV at the other corners, within the 3 mV limit. The
-drawn memory couples each cell to its neighbours by about 2 fF, which the model leaves out.
+drawn memory couples each cell to its neighbours by about 2 fF in its extracted netlist
+(signoff/memory.toml), which the model leaves out.
 
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and

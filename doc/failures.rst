@@ -397,8 +397,9 @@ Vias off the manufacturing grid
 
 The first DRC runs of the memory column (9 V1.a errors, on its substrate ties) and of the column
 buffer gave Via1 cuts 0.185 or 0.195 um wide in place of 0.19 um. Each edge was snapped to the 5 nm
-grid on its own from a centre that lay off the grid. Both scripts now snap the centre first.
-layout/integrator.py's via function has the same flaw, but its coordinates land on the grid.
+grid on its own from a centre that lay off the grid. The three layout scripts now share one via
+function, in layout/draw.py, which snaps the centre first. The integrator's vias all lay on the grid,
+so its layout came out identical.
 
 Well and implant spacing in the column buffer
 ---------------------------------------------

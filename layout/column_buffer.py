@@ -1,7 +1,13 @@
 # Column buffer layout
 
 import os
+import sys
+
 import klayout.db as db
+
+# shared drawing primitives beside this script
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
 
 # Device table: model, drain, gate, source, total W, L, fingers drawn
 # Fingers are equal PCells in parallel. A current-source unit is its own instance in the schematic,
@@ -44,59 +50,11 @@ CAPACITORS = {
     "clip_hold": ("clip_gate", "vdda", 10, 10, 1),
 }
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
-GRID = 0.005
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("column_buffer")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+drawing = draw.Drawing("column_buffer")
+layout, top, index = drawing.layout, drawing.top, drawing.index
+rect, pcell, via, label = drawing.rect, drawing.pcell, drawing.via, drawing.label
+snap, LAYERS, METALS, CUTS = draw.snap, draw.LAYERS, draw.METALS, draw.CUTS
 placed = {name: 0 for name in DEVICES}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.shapes(index[layer]).insert(db.DBox(x0, y0, x1, y1))
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: (f"{value:g}u" if key in ("w", "l") else value) for key, value in params.items()})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def via(x, y, low, high, ends=True):
-    """Cuts from metal low up to metal high at (x, y), with pads between; ends draws pads on low and high too."""
-    first, last = METALS.index(low), METALS.index(high)
-    x, y = snap(x), snap(y)
-    for level in range(first, last):
-        cut = 0.42 if CUTS[level] == "topvia1" else 0.19
-        rect(CUTS[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
-    for level in range(first, last + 1):
-        if level in (first, last) and not ends:
-            continue
-        metal = METALS[level]
-        half = {"m1": 0.2, "m5": 0.31 if last == 5 else 0.2, "tm1": 0.82}.get(metal, 0.2)
-        rect(metal, x - half, y - half, x + half, y + half)
-
-
-def label(net, metal, x, y):
-    """A port or probed net: its name on the metal's label layer, over a small pin shape inside the metal."""
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, snap(x), snap(y)))
 
 
 # M2 segments, one per net and height in a group, drawn at the end so that lanes can stretch them

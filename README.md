@@ -160,7 +160,8 @@ wire loads.
 | integrator | 93.8 by 134.7 um | 12,635 um2 | 101 MOS, 10 of them shorted dummies | signoff/core.toml, row core_stability |
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
-The areas are each block's `area_um2` from its sign-off, and the strip's comes from `make gds`.
+The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
+commit c0b4c1d, and the strip's size from `make gds`.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
 probes or starts with `.ic`: cell0 to cell16 in the memory, and g, vbuf, vclp, clip_gate and lift in
 the buffer. The benches find switches by the nets on their gates, never by device name, so no
@@ -194,7 +195,7 @@ fold_l, so Magic's extraction gives fold_l 93 um2 of junction against 46 um2 on 
 |---|---|
 | storage units | four columns by nine rows at the integrator's column positions, 2 um apart across and 4 um between rows, each cell two units side by side with their top plates strapped in TopMetal1 |
 | edge dummies | a ring of 4 um dummy units round the array, both plates on VSSA, so every active unit sees a MIM edge at the same distance |
-| dummy cell | cell 16 in the middle row's left slot, with row cells above, below and beside it, so its wiring load (19.6 fF) equals a row cell's (19.4 to 19.6 fF) |
+| dummy cell | cell 16 in the middle row's left slot, with row cells above, below and beside it, so its wire capacitance in the extracted netlist of signoff/memory.toml (19.6 fF) equals a row cell's (19.4 to 19.6 fF) |
 | selects | one NMOS and one PMOS of one finger each under the inner units of every row, the PMOS in a well on VDDA |
 | MLINE | Metal3 along the centre line over the whole height, tapped in every row |
 | VSSA plane | Metal5 under every bottom plate, cut only where a cell node drops through, which shields the cells from the gate lines below |
