@@ -9,6 +9,11 @@ binning bench: two binned pairs at two pixel steps
 * precision in less time than Sparse 1.3
 .option klu
 
+* Charge floor of the step control
+* Raise it tenfold, so that the switch gates and the shifters' inner nodes, each under 100 fC, no
+* longer hold the step near 10 ps through every edge. The signal capacitors lie far above it.
+.option chgtol=1e-13
+
 * Pixel steps of the two pairs
 .param signal_low=0.1
 .param signal_high=1.0

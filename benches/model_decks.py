@@ -20,6 +20,10 @@ FRONT_SWITCHES = ["clamp", "write"]
 # FD below its reset level where the small-signal gains are taken
 FD_DROPS = [0.0, 0.25, 0.5, 0.75, 1.0]
 
+# Charge floor of the transient decks' step control, raised tenfold as in the column's switching
+# benches, so that switch gates and shifter nodes no longer hold the step near 10 ps at every edge
+STEP_CONTROL = [".option chgtol=1e-13"]
+
 
 def supplies():
     return [
@@ -95,7 +99,7 @@ def chain_deck(include, levels=LEVELS, first=0):
     rows = list(range(len(levels)))
     schedule = chain_schedule(levels)
     lines = ["Model agreement chain: pixel model through buffer, memory and integrator", ""]
-    lines += include
+    lines += include + STEP_CONTROL
     lines += [f".include {PIXEL}", ""]
     lines += [f".param level{row}={level}" for row, level in zip(rows, levels)]
     lines += stimulus.deck_lines(schedule, "Chain pulses")
@@ -267,7 +271,7 @@ def front_row_deck(include):
     schedule.idle(5, write=True)
     schedule.mark("written", 3)
     schedule.advance(5)
-    lines = ["First frame row at zero signal", ""] + include + [f".include {PIXEL}", ".param level0=0"]
+    lines = ["First frame row at zero signal", ""] + include + STEP_CONTROL + [f".include {PIXEL}", ".param level0=0"]
     lines += stimulus.deck_lines(schedule, "Row pulses") + [""] + supplies()
     lines += [
         "rselect pixel_select_drive pixel_select 1k",
@@ -310,7 +314,7 @@ def write_deck(include, g_levels):
     points = f"0n {g_levels[0]:.5f}"
     for (tick, level), (_, before) in zip(pwl_points[1:], pwl_points):
         points += f" {tick * stimulus.TICK_NS}n {before:.5f} {tick * stimulus.TICK_NS + 2}n {level:.5f}"
-    lines = ["Memory write from forced G levels", ""] + include + [""]
+    lines = ["Memory write from forced G levels", ""] + include + STEP_CONTROL + [""]
     lines += stimulus.deck_lines(schedule, "Write pulses") + [""] + supplies()
     lines += [
         "vcol col 0 {vdd-1.2}",
@@ -343,7 +347,7 @@ def dark_read_deck(include, level):
     schedule.suppress()
     schedule.read_row([0], suppressed=True, name="dark")
     schedule.close()
-    lines = ["Integrator dark read", ""] + include + [""]
+    lines = ["Integrator dark read", ""] + include + STEP_CONTROL + [""]
     lines += stimulus.deck_lines(schedule, "Read pulses") + [""] + supplies()
     lines += [
         "vcol col 0 {vdd-1.2}",

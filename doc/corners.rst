@@ -614,6 +614,127 @@ so they bound the CPU time from above.
 The settling agrees to its printed 0.1 ns at every point, now that the last exit from the 1 mV band
 is interpolated between the time points on either side of it.
 
+Charge floor of the step control
+--------------------------------
+
+The column, offset, binning and tile benches and the model bench's transient decks give ngspice
+``chgtol=1e-13`` in their own decks, ten times its default. Below that charge the truncation-error
+test stops scaling with a node's own charge. The switch gates and the level
+shifters' inner nodes each carry under 100 fC, so at the default they held the step near 10 ps for
+about 2 ns at every switch edge, and three quarters of the column bench's 47,000 time points at tt
+sat on edges. The signal capacitors carry picocoulombs and stay under reltol either way.
+
+The column bench was run by ``signoff sim`` on the sources of commit fa054b0 with a copy of the
+column configuration whose options added ``chgtol=1e-13``, and at ss with a reference of tighter
+tolerances (reltol 3e-5, trtol 3, chgtol 1e-15). The default floor's figures at tt are from a
+``signoff sim`` run of commit fa054b0, and at ss from the sign-off run of CI on commit c0b4c1d,
+whose circuits and benches are the same. With XSPICE devices in the deck ngspice holds trtol at 1,
+so the reference differs from the others in reltol and chgtol only. Set in the deck, the floor gives
+the same figures as set in the options: the offset bench at tt without mismatch printed the same
+three offsets to four digits both ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - chgtol, C
+     - errors
+     - inl_pct
+     - settle_ns
+     - power_uw
+     - g_min_v
+   * - tt
+     - 1e-14
+     - 0
+     - 0.1119
+     - 255.8
+     - 312.361
+     - 0.05998
+   * - tt
+     - 1e-13
+     - 0
+     - 0.1130
+     - 255.9
+     - 312.363
+     - 0.05891
+   * - tt, 85 C
+     - 1e-14
+     - 0
+     - 0.1204
+     - 264.6
+     - 312.978
+     - 0.13748
+   * - tt, 85 C
+     - 1e-13
+     - 0
+     - 0.1238
+     - 264.7
+     - 312.979
+     - 0.13662
+   * - ss
+     - 1e-14
+     - 0
+     - 0.1395
+     - 255.0
+     - 283.674
+     - -0.04895
+   * - ss
+     - 1e-13
+     - 0
+     - 0.1376
+     - 255.2
+     - 283.676
+     - -0.04967
+   * - ss
+     - reference
+     - 0
+     - 0.1375
+     - 254.6
+     - 283.674
+     - -0.04869
+   * - ss, 85 C
+     - 1e-14
+     - 0
+     - 0.1439
+     - 221.8
+     - 284.711
+     - 0.06106
+   * - ss, 85 C
+     - 1e-13
+     - 0
+     - 0.1407
+     - 216.5
+     - 284.712
+     - 0.06050
+   * - ss, 85 C
+     - reference
+     - 0
+     - 0.1452
+     - 225.4
+     - 284.711
+     - 0.06121
+
+Every figure moves by less than its margin to the specification. The settling at ss and 85 C is the
+bright row's (row 4, input 2.5 V). Its settled level reads 1.51275 V in the reference, 1.51291 V at
+the default floor and 1.51312 V at 1e-13, and its tail falls by about 1 mV in 30 ns at the band's
+edge, so each 0.1 mV of level moves the settling by about 3 ns. The 216.5 ns of the raised floor is
+8.9 ns under the reference's 225.4 ns, which leaves 174.6 ns to the 400 ns limit. The other 15 rows
+settle within 4 ns of the reference under both floors.
+
+The other benches at one corner each, with the raised floor against the default (the sign-off run
+of CI on commit c0b4c1d): droop at ff 7.019 against 7.022 mV, start-up at tt 3.067 against 3.053 us,
+the tile's held move at tt 0.114 against 0.112 uV, the model's agreement at tt 1.197 against
+1.187 mV, the binned settling at tt 233.2 against 233.4 ns and at ss and 85 C 207.3 against
+207.8 ns. The offset bench at tt with 20 samples gave a residual sigma of 0.2038 against 0.2012 mV,
+a last-row sigma of 0.2045 against 0.2042 mV and a sigma before suppression of 3.500 against
+3.492 mV. A run of one offset sample took 29.1 s against 50.2 s on average, four runs at once, and a
+column run at tt 6.4 against 9.8 minutes of wall time on a shared machine.
+
+The noise and start-up benches keep the default floor. With the raised floor in the configuration's
+options, and so in every deck, the clean-clone CI run of commit 2e2eba9 failed twice. The noise
+bench's deck for the S2 event found no operating point at fs and 85 C, and the start-up bench under
+the planted fault ``ota_inputs_exchanged`` stopped on a time step at tt in place of failing its row.
+
 Source impedance of the references
 ----------------------------------
 

@@ -232,10 +232,10 @@ on one 2 pF bus, each with its own pattern) reads every row of both columns righ
 no time in which both colsel are closed.
 
 An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
-bench, extracted integrator, ``make references``). The specification's 2 pF stands for the wire and
+bench, all three blocks extracted, ``make references``). The specification's 2 pF stands for the wire and
 every off colsel together, so it covers about 60 columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit b4b4be3 with the extracted integrator and the schematic memory and buffer; charges from the column bench of CI's sign-off run on commit c0b4c1d with all three blocks extracted; range over the five corners)
+.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit c0b4c1d with all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -245,26 +245,26 @@ every off colsel together, so it covers about 60 columns on one bus segment.
      - Suppression (OPEN to S3)
      - Row reset after a full-scale row
    * - VDDA
-     - 91.7 to 92.0 uA
+     - 91.9 to 92.2 uA
      -
      - 71.4 to 72.3 pC
      - 74.9 to 75.8 pC
      - 28.1 to 28.3 pC
    * - VREF
-     - 3.13 to 3.15 uA
-     - 1.89 to 2.29 pF
+     - 3.01 to 3.04 uA
+     - 1.90 to 2.28 pF
      - 4.12 to 4.67 pC
      - 2.41 to 2.44 pC
      - 0.91 to 0.92 pC
    * - VOUT0
      - under 0.1 uA
-     - 1.87 to 2.26 pF
+     - 1.74 to 2.14 pF
      - under 0.01 pC
      - -3.59 pC
      - -2.74 to -3.08 pC
    * - VHOLD
      - under 0.001 uA
-     - 0.29 to 0.30 pF
+     - 0.27 to 0.28 pF
      - under 0.01 pC
      - 0.05 to 0.06 pC
      - under 0.001 pC
@@ -283,7 +283,7 @@ In a flat frame every column draws at once, so each sees its driver's impedance 
 columns. At ss and 85 C every row of the column bench holds with up to 30 kOhm per column on VREF and
 up to 3 kOhm on VOUT0 (the corners document, Source impedance of the references). For 1,000 columns
 a VREF driver must therefore stay under 30 Ohm, which also keeps the 0.8 us wait after a frame
-sufficient, and must deliver 3.1 mA of DC current and about 4.7 nC in each frame end. A VOUT0
+sufficient, and must deliver 3.0 mA of DC current and about 4.7 nC in each frame end. A VOUT0
 driver must stay under 3 Ohm by the same reckoning, which is conservative, because in a read only
 one column returns its charge to VOUT0.
 

@@ -368,8 +368,9 @@ integrator, one thread a run, unless the entry names the sign-off run of CI.
      - Serious
      - KLU in the transient decks, fewer and wider fingers in the integrator (101 MOS devices
        extracted against 128), one finger a select in the memory (34 MOS), the tile bench at tt and
-       ss only, the model bench's decks run beside each other, and the other configurations signed
-       off beside the column's.
+       ss only, the model bench's decks run beside each other, the other configurations signed
+       off beside the column's, and the charge floor of the step control (chgtol) at 1e-13 C in the
+       switching benches' decks.
      - The CPU table below and the time of CI.
 
 Minor points of the same review
@@ -502,3 +503,12 @@ These were tried against the CI time, each in a run named here:
        copies of its extracted netlist (one offset run at tt each, not kept)
      - 4% and 9% less time on a shared machine, within the spread of repeated runs of one deck, so
        no redraw of the integrator was made for it
+   * - The charge floor of the step control at 1e-13 C rather than the default 1e-14 C in the column
+       configuration's options (commit 2e2eba9)
+     - An offset sample 50 to 29 s and a column run at tt 9.8 to 6.4 minutes in ``signoff sim``
+       runs, every figure within its margin (the corners document, Charge floor of the step
+       control). Its clean-clone CI took 23.3 minutes and failed, as the noise bench's S2 deck found
+       no operating point at fs and 85 C and a planted fault's start-up run stopped on a time step
+   * - The same floor in the decks of the column, offset, binning and tile benches and the model
+       bench's transient decks only
+     - CI in the run named above this table

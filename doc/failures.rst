@@ -438,3 +438,35 @@ stopped with a missing file under /tmp. The kit's PCell library writes each prep
 module into the temporary folder under a fixed name and deletes it after loading, so one KLayout
 run deleted the other's module. The Makefile now gives every KLayout run a temporary folder of its
 own (TMPDIR), and three ``make gds`` at once in three copies of the project all passed.
+
+CI over 30 minutes with the whole signal path drawn
+---------------------------------------------------
+
+With the memory column and the column buffer drawn, the clean-clone CI run of commit c0b4c1d took
+36.5 minutes (2193 s). The sign-off starts runs in the order of the rows that need them, so the
+column bench at ss and 85 C started 1071 s into the spec check, behind 100 offset samples of 54 s
+each, and ran 12.7 minutes on its own. Five changes to the benches and the schedule left it over 30
+minutes (the design review, CPU time of each bench).
+
+The cause lay in the step control. Three quarters of the column bench's time points sat on switch
+edges, where ngspice held its step near 10 ps for about 2 ns. Its truncation-error tolerance for a
+charge is reltol times the larger of that charge and chgtol, and at the default chgtol of 1e-14 C
+the switch gates and the shifters' inner nodes, each under 100 fC, set that step. A floor of
+1e-13 C cut an offset sample from 50 to 29 s and a column run at tt from 9.8 to 6.4 minutes. The
+figures against the default and against a run of tighter tolerances are in the corners document
+(Charge floor of the step control). The largest move is the bright row's settling at ss and 85 C,
+8.9 ns under the tight reference.
+
+Set first in the column configuration's options, the floor reached every deck, and the clean-clone
+CI run of commit 2e2eba9 took 23.3 minutes but failed. The noise bench's deck for the S2 event found
+no operating point at fs and 85 C, and the planted fault ``ota_inputs_exchanged`` went uncaught,
+because the start-up bench stopped on a time step at tt once the exchanged OTA latched, which the
+sign-off counts as an error and not as a failed row. The floor is now set in the decks of the
+column, offset, binning and tile benches and in the model bench's transient decks only.
+
+That run also showed that the S2 deck reaches its operating point only through ngspice's transient
+fallback, at every corner and at the default floor too. S carries only capacitors in S2, so the
+OTA's input has no DC path. The noise bench is a command, so the sign-off's fallback note does not
+reach it. Its figures at the default floor are unchanged from the sign-off run of commit c0b4c1d
+(258.37 uV at fs and 85 C in a ``signoff sim`` run of the current sources), and the deck is not yet
+given a DC path of its own.
