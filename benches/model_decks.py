@@ -423,8 +423,11 @@ def noise_deck(include, event, output, g_level, col_level, observer=None):
         lines += ["lbus bus vout0 1meg"]
     if not states.get("fb") and not states.get("flip"):
         lines += ["lx xintegrator.xnetwork_x p 1meg", "ly xintegrator.xnetwork_y vref 1meg"]
-    for k in (0, 16):
-        if not selected[k]:
+    # Hold every cell behind an open select
+    # A floating cell left the operating point to ngspice's transient fallback, which ends with the
+    # 1 MH inductors far from DC, the OTA at its rail and G off its level
+    for k in range(17):
+        if not selected.get(k):
             lines += [f"vcell{k} xmemory.cell{k} 0 1.9"]
     if not (states.get("read") or states.get("write")):
         lines += ["lline mline vref 1meg"]

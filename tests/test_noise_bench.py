@@ -49,6 +49,21 @@ def test_log_check_fails_on_negative_noise():
         noise_bench.check_log("event", text, 4.69e-5, [])
 
 
+def test_log_check_refuses_the_transient_fallback():
+    text = "Note: Transient op started\nNote: Transient op finished successfully\n" + LOG
+    total = math.sqrt(2 * 9e-10 + 1e-10 + 1e-10)
+    with pytest.raises(spice.SimulationError, match="transient fallback"):
+        noise_bench.check_log("event", text, total, ["n.xintegrator.x1"])
+
+
+def test_noise_decks_hold_every_cell_behind_an_open_select():
+    for event in model_decks.NOISE_STATES:
+        deck = model_decks.noise_deck([], event, "bus", 1.1, 2.1)
+        held = set(re.findall(r"^vcell(\d+) ", deck, re.M))
+        selected = {"0"} if event in ("write", "integrate") else {"16"} if event == "s2" else set()
+        assert held == {str(k) for k in range(17)} - selected, event
+
+
 def test_figures_need_every_name():
     assert spice.figures("gain = 2.5\nother = 1", ["gain"]) == {"gain": 2.5}
     with pytest.raises(spice.SimulationError, match="no value for gain"):
