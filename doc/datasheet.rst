@@ -235,7 +235,7 @@ An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five cor
 bench, all three blocks extracted, ``make references``). The specification's 2 pF stands for the wire and
 every off colsel together, so it covers about 60 columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit c0b4c1d with all three blocks extracted; range over the five corners)
+.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit 9e89fbd with all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -291,7 +291,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit c0b4c1d, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit 9e89fbd, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -320,7 +320,7 @@ extracted blocks and the schematic shifters, except these:
      - stretch rows, printed and gating nothing
 
 The stretch row snr_gain misses its 4.5 dB: the dummy's, S1's and Cf's noise is common to both
-cells of a binned pair and adds coherently, so binning gains 1.8 to 2.3 dB. The budget of the plan (Frame-memory
+cells of a binned pair and adds coherently, so binning gains 1.7 to 2.0 dB. The budget of the plan (Frame-memory
 column architecture, Budgets) found no lever that reaches 4.5 dB without cutting those terms.
 
 .. include:: plots/rows.rst
@@ -329,7 +329,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit c0b4c1d, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit 9e89fbd, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -344,7 +344,8 @@ run in the clean-clone ``.ci/run`` of commit c0b4c1d, and the files are committe
 
 .. figure:: plots/noise.png
 
-   Noise of each sampling event referred to COL at ff and 85 C, the worst corner (noise bench).
+   Noise of each sampling event referred to COL at ff and 85 C, 1 uV under the worst corner, fs
+   (noise bench).
    Blue events happen once for each cell, orange ones are common to both cells of a binned pair,
    and green ones happen once a read.
 
@@ -378,7 +379,7 @@ gains of FD and the Cc divider, the first frame row at zero signal (dummy and da
 select charge on written cells, a dark read of the integrator and the leakage of off cells. The
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
-difference is 1.27 mV at fs, and 1.11 to 1.19 mV at the other corners, within the 3 mV limit. The
+difference is 1.24 mV at fs, and 1.10 to 1.22 mV at the other corners, within the 3 mV limit. The
 drawn memory couples each cell to its neighbours by about 2 fF in its extracted netlist
 (signoff/memory.toml), which the model leaves out.
 
@@ -386,8 +387,10 @@ The noise bench runs .noise in each sampling event's switch state and integrates
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and
 sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
 that the devices' parts add up to the total. S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which the
-bench reads through a noiseless probe. At 85 C the read noise is 245 to 269 uV at COL (ff is the
-worst) in the sign-off run of CI on commit c0b4c1d, against 350 uV.
+bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
+operating point converges without the transient fallback, and the bench fails an event whose log
+shows that fallback. At 85 C the read noise is 296 to 308 uV at COL (fs is the worst) in the
+sign-off run of CI on commit 9e89fbd, against 350 uV.
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off
 run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),
@@ -403,21 +406,21 @@ falls as the square root of absolute temperature.
      - Binned pair (uV at COL)
      - SNR gain (dB)
    * - 0 C
-     - 235.1
-     - 367.7
-     - 2.14
+     - 268.2
+     - 439.2
+     - 1.74
    * - 27 C
-     - 246.4
-     - 385.4
-     - 2.14
+     - 281.2
+     - 460.4
+     - 1.74
    * - 55 C
-     - 257.7
-     - 403.0
-     - 2.14
+     - 294.0
+     - 481.4
+     - 1.74
    * - 85 C
-     - 269.2
-     - 421.0
-     - 2.14
+     - 307.2
+     - 502.9
+     - 1.74
 
 What was not run
 ----------------

@@ -408,7 +408,7 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit c0b4c1d, with the three drawn blocks extracted, added up from each run's
+``.ci/run`` of commit 9e89fbd, with the three drawn blocks extracted, added up from each run's
 start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
 five block decks, then its two dependent ones, beside three chain frames of two levels, and the
 flow uses two cores. Nothing else ran on the machine's 8 cores.
@@ -422,44 +422,44 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - Longest run, minutes
    * - offset
      - 100
-     - 90.3
-     - 1.2 (tt_sample_18)
+     - 55.8
+     - 0.7 (tt_sample_19)
    * - column
      - 6
-     - 63.8
-     - 12.7 (ss_temp_85)
-   * - model
-     - 5
-     - 14.6
-     - 3.4 (ss)
-   * - tile
-     - 2
-     - 12.8
-     - 6.5 (tt)
+     - 41.6
+     - 7.6 (ss_temp_85)
    * - binning
      - 6
-     - 11.8
-     - 2.1 (tt)
+     - 9.2
+     - 1.7 (tt)
+   * - model
+     - 5
+     - 8.2
+     - 2.0 (ss)
+   * - tile
+     - 2
+     - 6.7
+     - 3.4 (tt)
    * - noise
      - 5
-     - 6.0
-     - 2.5 (fs_temp_85)
+     - 3.5
+     - 1.2 (fs_temp_85)
    * - startup
      - 5
-     - 3.7
-     - 1.0 (tt)
+     - 3.3
+     - 0.7 (sf)
    * - flow
      - 1
      - 2.1
      - 2.1 (tt)
-   * - stability
-     - 5
-     - 1.8
-     - 0.5 (tt)
    * - buffer
      - 5
-     - 1.4
-     - 0.3 (tt)
+     - 1.8
+     - 0.4 (sf)
+   * - stability
+     - 5
+     - 1.5
+     - 0.4 (tt)
    * - droop
      - 1
      - 0.2
@@ -469,16 +469,14 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - 0.2
      - 0.2 (tt)
 
-The total is about 209 minutes. The whole CI run took 36.5 minutes (2193 s), over its 30: the
-spec check took 1845 s of wall time and the planted faults 313 s, and the memory, buffer and core
-sign-offs ran beside the column's and added none. The sign-off starts runs in the order of the rows
-that need them, so the column bench at ss and 85 C, which the row ``settling_slow_hot`` needs,
-started 1071 s into the spec check, once all 100 offset samples and the binning runs had started,
-and it ran 12.7 minutes on its own at the end. The faults take as long as their slowest,
-long_select (310 s), which rebuilds the layouts and runs the model bench at the five corners one
-after another. Drawing the memory and the buffer raised an offset sample from about 48 to 54 s and
-a column run from about 580 to 640 s, as the shifters' 324 of the column bench's 510 devices stay
-and the drawn blocks add parasitic capacitance and 19 buffer fingers.
+The total is about 134 minutes, against 209 in the run of commit c0b4c1d. The whole CI run took
+22.4 minutes (1345 s), within its 30: the spec check took 1148 s of wall time and the planted
+faults 162 s, and the memory, buffer and core sign-offs ran beside the column's and added none.
+The sign-off starts runs in the order of the rows that need them, so the column bench at ss and
+85 C, which the row ``settling_slow_hot`` needs, started 684 s into the spec check, once all 100
+offset samples and the binning runs had started, and it ran 7.6 minutes at the end. The charge
+floor of the step control in the switching benches' decks cut the offset bench from 90.3 to 55.8
+and the column bench from 63.8 to 41.6 CPU-minutes.
 
 These were tried against the CI time, each in a run named here:
 
@@ -510,5 +508,7 @@ These were tried against the CI time, each in a run named here:
        control). Its clean-clone CI took 23.3 minutes and failed, as the noise bench's S2 deck found
        no operating point at fs and 85 C and a planted fault's start-up run stopped on a time step
    * - The same floor in the decks of the column, offset, binning and tile benches and the model
-       bench's transient decks only
-     - CI in the run named above this table
+       bench's transient decks only (commit c4d0ba1, and 9e89fbd with the noise decks' operating
+       points repaired)
+     - CI on a clean clone in 20.2 minutes for c4d0ba1 and 22.4 minutes for 9e89fbd, both with
+       SIGNOFF PASS on all four configurations and every planted fault caught

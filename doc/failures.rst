@@ -462,11 +462,28 @@ CI run of commit 2e2eba9 took 23.3 minutes but failed. The noise bench's deck fo
 no operating point at fs and 85 C, and the planted fault ``ota_inputs_exchanged`` went uncaught,
 because the start-up bench stopped on a time step at tt once the exchanged OTA latched, which the
 sign-off counts as an error and not as a failed row. The floor is now set in the decks of the
-column, offset, binning and tile benches and in the model bench's transient decks only.
+column, offset, binning and tile benches and in the model bench's transient decks only. The
+clean-clone CI run of commit 9e89fbd, with the noise decks repaired as the next entry says, took
+22.4 minutes.
 
-That run also showed that the S2 deck reaches its operating point only through ngspice's transient
-fallback, at every corner and at the default floor too. S carries only capacitors in S2, so the
-OTA's input has no DC path. The noise bench is a command, so the sign-off's fallback note does not
-reach it. Its figures at the default floor are unchanged from the sign-off run of commit c0b4c1d
-(258.37 uV at fs and 85 C in a ``signoff sim`` run of the current sources), and the deck is not yet
-given a DC path of its own.
+That run also led to the next failure, the noise decks' operating points.
+
+Noise at operating points from the transient fallback
+-----------------------------------------------------
+
+In the clean-clone CI run of commit c4d0ba1 the read noise at tt and 85 C moved from 244.7 to
+248.2 uV, and the integrate event alone from 68.8 to 80.4 uV, when the first frame row's G level
+moved by 40 uV. A noise figure that sensitive had no defined operating point under it. Every noise
+deck, 30 in that run, reached its operating point only through ngspice's transient fallback. At
+that point the integrate deck at tt and 85 C held OUT at 3.25 V, against the rail, and G at 2.02 V
+in place of the 1.147 V that its source gives. The 15 memory cells that the noise decks do not use
+float behind their open selects, so gmin and source stepping failed, and the fallback's transient ends with the 1 MH
+inductors that set the floating nodes' DC levels far from DC. The noise bench is a command, so the
+sign-off's fallback note does not reach it.
+
+The noise decks now hold every cell behind an open select at 1.9 V, and every operating point
+converges without the fallback. The integrate deck at tt and 85 C now holds OUT and S at 1.897 V
+and G at its source's level. The noise bench fails an event whose log shows the transient fallback,
+and tests/test_noise_bench.py checks both. In the sign-off run of the clean-clone CI of commit
+9e89fbd the Cf storage and integrate events rose to about 146 and 140 uV at fs and 85 C, and the
+read noise to 296 to 308 uV over the five corners, within the 350 uV of the specification.

@@ -33,7 +33,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit c0b4c1d, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit 9e89fbd, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
@@ -43,15 +43,15 @@ faults caught. The stretch row of the binned SNR gain is missed and printed, and
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
-| Residual column offset after suppression, sigma | 1.5 mV | 0.229 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.231 mV | ff | extracted | offset |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.228 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.230 mV | ff | extracted | offset |
 | Offset before suppression, sigma (stretch, printed) | none | 3.57 mV | fs | extracted | offset |
-| Offset suppression ratio (stretch) | 6 | 15.3 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.142% | fs | extracted | column |
+| Offset suppression ratio (stretch) | 6 | 15.4 | the rows' worst figures | extracted | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.145% | fs | extracted | column |
 | Integrate settling to 1 mV | 400 ns | 262 ns | fs | extracted | column |
-| Integrate settling to 1 mV, ss at 85 C | 400 ns | 222 ns | ss, 85 C | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 217 ns | ss, 85 C | extracted | column |
 | Settling of a binned pair's second cell | 400 ns | 240 ns | fs | extracted | binning |
-| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 208 ns | ss, 85 C | extracted | binning |
+| Settling of a binned pair's second cell, ss at 85 C | 400 ns | 207 ns | ss, 85 C | extracted | binning |
 | Binned gain | 2.00 within 1.5% | 2.012 | ff | extracted | binning |
 | Memory droop in 33 ms | 15 mV | 7.02 mV | ff | extracted | droop |
 | Memory droop in 33 ms, drawn memory column alone | 15 mV | 7.72 mV | ff | extracted | memory in memory.toml |
@@ -60,13 +60,13 @@ faults caught. The stretch row of the binned SNR gain is missed and printed, and
 | Phase margin, worst feedback phase | 60 deg | 66.2 deg | ss | extracted | stability |
 | Phase margin of the core alone | 60 deg | 66.2 deg | ss | extracted | stability in core.toml |
 | Start-up time, both supply orders | 10 us | 3.29 us | fs | extracted | startup |
-| Lowest G with a saturated row | -0.2 V | -0.049 V | ss | extracted | column |
+| Lowest G with a saturated row | -0.2 V | -0.050 V | ss | extracted | column |
 | Stored level of a saturated row | 1.0 V | 1.044 V | ss | extracted | buffer |
 | Shift of an in-range level by the clip | 0.2 mV | 0.057 mV | ff | extracted | buffer |
 | Core area (recorded) | none | 12,635 um2 | | layout | core.toml |
-| Read noise at COL, unbinned, 85 C | 350 uV | 269 uV | ff | model on extracted | noise |
-| Binned SNR gain, 85 C (stretch) | 4.5 dB | 1.84 dB, missed | tt | model on extracted | noise |
-| Model against the transistor chain | 3 mV | 1.27 mV | fs | model and extracted | model |
+| Read noise at COL, unbinned, 85 C | 350 uV | 308 uV | fs | model on extracted | noise |
+| Binned SNR gain, 85 C (stretch) | 4.5 dB | 1.74 dB, missed | ff | model on extracted | noise |
+| Model against the transistor chain | 3 mV | 1.24 mV | fs | model and extracted | model |
 | Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
 | Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
 | Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
@@ -74,13 +74,13 @@ faults caught. The stretch row of the binned SNR gain is missed and printed, and
 | Worst hold slack, 5% derate | 0 ns | 0.113 ns | slow and fast | stock flow | flow |
 | Rows read back wrong, two tiles on one bus | 0 | 0 | tt and ss | extracted | tile |
 | Time both columns' colsel are closed | 0 ns | 0 ns | tt and ss | extracted | tile |
-| Largest move of a held cell in the other column's read | 2.5 uV | 0.213 uV | ss | extracted | tile |
+| Largest move of a held cell in the other column's read | 2.5 uV | 0.208 uV | ss | extracted | tile |
 
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 36.5 minutes of wall time on 8 otherwise idle cores, over its aim of 30, which
-signoff/pending lists as open, and the design review's CPU table says where the time goes.
+took 22.4 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
+review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -161,7 +161,7 @@ wire loads.
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit c0b4c1d, and the strip's size from `make gds`.
+commit 9e89fbd, and the strip's size from `make gds`.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
 probes or starts with `.ic`: cell0 to cell16 in the memory, and g, vbuf, vclp, clip_gate and lift in
 the buffer. The benches find switches by the nets on their gates, never by device name, so no
@@ -358,7 +358,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit c0b4c1d that time is 3.29 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit 9e89fbd that time is 3.29 us at its worst corner (fs), taken at the first time point inside the bands.
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
