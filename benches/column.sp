@@ -9,10 +9,8 @@ column bench: write and read a scrambled pattern through the whole column
 * spent eight times as long factoring it
 .option klu
 
-* Charge floor of the step control
-* Raise it tenfold, so that the switch gates and the shifters' inner nodes, each under 100 fC, no
-* longer hold the step near 10 ps through every edge. The signal capacitors lie far above it.
-.option chgtol=1e-13
+* Step control
+.include benches/step_control.spice
 
 * Supplies and references, each reference through 1 kOhm
 vdda vdda 0 {vdd}

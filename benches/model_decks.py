@@ -20,9 +20,8 @@ FRONT_SWITCHES = ["clamp", "write"]
 # FD below its reset level where the small-signal gains are taken
 FD_DROPS = [0.0, 0.25, 0.5, 0.75, 1.0]
 
-# Charge floor of the transient decks' step control, raised tenfold as in the column's switching
-# benches, so that switch gates and shifter nodes no longer hold the step near 10 ps at every edge
-STEP_CONTROL = [".option chgtol=1e-13"]
+# Step control of the transient decks, as in the column's switching benches
+STEP_CONTROL = [f".include {ROOT / 'benches' / 'step_control.spice'}"]
 
 
 def supplies():
@@ -58,6 +57,14 @@ def memory(selected):
     on = " ".join(f"sel{k}_on" if k in selected else "idle_on" for k in range(17))
     off = " ".join(f"sel{k}_off" if k in selected else "vhold" for k in range(17))
     return [f"xmemory mline {on}", f"+ {off} vdda 0 memory_column", "vidle idle_on 0 0"]
+
+
+def held_cells(skipped, level=1.9):
+    """Sources on every cell not skipped, so that no cell floats behind an open select.
+
+    A floating cell leaves the operating point to ngspice's transient fallback, which the benches
+    refuse."""
+    return [f"vcell{k} xmemory.cell{k} 0 {level}" for k in range(17) if k not in skipped]
 
 
 def integrator():
@@ -371,6 +378,7 @@ def leakage_deck(include):
         "vline mline 0 1.9",
         "vlow xmemory.cell0 0 1.1",
         "vhigh xmemory.cell1 0 1.9",
+        *held_cells([0, 1]),
         ".control", "op",
         "let low = -i(vlow)", "let high = -i(vhigh)",
         'echo "leakage_low = $&low"', 'echo "leakage_high = $&high"',
@@ -424,11 +432,9 @@ def noise_deck(include, event, output, g_level, col_level, observer=None):
     if not states.get("fb") and not states.get("flip"):
         lines += ["lx xintegrator.xnetwork_x p 1meg", "ly xintegrator.xnetwork_y vref 1meg"]
     # Hold every cell behind an open select
-    # A floating cell left the operating point to ngspice's transient fallback, which ends with the
-    # 1 MH inductors far from DC, the OTA at its rail and G off its level
-    for k in range(17):
-        if not selected.get(k):
-            lines += [f"vcell{k} xmemory.cell{k} 0 1.9"]
+    # The transient fallback that a floating cell forces ends with the 1 MH inductors far from DC,
+    # the OTA at its rail and G off its level
+    lines += held_cells([k for k in (0, 16) if selected[k]])
     if not (states.get("read") or states.get("write")):
         lines += ["lline mline vref 1meg"]
     if observer is not None:
@@ -450,10 +456,11 @@ def line_capacitance_deck(include):
 
     # Hold the OTA in unity gain on VREF, because open loop its output at a rail left the extracted
     # mirror's nodes without a solution at fs; read stays open, so MLINE sees neither
-    lines += static_gates({name: name in ("ref", "az") for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
+    # Close the clamp, because G behind Cc has no other DC path; write stays open
+    lines += static_gates({name: name in ("ref", "az", "clamp") for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
     lines += ["vcol col 0 {vdd-1.2}",
               "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
-    lines += memory([]) + integrator()
+    lines += memory([]) + integrator() + held_cells([])
     lines += ["vline mline 0 dc 1.9 ac 1", "rs s vref 1g", "rp p vref 1g", "rbus bus vout0 1g",
               "rout_col out_col vout0 1g", ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",
               "let line = -imag(i(vline)) / (2 * pi * 1e6)", 'echo "line_capacitance = $&line"',

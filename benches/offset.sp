@@ -9,10 +9,8 @@ offset bench: dark rows read without suppression, then with it at the start and 
 * precision in less time than Sparse 1.3
 .option klu
 
-* Charge floor of the step control
-* Raise it tenfold, so that the switch gates and the shifters' inner nodes, each under 100 fC, no
-* longer hold the step near 10 ps through every edge. The signal capacitors lie far above it.
-.option chgtol=1e-13
+* Step control
+.include benches/step_control.spice
 
 * Supplies and references, each through 1 kOhm
 vdda vdda 0 {vdd}

@@ -107,6 +107,9 @@ def figures(text, expect, source="output"):
         lowered = line.lower()
         if any(word in lowered for word in ERRORS) and not lowered.startswith("warning"):
             raise SimulationError(f"{source}: {line.strip()}")
+        # Refuse an operating point that only the transient fallback found, whose end need not be DC
+        if lowered.startswith("note: transient op started"):
+            raise SimulationError(f"{source}: the operating point came only from the transient fallback")
         match = FIGURE.match(line)
         if match and match.group(1) in expect:
             if match.group(1) in found:

@@ -10,10 +10,8 @@ tile bench: two columns write at once and read one after the other on one bus
 * about 4 with KLU. At tt KLU gave the same rows to 0.01 mV in no more CPU time.
 .option klu
 
-* Charge floor of the step control
-* Raise it tenfold, so that the switch gates and the shifters' inner nodes, each under 100 fC, no
-* longer hold the step near 10 ps through every edge. The signal capacitors lie far above it.
-.option chgtol=1e-13
+* Step control
+.include benches/step_control.spice
 
 * Supplies and references, shared, each reference through 1 kOhm
 vdda vdda 0 {vdd}

@@ -618,7 +618,8 @@ Charge floor of the step control
 --------------------------------
 
 The column, offset, binning and tile benches and the model bench's transient decks give ngspice
-``chgtol=1e-13`` in their own decks, ten times its default. Below that charge the truncation-error
+``chgtol=1e-13``, ten times its default, through benches/step_control.spice, which their decks
+include. Below that charge the truncation-error
 test stops scaling with a node's own charge. The switch gates and the level
 shifters' inner nodes each carry under 100 fC, so at the default they held the step near 10 ps for
 about 2 ns at every switch edge, and three quarters of the column bench's 47,000 time points at tt

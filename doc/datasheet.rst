@@ -388,8 +388,8 @@ The noise bench runs .noise in each sampling event's switch state and integrates
 sampled kT/C. The bench checks in each log that every rppd and every closed switch makes noise and
 that the devices' parts add up to the total. S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which the
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
-operating point converges without the transient fallback, and the bench fails an event whose log
-shows that fallback. At 85 C the read noise is 296 to 308 uV at COL (fs is the worst) in the
+operating point converges without the transient fallback, and the model and noise benches fail any
+deck whose log shows that fallback. At 85 C the read noise is 296 to 308 uV at COL (fs is the worst) in the
 sign-off run of CI on commit 9e89fbd, against 350 uV.
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off

@@ -461,8 +461,9 @@ Set first in the column configuration's options, the floor reached every deck, a
 CI run of commit 2e2eba9 took 23.3 minutes but failed. The noise bench's deck for the S2 event found
 no operating point at fs and 85 C, and the planted fault ``ota_inputs_exchanged`` went uncaught,
 because the start-up bench stopped on a time step at tt once the exchanged OTA latched, which the
-sign-off counts as an error and not as a failed row. The floor is now set in the decks of the
-column, offset, binning and tile benches and in the model bench's transient decks only. The
+sign-off counts as an error and not as a failed row. The floor is now set, through one included
+file, in the decks of the column, offset, binning and tile benches and in the model bench's
+transient decks only. The
 clean-clone CI run of commit 9e89fbd, with the noise decks repaired as the next entry says, took
 22.4 minutes.
 
@@ -483,7 +484,14 @@ sign-off's fallback note does not reach it.
 
 The noise decks now hold every cell behind an open select at 1.9 V, and every operating point
 converges without the fallback. The integrate deck at tt and 85 C now holds OUT and S at 1.897 V
-and G at its source's level. The noise bench fails an event whose log shows the transient fallback,
-and tests/test_noise_bench.py checks both. In the sign-off run of the clean-clone CI of commit
+and G at its source's level. Every deck that the model and noise benches run now fails when its log
+shows the transient fallback. That check found two more decks that reached their operating points
+so at every corner. The model bench's leakage deck left 15 cells floating, and now holds them. The
+noise bench's line-capacitance deck left G floating behind Cc, and now closes the clamp, which gives
+the same 111.3 fF at tt. The leakage at tt had read 18.7 fA into the cell at 1.9 V, at the point where
+the fallback's transient ended, and now reads -4.9 fA at the DC solution, so the model's droop at tt fell from
+0.30 to 0.09 mV, while at ff it stays at 7.14 mV (``signoff sim`` of the model bench at tt, ss and
+ff). tests/test_noise_bench.py checks that no cell floats in these decks and that the fallback is
+refused. In the sign-off run of the clean-clone CI of commit
 9e89fbd the Cf storage and integrate events rose to about 146 and 140 uV at fs and 85 C, and the
 read noise to 296 to 308 uV over the five corners, within the 350 uV of the specification.

@@ -49,19 +49,14 @@ def test_log_check_fails_on_negative_noise():
         noise_bench.check_log("event", text, 4.69e-5, [])
 
 
-def test_log_check_refuses_the_transient_fallback():
-    text = "Note: Transient op started\nNote: Transient op finished successfully\n" + LOG
-    total = math.sqrt(2 * 9e-10 + 1e-10 + 1e-10)
-    with pytest.raises(spice.SimulationError, match="transient fallback"):
-        noise_bench.check_log("event", text, total, ["n.xintegrator.x1"])
-
-
-def test_noise_decks_hold_every_cell_behind_an_open_select():
-    for event in model_decks.NOISE_STATES:
-        deck = model_decks.noise_deck([], event, "bus", 1.1, 2.1)
-        held = set(re.findall(r"^vcell(\d+) ", deck, re.M))
-        selected = {"0"} if event in ("write", "integrate") else {"16"} if event == "s2" else set()
-        assert held == {str(k) for k in range(17)} - selected, event
+def test_no_cell_floats_in_the_static_decks():
+    decks = {event: model_decks.noise_deck([], event, "bus", 1.1, 2.1) for event in model_decks.NOISE_STATES}
+    decks["leakage"] = model_decks.leakage_deck([])
+    decks["line"] = model_decks.line_capacitance_deck([])
+    for name, deck in decks.items():
+        driven = set(re.findall(r"^\S+ xmemory\.cell(\d+) 0 ", deck, re.M))
+        selected = set(re.findall(r"^vsel(\d+)_on sel\d+_on 0 \{vdd\}", deck, re.M))
+        assert driven | selected == {str(k) for k in range(17)} and not driven & selected, name
 
 
 def test_figures_need_every_name():
@@ -72,6 +67,8 @@ def test_figures_need_every_name():
         spice.figures("gain = nan", ["gain"])
     with pytest.raises(spice.SimulationError, match="Error"):
         spice.figures("Error: no such vector out\ngain = 1", ["gain"])
+    with pytest.raises(spice.SimulationError, match="transient fallback"):
+        spice.figures("Note: Transient op started\nNote: Transient op finished successfully\ngain = 1", ["gain"])
 
 
 def test_island_probe_in_the_noise_deck():
