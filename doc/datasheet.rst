@@ -235,7 +235,7 @@ An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five cor
 bench, all three blocks extracted, ``make references``). The specification's 2 pF stands for the wire and
 every off colsel together, so it covers about 60 columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit 9e89fbd with all three blocks extracted; range over the five corners)
+.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit c6c1a69 with all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -291,7 +291,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit 9e89fbd, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit c6c1a69, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -390,7 +390,7 @@ that the devices' parts add up to the total. S1 and the row reset freeze the cha
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
 operating point converges without the transient fallback, and the model and noise benches fail any
 deck whose log shows that fallback. At 85 C the read noise is 296 to 308 uV at COL (fs is the worst) in the
-sign-off run of CI on commit 9e89fbd, against 350 uV.
+sign-off run of CI on commit c6c1a69, against 350 uV.
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off
 run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),

@@ -508,7 +508,8 @@ These were tried against the CI time, each in a run named here:
        control). Its clean-clone CI took 23.3 minutes and failed, as the noise bench's S2 deck found
        no operating point at fs and 85 C and a planted fault's start-up run stopped on a time step
    * - The same floor in the decks of the column, offset, binning and tile benches and the model
-       bench's transient decks only (commit c4d0ba1, and 9e89fbd with the noise decks' operating
-       points repaired)
-     - CI on a clean clone in 20.2 minutes for c4d0ba1 and 22.4 minutes for 9e89fbd, both with
-       SIGNOFF PASS on all four configurations and every planted fault caught
+       bench's transient decks only (commit c4d0ba1, then 9e89fbd and c6c1a69 with the operating
+       points of the noise, leakage and line decks repaired)
+     - CI on a clean clone in 20.2 minutes for c4d0ba1, 22.4 minutes for 9e89fbd and 21.1 minutes
+       for c6c1a69, each with SIGNOFF PASS on all four configurations and every planted fault
+       caught; c6c1a69 gave every figure of 9e89fbd unchanged

@@ -33,7 +33,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit 9e89fbd, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit c6c1a69, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
@@ -79,7 +79,7 @@ faults caught. The stretch row of the binned SNR gain is missed and printed, and
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 22.4 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
+took 21.1 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
 review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
@@ -161,7 +161,7 @@ wire loads.
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit 9e89fbd, and the strip's size from `make gds`.
+commit c6c1a69, and the strip's size from `make gds`.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
 probes or starts with `.ic`: cell0 to cell16 in the memory, and g, vbuf, vclp, clip_gate and lift in
 the buffer. The benches find switches by the nets on their gates, never by device name, so no
@@ -358,7 +358,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit 9e89fbd that time is 3.29 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit c6c1a69 that time is 3.29 us at its worst corner (fs), taken at the first time point inside the bands.
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
