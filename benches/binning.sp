@@ -34,14 +34,14 @@ rtransfer pixel_transfer_drive pixel_transfer 1k
 xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
 
 * Column blocks
-xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer
+xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer
 xmemory mline sel0_on sel1_on sel2_on sel3_on idle_on idle_on idle_on idle_on idle_on idle_on idle_on
 + idle_on idle_on idle_on idle_on idle_on sel16_on
 + sel0_off sel1_off sel2_off sel3_off vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold vhold
 + sel16_off vdda 0 memory_column
 vidle idle_on 0 0
 xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on
-+ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off vdda 0
++ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off 0 vdda vdda 0
 + integrator
 cbus bus 0 2p $ horizontal bus wire
 

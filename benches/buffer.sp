@@ -13,7 +13,7 @@ vssa vssa 0 0
 * Bias from the OTA's own mirror, IBIAS 5 uA into its pin
 * only nbias and pbias are used, so the OTA's inputs sit on VREF
 ibias vdda ibias 5u
-xota vref vref ota_out ibias nbias pbias vdda vssa ota
+xota vref vref ota_out ibias nbias pbias vssa vdda vdda vssa ota
 cbus ota_out vssa 2p $ estimated bus wire
 
 * Reference through 1 kOhm
@@ -61,7 +61,7 @@ xrsignal_reference signal_in signal_reference vssa rppd w=1u l=3.6u ; 1 kOhm
 
 * Pixel and buffer
 xpixel col select reset transfer signal vdda vssa pixel
-xbuffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa column_buffer
+xbuffer col mline clamp clamp_b write write_b vssa vdda vref nbias pbias vdda vssa column_buffer
 
 * Memory cell load
 xcell_n mline cell_gate cell vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate
@@ -82,7 +82,7 @@ xrwrite_b_reference write_b_in write_b_reference vssa rppd w=1u l=3.6u
 xrcell_reference cell_in cell_gate_reference vssa rppd w=1u l=3.6u
 xrcell_b_reference cell_b_in cell_gate_b_reference vssa rppd w=1u l=3.6u
 xpixel_reference col_reference select_reference reset_reference transfer_reference signal_reference vdda vssa pixel
-xbuffer_reference col_reference mline_reference clamp_reference clamp_b_reference write_reference write_b_reference vref_reference nbias pbias vdda vssa column_buffer
+xbuffer_reference col_reference mline_reference clamp_reference clamp_b_reference write_reference write_b_reference vssa vdda vref_reference nbias pbias vdda vssa column_buffer
 xrclip_off xbuffer_reference.clip_gate vssa vssa rppd w=1u l=3.6u ; 1 kOhm, holds the clip of COL off
 xrlift_off xbuffer_reference.lift vssa vssa rppd w=1u l=3.6u ; 1 kOhm, holds the lift of G off
 xcell_reference_n mline_reference cell_gate_reference cell_reference vssa sg13_hv_nmos w=2u l=0.45u ; memory cell gate

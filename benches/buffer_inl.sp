@@ -67,7 +67,7 @@ rsignal signal_in signal 1k
 
 * Pixel and buffer
 xpixel col select reset transfer signal vdda vssa pixel
-xbuffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa column_buffer
+xbuffer col mline clamp clamp_b write write_b vssa vdda vref nbias pbias vdda vssa column_buffer
 
 * Memory cell: the column's select pair and two storage units
 xcell_n mline cell_gate cell vssa sg13_hv_nmos w=2u l=0.45u ; memory cell select

@@ -110,7 +110,7 @@ arow_valid [row_valid_d] [row_valid] logic_model
 
 * Column and its bus
 xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read sel0 sel1 sel2
-+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 vdda vddd_column 0
++ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 0 0 vdda vddd_column 0
 + column
 cbus bus 0 2p $ horizontal bus wire
 

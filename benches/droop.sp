@@ -35,7 +35,7 @@ rvref_vdda vref_source vref_vdda 1k
 
 * bias from the OTA's mirror
 ibias vdda ibias 5u
-xota vref vref ota_out ibias nbias pbias vdda vssa ota
+xota vref vref ota_out ibias nbias pbias vssa vdda vdda vssa ota
 cbus ota_out vssa 2p $ estimated bus wire
 
 * pixel column line through 1 kOhm
@@ -74,7 +74,7 @@ xshifter in sel sel_b vddd vdda vhold vssa level_shifter
 * column buffer and memory column with their drivers
 .subckt held_column col mline vref nbias pbias stim_clamp stim_write stim_low stim_high stim_idle
 + vddd vdda vhold vssa
-xbuffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa column_buffer
+xbuffer col mline clamp clamp_b write write_b vssa vdda vref nbias pbias vdda vssa column_buffer
 xclamp_driver stim_clamp clamp clamp_b vddd vdda vdda vssa switch_driver
 xwrite_driver stim_write write write_b vddd vdda vdda vssa switch_driver
 

@@ -71,7 +71,7 @@ def integrator():
     return [
         "xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off",
         "+ flip_on flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on",
-        "+ read_off vdda 0 integrator",
+        "+ read_off 0 vdda vdda 0 integrator",
         "cbus bus 0 2p $ horizontal bus wire",
     ]
 
@@ -119,7 +119,7 @@ def chain_deck(include, levels=LEVELS, first=0):
         "xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel",
         "",
         "* Column blocks",
-        "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer",
+        "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer",
     ]
     lines += memory(rows + [16]) + integrator() + [""]
     lines += shifters(FRONT_SWITCHES + INTEGRATOR_SWITCHES + [f"sel{k}" for k in rows + [16]])
@@ -174,7 +174,7 @@ def amplifier_deck(include):
     lines += [
         "xintegrator s inn p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off",
         "+ flip_on flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on",
-        "+ read_off vdda 0 integrator",
+        "+ read_off 0 vdda vdda 0 integrator",
         "cbus bus 0 2p",
         "rbus bus vout0 1g",
         "rout_col out_col vout0 1g",
@@ -218,7 +218,7 @@ def front_end_deck(include, vdd):
         "xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel",
         "",
         "* Buffer with its clamp open and the write gate closed onto a held line",
-        "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer",
+        "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer",
         "vclamp_on clamp_on 0 0",
         "vclamp_off clamp_off 0 {vdd}",
         "vwrite_on write_on 0 {vdd}",
@@ -226,7 +226,7 @@ def front_end_deck(include, vdd):
         "cline mline 0 2p",
         "",
         "* Bias from the OTA's mirror, as in the column",
-        "xota vref vref ota_out ibias nbias pbias vdda 0 ota",
+        "xota vref vref ota_out ibias nbias pbias 0 vdda vdda 0 ota",
         "cota ota_out 0 2p",
         "",
         "* Forcing of FD and G",
@@ -285,8 +285,8 @@ def front_row_deck(include):
         "rreset pixel_reset_drive pixel_reset 1k",
         "rtransfer pixel_transfer_drive pixel_transfer 1k",
         "xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel",
-        "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer",
-        "xota vref vref ota_out ibias nbias pbias vdda 0 ota",
+        "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer",
+        "xota vref vref ota_out ibias nbias pbias 0 vdda vdda 0 ota",
         "cota ota_out 0 2p",
         "",
     ]
@@ -327,10 +327,10 @@ def write_deck(include, g_levels):
         "vcol col 0 {vdd-1.2}",
         "vclamp_on clamp_on 0 0",
         "vclamp_off clamp_off 0 {vdd}",
-        "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer",
+        "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer",
         f"vg g_force 0 pwl({points})",
         "rg g_force xbuffer.g 1",
-        "xota vref vref ota_out ibias nbias pbias vdda 0 ota",
+        "xota vref vref ota_out ibias nbias pbias 0 vdda vdda 0 ota",
         "cota ota_out 0 2p",
     ]
     lines += memory(cells) + [""] + shifters(["write"] + [f"sel{k}" for k in cells])
@@ -358,7 +358,7 @@ def dark_read_deck(include, level):
     lines += stimulus.deck_lines(schedule, "Read pulses") + [""] + supplies()
     lines += [
         "vcol col 0 {vdd-1.2}",
-        "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer",
+        "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer",
     ]
     lines += memory([0, 16]) + integrator() + [""]
     lines += shifters(FRONT_SWITCHES + INTEGRATOR_SWITCHES + ["sel0", "sel16"])
@@ -417,7 +417,7 @@ def noise_deck(include, event, output, g_level, col_level, observer=None):
               f"vsel16_on sel16_on 0 {{{'vdd' if selected[16] else '0'}}}",
               f"vsel16_off sel16_off 0 {'0' if selected[16] else '2.6'}",
               f"vcol col 0 dc {col_level:.5f} ac 1",
-              "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
+              "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer"]
     lines += memory([0, 16]) + integrator()
     if not states.get("clamp"):
         lines += [f"vg g_force 0 {g_level:.5f}", "lg g_force xbuffer.g 1meg"]
@@ -459,7 +459,7 @@ def line_capacitance_deck(include):
     # Close the clamp, because G behind Cc has no other DC path; write stays open
     lines += static_gates({name: name in ("ref", "az", "clamp") for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
     lines += ["vcol col 0 {vdd-1.2}",
-              "xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda 0 column_buffer"]
+              "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer"]
     lines += memory([]) + integrator() + held_cells([])
     lines += ["vline mline 0 dc 1.9 ac 1", "rs s vref 1g", "rp p vref 1g", "rbus bus vout0 1g",
               "rout_col out_col vout0 1g", ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",

@@ -54,7 +54,7 @@ xinv_sel16 sel16 vddd vddd 0 sg13g2_inv_1
 
 * Column
 xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 0 0
 + vdda vddd 0 column
 
 .control

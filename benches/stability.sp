@@ -56,7 +56,7 @@ xselect_gb select_gb select_b 0 rppd w=1u l=3.6u
 
 * integrator, with the loop opened between S and the OTA's inverting input
 xintegrator s s_amp p out out_col bus mline vref vout0 ibias nbias pbias ref ref_b fb fb_b flip flip_b az az_b
-+ oclamp oclamp_b integ integ_b colsel colsel_b read read_b vdda 0 integrator
++ oclamp oclamp_b integ integ_b colsel colsel_b read read_b 0 vdda vdda 0 integrator
 
 * double injection at the inverting input
 vinject s_amp s dc 0 ac {inject_v}

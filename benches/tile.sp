@@ -40,10 +40,10 @@ xpixel_b b_col b_pixel_select b_pixel_reset b_pixel_transfer b_signal vdda 0 pix
 * Tiles and the bus
 xtile_a a_col bus vref vout0 vhold a_ibias a_clamp a_write a_ref a_fb a_flip a_az a_oclamp a_integ a_colsel
 + a_read a_sel0 a_sel1 a_sel2 a_sel3 a_sel4 a_sel5 a_sel6 a_sel7 a_sel8 a_sel9 a_sel10 a_sel11 a_sel12 a_sel13
-+ a_sel14 a_sel15 a_sel16 vdda vddd 0 column
++ a_sel14 a_sel15 a_sel16 0 0 vdda vddd 0 column
 xtile_b b_col bus vref vout0 vhold b_ibias b_clamp b_write b_ref b_fb b_flip b_az b_oclamp b_integ b_colsel
 + b_read b_sel0 b_sel1 b_sel2 b_sel3 b_sel4 b_sel5 b_sel6 b_sel7 b_sel8 b_sel9 b_sel10 b_sel11 b_sel12 b_sel13
-+ b_sel14 b_sel15 b_sel16 vdda vddd 0 column
++ b_sel14 b_sel15 b_sel16 0 0 vdda vddd 0 column
 cbus bus 0 2p $ the whole bus, wire and the other columns' off colsel switches
 
 * Start every cell at mid range, because a cell behind its open select has no DC path

@@ -1,10 +1,10 @@
 * Frame-memory column
 
 .subckt column col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read sel0 sel1
-+ sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 vdda vddd vssa
++ sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sleep park vdda vddd vssa
 
 * Buffer and memory
-xbuffer col mline clamp_on clamp_off write_on write_off vref nbias pbias vdda vssa column_buffer
+xbuffer col mline clamp_on clamp_off write_on write_off park_on park_off vref nbias pbias vdda vssa column_buffer
 xmemory mline sel0_on sel1_on sel2_on sel3_on sel4_on sel5_on sel6_on sel7_on sel8_on sel9_on
 + sel10_on sel11_on sel12_on sel13_on sel14_on sel15_on sel16_on sel0_off sel1_off sel2_off sel3_off
 + sel4_off sel5_off sel6_off sel7_off sel8_off sel9_off sel10_off sel11_off sel12_off sel13_off
@@ -13,8 +13,8 @@ xmemory mline sel0_on sel1_on sel2_on sel3_on sel4_on sel5_on sel6_on sel7_on se
 * Integrator
 * tie the OTA's inverting input to S here, outside the drawn cell
 xintegrator s s p out out_col bus mline vref vout0 ibias nbias pbias ref_on ref_off fb_on fb_off flip_on
-+ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off vdda vssa
-+ integrator
++ flip_off az_on az_off oclamp_on oclamp_off integ_on integ_off colsel_on colsel_off read_on read_off sleep_on
++ sleep_off vdda vssa integrator
 
 * Switch level shifters
 xshift_clamp clamp clamp_on clamp_off vddd vdda vdda vssa level_shifter
@@ -27,6 +27,10 @@ xshift_oclamp oclamp oclamp_on oclamp_off vddd vdda vdda vssa level_shifter
 xshift_integ integ integ_on integ_off vddd vdda vdda vssa level_shifter
 xshift_colsel colsel colsel_on colsel_off vddd vdda vdda vssa level_shifter
 xshift_read read read_on read_off vddd vdda vdda vssa level_shifter
+
+* Standby shifters
+xshift_sleep sleep sleep_on sleep_off vddd vdda vdda vssa level_shifter
+xshift_park park park_on park_off vddd vdda vdda vssa level_shifter
 
 * Memory select shifters, complement off at VHOLD
 xshift_sel0 sel0 sel0_on sel0_off vddd vdda vhold vssa level_shifter
@@ -75,6 +79,10 @@ cw_colsel_on colsel_on vssa 3f
 cw_colsel_off colsel_off vssa 3f
 cw_read_on read_on vssa 3f
 cw_read_off read_off vssa 3f
+cw_sleep_on sleep_on vssa 3f
+cw_sleep_off sleep_off vssa 3f
+cw_park_on park_on vssa 3f
+cw_park_off park_off vssa 3f
 cw_sel0_on sel0_on vssa 3f
 cw_sel0_off sel0_off vssa 3f
 cw_sel1_on sel1_on vssa 3f

@@ -1,6 +1,6 @@
 * Column buffer with clamp
 
-.subckt column_buffer col mline clamp clamp_b write write_b vref nbias pbias vdda vssa
+.subckt column_buffer col mline clamp clamp_b write write_b park park_b vref nbias pbias vdda vssa
 
 * Coupling capacitor
 * bottom plate on COL keeps its substrate capacitance off G
@@ -73,5 +73,11 @@ xlift lift lift g vssa sg13_hv_nmos w=0.45u l=0.45u ; smallest junction on G, re
 * Write gate
 xwrite_n vbuf write mline vssa sg13_hv_nmos w=2u l=0.45u ; carries the low end of the range
 xwrite_p vbuf write_b mline vdda sg13_hv_pmos w=4u l=0.45u ; carries the high end of the range
+
+* Park of MLINE on VREF in sleep
+* The follower is off in sleep, and a floating MLINE would drift and take away the off selects'
+* reverse gate drive. Park and write are never closed together.
+xpark_n mline park vref vssa sg13_hv_nmos w=1u l=0.45u ; holds a node, carries no signal
+xpark_p mline park_b vref vdda sg13_hv_pmos w=1u l=0.45u ; conducts well at VREF, where the NMOS is weak
 
 .ends column_buffer

@@ -1,18 +1,32 @@
 * Folded-cascode OTA with bias mirror
 
-.subckt ota inp inn out ibias nbias pbias vdda vssa
+.subckt ota inp inn out ibias nbias pbias sleep sleep_b vdda vssa
+
+* IBIAS into the stack, opened in sleep
+* The array's bias line feeds IBIAS from a mirror, whose output saturates with no current once
+* this gate opens. Both sides conduct at the pin's 1.5 V.
+xbias_gate_n ibias sleep_b stack vssa sg13_hv_nmos w=2u l=0.45u
+xbias_gate_p ibias sleep stack vdda sg13_hv_pmos w=2u l=0.45u
 
 * reference stack, IBIAS 5 uA
 * five unit fingers of 2u, so nbias is exactly one w=2u l=4u unit at 1 uA
 xreference nbias nbias vssa vssa sg13_hv_nmos w=10u l=4u ng=5
 * upper diode biases the sink cascodes, so every sink sees the reference Vds
-xreference_top ibias ibias nbias vssa sg13_hv_nmos w=10u l=1u ng=5
+xreference_top stack stack nbias vssa sg13_hv_nmos w=10u l=1u ng=5
+
+* bias held off in sleep
+* Pull the stack and nbias to VSSA and pbias and pcasc to VDDA, so that every mirrored current of
+* the OTA and the column buffer stops. Small, because each only holds a gate node.
+xstack_off stack sleep vssa vssa sg13_hv_nmos w=1u l=0.45u
+xnbias_off nbias sleep vssa vssa sg13_hv_nmos w=1u l=0.45u
+xpbias_off pbias sleep_b vdda vdda sg13_hv_pmos w=1u l=0.45u
+xpcasc_off pcasc sleep_b vdda vdda sg13_hv_pmos w=1u l=0.45u
 
 * pbias, one unit at 1 uA
 xpbias_diode pbias pbias vdda vdda sg13_hv_pmos w=4u l=4u
 * one nbias unit, cascoded at the density of xreference_top
 xpbias_sink pbias_sink nbias vssa vssa sg13_hv_nmos w=2u l=4u
-xpbias_cascode pbias ibias pbias_sink vssa sg13_hv_nmos w=2u l=1u
+xpbias_cascode pbias stack pbias_sink vssa sg13_hv_nmos w=2u l=1u
 
 * PMOS cascode gate, 2 uA
 * 137 kOhm drops 0.28 V, which becomes the Vsd of the folding sources
@@ -21,7 +35,7 @@ xpcasc_res vdda pcasc_source vssa rppd w=0.5u l=270u
 xpcasc_diode pcasc pcasc pcasc_source vdda sg13_hv_pmos w=16u l=1u ng=1
 * two nbias units, cascoded like the pbias sink
 xpcasc_sink pcasc_sink nbias vssa vssa sg13_hv_nmos w=4u l=4u ng=2
-xpcasc_cascode pcasc ibias pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
+xpcasc_cascode pcasc stack pcasc_sink vssa sg13_hv_nmos w=4u l=1u ng=2
 
 * tail, 44 uA from 5 fingers of 16.83u
 * The tail also sets each cascode branch, the folding source's 32.5 uA less half the tail, 10.5 uA.
