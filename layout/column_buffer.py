@@ -32,6 +32,9 @@ DEVICES = {
     "lift": ("n", "lift", "lift", "g", 0.45, 0.45, 1),
     "write_n": ("n", "vbuf", "write", "mline", 2, 0.45, 1),
     "write_p": ("p", "vbuf", "write_b", "mline", 4, 0.45, 1),
+    # park of MLINE on VREF in sleep
+    "park_n": ("n", "mline", "park", "vref", 1, 0.45, 1),  # 1u, since it holds MLINE and carries no signal
+    "park_p": ("p", "mline", "park_b", "vref", 1, 0.45, 1),  # 1u like the NMOS, since both only hold MLINE
     # nbias units, 2u/4u at 1 uA each
     "replica_sink1": ("n", "vclp", "nbias", "vssa", 2, 4, 1),
     "replica_sink2": ("n", "vclp", "nbias", "vssa", 2, 4, 1),
@@ -232,7 +235,10 @@ compare_diode = chain("compare_diode", clip_reference["right"] + 0.8, y_pmos, "p
 compare_mirror = chain("compare_mirror", compare_diode["right"] + 0.8, y_pmos, "p", ["compare_mirror"], "vdda", "top",
                        {"lift": 1.0}, rails=rail)
 write_p = chain("write_p", compare_mirror["right"] + 2.0, y_pmos, "p", ["write_p"], "vbuf", "top", {"vbuf": 1.0, "mline": 2.0})
-well_right = write_p["right"] + 1.6
+
+# park PMOS beside the write gate, on MLINE's lane
+park_p = chain("park_p", write_p["right"] + 0.8, y_pmos, "p", ["park_p"], "mline", "top", {"mline": 0.26, "vref": 0.74})
+well_right = park_p["right"] + 1.6
 tap("well", "vdda", 1.0, well_right, y_ntap)
 rect("nwell", 1.0 - 0.62, y_ntap - 0.62, well_right + 0.62, y_pmos + 6.0 + 0.62)
 
@@ -243,6 +249,10 @@ switches = {}
 for at, (name, start, tracks) in enumerate([("clamp", "g", {"g": 0.3, "vclp": 0.7}), ("lift", "g", {"g": 0.225, "lift": 0.225}),
                                             ("lift_off", "vssa", {"lift": 0.5}), ("write_n", "vbuf", {"vbuf": 0.5, "mline": 1.5})]):
     switches[name] = chain(name, switch_x + 0.5 + at * 3.33, y_nmos, "n", [name], start, "top", tracks, rails={"vssa": y_tie + 0.5})
+
+
+# park NMOS under its PMOS twin, left of the switches, so that one lane takes both up to VREF
+park_n = chain("park_n", park_p["left"], y_nmos, "n", ["park_n"], "mline", "top", {"mline": 0.26, "vref": 0.74})
 
 
 def beside(name):
@@ -384,7 +394,7 @@ lane("sense", compare_diode["strips"][0], ["compare_diode"], heights=[LOW["sense
 lane("sense", gate_centre(compare_mirror), ["compare_mirror"], heights=[LOW["sense"]])
 lane("lift", compare_mirror["strips"][1], ["compare_mirror"], heights=[LOW["lift"]])
 lane("vbuf", write_p["left"] - 0.5, ["write_p"], heights=[LOW["vbuf"]])
-lane("mline", write_p["left"] + 1.6, ["write_p"], heights=[LOW["mline"]])
+lane("mline", write_p["left"] + 1.6, ["write_p", "park_p", "park_n"], heights=[LOW["mline"]])
 lane("vdda", well_right - 0.4, ["well"], heights=[CHANNEL["vdda"]])
 
 # Follower group joins: the gates to the g line, drains to the vssa line, ties up to lines above the wells
@@ -409,6 +419,9 @@ lane("half", half_upper["strips"][0], ["half_upper", "half_lower"], heights=[LOW
 lane("reference", (half_upper["left"] + half_upper["right"]) / 2, ["half_upper"], heights=[CHANNEL["reference"]])
 lane("vssa", half_lower["strips"][1], ["half_lower"], heights=[UPPER["vssa"]])
 
+# park join, VREF up past the divider to the replicas' line
+lane("vref", park_p["strips"][1], ["park_p", "park_n"], heights=[UPPER["vref"]])
+
 # M4 lines, each from its first to its last join
 for (net, height), found in reach.items():
     line(net, height, min(found) - 0.3, max(found) + 0.3)
@@ -423,6 +436,8 @@ for net in ("write", "lift", "nbias", "clip_gate", "mline"):
     label(net, "m4", min(reach[(net, LOW[net])]), LOW[net])
 label("clamp", "m2", clamp_gate, switches["clamp"]["bar"])
 label("write_b", "m2", gate_centre(write_p), write_p["bar"])
+label("park", "m2", gate_centre(park_n), park_n["bar"])
+label("park_b", "m2", gate_centre(park_p), park_p["bar"])
 label("pbias", "m2", gate_centre(sources_left), sources_left["bar"])
 label("vdda", "m2", 2.0, y_ntap + 0.5)
 label("vssa", "m2", 2.0, y_tie + 0.5)

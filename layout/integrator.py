@@ -14,14 +14,21 @@ import draw  # noqa: E402
 DEVICES = {
     # OTA bias, the reference's unit fingers of 2u kept for the sinks that track it
     "reference": ("n", "nbias", "nbias", "vssa", 10, 4, 5),
-    "reference_top": ("n", "ibias", "ibias", "nbias", 10, 1, 5),
+    "reference_top": ("n", "stack", "stack", "nbias", 10, 1, 5),
     "pbias_diode": ("p", "pbias", "pbias", "vdda", 4, 4, 1),
     "pbias_sink": ("n", "pbias_sink", "nbias", "vssa", 2, 4, 1),
-    "pbias_cascode": ("n", "pbias", "ibias", "pbias_sink", 2, 1, 1),
+    "pbias_cascode": ("n", "pbias", "stack", "pbias_sink", 2, 1, 1),
     "pcasc_diode": ("p", "pcasc", "pcasc", "pcasc_source", 16, 1, 1),  # one finger, near the cascodes' 20u
     "pcasc_sink": ("n", "pcasc_sink", "nbias", "vssa", 4, 4, 2),
-    "pcasc_cascode": ("n", "pcasc", "ibias", "pcasc_sink", 4, 1, 2),
+    "pcasc_cascode": ("n", "pcasc", "stack", "pcasc_sink", 4, 1, 2),
     "tail": ("n", "tail", "nbias", "vssa", 84.15, 4, 5),  # matches nothing, so five wide fingers
+    # standby, the IBIAS gate and the holds that stop every bias current in sleep
+    "bias_gate_n": ("n", "ibias", "sleep_b", "stack", 2, 0.45, 2),  # 2u for a small drop at 5 uA, in 1u fingers
+    "bias_gate_p": ("p", "ibias", "sleep", "stack", 2, 0.45, 1),  # 2u for a small drop at 5 uA
+    "stack_off": ("n", "stack", "sleep", "vssa", 1, 0.45, 1),  # 1u, since a hold of a gate node carries no current
+    "nbias_off": ("n", "nbias", "sleep", "vssa", 1, 0.45, 1),  # 1u, a hold like stack_off
+    "pbias_off": ("p", "pbias", "sleep_b", "vdda", 1, 0.45, 1),  # 1u, a hold like stack_off
+    "pcasc_off": ("p", "pcasc", "sleep_b", "vdda", 1, 0.45, 1),  # 1u, a hold like stack_off
     # OTA signal path
     "input_p": ("n", "fold_l", "p", "tail", 72, 1.2, 4),  # 18u fingers, two units of two
     "input_n": ("n", "fold_r", "inn", "tail", 72, 1.2, 4),
@@ -95,10 +102,15 @@ def segment(key, net, x0, x1, yc, height=0.26):
 
 
 def lane(net, x, keys, lines=(), width=0.3):
-    """A vertical M3 wire at x joining the net's M2 segments of the rows named in keys, and its M4 lines at the heights given."""
+    """A vertical M3 wire at x joining the net's M2 segments of the rows named in keys, and its M4 lines at the heights given.
+
+    A row given as (key, height) joins only the net's segment at that height.
+    """
     ys = list(lines)
     for key in keys:
-        hits = [value for (row, name, _), value in segments.items() if row == key and name == net]
+        key, only = key if isinstance(key, tuple) else (key, None)
+        hits = [value for (row, name, height), value in segments.items()
+                if row == key and name == net and (only is None or abs(height - only) < 1e-6)]
         if not hits:
             raise ValueError(f"no segment of {net} in {key}")
         for found in hits:
@@ -270,16 +282,28 @@ bank = chain("bank_bias", bank_x, y, "n", bank_fingers, "pbias_sink", {"nbias": 
 y += bank["width"] + 0.95
 tap("tap_bank_bias", "vssa", bank_x - 0.3, bank_right, y)
 
-# ibias row, l = 1 um: each cascode sits over the sink it cascodes, so that their joins run straight up
+# stack row, l = 1 um: each cascode sits over the sink it cascodes, so that their joins run straight up
 y += 1.5
 row_e = y
 sink_x = bank["strips"][1]
-chain("row_e", sink_x - 0.15, y, "n", ["pbias_cascode"], "pbias_sink", {"ibias": "top"}, {"pbias_sink": 0.74, "pbias": 1.22})
+chain("row_e", sink_x - 0.15, y, "n", ["pbias_cascode"], "pbias_sink", {"stack": "top"}, {"pbias_sink": 0.74, "pbias": 1.22})
 casc_sink_x = bank["strips"][3]
-chain("row_e", casc_sink_x - 0.15, y, "n", ["pcasc_cascode"] * 2, "pcasc_sink", {"ibias": "top"}, {"pcasc_sink": 0.74, "pcasc": 1.22})
+chain("row_e", casc_sink_x - 0.15, y, "n", ["pcasc_cascode"] * 2, "pcasc_sink", {"stack": "top"}, {"pcasc_sink": 0.74, "pcasc": 1.22})
 nbias_x = bank["strips"][7]
-reference_top = chain("row_e", nbias_x - 0.15 - 3 * 1.38, y, "n", ["reference_top"] * 5, "ibias", {"ibias": "top"},
-                      {"ibias": 1.22, "nbias": 0.74})
+reference_top = chain("row_e", nbias_x - 0.15 - 3 * 1.38, y, "n", ["reference_top"] * 5, "stack", {"stack": "top"},
+                      {"stack": 1.22, "nbias": 0.74})
+
+# Standby NMOS in the row's gap right of the pcasc cascodes, the IBIAS gate and the holds of stack and
+# nbias in one row of 1u fingers sharing the stack diffusion and VSSA
+# Draw the IBIAS gate as two 1u fingers, because a 2u finger's gate bar would meet the stack bar,
+# which runs along the whole row.
+standby_x = 19.0
+standby_n = chain("standby_n", standby_x, y, "n", ["bias_gate_n", "bias_gate_n", "stack_off", "nbias_off"], "stack",
+                  {"sleep_b": "top", "sleep": "top"}, {"stack": 0.26, "ibias": 0.74, "nbias": 0.74}, rails={"vssa": y - 0.6})
+
+# standby lanes up to the cascodes' well, sleep_b left of the row and the others over its diffusions
+standby_lanes = {"sleep_b": standby_x - 0.5, "ibias": standby_n["strips"][1], "stack": standby_n["strips"][2],
+                 "sleep": standby_n["strips"][3]}
 y += 2 + 0.95
 tap("tap_e", "vssa", bank_x - 0.3, tie_right, y)
 
@@ -287,7 +311,7 @@ tap("tap_e", "vssa", bank_x - 0.3, tie_right, y)
 lane("pbias_sink", sink_x, ["bank_bias", "row_e"])
 lane("pcasc_sink", casc_sink_x, ["bank_bias", "row_e"])
 lane("nbias", nbias_x, ["bank_bias", "row_e"])
-lane("ibias", reference_top["strips"][4], ["row_e"])
+lane("stack", reference_top["strips"][4], ["row_e"])
 
 # Middle band: tail, input pair under the folding nodes, NMOS mirror with its cascodes, resistors
 y += 1.5
@@ -369,6 +393,14 @@ y += cascode_width + 0.95
 tap("tap_pcascode", "vdda", 5.7, 89.6, y)
 rect("nwell", pbias_x - 1.7, pmos_cascode - 3.2, cascodes[-1]["right"] + 0.7, y + 1.7)
 
+# Standby PMOS in the free corner of this well, on the cascodes' row with their sources down to the
+# lower tie. The holds of pbias and pcasc sit between those nets' lanes, and the IBIAS gate's PMOS is
+# centred on the sleep lane with its bar below, so that the lanes from the stack row reach it straight.
+standby_p = chain("standby_p", 8.6, pmos_cascode, "p", ["pbias_off", "pcasc_off"], "pbias", {"sleep_b": "top"},
+                  {"pbias": 0.26, "pcasc": 0.74}, rails={"vdda": pmos_cascode - 2.0})
+chain("standby_p", standby_lanes["sleep"] - 0.565, pmos_cascode, "p", ["bias_gate_p"], "ibias", {"sleep": "bottom"},
+      {"ibias": 0.26, "stack": 0.74})
+
 # folding sources, l = 4 um, one row of eight two-finger units in the order LRRL RLLR,
 # so that each side's centroid is the row's
 units = {"L": ["source_l"] * 2, "R": ["source_r"] * 2}
@@ -389,9 +421,9 @@ for at in (2, 8):
     lane("fold_l", strips[at], ["input", "pcascode", *source_keys])
 for at in (4, 6):
     lane("fold_r", strips[at], ["input", "pcascode", *source_keys])
-lane("nbias", input_x - 0.9, ["bank_bias", "input"])
-lane("pbias", 7.76, ["row_e", "pcascode", *source_keys])
-lane("pcasc", casc_sink_x + 1.38, ["row_e", "pcascode"])
+lane("nbias", input_x - 0.9, ["bank_bias", "input", "standby_n"])
+lane("pbias", 7.76, ["row_e", "pcascode", "standby_p", *source_keys])
+lane("pcasc", casc_sink_x + 1.38, ["row_e", "pcascode", "standby_p"])
 out_x = strips[5]
 lane("mirror_top", input_x + chain_width(["input_p"] * 10, 1.2) + 0.9, ["cascode", "pcascode"])
 lane("mirror_top", mirror_res["mirror_top"], ["cascode", "mirror_res"])
@@ -407,6 +439,12 @@ lane("vdda", 6.3, ["tap_pcascode", *[f"tap_{key}" for key in source_keys]])
 lane("vdda", pcasc_x - 0.7, ["tap_pcascode_low", "tap_pcascode"])
 lane("vssa", 2.3, ["tap_0", "tap_bank_bias", "tap_e"])
 lane("vssa", bank_right - 0.5, ["tap_0", "tap_bank_bias", "tap_e"])
+
+# standby joins, the stack lane onto the stack bar as well
+lane("sleep_b", standby_lanes["sleep_b"], ["standby_n", "standby_p"])
+lane("ibias", standby_lanes["ibias"], ["standby_n", "standby_p"])
+lane("stack", standby_lanes["stack"], ["standby_n", ("row_e", row_e + 2.6), "standby_p"])
+lane("sleep", standby_lanes["sleep"], ["standby_n", "standby_p"])
 
 
 # Switch band
@@ -555,8 +593,10 @@ for net in ports:
 for net, height in gate_height.items():
     label(net, "m4", 0.6, height)
 
-# bias and supply ports on their lanes and rails
-label("ibias", "m3", reference_top["strips"][4], row_e + 1.22)
+# bias and supply ports on their lanes and rails, sleep and sleep_b on gate bars
+label("ibias", "m3", standby_lanes["ibias"], row_e + 0.74)
+label("sleep", "m2", standby_lanes["sleep"], row_e + 1.6)
+label("sleep_b", "m2", standby_p["strips"][1], pmos_cascode + 1.6)
 label("nbias", "m3", nbias_x, row_e + 0.74)
 label("pbias", "m3", 7.76, row_e + 1.22)
 label("vdda", "m2", 3.0 + 5.7, ota_top - 0.5)
