@@ -39,10 +39,11 @@ def tick_table(path=SEQUENCER):
     text = Path(path).read_text()
     table = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     needed = ["PREAMBLE_TICKS", "ROW_TICKS", "OPEN_TICKS", "S1_TICKS", "S2_TICKS", "S3_TICKS", "RESET_TICKS",
-              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "DUMMY", "LAST_ROW", "TRANSFER_START",
-              "TRANSFER_END", "PIXEL_RESET_END", "S2_DUMMY_START", "S3_FLIP_START", "RESET_AZ_START", "INTEG_START",
-              "CELL_START", "SECOND_CELL_START", "CLOSE_REF_START", "PIXEL_RESET_END", "CLAMP_END", "PRECHARGE_START",
-              "PRECHARGE_END", "DUMMY_START", "DUMMY_SELECT_END", "DUMMY_END", "WRITE_START", "SELECT_END", "WRITE_END"]
+              "INTEGRATE_TICKS", "HOLD_TICKS", "CLOSE_TICKS", "SETTLE_TICKS", "WAKE_TICKS", "DUMMY", "LAST_ROW",
+              "TRANSFER_START", "TRANSFER_END", "PIXEL_RESET_END", "S2_DUMMY_START", "S3_FLIP_START",
+              "RESET_AZ_START", "INTEG_START", "CELL_START", "SECOND_CELL_START", "CLOSE_REF_START", "PIXEL_RESET_END",
+              "CLAMP_END", "PRECHARGE_START", "PRECHARGE_END", "DUMMY_START", "DUMMY_SELECT_END", "DUMMY_END",
+              "WRITE_START", "SELECT_END", "WRITE_END"]
     missing = [name for name in needed if name not in table]
     if missing:
         raise ValueError(f"{path} has no localparam {', '.join(missing)}")
@@ -78,13 +79,20 @@ def sampling_edge(time):
     return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TICK + 1e-6) * TICK
 
 
+def preamble_start():
+    """When the preamble reaches the column, WAKE_TICKS after the edge that takes FRAME_START.
+
+    Every column waits that long, asleep or awake, so the column bench's frame waits too."""
+    return sampling_edge(FRAME_START) + (OUTPUT_LAG_TICKS + TABLE["WAKE_TICKS"]) * TICK
+
+
 def row_start(row):
     """When the switch levels of a frame-transfer row's first tick reach the column."""
-    return sampling_edge(FRAME_START) + (OUTPUT_LAG_TICKS + TABLE["PREAMBLE_TICKS"] + row * TABLE["ROW_TICKS"]) * TICK
+    return preamble_start() + (TABLE["PREAMBLE_TICKS"] + row * TABLE["ROW_TICKS"]) * TICK
 
 
 def frame_end():
-    return sampling_edge(FRAME_START) + (OUTPUT_LAG_TICKS + frame_ticks()) * TICK
+    return preamble_start() + frame_ticks() * TICK
 
 
 def read_start(idle=0.0):

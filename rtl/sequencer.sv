@@ -13,6 +13,7 @@ module sequencer (
     input  logic        suppress,
     input  logic        frame_start,
     input  logic        read_start,
+    input  logic        standby,
     output logic        clamp,
     output logic        write,
     output logic        ref_gate,
@@ -28,7 +29,9 @@ module sequencer (
     output logic        pixel_reset,
     output logic        pixel_transfer,
     output logic        row_valid,
-    output logic        read_done
+    output logic        read_done,
+    output logic        sleep,
+    output logic        park
 );
 
   // Phase lengths in 20 ns ticks
@@ -43,6 +46,7 @@ module sequencer (
   localparam int HOLD_TICKS = 20;
   localparam int CLOSE_TICKS = 2;
   localparam int SETTLE_TICKS = 40;
+  localparam int WAKE_TICKS = 250;
   localparam int DUMMY = 16;
   localparam int LAST_ROW = 15;
 
@@ -88,7 +92,19 @@ module sequencer (
     CLOSE
   } phase_t;
 
+  // Standby states, all in IDLE
+  // Open write a tick before park and sleep close, and close it a tick after they open, so that
+  // park never holds MLINE at VREF against the follower
+  typedef enum logic [1:0] {
+    AWAKE,
+    FALLING_ASLEEP,
+    ASLEEP,
+    WAKING
+  } rest_t;
+
   phase_t phase;
+  rest_t rest;
+  logic frame_taken;
   logic [7:0] tick;
   logic [3:0] row;
   logic binned;
@@ -179,6 +195,9 @@ module sequencer (
   // order they came, and two edges in one tick take the frame first, as IDLE always did. A request
   // is the pin's rising edge, so a pulse of several ticks counts once and a pin held high starts one
   // frame or read, not one after another. A held read still waits in SETTLE for a quiet column.
+  // Take a frame in IDLE at once, asleep or awake, and let it wait out WAKE_TICKS there, so that
+  // every column of an array starts its preamble in the same tick. Hold a read until the column is
+  // awake and its wake count has run out.
   logic frame_start_last;
   logic read_start_last;
   logic frame_waiting;
@@ -191,10 +210,14 @@ module sequencer (
   logic read_request;
   logic frame_pending;
   logic read_pending;
+  logic read_ahead;
+  logic warm;
   logic serve_frame;
   logic serve_read;
   logic frame_waiting_next;
   logic read_waiting_next;
+  logic wake_up;
+  logic fall_asleep;
 
   always_comb begin
     frame_request = frame_start && !frame_start_last;
@@ -203,15 +226,24 @@ module sequencer (
     read_pending = read_waiting || read_request;
 
     // Held requests before new ones, the older held one first
+    read_ahead = read_pending && (!frame_pending || (read_waiting && (!frame_waiting || read_first)));
+
+    // In IDLE the tick counter holds the wake count
+    warm = phase == IDLE && tick == '0 && (rest == AWAKE || rest == FALLING_ASLEEP);
+
     serve_read = 1'b0;
     serve_frame = 1'b0;
-    if (phase == IDLE) begin
-      serve_read = read_pending && (!frame_pending || (read_waiting && (!frame_waiting || read_first)));
-      serve_frame = frame_pending && !serve_read;
+    if (phase == IDLE && !frame_taken) begin
+      serve_read = read_ahead && warm;
+      serve_frame = frame_pending && !read_ahead;
     end
 
     frame_waiting_next = frame_pending && !serve_frame;
     read_waiting_next = read_pending && !serve_read;
+
+    // Sleep only in IDLE with nothing held, taken or asked for
+    wake_up = !standby || frame_pending || read_pending || frame_taken;
+    fall_asleep = phase == IDLE && rest == AWAKE && !wake_up;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -241,19 +273,50 @@ module sequencer (
     end
   end
 
+  // Sleep and wake
+  // A request that comes as the column falls asleep keeps it awake, since sleep has not risen
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rest <= AWAKE;
+    end else begin
+      case (rest)
+        AWAKE: if (fall_asleep) rest <= FALLING_ASLEEP;
+
+        FALLING_ASLEEP: begin
+          if (wake_up) rest <= AWAKE;
+          else rest <= ASLEEP;
+        end
+
+        ASLEEP: if (wake_up) rest <= WAKING;
+
+        default: rest <= AWAKE;
+      endcase
+    end
+  end
+
   // Phase sequencing
+  // Load the wake count in reset too, since a column released from reset may sit on a cold bias
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
-      tick <= '0;
+      tick <= WAKE_TICKS - 1;
       row <= '0;
       binned <= 1'b0;
       suppressed <= 1'b0;
+      frame_taken <= 1'b0;
     end else if (phase == IDLE) begin
-      tick <= '0;
-      row  <= '0;
-      if (serve_frame) begin
+      row <= '0;
+
+      // Wake count
+      // Restart it for a frame taken and as sleep ends, and count it down to zero
+      if (serve_frame || (rest == ASLEEP && wake_up)) tick <= WAKE_TICKS - 1;
+      else if (tick != '0) tick <= tick - 8'd1;
+
+      if (frame_taken && tick == '0) begin
         phase <= PREAMBLE;
+        frame_taken <= 1'b0;
+      end else if (serve_frame) begin
+        frame_taken <= 1'b1;
       end else if (serve_read) begin
         if (quiet == SETTLE_TICKS) phase <= OPEN;
         else phase <= SETTLE;
@@ -299,6 +362,8 @@ module sequencer (
   logic        pixel_transfer_next;
   logic        row_valid_next;
   logic        read_done_next;
+  logic        sleep_next;
+  logic        park_next;
 
   // Idle keeps the OTA in unity gain with Cf shorted, so that S, OUT and Cf's plates rest at
   // VREF rather than float between frames
@@ -320,6 +385,9 @@ module sequencer (
     row_valid_next = 1'b0;
     read_done_next = close_ended;
 
+    sleep_next = 1'b0;
+    park_next = 1'b0;
+
     // Bus only from OPEN through CLOSE
     // Open the column select in idle, frame transfer and SETTLE, because an idle column holds oclamp
     // closed and would clamp a bus that another column drives
@@ -329,6 +397,12 @@ module sequencer (
     endcase
 
     case (phase)
+      IDLE: begin
+        write_next = rest == AWAKE;
+        sleep_next = rest == ASLEEP;
+        park_next = rest == ASLEEP;
+      end
+
       PREAMBLE: begin
         pixel_select_next = 1'b1;
         pixel_reset_next  = 1'b1;
@@ -456,6 +530,8 @@ module sequencer (
       pixel_transfer <= 1'b0;
       row_valid <= 1'b0;
       read_done <= 1'b0;
+      sleep <= 1'b0;
+      park <= 1'b0;
     end else begin
       clamp <= clamp_next;
       write <= write_next;
@@ -473,6 +549,8 @@ module sequencer (
       pixel_transfer <= pixel_transfer_next;
       row_valid <= row_valid_next;
       read_done <= read_done_next;
+      sleep <= sleep_next;
+      park <= park_next;
     end
   end
 

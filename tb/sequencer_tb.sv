@@ -13,6 +13,7 @@ module column_tile #(
     input  logic suppress,
     input  logic frame_start,
     input  logic read_start,
+    input  logic standby,
     output logic colsel,
     output logic read_done
 );
@@ -26,6 +27,9 @@ module column_tile #(
   localparam real DARK_COL = 1.8;
   localparam real TOLERANCE = 1e-6;
 
+  // A column asleep or still waking has no bias, so its follower and OTA hold no level
+  localparam real COLD_LEVEL = 0.0;
+
   // Each column's rows sit this much above the column before, so that no row reads as another's
   localparam real COLUMN_STEP = 0.0003;
 
@@ -36,9 +40,18 @@ module column_tile #(
   localparam int SETTLE_TICKS = 40;
   localparam int OPEN_TICKS = 2;
   localparam int CLOSE_TICKS = 2;
+  localparam int WAKE_TICKS = 250;
 
-  // A held start must follow the end of the one before within this, SETTLE included
+  // A request is sampled on the next clock edge, and its first outputs show a tick after that
+  localparam int REQUEST_TICKS = 2;
+
+  // A held read must follow the end of the one before within this, SETTLE included, and a held
+  // frame within its wait of WAKE_TICKS and this margin
   localparam int HELD_START_TICKS = SETTLE_TICKS + 10;
+  localparam int HELD_FRAME_TICKS = WAKE_TICKS + 10;
+
+  // STANDBY sampled, write opened, then park and sleep closed
+  localparam int SLEEP_ENTRY_TICKS = 3;
 
   // Ticks of read and colsel kept, enough for OPEN and CLOSE on either side of a tick
   localparam int HISTORY = OPEN_TICKS + CLOSE_TICKS + 2;
@@ -49,6 +62,7 @@ module column_tile #(
   logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read;
   logic [16:0] sel;
   logic pixel_select, pixel_reset, pixel_transfer, row_valid;
+  logic sleep, park;
 
   sequencer dut (.*);
 
@@ -140,11 +154,26 @@ module column_tile #(
   int last_frame_end_tick = -1000000;
   int quiet_ticks = 0;
 
+  // Standby state
+  // cold_until is the first tick in which outputs of a phase other than IDLE may show, WAKE_TICKS
+  // after sleep falls or RST_N rises. A due request is one seen on the pins and not yet started.
+  int cold_until = 0;
+  int frame_due_tick = -1;
+  int read_due_tick = -1;
+  int frame_request_tick = -1000000;
+  int read_request_tick = -1000000;
+  int read_latency = -1;
+  int awake_idle_ticks = 0;
+  logic read_after_wake = 1'b0;
+  logic [3:0] standby_history = '0;
+
   // Switch levels one tick before
   logic was_clamp = 1'b1, was_write = 1'b1, was_ref = 1'b1, was_fb = 1'b1, was_flip = 1'b0;
   logic was_az = 1'b1, was_oclamp = 1'b1, was_integ = 1'b0, was_read = 1'b0;
   logic [16:0] was_sel = '0;
   logic was_pixel_select = 1'b0, was_pixel_transfer = 1'b0, was_row_valid = 1'b0;
+  logic was_sleep = 1'b0, was_park = 1'b0, was_colsel = 1'b0, was_rst_n = 1'b0;
+  logic was_frame_start = 1'b0, was_read_start = 1'b0;
 
   // read and colsel over the last ticks, bit k from k ticks ago
   logic [HISTORY-1:0] read_history = '0;
@@ -174,6 +203,7 @@ module column_tile #(
     check_pair("az", az, was_az, "integ", integ, was_integ);
     check_pair("oclamp", oclamp, was_oclamp, "integ", integ, was_integ);
     check_pair("write", write, was_write, "read", read, was_read);
+    check_pair("park", park, was_park, "write", write, was_write);
 
     // One cell select at a time
     closed = $countones(sel);
@@ -216,6 +246,107 @@ module column_tile #(
     done_wrong = read_done != done_due;
   endtask
 
+  // Outputs at their IDLE levels, write, park, sleep and READ_DONE aside
+  function automatic logic idle_levels();
+    return clamp && ref_gate && fb && az && oclamp && !flip && !integ && !read && !colsel && sel == '0
+        && !pixel_select && !pixel_reset && !pixel_transfer && !row_valid;
+  endfunction
+
+  function automatic logic cold();
+    return sleep || tick < cold_until;
+  endfunction
+
+  // Sleep, wake and the wake count
+  // standby_history bit k is STANDBY k ticks ago, so bit 2 is the level that the sequencer sampled
+  // on the edge that set the outputs now on the pins. A request needs two ticks to keep the column
+  // from sleep, one to be sampled and one to stop the entry.
+  logic sleep_wrong = 1'b0;
+  logic standby_wrong = 1'b0;
+  logic wake_wrong = 1'b0;
+  logic phase_wrong = 1'b0;
+
+  task automatic check_standby();
+    logic wrong;
+    string what;
+
+    // Sleep levels
+    wrong = sleep != park || (sleep && (write || !idle_levels()));
+    what = $sformatf("sleep %b and park %b differ", sleep, park);
+    if (sleep == park) what = "an output off its sleep level while asleep";
+    if (wrong && !sleep_wrong) fail("sleep", what);
+    sleep_wrong = wrong;
+
+    wrong = sleep && !standby_history[2];
+    if (wrong && !standby_wrong) fail("sleep", "asleep although the sequencer sampled STANDBY low");
+    standby_wrong = wrong;
+
+    // Entry with nothing due or running
+    if (sleep && !was_sleep) begin
+      $display("  %0d ns: column %s falls asleep", $time * 10, NAME);
+      if (active_kind != -1 || (frame_due_tick >= 0 && frame_due_tick <= tick - 2)
+          || (read_due_tick >= 0 && read_due_tick <= tick - 2))
+        fail("sleep", "fell asleep with a frame or a read due or running");
+    end
+
+    // Back to sleep once idle with STANDBY high
+    if (!sleep && standby_history[0] && frame_due_tick < 0 && read_due_tick < 0 && active_kind == -1
+        && idle_levels())
+      awake_idle_ticks++;
+    else
+      awake_idle_ticks = 0;
+    if (awake_idle_ticks == SLEEP_ENTRY_TICKS + 1)
+      fail("sleep", $sformatf("idle with STANDBY high and nothing due, but awake after %0d ticks", awake_idle_ticks));
+
+    // Wake count from the fall of sleep
+    if (!sleep && was_sleep) begin
+      cold_until = tick + WAKE_TICKS;
+      $display("  %0d ns: column %s wakes, its wake count ends at %0d ns", $time * 10, NAME,
+               ($time + WAKE_TICKS * 2) * 10);
+    end
+
+    // Nothing but IDLE while asleep or waking
+    wrong = cold() && !idle_levels();
+    what = $sformatf("%0d ticks before the wake count ends", cold_until - tick);
+    if (sleep) what = "while asleep";
+    if (wrong && !wake_wrong) fail("wake", {"outputs of a phase other than IDLE ", what});
+    wake_wrong = wrong;
+
+    // The phase now in the sequencer shows on the pins a tick later
+    wrong = (sleep || tick + 1 < cold_until) && dut.phase != dut.IDLE;
+    what = sleep ? "asleep" : "the wake count runs";
+    if (wrong && !phase_wrong) fail("wake", $sformatf("phase %s runs while %s", dut.phase.name(), what));
+    phase_wrong = wrong;
+  endtask
+
+  // Requests on the pins, due until their frame or read starts
+  // A read asked of an idle column that sleeps or wakes must start as its wake count ends
+  task automatic note_requests();
+    if (frame_start && !was_frame_start) begin
+      frame_request_tick = tick;
+      if (frame_due_tick < 0) frame_due_tick = tick;
+    end
+    if (read_start && !was_read_start) begin
+      read_request_tick = tick;
+      if (read_due_tick < 0) begin
+        read_due_tick = tick;
+        read_after_wake = (sleep || tick + REQUEST_TICKS < cold_until) && active_kind == -1 && frame_due_tick < 0
+            && !colsel;
+      end
+    end
+    was_frame_start = frame_start;
+    was_read_start = read_start;
+  endtask
+
+  // A read closes colsel
+  task automatic read_opens();
+    read_latency = tick - read_request_tick;
+    if (read_after_wake && tick != cold_until)
+      fail("wake", $sformatf("a read asked during sleep or the wake count started %0d ticks after the count ended",
+                             tick - cold_until));
+    read_after_wake = 1'b0;
+    read_due_tick = -1;
+  endtask
+
   // Pixel, follower and memory writes
   task automatic model_frame_side();
     real col;
@@ -235,6 +366,7 @@ module column_tile #(
     end else begin
       vbuf = VREF + BUFFER_OFFSET + CLAMP_INJECTION + (col - col_at_clamp);
     end
+    if (cold()) vbuf = COLD_LEVEL;
 
     if (write) begin
       for (int k = 0; k <= DUMMY; k++) begin
@@ -253,6 +385,7 @@ module column_tile #(
 
     loop_closed = az || fb || integ;
     if (loop_closed) s_level = p_level + OTA_OFFSET;
+    if (cold()) s_level = COLD_LEVEL;
 
     if (az && fb) vcf = 0.0;
     if (az && oclamp && !integ) integrated = 0.0;
@@ -293,6 +426,8 @@ module column_tile #(
   // A frame or a read begins
   task automatic activity_starts(input int kind);
     string name;
+    int held;
+    int waited;
     name = (kind == FRAME) ? "frame" : "read";
     if (expected_kind.size() == 0) begin
       fail("order", $sformatf("a %s started that no request asked for", name));
@@ -306,9 +441,19 @@ module column_tile #(
     active_bin = expected_bin.pop_front();
     active_suppress = expected_suppress.pop_front();
     active_frame = expected_frame.pop_front();
-    if (expected_held.pop_front() && tick - last_end_tick > HELD_START_TICKS)
+    held = expected_held.pop_front();
+    if (held && tick - last_end_tick > (kind == FRAME ? HELD_FRAME_TICKS : HELD_START_TICKS))
       fail("held start", $sformatf("a held %s started %0d ticks after the last activity ended", name,
                                    tick - last_end_tick));
+
+    // Every frame waits WAKE_TICKS from the tick that it is taken, asleep or awake
+    if (kind == FRAME && held && tick - last_end_tick < WAKE_TICKS)
+      fail("frame latency", $sformatf("a held frame started %0d ticks after the last activity ended, within WAKE_TICKS",
+                                      tick - last_end_tick));
+    waited = tick - frame_request_tick - REQUEST_TICKS;
+    if (kind == FRAME && !held && waited != WAKE_TICKS)
+      fail("frame latency", $sformatf("a frame started %0d ticks after its FRAME_START was taken, not WAKE_TICKS",
+                                      waited));
     if (expected_kind.pop_front() != kind)
       fail("order", $sformatf("a %s started where the other kind was due", name));
     if (kind == FRAME) begin
@@ -324,21 +469,34 @@ module column_tile #(
   // Every clock, once the registered outputs have moved, up to the output node
   task automatic advance();
     tick++;
+    standby_history = {standby_history[2:0], standby};
     if (!rst_n) begin
       read_history = '0;
       colsel_history = '0;
       colsel_wrong = 1'b0;
       done_wrong = 1'b0;
+      active_kind = -1;
+      frame_due_tick = -1;
+      read_due_tick = -1;
+      read_after_wake = 1'b0;
+      awake_idle_ticks = 0;
     end else begin
+      // RST_N loads the wake count, which runs from the first clock edge after the release
+      if (!was_rst_n) cold_until = tick + 1 + WAKE_TICKS;
+
       read_history = {read_history[HISTORY-2:0], read};
       colsel_history = {colsel_history[HISTORY-2:0], colsel};
       check_switches();
       check_column_select();
+      check_standby();
+      note_requests();
+      if (colsel && !was_colsel) read_opens();
 
       // Frames
       if (pixel_select && !was_pixel_select) begin
         frames_seen++;
         transfers = 0;
+        frame_due_tick = -1;
         activity_starts(FRAME);
       end
       model_frame_side();
@@ -361,6 +519,7 @@ module column_tile #(
 
     if (integ) out_col = VOUT0 + integrated;
     else if (oclamp) out_col = VOUT0;
+    was_rst_n = rst_n;
   endtask
 
   // Every clock, once the bus is known
@@ -408,6 +567,9 @@ module column_tile #(
     was_pixel_select = pixel_select;
     was_pixel_transfer = pixel_transfer;
     was_row_valid = row_valid;
+    was_sleep = sleep;
+    was_park = park;
+    was_colsel = colsel;
   endtask
 
   // Requests that never ran, at the end of a scenario
@@ -428,10 +590,14 @@ endmodule
 module sequencer_tb;
 
   localparam real VOUT0 = 0.7;
+  localparam int WAKE_TICKS = 250;
 
   // Ticks without a frame or a read that end a scenario, longer than any wait inside one
-  localparam int QUIET_TICKS = 100;
+  localparam int QUIET_TICKS = WAKE_TICKS + 100;
   localparam int SCENARIO_TICKS = 12000;
+
+  // A woken column's READ_START on the edge after READ_DONE, and its colsel a tick later
+  localparam int HAND_OVER_TICKS = 2;
 
   // Bench pins
   // Column A takes every request of the bench, column B its frames and the controller's READ_START
@@ -446,6 +612,10 @@ module sequencer_tb;
   logic frame_start_b = 1'b0;
   logic hand_over = 1'b0;
   logic colsel_a, colsel_b, read_done_a, read_done_b;
+  logic standby_a = 1'b0;
+  logic standby_b = 1'b0;
+  logic controller = 1'b0;
+  logic in_step = 1'b0;
 
   // Controller
   // Give B its READ_START on A's READ_DONE, with no register between, the tightest hand-over
@@ -453,10 +623,22 @@ module sequencer_tb;
   assign read_start_b = hand_over && read_done_a;
 
   column_tile #(.NAME("A"), .COLUMN(0)) column_a (
-      .clk, .rst_n, .bin, .suppress, .frame_start, .read_start, .colsel(colsel_a), .read_done(read_done_a));
+      .clk, .rst_n, .bin, .suppress, .frame_start, .read_start, .standby(standby_a), .colsel(colsel_a),
+      .read_done(read_done_a));
   column_tile #(.NAME("B"), .COLUMN(1)) column_b (
       .clk, .rst_n, .bin(bin_b), .suppress(suppress_b), .frame_start(frame_start_b), .read_start(read_start_b),
-      .colsel(colsel_b), .read_done(read_done_b));
+      .standby(standby_b), .colsel(colsel_b), .read_done(read_done_b));
+
+  // Standby of the array's controller
+  // Wake B at A's first ROW_VALID, so that its wake ends long before A's READ_DONE and draws no
+  // current in A's S2, and let each column sleep from its own READ_DONE
+  always @(posedge clk) begin
+    if (controller) begin
+      if (column_a.row_valid) standby_b <= 1'b0;
+      if (read_done_a) standby_a <= 1'b1;
+      if (read_done_b) standby_b <= 1'b1;
+    end
+  end
 
   always #1 clk = !clk;
 
@@ -491,6 +673,16 @@ module sequencer_tb;
     if (colsel_a && colsel_b) bus = (column_a.out_col + column_b.out_col) / 2.0;
     else if (colsel_a) bus = column_a.out_col;
     else if (colsel_b) bus = column_b.out_col;
+
+    // Both columns write a frame given in one tick in the same ticks, whatever their sleep
+    if (in_step && rst_n && (column_a.pixel_select || column_b.pixel_select)) begin
+      if (column_a.pixel_select != column_b.pixel_select || column_a.pixel_reset != column_b.pixel_reset
+          || column_a.pixel_transfer != column_b.pixel_transfer)
+        fail("in step", "pixel row timing of A and B differs");
+      if (column_a.clamp != column_b.clamp || column_a.write != column_b.write || column_a.sel != column_b.sel)
+        fail("in step", $sformatf("clamp, write or selects of A (%b %b %b) and B (%b %b %b) differ", column_a.clamp,
+                                  column_a.write, column_a.sel, column_b.clamp, column_b.write, column_b.sel));
+    end
 
     column_a.observe(bus);
     column_b.observe(bus);
@@ -538,6 +730,7 @@ module sequencer_tb;
     @(posedge clk) begin
       frame_start <= 1'b1;
       frame_start_b <= 1'b1;
+      in_step <= 1'b1;
     end
     repeat (2) @(posedge clk);
     frame_start <= 1'b0;
@@ -593,6 +786,7 @@ module sequencer_tb;
     if (column_b.quiet_ticks < QUIET_TICKS) fail("idle", "sequencer B did not return to IDLE");
     column_a.drain_expected();
     column_b.drain_expected();
+    in_step <= 1'b0;
     $display("  %0d failures so far", failures + column_a.failures + column_b.failures);
   endtask
 
@@ -623,12 +817,73 @@ module sequencer_tb;
     hand_over <= 1'b0;
   endtask
 
+  // STANDBY of both columns, set on one clock edge
+  task automatic set_standby(input logic first, input logic second);
+    @(posedge clk) begin
+      standby_a <= first;
+      standby_b <= second;
+    end
+  endtask
+
+  task automatic wait_asleep(input logic first, input logic second);
+    int waited = 0;
+    while (((first && !column_a.sleep) || (second && !column_b.sleep)) && waited < SCENARIO_TICKS) begin
+      @(posedge clk);
+      waited++;
+    end
+    if (first && !column_a.sleep) column_a.fail("sleep", "never fell asleep with STANDBY high");
+    if (second && !column_b.sleep) column_b.fail("sleep", "never fell asleep with STANDBY high");
+  endtask
+
+  // The array's controller with standby
+  // Both columns take one FRAME_START from the sleep states given, A reads, the controller wakes B
+  // at A's first ROW_VALID, B reads on A's READ_DONE with no wait, and each column sleeps again
+  // from its own READ_DONE
+  task automatic standby_hand_over(input logic asleep_first, input logic asleep_second, input int bin_first,
+                                   input int suppress_first, input int bin_second, input int suppress_second,
+                                   input int idle);
+    string state_first, state_second;
+    state_first = asleep_first ? "asleep" : "awake";
+    state_second = asleep_second ? "asleep" : "awake";
+    announce($sformatf("controller with standby, A %s and B %s at FRAME_START, A reads %0d ticks after the frame with bin %0d, suppress %0d, B on A's READ_DONE with bin %0d, suppress %0d",
+                       state_first, state_second, idle, bin_first, suppress_first, bin_second, suppress_second));
+    set_standby(asleep_first, asleep_second);
+    wait_asleep(asleep_first, asleep_second);
+    column_a.expect_frame(0);
+    column_a.expect_read(bin_first, suppress_first, 0);
+    column_b.expect_frame(0);
+    column_b.expect_read(bin_second, suppress_second, 0);
+    @(posedge clk) begin
+      bin_b <= bin_second;
+      suppress_b <= suppress_second;
+      hand_over <= 1'b1;
+      controller <= 1'b1;
+    end
+    request_frames();
+    wait_frame(0);
+    wait_frame_end(idle);
+    request_read(bin_first, suppress_first, 2);
+    finish_scenario();
+
+    // B woken ahead reads at once, and both sleep again
+    if (column_b.read_latency != HAND_OVER_TICKS)
+      column_b.fail("wake", $sformatf("read started %0d ticks after READ_START, an awake column's after %0d",
+                                      column_b.read_latency, HAND_OVER_TICKS));
+    if (!column_a.sleep) column_a.fail("sleep", "awake after the hand-over, with STANDBY raised at READ_DONE");
+    if (!column_b.sleep) column_b.fail("sleep", "awake after the hand-over, with STANDBY raised at READ_DONE");
+    hand_over <= 1'b0;
+    controller <= 1'b0;
+  endtask
+
   initial begin
     if (column_a.dut.SETTLE_TICKS != column_a.SETTLE_TICKS || column_a.dut.OPEN_TICKS != column_a.OPEN_TICKS
         || column_a.dut.CLOSE_TICKS != column_a.CLOSE_TICKS)
       $fatal(1, "bench setup: the sequencer's SETTLE, OPEN and CLOSE take %0d, %0d and %0d ticks, the bench's %0d, %0d and %0d",
              column_a.dut.SETTLE_TICKS, column_a.dut.OPEN_TICKS, column_a.dut.CLOSE_TICKS,
              column_a.SETTLE_TICKS, column_a.OPEN_TICKS, column_a.CLOSE_TICKS);
+    if (column_a.dut.WAKE_TICKS != column_a.WAKE_TICKS || column_a.dut.WAKE_TICKS != WAKE_TICKS)
+      $fatal(1, "bench setup: the sequencer's wake takes %0d ticks, the bench's %0d", column_a.dut.WAKE_TICKS,
+             WAKE_TICKS);
 
     repeat (3) @(posedge clk);
     rst_n <= 1'b1;
@@ -660,6 +915,7 @@ module sequencer_tb;
     column_a.expect_frame(1);
     column_a.expect_read(0, 1, 0);
     request_frame(2);
+    wait_frame(0);
     wait_frame_end(5);
     request_read(1, 1, 2);
     wait_read(300);
@@ -684,6 +940,7 @@ module sequencer_tb;
     column_a.expect_read(0, 0, 0);
     column_a.expect_frame(1);
     request_frame(2);
+    wait_frame(0);
     wait_frame_end(50);
     request_read(0, 0, 2);
     wait_read(100);
@@ -789,6 +1046,78 @@ module sequencer_tb;
     wait_frame(0);
     wait_frame_end(20);
     request_read(1, 1, 2);
+    finish_scenario();
+
+    // Hand-over with standby from each pair of sleep states at FRAME_START
+    standby_hand_over(1'b1, 1'b0, 0, 1, 1, 1, 20);
+    standby_hand_over(1'b0, 1'b1, 1, 0, 0, 1, 0);
+    standby_hand_over(1'b1, 1'b1, 1, 1, 0, 0, 100);
+
+    announce("STANDBY falls, READ_START during the wake count, the read waits out the rest");
+    column_a.expect_frame(0);
+    column_a.expect_read(0, 0, 0);
+    request_frame(2);
+    wait_frame(0);
+    wait_frame_end(0);
+    wait_asleep(1'b1, 1'b1);
+    set_standby(1'b0, 1'b1);
+    wait_ticks(100);
+    request_read(0, 0, 2);
+    finish_scenario();
+
+    announce("STANDBY falls, FRAME_START during the wake count, the frame still waits WAKE_TICKS");
+    column_a.expect_frame(0);
+    set_standby(1'b0, 1'b1);
+    wait_ticks(100);
+    request_frame(2);
+    finish_scenario();
+
+    announce("READ_START while asleep, then FRAME_START during its wake, served in that order");
+    set_standby(1'b1, 1'b1);
+    wait_asleep(1'b1, 1'b1);
+    column_a.expect_read(0, 0, 0);
+    column_a.expect_frame(1);
+    request_read(0, 0, 2);
+    wait_ticks(100);
+    request_frame(2);
+    finish_scenario();
+
+    // A request sampled in the tick after STANDBY keeps the column awake, as sleep has not yet risen
+    announce("FRAME_START, then READ_START, each in the tick that A starts to fall asleep");
+    column_a.expect_frame(0);
+    column_a.expect_read(1, 0, 0);
+    set_standby(1'b0, 1'b1);
+    wait_ticks(WAKE_TICKS + 10);
+    @(posedge clk) standby_a <= 1'b1;
+    request_frame(2);
+    wait_frame(0);
+    wait_frame_end(0);
+    set_standby(1'b0, 1'b1);
+    wait_ticks(WAKE_TICKS + 10);
+    @(posedge clk) standby_a <= 1'b1;
+    request_read(1, 0, 2);
+    finish_scenario();
+    if (column_a.read_latency != HAND_OVER_TICKS)
+      column_a.fail("wake", $sformatf("read started %0d ticks after READ_START, an awake column's after %0d",
+                                      column_a.read_latency, HAND_OVER_TICKS));
+
+    // The read finds the cells that the last read left at the virtual ground
+    announce("RST_N while both columns sleep, READ_START of A right after it, then a frame into both and a read of A");
+    wait_asleep(1'b1, 1'b1);
+    column_a.expect_read(0, 0, 0);
+    rst_n <= 1'b0;
+    wait_ticks(3);
+    rst_n <= 1'b1;
+    request_read(0, 0, 2);
+    finish_scenario();
+    wait_asleep(1'b1, 1'b1);
+    column_a.expect_frame(0);
+    column_a.expect_read(0, 1, 0);
+    column_b.expect_frame(0);
+    request_frames();
+    wait_frame(0);
+    wait_frame_end(10);
+    request_read(0, 1, 2);
     finish_scenario();
 
     if (column_a.rows_checked == 0) fail("coverage", "no row of column A was checked");

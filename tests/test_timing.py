@@ -63,7 +63,7 @@ def bench_events(frame_extra=None, read_extra=None, read_rows=None):
     table = pattern.TABLE
     frame_extra = frame_extra or {}
     read_extra = read_extra or {}
-    start = pattern.sampling_edge(pattern.FRAME_START) + TICK
+    start = pattern.preamble_start()
     transfers, now = [], start + table["PREAMBLE_TICKS"] * TICK
     for row in range(pattern.ROWS):
         transfers.append((now + table["TRANSFER_START"] * TICK, now + table["TRANSFER_END"] * TICK))
@@ -144,13 +144,14 @@ vframe frame_drive 0 pwl(0 0 {frame} 0 {frame + 1e-9} 1.2 {frame + width} 1.2 {f
 vread read_drive 0 pwl(0 0 {read} 0 {read + 1e-9} 1.2 {read + width} 1.2 {read + width + 1e-9} 0)
 vlow low_drive 0 0
 vhigh high_drive 0 1.2
-ainputs [reset_n_drive low_drive high_drive frame_drive read_drive] [reset_n bin suppress frame_start read_start] input_model
+ainputs [reset_n_drive low_drive high_drive frame_drive read_drive low_drive]
++ [reset_n bin suppress frame_start read_start standby] input_model
 .model input_model adc_bridge in_low=0.6 in_high=0.6
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["{binary}"]
-asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write_d ~ref_d ~fb_d ~flip_d
-+ ~az_d ~oclamp_d ~integ_d ~read_d ~colsel_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d ~sel10_d
-+ ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d pixel_select_d
-+ pixel_reset_d pixel_transfer_d row_valid_d read_done_d ] sequencer_model
+asequencer [clock reset_n bin suppress frame_start read_start standby] [ ~clamp_d ~write_d ~ref_d ~fb_d
++ ~flip_d ~az_d ~oclamp_d ~integ_d ~read_d ~colsel_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d
++ ~sel10_d ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d pixel_select_d
++ pixel_reset_d pixel_transfer_d row_valid_d read_done_d sleep_d park_d ] sequencer_model
 rload low_drive 0 1k
 .control
 tran 2n {stop} 0 5n
@@ -177,15 +178,21 @@ eprvcd clock pixel_select_d pixel_transfer_d row_valid_d az_d > {folder / 'event
 
 def edge_in_frame_row(row):
     """Index of a clock edge in the middle of a frame-transfer row."""
-    start = pattern.sampling_edge(pattern.FRAME_START)
+    start = pattern.sampling_edge(pattern.FRAME_START) + pattern.TABLE["WAKE_TICKS"] * TICK
     middle = start + (pattern.TABLE["PREAMBLE_TICKS"] + row * pattern.TABLE["ROW_TICKS"] + 50) * TICK
     return round((middle - pattern.FIRST_EDGE) / TICK)
 
 
 def test_the_sequencer_in_d_cosim_keeps_the_table(tmp_path):
-    errors = count(*sequencer_events(tmp_path))
+    transfers, select, valid, az_closing = sequencer_events(tmp_path)
+    errors = count(transfers, select, valid, az_closing)
     print(f"{errors} rows off the table")
     assert errors == 0
+
+    # Preamble WAKE_TICKS after the edge that takes FRAME_START
+    wait = (select[0][0] - pattern.sampling_edge(pattern.FRAME_START)) / TICK - pattern.OUTPUT_LAG_TICKS
+    print(f"preamble {wait:.2f} ticks after FRAME_START is taken, WAKE_TICKS is {pattern.TABLE['WAKE_TICKS']}")
+    assert wait == pytest.approx(pattern.TABLE["WAKE_TICKS"], abs=0.25)
 
 
 @pytest.mark.parametrize("kind", ["late", "lost"])

@@ -13,13 +13,13 @@ module handover_tb;
 
   // The first column's READ_DONE is the second's READ_START, as in an array
   sequencer first (.clk(clk), .rst_n(rst_n), .bin(1'b0), .suppress(1'b1), .frame_start(frame_start),
-                   .read_start(read_start), .clamp(), .write(), .ref_gate(), .fb(), .flip(), .az(), .oclamp(),
-                   .integ(), .read(), .colsel(colsel_first), .sel(), .pixel_select(), .pixel_reset(),
-                   .pixel_transfer(), .row_valid(), .read_done(done_first));
+                   .read_start(read_start), .standby(1'b0), .clamp(), .write(), .ref_gate(), .fb(), .flip(),
+                   .az(), .oclamp(), .integ(), .read(), .colsel(colsel_first), .sel(), .pixel_select(),
+                   .pixel_reset(), .pixel_transfer(), .row_valid(), .read_done(done_first), .sleep(), .park());
   sequencer second (.clk(clk), .rst_n(rst_n), .bin(1'b0), .suppress(1'b1), .frame_start(frame_start),
-                    .read_start(done_first), .clamp(), .write(), .ref_gate(), .fb(), .flip(), .az(), .oclamp(),
-                    .integ(), .read(), .colsel(colsel_second), .sel(), .pixel_select(), .pixel_reset(),
-                    .pixel_transfer(), .row_valid(), .read_done(done_second));
+                    .read_start(done_first), .standby(1'b0), .clamp(), .write(), .ref_gate(), .fb(), .flip(),
+                    .az(), .oclamp(), .integ(), .read(), .colsel(colsel_second), .sel(), .pixel_select(),
+                    .pixel_reset(), .pixel_transfer(), .row_valid(), .read_done(done_second), .sleep(), .park());
 
   always #1 clk = !clk;
 

@@ -10,9 +10,11 @@ module schedule_tb;
   logic suppress = 1'b0;
   logic frame_start = 1'b0;
   logic read_start = 1'b0;
+  logic standby = 1'b0;
   logic clamp, write, ref_gate, fb, flip, az, oclamp, integ, read, colsel;
   logic [16:0] sel;
   logic pixel_select, pixel_reset, pixel_transfer, row_valid, read_done;
+  logic sleep, park;
 
   sequencer dut (.*);
 
