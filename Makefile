@@ -100,7 +100,7 @@ check: rtl gds tests
 	 done; \
 	 exit $$status
 
-# Reference and bus loads of one idle column, for the datasheet; no row uses them, so CI skips them
+# Reference and bus loads of one idle column and the current of a sleeping one, for the datasheet
 references: rtl gds
 	$(SIGNOFF) sim signoff/column.toml references --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/references
 

@@ -25,15 +25,23 @@ vvout0 vout0_source 0 {vout0_level}
 rvout0 vout0_source vout0 {vout0_impedance}
 vvhold vhold_source 0 2.6
 rvhold vhold_source vhold 1k
-ibias vdda ibias 5u
+
+* IBIAS from a kit PMOS mirror on the array's bias line
+* The column opens its IBIAS path in sleep, where a real line's mirror saturates with no current.
+* The line has a supply of its own, so that VDDA's current is the column's.
+vline line_supply 0 {vdd}
+iline line 0 5u
+xline_diode line line line_supply line_supply sg13_hv_pmos w=8u l=4u
+xline_mirror ibias_meter line line_supply line_supply sg13_hv_pmos w=8u l=4u
+vibias ibias_meter ibias 0
 
 * Sequencer pins
 * Start with no pixel selected, so COL sits at 0 V before the frame
-* FRAME_START, READ_START and BIN come from benches/column_pattern.spice
+* FRAME_START, READ_START, BIN and STANDBY come from benches/column_pattern.spice
 vreset_n reset_n_drive 0 pwl(0 0 100n 0 101n {vddd})
 vsuppress suppress_drive 0 {vddd}
-ainputs [reset_n_drive bin_drive suppress_drive frame_start_drive read_start_drive]
-+ [reset_n bin suppress frame_start read_start] input_model
+ainputs [reset_n_drive bin_drive suppress_drive frame_start_drive read_start_drive standby_drive]
++ [reset_n bin suppress frame_start read_start standby] input_model
 .model input_model adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * Clock, 50 MHz, rising edges at 15 ns and every 20 ns after
@@ -46,10 +54,10 @@ aclock 0 clock clock_model
 * Sequencer, compiled from rtl/sequencer.sv
 * Take the switch outputs inverted, so the kit inverters below restore them
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-asequencer [clock reset_n bin suppress frame_start read_start] [ ~clamp_d ~write_d ~ref_d ~fb_d
+asequencer [clock reset_n bin suppress frame_start read_start standby] [ ~clamp_d ~write_d ~ref_d ~fb_d
 + ~flip_d ~az_d ~oclamp_d ~integ_d ~read_d ~colsel_d ~sel16_d ~sel15_d ~sel14_d ~sel13_d ~sel12_d ~sel11_d
 + ~sel10_d ~sel9_d ~sel8_d ~sel7_d ~sel6_d ~sel5_d ~sel4_d ~sel3_d ~sel2_d ~sel1_d ~sel0_d
-+ pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d read_done_d ] sequencer_model
++ pixel_select_d pixel_reset_d pixel_transfer_d row_valid_d read_done_d ~sleep_d ~park_d ] sequencer_model
 
 * Logic levels at VDDD, then kit inverters into the column
 * Hold clamp, write, ref, fb, az and oclamp closed while RST_N is low, as the sequencer's reset does.
@@ -64,9 +72,9 @@ areset_oclamp [oclamp_d reset_n] oclamp_reset reset_model
 .model reset_model d_and rise_delay=1p fall_delay=1p
 aswitches [ clamp_reset write_reset ref_reset fb_reset flip_d az_reset oclamp_reset integ_d colsel_d read_d
 + sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d
-+ sel13_d sel14_d sel15_d sel16_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n colsel_n read_n
-+ sel0_n sel1_n sel2_n sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n
-+ sel13_n sel14_n sel15_n sel16_n ] logic_model
++ sel13_d sel14_d sel15_d sel16_d sleep_d park_d ] [ clamp_n write_n ref_n fb_n flip_n az_n oclamp_n integ_n
++ colsel_n read_n sel0_n sel1_n sel2_n sel3_n sel4_n sel5_n sel6_n sel7_n sel8_n sel9_n sel10_n sel11_n sel12_n
++ sel13_n sel14_n sel15_n sel16_n sleep_n park_n ] logic_model
 .model logic_model dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 xinv_clamp clamp clamp_n vddd 0 sg13g2_inv_1
 xinv_write write write_n vddd 0 sg13g2_inv_1
@@ -95,6 +103,13 @@ xinv_sel13 sel13 sel13_n vddd 0 sg13g2_inv_1
 xinv_sel14 sel14 sel14_n vddd 0 sg13g2_inv_1
 xinv_sel15 sel15 sel15_n vddd 0 sg13g2_inv_1
 xinv_sel16 sel16 sel16_n vddd 0 sg13g2_inv_1
+xinv_sleep sleep sleep_n vddd 0 sg13g2_inv_1
+xinv_park park park_n vddd 0 sg13g2_inv_1
+
+* Long sleep
+* Leakage pulls S, OUT, X and Y, which float together in sleep, to VSSA at about 0.3 V/ms at ff and
+* 85 C. The bench's sleeps last about 1 us, so a kit switch pulls S there while the column sleeps.
+xpull xcolumn.s sleep 0 0 sg13_hv_nmos w=4u l=0.45u
 
 * Pixel row drive, reset above VDDA
 apixel [pixel_select_d pixel_transfer_d] [pixel_select_drive pixel_transfer_drive] pixel_model
@@ -110,7 +125,7 @@ arow_valid [row_valid_d] [row_valid] logic_model
 
 * Column and its bus
 xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read sel0 sel1 sel2
-+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 0 0 vdda vddd_column 0
++ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sleep park vdda vddd_column 0
 + column
 cbus bus 0 2p $ horizontal bus wire
 
@@ -131,20 +146,24 @@ xprevious_p bus previous_off previous vdda sg13_hv_pmos w=32u l=0.45u
 .ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5 v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5 v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5 v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5 v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5 v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
-save bus row_valid pixel_transfer pixel_select az signal integ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+save bus row_valid pixel_transfer pixel_select az signal integ sleep vibias#branch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
 * Cap the step at 5 ns, not at the 2 ns print step, which takes a third more time points for the same figures
 tran 2n $&t_stop 0 5n
 
-* Power of every supply and reference
-meas tran vdda_current avg i(vdda)
-meas tran vddd_current avg i(vddd_column)
-meas tran vref_current avg i(vvref)
-meas tran vout0_current avg i(vvout0)
-meas tran vhold_current avg i(vvhold)
-meas tran vdda_level avg v(vdda)
-meas tran vddd_level avg v(vddd_column)
-let power = -1e6 * (vdda_current * vdda_level + vddd_current * vddd_level + vref_current * 1.9 + vout0_current * vout0_setting + vhold_current * 2.6)
+* Power of every supply and reference, awake
+* Average over the time that sleep is open, so the figure stays the power of an awake column over
+* its frame and read. IBIAS counts at VDDA, as an array's bias line feeds it from there, and flows
+* into the column through vibias, so its current counts with the opposite sign of a supply's.
+let awake = v(sleep) lt 0.5 * v(vddd_column)
+let supplies = -1e6 * (i(vdda) * v(vdda) - i(vibias) * v(vdda) + i(vddd_column) * v(vddd_column))
+let references = -1e6 * (i(vvref) * 1.9 + i(vvout0) * vout0_setting + i(vvhold) * 2.6)
+let awake_power = (supplies + references) * awake
+meas tran awake_energy integ awake_power
+meas tran awake_time integ awake
+let power = awake_energy / awake_time
+let awake_us = awake_time * 1e6
+echo "awake_us = $&awake_us"
 echo "power_uw = $&power"
 
 * Charge of each reference and supply in the events that an array's drivers must deliver

@@ -185,12 +185,16 @@ def main():
     unbinned = column.read_noise(pairs) / to_input
     binned = column.read_noise(pairs, binned=True) / to_input
     print(f"  unbinned {unbinned * 1e6:.1f} uV, binned pair {binned * 1e6:.1f} uV at COL, signal doubled when binned")
+    common, each_row = (part / to_input for part in column.noise_parts(pairs))
+    print(f"  common to every row of a read {common * 1e6:.1f} uV, of each row {each_row * 1e6:.1f} uV at COL")
 
     values = {"corner": env["corner"], "temperature": env["temp"], "to_input": to_input,
               "events": {name: [value, kind] for name, value, kind in events}}
     (folder / "noise.json").write_text(json.dumps(values, indent=2) + "\n")
     print(f"read_noise_uv = {unbinned * 1e6:.2f}")
     print(f"binned_noise_uv = {binned * 1e6:.2f}")
+    print(f"common_noise_uv = {common * 1e6:.2f}")
+    print(f"row_noise_uv = {each_row * 1e6:.2f}")
     print(f"snr_gain_db = {column.snr_gain_db(pairs):.3f}")
 
 

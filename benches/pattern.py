@@ -16,12 +16,17 @@ SATURATED_SIGNAL = 2.5
 # The first rising edge sits a quarter period off the sequencer's 10 ns time grid, see column.sp
 TICK = 20e-9
 FIRST_EDGE = 15e-9
-FRAME_START = 1.0e-6
+FRAME_START = 1.2e-6
 PULSE_TICKS = 2
 EDGE = 10e-9
 
 # The registered outputs show a phase one tick after the edge that enters it
 OUTPUT_LAG_TICKS = 1
+
+# STANDBY stays high from the start, so the column sleeps whenever it is idle and each request wakes it
+# The reset ends at 100 ns and the column is asleep three ticks later, so it sleeps about 1 us before the
+# frame, and as long again between the frame's end and READ_START.
+SLEEP_BEFORE_READ = 1.0e-6
 
 # Margins in ticks
 # READ_START comes this long after the frame has ended, so the sequencer is back in IDLE
@@ -96,22 +101,27 @@ def frame_end():
 
 
 def read_start(idle=0.0):
-    """READ_START rises on the tick grid like FRAME_START, idle seconds after the shortest safe wait.
+    """READ_START rises on the tick grid like FRAME_START, idle seconds after the column's sleep.
 
     That is 15 ns before the edge that samples it, inside the sequencer's previous 10 ns time step."""
-    edge = sampling_edge(frame_end() + READ_MARGIN_TICKS * TICK + idle)
+    edge = sampling_edge(frame_end() + READ_MARGIN_TICKS * TICK + SLEEP_BEFORE_READ + idle)
     return edge - FIRST_EDGE
 
 
+def wake_ticks():
+    """Ticks that a read of the sleeping column waits for its wake count."""
+    return TABLE["WAKE_TICKS"]
+
+
 def settle_ticks(idle=0.0):
-    """Ticks that a read waits in SETTLE, until the column has been quiet since the frame."""
-    quiet = round((sampling_edge(read_start(idle)) - frame_end()) / TICK)
+    """Ticks that a read waits in SETTLE after its wake, until the column has been quiet since the frame."""
+    quiet = round((sampling_edge(read_start(idle)) - frame_end()) / TICK) + wake_ticks()
     return max(0, TABLE["SETTLE_TICKS"] - quiet)
 
 
 def read_open(idle=0.0):
-    """When the read's OPEN phase reaches the column, after any wait in SETTLE."""
-    return sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle)) * TICK
+    """When the read's OPEN phase reaches the column, after its wake and any wait in SETTLE."""
+    return sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + wake_ticks() + settle_ticks(idle)) * TICK
 
 
 def bright_reset(idle=0.0):
@@ -121,8 +131,7 @@ def bright_reset(idle=0.0):
 
 
 def stop_time(idle=0.0, binned=False):
-    end = sampling_edge(read_start(idle)) + (OUTPUT_LAG_TICKS + settle_ticks(idle) + read_ticks(binned)) * TICK
-    return end + STOP_MARGIN_TICKS * TICK
+    return read_open(idle) + (read_ticks(binned) + STOP_MARGIN_TICKS) * TICK
 
 
 def share(level):
@@ -157,6 +166,7 @@ def write(path, full_scale, idle=0.0, binned=False):
             f"vframe_start frame_start_drive 0 {pulse(FRAME_START)}",
             f"vread_start read_start_drive 0 {pulse(start)}",
             f"vbin bin_drive 0 {'{vddd}' if binned else 0}",
+            "vstandby standby_drive 0 {vddd}",
             "",
             "* The previous column releases the bus a tick before READ_START",
             f".param t_previous_release={start - PREVIOUS_RELEASE_TICKS * TICK:.6e}",

@@ -13,7 +13,16 @@ vvref vref 0 pwl(0 0 1u 1.9 12u 1.9 {12u+1n} {1.9+step})
 vvout0 vout0 0 pwl(0 0 1u 0.7 14u 0.7 {14u+1n} {0.7+step})
 vvhold vhold 0 pwl(0 0 1u 2.6 16u 2.6 {16u+1n} {2.6+step})
 vbus bus 0 pwl(0 0 1u 1.5 18u 1.5 {18u+1n} {1.5+step})
-ibias vdda ibias pwl(0 0 1u 5u)
+
+* IBIAS from a kit PMOS mirror on the array's bias line
+* The column opens its IBIAS path in sleep, so the mirror's output must saturate with no current, as a
+* real line's would. The line has a supply of its own and the pin a meter, so that VDDA's current is
+* the column's alone.
+vline line_supply 0 pwl(0 0 1u {vdd})
+iline line 0 pwl(0 0 1u 5u)
+xline_diode line line line_supply line_supply sg13_hv_pmos w=8u l=4u
+xline_mirror ibias_meter line line_supply line_supply sg13_hv_pmos w=8u l=4u
+vibias ibias_meter ibias 0
 
 * Pixel, not selected
 rselect pixel_select 0 1k
@@ -25,7 +34,13 @@ xpixel col pixel_select pixel_reset pixel_transfer signal vdda 0 pixel
 * Sequencer in idle
 * inverter input on 0 gives a closed switch, on vddd an open one
 xinv_clamp clamp 0 vddd 0 sg13g2_inv_1
-xinv_write write 0 vddd 0 sg13g2_inv_1
+
+* Sleep after the idle figures
+* write opens at 20 us, park and sleep close a tick later, as the sequencer orders them
+vwrite write_control 0 pwl(0 0 20u 0 20.001u {vddd})
+xinv_write write write_control vddd 0 sg13g2_inv_1
+vsleep sleep 0 pwl(0 0 20.02u 0 20.021u {vddd})
+vpark park 0 pwl(0 0 20.02u 0 20.021u {vddd})
 xinv_ref ref 0 vddd 0 sg13g2_inv_1
 xinv_fb fb 0 vddd 0 sg13g2_inv_1
 xinv_flip flip vddd vddd 0 sg13g2_inv_1
@@ -54,12 +69,12 @@ xinv_sel16 sel16 vddd vddd 0 sg13g2_inv_1
 
 * Column
 xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 0 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sleep park
 + vdda vddd 0 column
 
 .control
-save vdda#branch vddd#branch vvref#branch vvout0#branch vvhold#branch vbus#branch
-tran 2n 20u 0 20n uic
+save vdda#branch vddd#branch vvref#branch vvout0#branch vvhold#branch vbus#branch vibias#branch
+tran 2n 26u 0 20n uic
 
 * DC current of each pin in idle, into the column, in uA
 foreach source vdda vddd vvref vvout0 vvhold vbus
@@ -80,6 +95,23 @@ foreach source vvref vvout0 vvhold vbus
   echo "load_{$source}_ff = $&load"
   let start = start + 2u
 end
+
+* Standby current
+* Sum the magnitudes of the pins that an array's drivers feed, IBIAS's mirror included, over the
+* last 2 us of a 6 us sleep, when only leakage flows
+let standby = 0
+foreach source vdda vvref vvout0 vvhold vibias
+  meas tran asleep_{$source} avg i($source) from=24u to=26u
+  let asleep = -1e6 * asleep_{$source}
+  echo "asleep_{$source}_ua = $&asleep"
+  let standby = standby + abs(asleep)
+end
+echo "standby_ua = $&standby"
+
+* VDDD's current, printed beside it
+meas tran asleep_vddd avg i(vddd) from=24u to=26u
+let asleep = -1e6 * asleep_vddd
+echo "asleep_vddd_ua = $&asleep"
 .endc
 
 .end

@@ -10,7 +10,9 @@ Column start-up, both supply orders
 
 * One column bench in reset
 * analog_start and digital_start set the supply order, the later one starts at 2 us
-.subckt reset_bench vdda vddd params: analog_start=0 digital_start=2u
+* sleep_start and sleep_end put the column to sleep once it is ready, as the sequencer would, and
+* park_end ends the park of MLINE two ticks before the wake count runs out
+.subckt reset_bench vdda vddd params: analog_start=0 digital_start=2u sleep_start=1 sleep_end=1 park_end=1
 
 * Supplies, 1 us ramps from 0
 vsupply_analog vdda 0 pulse(0 {vdd} {analog_start} 1u 1u 1 2)
@@ -24,8 +26,11 @@ rvout0 vout0_source vout0 1k
 vvhold vhold_source 0 pulse(0 2.6 {analog_start} 1u 1u 1 2)
 rvhold vhold_source vhold 1k
 
-* Bias current, ramped with VDDA
-ibias vdda ibias pulse(0 5u {analog_start} 1u 1u 1 2)
+* Bias current from a kit PMOS mirror on the array's bias line, ramped with VDDA
+* The column opens its IBIAS path in sleep, where a real line's mirror saturates with no current
+iline line 0 pulse(0 5u {analog_start} 1u 1u 1 2)
+xline_diode line line vdda vdda sg13_hv_pmos w=8u l=4u
+xline_mirror ibias line vdda vdda sg13_hv_pmos w=8u l=4u
 
 * Pixel, not selected
 rselect pixel_select 0 1k
@@ -48,7 +53,13 @@ xexpected_p expected_pbias expected_pbias vdda vdda sg13_hv_pmos w=4u l=4u
 * Sequencer in reset
 * inverter input on vddd gives a low control, on 0 a high one that rises with vddd
 xinv_clamp clamp 0 vddd 0 sg13g2_inv_1
-xinv_write write 0 vddd 0 sg13g2_inv_1
+* write opens 20 ns before sleep and park close and closes 20 ns after park opens, as the sequencer
+* orders them
+vwrite_control write_control 0 pwl(0 0 {sleep_start-20n} 0 {sleep_start-19n} {vddd} {park_end+20n} {vddd}
++ {park_end+21n} 0)
+xinv_write write write_control vddd 0 sg13g2_inv_1
+vsleep sleep 0 pwl(0 0 {sleep_start} 0 {sleep_start+1n} {vddd} {sleep_end} {vddd} {sleep_end+1n} 0)
+vpark park 0 pwl(0 0 {sleep_start} 0 {sleep_start+1n} {vddd} {park_end} {vddd} {park_end+1n} 0)
 xinv_ref ref 0 vddd 0 sg13g2_inv_1
 xinv_fb fb 0 vddd 0 sg13g2_inv_1
 xinv_flip flip vddd vddd 0 sg13g2_inv_1
@@ -77,7 +88,7 @@ xinv_sel16 sel16 vddd vddd 0 sg13g2_inv_1
 
 * Column
 xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ colsel read
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 0 0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sleep park
 + vdda vddd 0 column
 
 .ends reset_bench
@@ -85,6 +96,15 @@ xcolumn col bus vref vout0 vhold ibias clamp write ref fb flip az oclamp integ c
 * Both supply orders
 xanalog_first analog_first_vdda analog_first_vddd reset_bench analog_start=0 digital_start=2u
 xdigital_first digital_first_vdda digital_first_vddd reset_bench analog_start=2u digital_start=0
+
+* Wake from sleep
+* Both supplies from 0, ready by about 5 us, asleep from 8 to 10 us. A long sleep lets leakage pull
+* S and OUT to VSSA (0.3 V/ms at ff and 85 C), so a kit switch pulls S there during the sleep.
+* Park ends 248 ticks of 20 ns after sleep, two before the wake count of 250 runs out.
+xwake wake_vdda wake_vddd reset_bench analog_start=0 digital_start=0 sleep_start=8u sleep_end=10u
++ park_end=14.96u
+vpull pull 0 pwl(0 0 8.1u 0 8.101u {vdd} 9.9u {vdd} 9.901u 0)
+xpull xwake.xcolumn.s pull 0 0 sg13_hv_nmos w=1u l=0.45u
 
 .control
 * Timing
@@ -103,6 +123,8 @@ foreach order $orders
     save x{$order}.xcolumn.{$name}_on x{$order}.xcolumn.{$name}_off
   end
 end
+
+save xwake.xcolumn.nbias xwake.xcolumn.pbias xwake.xcolumn.s xwake.xcolumn.out xwake.vref
 
 * Transient from zero supplies
 * the operating point at t = 0 has every source at 0, so no uic is needed
@@ -191,6 +213,25 @@ foreach order $orders
   end
   let ready_{$order}_us = ready
 end
+
+* Wake time
+* from the end of sleep until nbias and pbias are within 20 mV of their levels before the sleep, and S
+* and OUT within 20 mV of VREF, at the first time point inside the bands
+meas tran awake_nbias avg v(xwake.xcolumn.nbias) from=7u to=7.9u
+meas tran awake_pbias avg v(xwake.xcolumn.pbias) from=7u to=7.9u
+meas tran asleep_s find v(xwake.xcolumn.s) at=9.95u
+echo "S at the end of the sleep $&asleep_s V"
+let wake_outside = (abs(v(xwake.xcolumn.nbias) - awake_nbias) gt 20m) + (abs(v(xwake.xcolumn.pbias) - awake_pbias) gt 20m)
+let wake_outside = wake_outside + (abs(v(xwake.xcolumn.s) - v(xwake.vref)) gt 20m)
+let wake_outside = wake_outside + (abs(v(xwake.xcolumn.out) - v(xwake.vref)) gt 20m)
+let wake_outside = wake_outside * (time ge 10u)
+let wake_last = vecmax(time*(wake_outside gt 0))
+if wake_last lt 10u
+  echo "wake check failed: nothing left the bands after the sleep"
+  quit 1
+end
+let wake_us = (vecmin(time + (time le wake_last)) - 10u)*1e6
+echo "wake_us = $&wake_us"
 
 * Figures
 let ready_vdda_first_us = ready_analog_first_us

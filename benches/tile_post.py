@@ -111,6 +111,13 @@ def figures(path, tiles):
     dummy_net, _ = moves(time, [data["b_dummy"]], start, end)
     found["held_dummy_move_uv"] = 1e6 * abs(dummy_net[0])
 
+    # B's held cells through B's own sleep entry and exit
+    # The entry runs from the end of the frame to the start of A's read, the exit from the end of A's
+    # read to B's OPEN. The part of the wake inside A's read counts in held_move_uv above.
+    entry, _ = moves(time, [data[name] for name in HELD], tile_stimulus.mark(tiles["b"], "b_sleep") - TICK, start)
+    exit, _ = moves(time, [data[name] for name in HELD], end, tile_stimulus.mark(tiles["b"], "b_open"))
+    found["held_move_sleep_uv"] = 1e6 * max(abs(a) + abs(b) for a, b in zip(entry, exit))
+
     # B's side of its open select, and the drop across A's closed one, in A's rows
     windows = tile_stimulus.row_windows(tiles["a"])
     a_out = row_reads(time, data["a_out_col"], windows)
@@ -151,7 +158,7 @@ def main():
     # Print a held cell's move in microvolts, because it moves by far less than a millivolt in a read
     for name, digits in [("errors", 0), ("errors_a", 0), ("errors_b", 0), ("gain_a", 4), ("gain_b", 4),
                          ("colsel_overlap_ns", 2), ("handover_gap_ns", 2), ("held_move_uv", 3), ("held_peak_uv", 3),
-                         ("held_dummy_move_uv", 3), ("a_colsel_drop_mv", 6), ("b_out_col_mv", 6)]:
+                         ("held_dummy_move_uv", 3), ("held_move_sleep_uv", 3), ("a_colsel_drop_mv", 6), ("b_out_col_mv", 6)]:
         print(f"{name} = {found[name]:.{digits}f}")
     return 0
 

@@ -31,6 +31,39 @@ HANDOVER_TICKS = 2
 # The run goes on this long after B's CLOSE
 STOP_MARGIN_TICKS = 10
 
+# B sleeps this long before the frame, so that the two columns enter it from different sleep states
+# Both start awake, because a sleeping column's floating nodes leave the operating point unsolved
+AWAKE_START_TICKS = 10
+SLEEP_BEFORE_FRAME_TICKS = 50
+
+# Standby controls of each tile, beside the switches
+STANDBY = ["sleep", "park"]
+
+
+def sleep(schedule, ticks):
+    """Sleep as the sequencer enters it: write opens, park and sleep close a tick later.
+
+    The idle switches stay as they are. The wake that follows is the caller's."""
+    for name in STANDBY:
+        schedule.high.setdefault(name, [])
+    schedule.enter("SLEEP", ticks)
+    for name in ("clamp", "oclamp", "ref", "az", "fb"):
+        schedule.on(name, 0, ticks)
+    for name in STANDBY:
+        schedule.on(name, 1, ticks)
+    schedule.advance(ticks)
+
+
+def wake(schedule, ticks):
+    """Sleep has fallen, and the column idles out its wake count.
+
+    Park stays closed and write open until two ticks before the count ends, because the follower's
+    bias is still coming up. Then park opens, and write closes a tick later."""
+    schedule.mark("wake", 0)
+    schedule.on("park", 0, ticks - 2)
+    schedule.idle(ticks - 1, write=False)
+    schedule.idle(1)
+
 
 def frame(schedule, levels):
     schedule.on("pixel_select", 0, PREAMBLE_TICKS)
@@ -58,19 +91,35 @@ def read_length():
 
 
 def schedules():
-    """{tile: Schedule}: both tiles write at once, A reads after SETTLE, B reads on A's READ_DONE."""
+    """{tile: Schedule}: both tiles write at once, A reads after SETTLE, B reads on A's READ_DONE.
+
+    B sleeps before the frame, while A is awake, and both wait WAKE_TICKS after FRAME_START. B sleeps
+    again from the end of the frame and is woken at A's first ROW_VALID, as an array's controller
+    does, so B's OPEN waits for the later of A's READ_DONE and the end of its own wake."""
     tiles = {tile: Schedule() for tile in TILES}
+    first, second = tiles["a"], tiles["b"]
+    for tile in TILES:
+        tiles[tile].idle(AWAKE_START_TICKS)
+    first.idle(SLEEP_BEFORE_FRAME_TICKS)
+    sleep(second, SLEEP_BEFORE_FRAME_TICKS)
+    first.idle(TABLE["WAKE_TICKS"])
+    wake(second, TABLE["WAKE_TICKS"])
     for tile in TILES:
         frame(tiles[tile], LEVELS[tile])
 
-    # A reads, B holds
-    first, second = tiles["a"], tiles["b"]
+    # A reads, B sleeps from the end of the frame until A's first ROW_VALID
+    second.mark("b_sleep", 0)
     first.idle(TABLE["SETTLE_TICKS"])
     read(first, "a")
-    second.idle(TABLE["SETTLE_TICKS"] + read_length() + HANDOVER_TICKS)
+    first_row_valid = min(start for start, _ in first.high["row_valid"])
+    sleep(second, first_row_valid - second.now)
+    wake(second, TABLE["WAKE_TICKS"])
+    second.marks["b_wake"] = second.marks.pop("wake")
+    ready = max(first.now + HANDOVER_TICKS, second.now)
+    second.idle(ready - second.now)
 
     # B reads, A idles
-    first.idle(HANDOVER_TICKS)
+    first.idle(ready - first.now)
     read(second, "b")
     first.idle(read_length())
     for tile in TILES:
@@ -111,6 +160,10 @@ def deck_lines(tiles):
             lines.append(f"vpulse_{tile}_{name} {tile}_{name}_n 0 pwl({text})")
         for name in SWITCHES:
             lines.append(f"xinv_{tile}_{name} {tile}_{name} {tile}_{name}_n vddd 0 sg13g2_inv_1")
+        for name in STANDBY:
+            text = stimulus.pwl(schedule.high.get(name, []), "{vddd}", invert=True)
+            lines.append(f"vpulse_{tile}_{name} {tile}_{name}_n 0 pwl({text})")
+            lines.append(f"xinv_{tile}_{name} {tile}_{name} {tile}_{name}_n vddd 0 sg13g2_inv_1")
 
         lines += ["", f"* Tile {tile.upper()}: pixel row drive at VDDA, reset above it, and the pixel signal"]
         for name in PIXEL:
@@ -122,7 +175,7 @@ def deck_lines(tiles):
     lines += ["", "* Times for the measures, in seconds"]
     for schedule in tiles.values():
         for name, tick in schedule.marks.items():
-            if name.endswith(("_open", "_closed")):
+            if name.endswith(("_open", "_closed", "_sleep", "_wake")):
                 lines.append(f".csparam t_{name}={tick * TICK_NS}e-9")
     lines.append(f".csparam t_stop={tiles['a'].now * TICK_NS}e-9")
     return lines

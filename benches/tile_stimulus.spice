@@ -1,20 +1,20 @@
 * Tile bench pulses, written by benches/tile_stimulus.py; do not edit
 
 * Tile A: switch pulses into kit inverters at VDDD
-vpulse_a_clamp a_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21320n 0 21321n {vddd})
-vpulse_a_write a_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 9800n 0 9801n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
-vpulse_a_ref a_ref_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15420n {vddd} 15421n 0 21320n 0 21321n {vddd})
-vpulse_a_fb a_fb_n 0 pwl(0n 0 10540n 0 10541n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
-vpulse_a_flip a_flip_n 0 pwl(0n {vddd} 10560n {vddd} 10561n 0 15400n 0 15401n {vddd})
-vpulse_a_az a_az_n 0 pwl(0n 0 10140n 0 10141n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
-vpulse_a_oclamp a_oclamp_n 0 pwl(0n 0 10600n 0 10601n {vddd} 10620n {vddd} 10621n 0 10900n 0 10901n {vddd} 11820n {vddd} 11821n 0 12100n 0 12101n {vddd} 13020n {vddd} 13021n 0 13300n 0 13301n {vddd} 14220n {vddd} 14221n 0 14500n 0 14501n {vddd} 15440n {vddd} 15441n 0 21320n 0 21321n {vddd})
-vpulse_a_integ a_integ_n 0 pwl(0n {vddd} 10920n {vddd} 10921n 0 11800n 0 11801n {vddd} 12120n {vddd} 12121n 0 13000n 0 13001n {vddd} 13320n {vddd} 13321n 0 14200n 0 14201n {vddd} 14520n {vddd} 14521n 0 15400n 0 15401n {vddd})
-vpulse_a_colsel a_colsel_n 0 pwl(0n {vddd} 9800n {vddd} 9801n 0 15440n 0 15441n {vddd})
-vpulse_a_read a_read_n 0 pwl(0n {vddd} 9840n {vddd} 9841n 0 15400n 0 15401n {vddd})
-vpulse_a_sel0 a_sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 10940n {vddd} 10941n 0 11400n 0 11401n {vddd})
-vpulse_a_sel1 a_sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 12140n {vddd} 12141n 0 12600n 0 12601n {vddd})
-vpulse_a_sel2 a_sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 13340n {vddd} 13341n 0 13800n 0 13801n {vddd})
-vpulse_a_sel3 a_sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 14540n {vddd} 14541n 0 15000n 0 15001n {vddd})
+vpulse_a_clamp a_clamp_n 0 pwl(0n 0 8200n 0 8201n {vddd} 9200n {vddd} 9201n 0 10200n 0 10201n {vddd} 11200n {vddd} 11201n 0 12200n 0 12201n {vddd} 13200n {vddd} 13201n 0 14200n 0 14201n {vddd} 15200n {vddd} 15201n 0 28440n 0 28441n {vddd})
+vpulse_a_write a_write_n 0 pwl(0n 0 7200n 0 7201n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8440n 0 8441n {vddd} 8920n {vddd} 8921n 0 9180n 0 9181n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11180n 0 11181n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13180n 0 13181n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15180n 0 15181n {vddd} 15200n {vddd} 15201n 0 16000n 0 16001n {vddd} 21640n {vddd} 21641n 0 28440n 0 28441n {vddd})
+vpulse_a_ref a_ref_n 0 pwl(0n 0 16740n 0 16741n {vddd} 21620n {vddd} 21621n 0 28440n 0 28441n {vddd})
+vpulse_a_fb a_fb_n 0 pwl(0n 0 16740n 0 16741n {vddd} 21640n {vddd} 21641n 0 28440n 0 28441n {vddd})
+vpulse_a_flip a_flip_n 0 pwl(0n {vddd} 16760n {vddd} 16761n 0 21600n 0 21601n {vddd})
+vpulse_a_az a_az_n 0 pwl(0n 0 16340n 0 16341n {vddd} 16820n {vddd} 16821n 0 17100n 0 17101n {vddd} 18020n {vddd} 18021n 0 18300n 0 18301n {vddd} 19220n {vddd} 19221n 0 19500n 0 19501n {vddd} 20420n {vddd} 20421n 0 20700n 0 20701n {vddd} 21640n {vddd} 21641n 0 28440n 0 28441n {vddd})
+vpulse_a_oclamp a_oclamp_n 0 pwl(0n 0 16800n 0 16801n {vddd} 16820n {vddd} 16821n 0 17100n 0 17101n {vddd} 18020n {vddd} 18021n 0 18300n 0 18301n {vddd} 19220n {vddd} 19221n 0 19500n 0 19501n {vddd} 20420n {vddd} 20421n 0 20700n 0 20701n {vddd} 21640n {vddd} 21641n 0 28440n 0 28441n {vddd})
+vpulse_a_integ a_integ_n 0 pwl(0n {vddd} 17120n {vddd} 17121n 0 18000n 0 18001n {vddd} 18320n {vddd} 18321n 0 19200n 0 19201n {vddd} 19520n {vddd} 19521n 0 20400n 0 20401n {vddd} 20720n {vddd} 20721n 0 21600n 0 21601n {vddd})
+vpulse_a_colsel a_colsel_n 0 pwl(0n {vddd} 16000n {vddd} 16001n 0 21640n 0 21641n {vddd})
+vpulse_a_read a_read_n 0 pwl(0n {vddd} 16040n {vddd} 16041n 0 21600n 0 21601n {vddd})
+vpulse_a_sel0 a_sel0_n 0 pwl(0n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8920n {vddd} 8921n 0 9160n 0 9161n {vddd} 17140n {vddd} 17141n 0 17600n 0 17601n {vddd})
+vpulse_a_sel1 a_sel1_n 0 pwl(0n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11160n 0 11161n {vddd} 18340n {vddd} 18341n 0 18800n 0 18801n {vddd})
+vpulse_a_sel2 a_sel2_n 0 pwl(0n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13160n 0 13161n {vddd} 19540n {vddd} 19541n 0 20000n 0 20001n {vddd})
+vpulse_a_sel3 a_sel3_n 0 pwl(0n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15160n 0 15161n {vddd} 20740n {vddd} 20741n 0 21200n 0 21201n {vddd})
 vpulse_a_sel4 a_sel4_n 0 pwl(0n {vddd})
 vpulse_a_sel5 a_sel5_n 0 pwl(0n {vddd})
 vpulse_a_sel6 a_sel6_n 0 pwl(0n {vddd})
@@ -27,7 +27,7 @@ vpulse_a_sel12 a_sel12_n 0 pwl(0n {vddd})
 vpulse_a_sel13 a_sel13_n 0 pwl(0n {vddd})
 vpulse_a_sel14 a_sel14_n 0 pwl(0n {vddd})
 vpulse_a_sel15 a_sel15_n 0 pwl(0n {vddd})
-vpulse_a_sel16 a_sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2220n 0 2221n {vddd} 10160n {vddd} 10161n 0 10580n 0 10581n {vddd})
+vpulse_a_sel16 a_sel16_n 0 pwl(0n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8420n 0 8421n {vddd} 16360n {vddd} 16361n 0 16780n 0 16781n {vddd})
 xinv_a_clamp a_clamp a_clamp_n vddd 0 sg13g2_inv_1
 xinv_a_write a_write a_write_n vddd 0 sg13g2_inv_1
 xinv_a_ref a_ref a_ref_n vddd 0 sg13g2_inv_1
@@ -55,28 +55,32 @@ xinv_a_sel13 a_sel13 a_sel13_n vddd 0 sg13g2_inv_1
 xinv_a_sel14 a_sel14 a_sel14_n vddd 0 sg13g2_inv_1
 xinv_a_sel15 a_sel15 a_sel15_n vddd 0 sg13g2_inv_1
 xinv_a_sel16 a_sel16 a_sel16_n vddd 0 sg13g2_inv_1
+vpulse_a_sleep a_sleep_n 0 pwl(0n {vddd})
+xinv_a_sleep a_sleep a_sleep_n vddd 0 sg13g2_inv_1
+vpulse_a_park a_park_n 0 pwl(0n {vddd})
+xinv_a_park a_park a_park_n vddd 0 sg13g2_inv_1
 
 * Tile A: pixel row drive at VDDA, reset above it, and the pixel signal
-va_pixel_select a_pixel_select_drive 0 pwl(0n {vdd} 9000n {vdd} 9001n 0)
-va_pixel_reset a_pixel_reset_drive 0 pwl(0n {vdd+1.2} 1400n {vdd+1.2} 1401n 0 3000n 0 3001n {vdd+1.2} 3400n {vdd+1.2} 3401n 0 5000n 0 5001n {vdd+1.2} 5400n {vdd+1.2} 5401n 0 7000n 0 7001n {vdd+1.2} 7400n {vdd+1.2} 7401n 0)
-va_pixel_transfer a_pixel_transfer_drive 0 pwl(0n 0 2260n 0 2261n {vdd} 2460n {vdd} 2461n 0 4260n 0 4261n {vdd} 4460n {vdd} 4461n 0 6260n 0 6261n {vdd} 6460n {vdd} 6461n 0 8260n 0 8261n {vdd} 8460n {vdd} 8461n 0)
-va_signal a_signal 0 pwl(0n 0.0 1200n 0.0 1210n 0.6 3200n 0.6 3210n 0.0 5200n 0.0 5210n 0.9 7200n 0.9 7210n 0.3)
+va_pixel_select a_pixel_select_drive 0 pwl(0n 0 6200n 0 6201n {vdd} 15200n {vdd} 15201n 0)
+va_pixel_reset a_pixel_reset_drive 0 pwl(0n 0 6200n 0 6201n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
+va_pixel_transfer a_pixel_transfer_drive 0 pwl(0n 0 8460n 0 8461n {vdd} 8660n {vdd} 8661n 0 10460n 0 10461n {vdd} 10660n {vdd} 10661n 0 12460n 0 12461n {vdd} 12660n {vdd} 12661n 0 14460n 0 14461n {vdd} 14660n {vdd} 14661n 0)
+va_signal a_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.6 9400n 0.6 9410n 0.0 11400n 0.0 11410n 0.9 13400n 0.9 13410n 0.3)
 
 * Tile B: switch pulses into kit inverters at VDDD
-vpulse_b_clamp b_clamp_n 0 pwl(0n 0 2000n 0 2001n {vddd} 3000n {vddd} 3001n 0 4000n 0 4001n {vddd} 5000n {vddd} 5001n 0 6000n 0 6001n {vddd} 7000n {vddd} 7001n 0 8000n 0 8001n {vddd} 9000n {vddd} 9001n 0 21320n 0 21321n {vddd})
-vpulse_b_write b_write_n 0 pwl(0n 0 1000n 0 1001n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2240n 0 2241n {vddd} 2720n {vddd} 2721n 0 2980n 0 2981n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4980n 0 4981n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6980n 0 6981n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8980n 0 8981n {vddd} 9000n {vddd} 9001n 0 15480n 0 15481n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
-vpulse_b_ref b_ref_n 0 pwl(0n 0 16220n 0 16221n {vddd} 21100n {vddd} 21101n 0 21320n 0 21321n {vddd})
-vpulse_b_fb b_fb_n 0 pwl(0n 0 16220n 0 16221n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
-vpulse_b_flip b_flip_n 0 pwl(0n {vddd} 16240n {vddd} 16241n 0 21080n 0 21081n {vddd})
-vpulse_b_az b_az_n 0 pwl(0n 0 15820n 0 15821n {vddd} 16300n {vddd} 16301n 0 16580n 0 16581n {vddd} 17500n {vddd} 17501n 0 17780n 0 17781n {vddd} 18700n {vddd} 18701n 0 18980n 0 18981n {vddd} 19900n {vddd} 19901n 0 20180n 0 20181n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
-vpulse_b_oclamp b_oclamp_n 0 pwl(0n 0 16280n 0 16281n {vddd} 16300n {vddd} 16301n 0 16580n 0 16581n {vddd} 17500n {vddd} 17501n 0 17780n 0 17781n {vddd} 18700n {vddd} 18701n 0 18980n 0 18981n {vddd} 19900n {vddd} 19901n 0 20180n 0 20181n {vddd} 21120n {vddd} 21121n 0 21320n 0 21321n {vddd})
-vpulse_b_integ b_integ_n 0 pwl(0n {vddd} 16600n {vddd} 16601n 0 17480n 0 17481n {vddd} 17800n {vddd} 17801n 0 18680n 0 18681n {vddd} 19000n {vddd} 19001n 0 19880n 0 19881n {vddd} 20200n {vddd} 20201n 0 21080n 0 21081n {vddd})
-vpulse_b_colsel b_colsel_n 0 pwl(0n {vddd} 15480n {vddd} 15481n 0 21120n 0 21121n {vddd})
-vpulse_b_read b_read_n 0 pwl(0n {vddd} 15520n {vddd} 15521n 0 21080n 0 21081n {vddd})
-vpulse_b_sel0 b_sel0_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2720n {vddd} 2721n 0 2960n 0 2961n {vddd} 16620n {vddd} 16621n 0 17080n 0 17081n {vddd})
-vpulse_b_sel1 b_sel1_n 0 pwl(0n {vddd} 3040n {vddd} 3041n 0 3900n 0 3901n {vddd} 4720n {vddd} 4721n 0 4960n 0 4961n {vddd} 17820n {vddd} 17821n 0 18280n 0 18281n {vddd})
-vpulse_b_sel2 b_sel2_n 0 pwl(0n {vddd} 5040n {vddd} 5041n 0 5900n 0 5901n {vddd} 6720n {vddd} 6721n 0 6960n 0 6961n {vddd} 19020n {vddd} 19021n 0 19480n 0 19481n {vddd})
-vpulse_b_sel3 b_sel3_n 0 pwl(0n {vddd} 7040n {vddd} 7041n 0 7900n 0 7901n {vddd} 8720n {vddd} 8721n 0 8960n 0 8961n {vddd} 20220n {vddd} 20221n 0 20680n 0 20681n {vddd})
+vpulse_b_clamp b_clamp_n 0 pwl(0n 0 8200n 0 8201n {vddd} 9200n {vddd} 9201n 0 10200n 0 10201n {vddd} 11200n {vddd} 11201n 0 12200n 0 12201n {vddd} 13200n {vddd} 13201n 0 14200n 0 14201n {vddd} 15200n {vddd} 15201n 0 28440n 0 28441n {vddd})
+vpulse_b_write b_write_n 0 pwl(0n 0 200n 0 201n {vddd} 6180n {vddd} 6181n 0 7200n 0 7201n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8440n 0 8441n {vddd} 8920n {vddd} 8921n 0 9180n 0 9181n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11180n 0 11181n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13180n 0 13181n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15180n 0 15181n {vddd} 22580n {vddd} 22581n 0 22600n 0 22601n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
+vpulse_b_ref b_ref_n 0 pwl(0n 0 23340n 0 23341n {vddd} 28220n {vddd} 28221n 0 28440n 0 28441n {vddd})
+vpulse_b_fb b_fb_n 0 pwl(0n 0 23340n 0 23341n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
+vpulse_b_flip b_flip_n 0 pwl(0n {vddd} 23360n {vddd} 23361n 0 28200n 0 28201n {vddd})
+vpulse_b_az b_az_n 0 pwl(0n 0 22940n 0 22941n {vddd} 23420n {vddd} 23421n 0 23700n 0 23701n {vddd} 24620n {vddd} 24621n 0 24900n 0 24901n {vddd} 25820n {vddd} 25821n 0 26100n 0 26101n {vddd} 27020n {vddd} 27021n 0 27300n 0 27301n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
+vpulse_b_oclamp b_oclamp_n 0 pwl(0n 0 23400n 0 23401n {vddd} 23420n {vddd} 23421n 0 23700n 0 23701n {vddd} 24620n {vddd} 24621n 0 24900n 0 24901n {vddd} 25820n {vddd} 25821n 0 26100n 0 26101n {vddd} 27020n {vddd} 27021n 0 27300n 0 27301n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
+vpulse_b_integ b_integ_n 0 pwl(0n {vddd} 23720n {vddd} 23721n 0 24600n 0 24601n {vddd} 24920n {vddd} 24921n 0 25800n 0 25801n {vddd} 26120n {vddd} 26121n 0 27000n 0 27001n {vddd} 27320n {vddd} 27321n 0 28200n 0 28201n {vddd})
+vpulse_b_colsel b_colsel_n 0 pwl(0n {vddd} 22600n {vddd} 22601n 0 28240n 0 28241n {vddd})
+vpulse_b_read b_read_n 0 pwl(0n {vddd} 22640n {vddd} 22641n 0 28200n 0 28201n {vddd})
+vpulse_b_sel0 b_sel0_n 0 pwl(0n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8920n {vddd} 8921n 0 9160n 0 9161n {vddd} 23740n {vddd} 23741n 0 24200n 0 24201n {vddd})
+vpulse_b_sel1 b_sel1_n 0 pwl(0n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11160n 0 11161n {vddd} 24940n {vddd} 24941n 0 25400n 0 25401n {vddd})
+vpulse_b_sel2 b_sel2_n 0 pwl(0n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13160n 0 13161n {vddd} 26140n {vddd} 26141n 0 26600n 0 26601n {vddd})
+vpulse_b_sel3 b_sel3_n 0 pwl(0n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15160n 0 15161n {vddd} 27340n {vddd} 27341n 0 27800n 0 27801n {vddd})
 vpulse_b_sel4 b_sel4_n 0 pwl(0n {vddd})
 vpulse_b_sel5 b_sel5_n 0 pwl(0n {vddd})
 vpulse_b_sel6 b_sel6_n 0 pwl(0n {vddd})
@@ -89,7 +93,7 @@ vpulse_b_sel12 b_sel12_n 0 pwl(0n {vddd})
 vpulse_b_sel13 b_sel13_n 0 pwl(0n {vddd})
 vpulse_b_sel14 b_sel14_n 0 pwl(0n {vddd})
 vpulse_b_sel15 b_sel15_n 0 pwl(0n {vddd})
-vpulse_b_sel16 b_sel16_n 0 pwl(0n {vddd} 1040n {vddd} 1041n 0 1900n 0 1901n {vddd} 2040n {vddd} 2041n 0 2220n 0 2221n {vddd} 15840n {vddd} 15841n 0 16260n 0 16261n {vddd})
+vpulse_b_sel16 b_sel16_n 0 pwl(0n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8420n 0 8421n {vddd} 22960n {vddd} 22961n 0 23380n 0 23381n {vddd})
 xinv_b_clamp b_clamp b_clamp_n vddd 0 sg13g2_inv_1
 xinv_b_write b_write b_write_n vddd 0 sg13g2_inv_1
 xinv_b_ref b_ref b_ref_n vddd 0 sg13g2_inv_1
@@ -117,16 +121,22 @@ xinv_b_sel13 b_sel13 b_sel13_n vddd 0 sg13g2_inv_1
 xinv_b_sel14 b_sel14 b_sel14_n vddd 0 sg13g2_inv_1
 xinv_b_sel15 b_sel15 b_sel15_n vddd 0 sg13g2_inv_1
 xinv_b_sel16 b_sel16 b_sel16_n vddd 0 sg13g2_inv_1
+vpulse_b_sleep b_sleep_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 1200n 0 1201n {vddd} 15220n {vddd} 15221n 0 17600n 0 17601n {vddd})
+xinv_b_sleep b_sleep b_sleep_n vddd 0 sg13g2_inv_1
+vpulse_b_park b_park_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 6160n 0 6161n {vddd} 15220n {vddd} 15221n 0 22560n 0 22561n {vddd})
+xinv_b_park b_park b_park_n vddd 0 sg13g2_inv_1
 
 * Tile B: pixel row drive at VDDA, reset above it, and the pixel signal
-vb_pixel_select b_pixel_select_drive 0 pwl(0n {vdd} 9000n {vdd} 9001n 0)
-vb_pixel_reset b_pixel_reset_drive 0 pwl(0n {vdd+1.2} 1400n {vdd+1.2} 1401n 0 3000n 0 3001n {vdd+1.2} 3400n {vdd+1.2} 3401n 0 5000n 0 5001n {vdd+1.2} 5400n {vdd+1.2} 5401n 0 7000n 0 7001n {vdd+1.2} 7400n {vdd+1.2} 7401n 0)
-vb_pixel_transfer b_pixel_transfer_drive 0 pwl(0n 0 2260n 0 2261n {vdd} 2460n {vdd} 2461n 0 4260n 0 4261n {vdd} 4460n {vdd} 4461n 0 6260n 0 6261n {vdd} 6460n {vdd} 6461n 0 8260n 0 8261n {vdd} 8460n {vdd} 8461n 0)
-vb_signal b_signal 0 pwl(0n 0.0 1200n 0.0 1210n 0.15 3200n 0.15 3210n 1.0 5200n 1.0 5210n 0.45 7200n 0.45 7210n 0.75)
+vb_pixel_select b_pixel_select_drive 0 pwl(0n 0 6200n 0 6201n {vdd} 15200n {vdd} 15201n 0)
+vb_pixel_reset b_pixel_reset_drive 0 pwl(0n 0 6200n 0 6201n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
+vb_pixel_transfer b_pixel_transfer_drive 0 pwl(0n 0 8460n 0 8461n {vdd} 8660n {vdd} 8661n 0 10460n 0 10461n {vdd} 10660n {vdd} 10661n 0 12460n 0 12461n {vdd} 12660n {vdd} 12661n 0 14460n 0 14461n {vdd} 14660n {vdd} 14661n 0)
+vb_signal b_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.15 9400n 0.15 9410n 1.0 11400n 1.0 11410n 0.45 13400n 0.45 13410n 0.75)
 
 * Times for the measures, in seconds
-.csparam t_a_open=9800e-9
-.csparam t_a_closed=15440e-9
-.csparam t_b_open=15480e-9
-.csparam t_b_closed=21120e-9
-.csparam t_stop=21320e-9
+.csparam t_a_open=16000e-9
+.csparam t_a_closed=21640e-9
+.csparam t_b_sleep=15200e-9
+.csparam t_b_wake=17600e-9
+.csparam t_b_open=22600e-9
+.csparam t_b_closed=28240e-9
+.csparam t_stop=28440e-9

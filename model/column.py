@@ -111,6 +111,19 @@ def read_noise(events, binned=False):
     return math.sqrt(variance)
 
 
+def noise_parts(events):
+    """Unbinned read noise split into the part common to every row of a read and the part of each row.
+
+    The common part (dummy clamp and write, az at S1, Cf storage) is frozen once a frame and shows as
+    column stripes that change from frame to frame. The two parts add in quadrature to read_noise."""
+    common = [rms for rms, kind in events if kind == "common"]
+    each_row = [rms for rms, kind in events if kind != "common"]
+    unknown = {kind for _, kind in events} - {"cell", "common", "read"}
+    if unknown:
+        raise ValueError(f"unknown noise event kind {sorted(unknown)[0]!r}")
+    return noise_sum(common), noise_sum(each_row)
+
+
 def snr_gain_db(events):
     # binning doubles the signal: 20 log10(2 sigma_1 / sigma_2)
     return 20 * math.log10(2 * read_noise(events) / read_noise(events, binned=True))

@@ -93,8 +93,10 @@ module sequencer (
   } phase_t;
 
   // Standby states, all in IDLE
-  // Open write a tick before park and sleep close, and close it a tick after they open, so that
-  // park never holds MLINE at VREF against the follower
+  // Open write a tick before park and sleep close. Keep park closed and write open through the wake
+  // count that follows a sleep, because the follower's bias is still coming up and would drag MLINE
+  // off VREF. Open park two ticks before the count ends and close write a tick after, so that park
+  // never holds MLINE at VREF against the follower.
   typedef enum logic [1:0] {
     AWAKE,
     FALLING_ASLEEP,
@@ -104,6 +106,7 @@ module sequencer (
 
   phase_t phase;
   rest_t rest;
+  logic cold;
   logic frame_taken;
   logic [7:0] tick;
   logic [3:0] row;
@@ -294,6 +297,13 @@ module sequencer (
     end
   end
 
+  // Cold from sleep until the wake count after it has run out
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cold <= 1'b0;
+    else if (rest == ASLEEP) cold <= 1'b1;
+    else if (phase == IDLE && rest == AWAKE && tick == '0) cold <= 1'b0;
+  end
+
   // Phase sequencing
   // Load the wake count in reset too, since a column released from reset may sit on a cold bias
   always_ff @(posedge clk or negedge rst_n) begin
@@ -398,9 +408,9 @@ module sequencer (
 
     case (phase)
       IDLE: begin
-        write_next = rest == AWAKE;
+        write_next = rest == AWAKE && !(cold && tick != '0);
         sleep_next = rest == ASLEEP;
-        park_next = rest == ASLEEP;
+        park_next = rest == ASLEEP || (cold && tick >= 8'd2);
       end
 
       PREAMBLE: begin

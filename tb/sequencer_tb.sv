@@ -261,6 +261,8 @@ module column_tile #(
   // on the edge that set the outputs now on the pins. A request needs two ticks to keep the column
   // from sleep, one to be sampled and one to stop the entry.
   logic sleep_wrong = 1'b0;
+  logic park_wrong = 1'b0;
+  logic park_held = 1'b0;
   logic standby_wrong = 1'b0;
   logic wake_wrong = 1'b0;
   logic phase_wrong = 1'b0;
@@ -270,10 +272,8 @@ module column_tile #(
     string what;
 
     // Sleep levels
-    wrong = sleep != park || (sleep && (write || !idle_levels()));
-    what = $sformatf("sleep %b and park %b differ", sleep, park);
-    if (sleep == park) what = "an output off its sleep level while asleep";
-    if (wrong && !sleep_wrong) fail("sleep", what);
+    wrong = sleep && (!park || write || !idle_levels());
+    if (wrong && !sleep_wrong) fail("sleep", "park open or an output off its sleep level while asleep");
     sleep_wrong = wrong;
 
     wrong = sleep && !standby_history[2];
@@ -303,6 +303,29 @@ module column_tile #(
       $display("  %0d ns: column %s wakes, its wake count ends at %0d ns", $time * 10, NAME,
                ($time + WAKE_TICKS * 2) * 10);
     end
+
+    // Park through the wake
+    // Park closes with sleep and stays closed through the wake count that follows, all but its last two
+    // ticks, or longer while a frame taken in the count restarts it. It is open before any other phase.
+    if (sleep) park_held = 1'b1;
+    wrong = 1'b0;
+    what = "";
+    if (park && !sleep && !park_held) begin
+      wrong = 1'b1;
+      what = "park closed outside a sleep and its wake count";
+    end else if (park && !sleep && tick >= cold_until - 2 && frame_due_tick < 0) begin
+      wrong = 1'b1;
+      what = "park still closed in the last two ticks of the wake count";
+    end else if (!park && was_park && !sleep && tick < cold_until - 2) begin
+      wrong = 1'b1;
+      what = $sformatf("park opened %0d ticks before the wake count ends", cold_until - tick);
+    end else if ((park || was_park) && !idle_levels()) begin
+      wrong = 1'b1;
+      what = "a phase other than IDLE with park closed in this tick or the one before";
+    end
+    if (wrong && !park_wrong) fail("park", what);
+    park_wrong = wrong;
+    if (!park) park_held = 1'b0;
 
     // Nothing but IDLE while asleep or waking
     wrong = cold() && !idle_levels();

@@ -44,6 +44,20 @@ def test_binned_pair_adds_common_terms_coherently():
 def test_unknown_noise_kind_fails():
     with pytest.raises(ValueError, match="kind"):
         column.read_noise([(1.0, "both")])
+    with pytest.raises(ValueError, match="kind"):
+        column.noise_parts([(1.0, "cell"), (1.0, "both")])
+
+
+def test_noise_parts_split_common_from_each_row():
+    events = [(3.0, "cell"), (4.0, "common"), (2.0, "read"), (6.0, "read")]
+    common, each_row = column.noise_parts(events)
+    assert common == pytest.approx(4.0)
+    assert each_row == pytest.approx(7.0)
+    # the parts add in quadrature to the unbinned read noise, in either order of events
+    assert math.hypot(common, each_row) == pytest.approx(column.read_noise(events))
+    assert column.noise_parts(list(reversed(events))) == pytest.approx((4.0, 7.0))
+    # a read with no common event has no common part
+    assert column.noise_parts([(1.0, "cell")]) == pytest.approx((0.0, 1.0))
 
 
 def test_droop_is_current_time_over_capacitance():

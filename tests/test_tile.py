@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import measure  # noqa: E402
 import test_schedule as record  # noqa: E402
 import tile_post  # noqa: E402
+from pattern import TABLE  # noqa: E402
 import tile_stimulus  # noqa: E402
 
 TICK = tile_stimulus.TICK_NS * 1e-9
@@ -66,8 +67,10 @@ def test_an_ideal_run_reads_every_row_and_one_select_at_a_time(tmp_path, tiles):
     assert found["errors"] == 0
     assert found["gain_a"] == pytest.approx(GAIN) and found["gain_b"] == pytest.approx(GAIN)
     assert found["colsel_overlap_ns"] == pytest.approx(0.0, abs=1e-6)
-    assert found["handover_gap_ns"] == pytest.approx(tile_stimulus.HANDOVER_TICKS * tile_stimulus.TICK_NS, abs=1.0)
+    gap = tile_stimulus.mark(tiles["b"], "b_open") - tile_stimulus.mark(tiles["a"], "a_closed")
+    assert found["handover_gap_ns"] == pytest.approx(gap * 1e9, abs=1.0)
     assert found["held_move_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["held_move_sleep_uv"] == pytest.approx(0.0, abs=1e-6)
     assert found["a_colsel_drop_mv"] == pytest.approx(0.0, abs=1e-9)
     assert len(rows) == tile_stimulus.ROWS
 
@@ -97,7 +100,7 @@ def test_one_row_a_step_off_is_wrong(tmp_path, tiles):
 
 @pytest.mark.parametrize("early", [30e-9, 100e-9])
 def test_overlap_is_the_time_both_selects_are_closed(tmp_path, tiles, early):
-    open_b = tile_stimulus.mark(tiles["b"], "b_open") - early - tile_stimulus.HANDOVER_TICKS * TICK
+    open_b = tile_stimulus.mark(tiles["a"], "a_closed") - early
     end_b = tile_stimulus.mark(tiles["b"], "b_closed")
 
     def gate(time):
@@ -139,6 +142,25 @@ def test_held_move_is_the_largest_net_move(tmp_path, tiles, moved):
     found, _, _ = tile_post.figures(write(tmp_path / "tile.dat", *record_of(tiles, changes)), tiles)
     print(f"moves {moved}: held_move_uv = {found['held_move_uv']:.1f}")
     assert found["held_move_uv"] == pytest.approx(3000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("moved", [(1e-3, -2e-3), (-2e-3, 1e-3)])
+def test_held_move_through_sleep_adds_the_entry_and_the_exit(tmp_path, tiles, moved):
+    asleep = tile_stimulus.mark(tiles["b"], "b_sleep")
+    read_start = tile_stimulus.mark(tiles["a"], "a_open") - TICK
+    read_end = tile_stimulus.mark(tiles["a"], "a_closed")
+    opened = tile_stimulus.mark(tiles["b"], "b_open")
+
+    def steps(entry, exit):
+        # a step in each window, and an opposite step inside A's read that held_move_sleep must not see
+        return lambda time: (1.5 + entry * (time > asleep + 2 * TICK) + 5e-3 * (time > read_start + 4 * TICK)
+                             - 5e-3 * (time > read_end - 4 * TICK) + exit * (time > opened - 2 * TICK))
+
+    changes = {tile_post.HELD[0]: steps(*moved), tile_post.HELD[-1]: steps(moved[0] / 2, 0.0)}
+    found, _, _ = tile_post.figures(write(tmp_path / "tile.dat", *record_of(tiles, changes)), tiles)
+    print(f"moves {moved}: held_move_sleep_uv = {found['held_move_sleep_uv']:.1f}")
+    assert found["held_move_sleep_uv"] == pytest.approx(3000.0, rel=1e-3)
+    assert found["held_move_uv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_a_kick_that_recovers_is_a_peak_and_no_move(tmp_path, tiles):
@@ -198,8 +220,25 @@ def test_the_tiles_share_one_timeline_and_only_one_reads(tiles):
     assert tile_post.overlap(colsel["a"], colsel["b"]) == 0
     last_a = max(end for _, end in colsel["a"])
     first_b = min(start for start, _ in colsel["b"])
-    print(f"A's colsel opens at tick {last_a}, B's closes at tick {first_b}")
-    assert first_b - last_a == tile_stimulus.HANDOVER_TICKS
+    woken = tiles["b"].marks["b_wake"] + TABLE["WAKE_TICKS"]
+    print(f"A's colsel opens at tick {last_a}, B's wake ends at tick {woken}, B's colsel closes at tick {first_b}")
+    assert first_b == max(last_a + tile_stimulus.HANDOVER_TICKS, woken)
+
+
+def test_b_sleeps_and_is_woken_at_the_first_row_valid(tiles):
+    first_row_valid = min(start for start, _ in tiles["a"].high["row_valid"])
+    sleep = tiles["b"].high["sleep"]
+    assert tiles["b"].marks["b_wake"] == first_row_valid
+    assert "sleep" not in tiles["a"].high or not tiles["a"].high["sleep"]
+    # write opens a tick before sleep and park close, park stays closed through the wake count but for
+    # its last two ticks, and write closes a tick after park opens
+    park = tiles["b"].high["park"]
+    for start, end in sleep:
+        park_end = end + TABLE["WAKE_TICKS"] - 2
+        assert (start, end) in park and (end, park_end) in park
+        assert not any(begin < park_end + 1 and start - 1 < stop for begin, stop in tiles["b"].high["write"])
+    # both columns start their frame in the same tick, one from sleep and one awake
+    assert tiles["a"].marks["transfer0"] == tiles["b"].marks["transfer0"]
 
 
 @pytest.fixture(scope="module")

@@ -46,8 +46,10 @@ def test_read_starts_after_the_frame_and_the_run_outlasts_it():
     for binned in (False, True):
         for idle in (0.0, 0.5e-6, 2e-6):
             start = pattern.sampling_edge(pattern.read_start(idle))
-            assert start - pattern.frame_end() >= pattern.READ_MARGIN_TICKS * TICK + idle - 1e-12
-            end = start + (1 + pattern.settle_ticks(idle) + pattern.read_ticks(binned)) * TICK
+            least = pattern.READ_MARGIN_TICKS * TICK + pattern.SLEEP_BEFORE_READ + idle
+            assert start - pattern.frame_end() >= least - 1e-12
+            wait = pattern.wake_ticks() + pattern.settle_ticks(idle)
+            end = start + (1 + wait + pattern.read_ticks(binned)) * TICK
             assert pattern.stop_time(idle, binned) - end == pytest.approx(pattern.STOP_MARGIN_TICKS * TICK)
 
 
