@@ -124,7 +124,7 @@ foreach order $orders
   end
 end
 
-save xwake.xcolumn.nbias xwake.xcolumn.pbias xwake.xcolumn.s xwake.xcolumn.out xwake.vref
+save xwake.xcolumn.nbias xwake.xcolumn.pbias xwake.xcolumn.s xwake.xcolumn.out xwake.vref v.xwake.vsupply_analog#branch
 
 * Transient from zero supplies
 * the operating point at t = 0 has every source at 0, so no uic is needed
@@ -232,6 +232,16 @@ if wake_last lt 10u
 end
 let wake_us = (vecmin(time + (time le wake_last)) - 10u)*1e6
 echo "wake_us = $&wake_us"
+
+* Charge of one wake
+* VDDA's charge over the wake count of 5 us, IBIAS's mirror included, beside 5 us of the awake
+* column's idle current, taken once the start-up has settled
+meas tran wake_integral integ i(v.xwake.vsupply_analog) from=10u to=15u
+meas tran awake_current avg i(v.xwake.vsupply_analog) from=4u to=7.9u
+let wake_charge_pc = -1e12 * wake_integral
+let awake_charge_pc = -1e12 * awake_current * 5u
+echo "wake_charge_pc = $&wake_charge_pc"
+echo "awake_charge_pc = $&awake_charge_pc"
 
 * Figures
 let ready_vdda_first_us = ready_analog_first_us

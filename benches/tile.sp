@@ -55,11 +55,6 @@ cbus bus 0 2p $ the whole bus, wire and the other columns' off colsel switches
 .ic v(xtile_b.xmemory.cell0)=1.5 v(xtile_b.xmemory.cell1)=1.5 v(xtile_b.xmemory.cell2)=1.5 v(xtile_b.xmemory.cell3)=1.5 v(xtile_b.xmemory.cell4)=1.5 v(xtile_b.xmemory.cell5)=1.5 v(xtile_b.xmemory.cell6)=1.5 v(xtile_b.xmemory.cell7)=1.5 v(xtile_b.xmemory.cell8)=1.5 v(xtile_b.xmemory.cell9)=1.5 v(xtile_b.xmemory.cell10)=1.5 v(xtile_b.xmemory.cell11)=1.5 v(xtile_b.xmemory.cell12)=1.5 v(xtile_b.xmemory.cell13)=1.5 v(xtile_b.xmemory.cell14)=1.5 v(xtile_b.xmemory.cell15)=1.5 v(xtile_b.xmemory.cell16)=1.5
 
 .control
-* Operating point by a 10 us transient of 10 ns steps
-* With both IBIAS pins on PMOS mirrors, gmin and source stepping fail and the default 100 ns steps of
-* the transient start stall with a singular matrix in the OTA's bias.
-optran 1 1 1 10n 10u 0
-
 save bus vdda vout0 xtile_a.colsel_on xtile_a.colsel_off xtile_b.colsel_on xtile_b.colsel_off xtile_a.out_col
 + xtile_b.out_col xtile_b.xmemory.cell0 xtile_b.xmemory.cell1 xtile_b.xmemory.cell2 xtile_b.xmemory.cell3
 + xtile_b.xmemory.cell16

@@ -98,7 +98,13 @@ def schedules():
     does, so B's OPEN waits for the later of A's READ_DONE and the end of its own wake."""
     tiles = {tile: Schedule() for tile in TILES}
     first, second = tiles["a"], tiles["b"]
+
+    # Hold the pixels in reset until the preamble
+    # With select and reset both open, the pixel's diffusion floats, and the operating point is
+    # found only by ngspice's transient fallback, which drops the cells' initial levels.
+    before_frame = AWAKE_START_TICKS + SLEEP_BEFORE_FRAME_TICKS + TABLE["WAKE_TICKS"]
     for tile in TILES:
+        tiles[tile].on("pixel_reset", 0, before_frame)
         tiles[tile].idle(AWAKE_START_TICKS)
     first.idle(SLEEP_BEFORE_FRAME_TICKS)
     sleep(second, SLEEP_BEFORE_FRAME_TICKS)

@@ -62,7 +62,7 @@ xinv_a_park a_park a_park_n vddd 0 sg13g2_inv_1
 
 * Tile A: pixel row drive at VDDA, reset above it, and the pixel signal
 va_pixel_select a_pixel_select_drive 0 pwl(0n 0 6200n 0 6201n {vdd} 15200n {vdd} 15201n 0)
-va_pixel_reset a_pixel_reset_drive 0 pwl(0n 0 6200n 0 6201n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
+va_pixel_reset a_pixel_reset_drive 0 pwl(0n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
 va_pixel_transfer a_pixel_transfer_drive 0 pwl(0n 0 8460n 0 8461n {vdd} 8660n {vdd} 8661n 0 10460n 0 10461n {vdd} 10660n {vdd} 10661n 0 12460n 0 12461n {vdd} 12660n {vdd} 12661n 0 14460n 0 14461n {vdd} 14660n {vdd} 14661n 0)
 va_signal a_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.6 9400n 0.6 9410n 0.0 11400n 0.0 11410n 0.9 13400n 0.9 13410n 0.3)
 
@@ -128,7 +128,7 @@ xinv_b_park b_park b_park_n vddd 0 sg13g2_inv_1
 
 * Tile B: pixel row drive at VDDA, reset above it, and the pixel signal
 vb_pixel_select b_pixel_select_drive 0 pwl(0n 0 6200n 0 6201n {vdd} 15200n {vdd} 15201n 0)
-vb_pixel_reset b_pixel_reset_drive 0 pwl(0n 0 6200n 0 6201n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
+vb_pixel_reset b_pixel_reset_drive 0 pwl(0n {vdd+1.2} 7600n {vdd+1.2} 7601n 0 9200n 0 9201n {vdd+1.2} 9600n {vdd+1.2} 9601n 0 11200n 0 11201n {vdd+1.2} 11600n {vdd+1.2} 11601n 0 13200n 0 13201n {vdd+1.2} 13600n {vdd+1.2} 13601n 0)
 vb_pixel_transfer b_pixel_transfer_drive 0 pwl(0n 0 8460n 0 8461n {vdd} 8660n {vdd} 8661n 0 10460n 0 10461n {vdd} 10660n {vdd} 10661n 0 12460n 0 12461n {vdd} 12660n {vdd} 12661n 0 14460n 0 14461n {vdd} 14660n {vdd} 14661n 0)
 vb_signal b_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.15 9400n 0.15 9410n 1.0 11400n 1.0 11410n 0.45 13400n 0.45 13410n 0.75)
 

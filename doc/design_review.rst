@@ -404,6 +404,74 @@ Minor points of the same review
        stays closed through the read. The leakage of an off colsel was not simulated on its own.
      - The droop rows, and the tile bench's ``held_move_uv``.
 
+Review of standby and horizontal summation
+------------------------------------------
+
+The plan of the standby and of horizontal summation was reviewed against the built column. Standby
+is built, and H3, H4, H5 and H7 are covered below. H1, H2 and H6 concern horizontal summation,
+which is planned and not built, so they stand as planned fixes with the checks that will cover
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In horizontal summation an awake lender leaves its follower on the joined MLINE against the
+       reader's virtual ground, which puts about 80 mV on Cf in S2 and gives a summed gain of about
+       1.67.
+     - Serious
+     - Planned: the lender holds write, read and park open from before the pair switch closes
+       until after it opens, asleep or awake. park already has a control of its own.
+     - Planned for horizontal summation: the sequencer bench's pair rule, and the summed gain and
+       rows in the tile bench at every corner. Not built.
+   * - H2
+     - A summed pair loses step when the reader is awake and the lender asleep, since the lender
+       would wait out its wake.
+     - Serious
+     - Planned: the reader sends PAIR_START at its own OPEN, after any wake of its own, and the
+       lender, which moves only passive switches, never waits for a wake.
+     - Planned for horizontal summation: the sequencer bench with a pair in all four sleep
+       combinations. Not built.
+   * - H3
+     - A sleeping column would start its frame 250 ticks after an awake one, with its clamp closed
+       across the transfer of the row that the pixel driver is on.
+     - Serious
+     - Every FRAME_START waits WAKE_TICKS in every column, asleep or awake.
+     - The sequencer bench's rules frame latency and in step, with two columns given one
+       FRAME_START from each pair of sleep states, and the tile bench, whose column B sleeps and
+       wakes before the frame while A stays awake (tile_function at tt and ss).
+   * - H4
+     - CI near 33 minutes, once the standby and the summed read add their runs.
+     - Serious
+     - The standby current from a short transient in the references bench, about 1 us of sleep
+       in the column bench with S pulled to its rail, and the slow, hot settling rows first in
+       the lock, so that their run starts first. The tile rows come first among the project's own.
+     - The CPU table below and the time of the clean-clone CI run.
+   * - H5
+     - A READ_START right after RST_N during sleep would run S2 on a bias that is still cold.
+     - Serious
+     - RST_N loads the wake count.
+     - The reset test, which releases a one-tick RST_N during sleep and checks that the READ_START
+       and the FRAME_START right after it start no sooner than WAKE_TICKS later.
+   * - H6
+     - Sharing the two dummies after the S1 precharge leaves 9% of the offset before suppression.
+     - Minor
+     - Planned: share them at OPEN, while each MLINE sits at its own follower's level.
+     - Planned for horizontal summation: the summed residual offset at tt and ff. Not built.
+   * - H7
+     - A column woken at the reading column's READ_START draws on VREF during that column's S2.
+     - Minor
+     - The array's controller lowers STANDBY of the next column at the first ROW_VALID of the
+       column that reads.
+     - The sequencer bench's hand-over with STANDBY, and the tile bench, whose column B is woken
+       at A's first ROW_VALID (tile_function and tile_held_move at tt and ss).
+
 CPU time of each bench
 ----------------------
 

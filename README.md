@@ -27,7 +27,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
                  Cint: A on S, B on OUT_COL        az: OUT-S
                  OUT_COL on VOUT0 (oclamp) in reset, or on OUT (integ)
                  OUT_COL --colsel--> BUS (2 pF, shared by every column)
- sequencer (rtl/, VDDD) --> kit inverters --> 27 level_shifter --> switch gates
+ sequencer (rtl/, VDDD) --> kit inverters --> 29 level_shifter --> switch gates, sleep and park
 ```
 
 ## Results
@@ -135,13 +135,13 @@ its stock flow on their own.
 
 | Block | Ports |
 |---|---|
-| column_buffer | col mline clamp clamp_b write write_b vref nbias pbias vdda vssa |
+| column_buffer | col mline clamp clamp_b write write_b park park_b vref nbias pbias vdda vssa |
 | memory_column | mline sel0..sel16 sel_b0..sel_b16 vdda vssa |
-| ota | inp inn out ibias nbias pbias vdda vssa |
+| ota | inp inn out ibias nbias pbias sleep sleep_b vdda vssa |
 | flip_network | s p out out_col bus mline vref vout0 ref ref_b fb fb_b flip flip_b az az_b oclamp oclamp_b integ integ_b colsel colsel_b read read_b vdda vssa |
 | level_shifter | in out out_b vddd vdda vhold vssa |
-| integrator | s inn p out out_col bus mline vref vout0 ibias nbias pbias, the eight gate pairs, vdda vssa |
-| column | col bus vref vout0 vhold ibias, the 27 switch controls, vdda vddd vssa |
+| integrator | s inn p out out_col bus mline vref vout0 ibias nbias pbias, the eight gate pairs, sleep sleep_b, vdda vssa |
+| column | col bus vref vout0 vhold ibias, the 27 switch controls, sleep park, vdda vddd vssa |
 
 ## The drawn signal path
 
@@ -236,6 +236,7 @@ picture` renders the pictures below with KLayout (generated files, committed wit
 | COL | dark level about VDDA - 1.2 V, 0.75 V of swing | pixel column line, loaded by 5 uA |
 | BUS | 0.7 to 2.4 V | horizontal bus of 2 pF shared by the array's columns, VOUT0 for a dark row |
 | clamp ... sel16, colsel | VDDD logic | the sequencer's 27 switch controls |
+| sleep, park | VDDD logic | the sequencer's standby controls, see Standby below |
 
 ## Sequencer
 
@@ -247,10 +248,13 @@ picture` renders the pictures below with KLayout (generated files, committed wit
 | READ_START | in | reads the whole frame back to back |
 | BIN | in | reads two-row pairs by charge summation |
 | SUPPRESS | in | runs the capacitor flip before the first row |
+| STANDBY | in | lets the column sleep whenever it is idle with nothing held |
 | ROW_VALID | out | the bus holds a row |
 | READ_DONE | out | one tick high as the read ends and the column select opens |
 | colsel | out | the column select, closed from OPEN through CLOSE of a read only |
 | pixel_select, pixel_reset, pixel_transfer | out | row timing for the pixel array's row driver |
+| sleep | out | turns the column's bias off |
+| park | out | holds MLINE at VREF while the follower is off |
 
 In an array, give every column FRAME_START at once, then give one column READ_START, and give the
 next column READ_START when the one before pulses READ_DONE. READ_DONE rises on the clock edge on
@@ -258,7 +262,9 @@ which colsel opens, and the next column closes its colsel no sooner than two tic
 columns never drive the bus together. A fixed scan interval does not work, because a read lasts 722
 to 1002 ticks plus up to 40 ticks of SETTLE.
 
-A frame starts with 3 us in which pixel 0 is selected and in reset with the clamp closed, so that G
+Every FRAME_START waits WAKE_TICKS (250 ticks, 5 us) before its preamble, whether the column slept
+or not, so that every column of an array follows the one pixel row driver. A frame then starts with
+3 us in which pixel 0 is selected and in reset with the clamp closed, so that G
 sits on VCLP before the first row. Each row then takes 2 us. READ_START reads all 16 rows without a
 pause, with flip closed and ref open until the last row, because a return to idle between rows
 would let the correction on Cf decay.
@@ -273,6 +279,7 @@ those benches when you regenerate their stimulus.
 
 | Phase | Ticks | Time |
 |---|---|---|
+| Wait after FRAME_START, and wake count | 250 | 5 us |
 | Frame preamble | 150 | 3 us |
 | Frame-transfer row | 100 | 2 us |
 | Settle after a frame, at most | 40 | 0.8 us |
@@ -319,7 +326,7 @@ sign-off's bench named sequencer. It prints each testbench's progress and then t
 | Testbench | Figure | What it checks |
 |---|---|---|
 | tb/sequencer_tb.sv | failures | the bus at each ROW_VALID against a column model, the switch rules at every clock, the order of held requests, and two columns A and B handing one bus over on READ_DONE |
-| tb/reset_tb.sv | unknown_outputs | output bits that are X or Z after RST_N, with the clock running and stopped, idle, mid-frame and mid-read |
+| tb/reset_tb.sv | unknown_outputs | output bits that are X or Z after RST_N, with the clock running and stopped, idle, mid-frame, mid-read and asleep, and a request right after a one-tick RST_N that starts before the wake count ends |
 
 The column model writes the follower's level into the selected cell, integrates the charge of
 each cell read, and leaves a read cell at the virtual ground. Each pixel row has its own signal
@@ -344,12 +351,52 @@ carries the output of whichever column has colsel closed. Each failure names its
 | order | a frame or read that no request asked for, out of turn, or never run |
 | held start | a held request that does not start as soon as the one before ends |
 | settle | a read that starts less than SETTLE_TICKS after the end of a frame |
+| sleep | sleep closed with park open, with an output off its idle level, with STANDBY sampled low, or with a request due or running, and an idle column with STANDBY high that stays awake |
+| park | park closed outside a sleep and its wake count, opened before the last two ticks of that count, still closed after it, or closed next to a phase other than IDLE |
+| wake | a phase other than IDLE while asleep or during the wake count, or a read asked of a sleeping or counting column that does not start as the count ends |
+| frame latency | a frame that does not start WAKE_TICKS after its FRAME_START was taken |
+| in step | two columns given one FRAME_START whose pixel timing, clamp, write or selects differ in any tick |
 | idle | the sequencer does not come back to IDLE |
 | coverage | no row of column A or of column B was checked |
 
 A failure line gives its time in ns and the rule in brackets. The reset test also stops with an
 error when a state register of the sequencer is still unknown after reset, because Icarus can
 hide such a register behind known outputs.
+
+## Standby
+
+A column sleeps between its own frame and read, so that an array pays only for the column that
+reads. While STANDBY is high and the sequencer is idle with nothing held, the sequencer opens write
+and a tick later closes park and sleep. sleep opens the path from IBIAS into the OTA's reference
+stack, holds nbias at VSSA and holds pbias and pcasc at VDDA, so that every mirrored current of the
+OTA and the column buffer stops. park holds MLINE at VREF through a small gate of its own, because
+the follower is off and a floating MLINE would drift and take away the off selects' reverse gate
+drive. clamp, oclamp, ref, az and fb stay as in idle, so S, OUT, X and Y float together, P sits on
+VREF and out_col on VOUT0.
+
+A request or a falling STANDBY opens sleep and starts the wake count of WAKE_TICKS. park stays
+closed and write open until two ticks before the count runs out, because the follower's bias is
+still coming up, and write closes a tick after park opens. These rules keep an array's columns in
+step.
+
+| Event | What the column does |
+|---|---|
+| FRAME_START | waits WAKE_TICKS before the preamble, asleep or awake |
+| READ_START, column awake with its wake count done | starts at once, after any SETTLE wait |
+| READ_START, column asleep or still counting | wakes and starts as the wake count runs out |
+| RST_N | loads the wake count, so a request right after reset waits it out |
+| STANDBY falls | starts the wake count |
+| STANDBY rises | the column sleeps once it is idle with nothing held |
+
+In an array, hold STANDBY high on every column that is not needed. Lower STANDBY of the next
+column at the first ROW_VALID of the column that reads, which leaves at least 12 us for the 5 us
+wake and keeps the waking column's draw on VREF out of the reading column's S2. Raise STANDBY of a
+column at its own READ_DONE. A column that never sees STANDBY high works as before, except for the
+fixed wait after FRAME_START.
+
+Feed IBIAS from a mirror output on the array's bias line, as every bench that puts a column to sleep
+does with a kit PMOS mirror. When the column opens its IBIAS path, the mirror's output saturates and
+carries no current.
 
 ## Power-up
 
