@@ -456,13 +456,16 @@ def line_capacitance_deck(include):
 
     # Hold the OTA in unity gain on VREF, because open loop its output at a rail left the extracted
     # mirror's nodes without a solution at fs; read stays open, so MLINE sees neither
+    # Set S, P and both bias nodes near their levels, because with the IBIAS gate in the bias path
+    # gmin stepping failed at fs and 85 C from OUT's nodeset alone
     # Close the clamp, because G behind Cc has no other DC path; write stays open
     lines += static_gates({name: name in ("ref", "az", "clamp") for name in FRONT_SWITCHES + INTEGRATOR_SWITCHES})
     lines += ["vcol col 0 {vdd-1.2}",
               "xbuffer col mline clamp_on clamp_off write_on write_off 0 vdda vref nbias pbias vdda 0 column_buffer"]
     lines += memory([]) + integrator() + held_cells([])
     lines += ["vline mline 0 dc 1.9 ac 1", "rs s vref 1g", "rp p vref 1g", "rbus bus vout0 1g",
-              "rout_col out_col vout0 1g", ".nodeset v(out)=1.9", ".control", "ac lin 1 1e6 1e6",
+              "rout_col out_col vout0 1g", ".nodeset v(out)=1.9 v(s)=1.9 v(p)=1.9 v(nbias)=0.8 v(pbias)=2.4",
+              ".control", "ac lin 1 1e6 1e6",
               "let line = -imag(i(vline)) / (2 * pi * 1e6)", 'echo "line_capacitance = $&line"',
               ".endc", ".end", ""]
     return "\n".join(lines)

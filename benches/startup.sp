@@ -30,6 +30,9 @@ rvhold vhold_source vhold 1k
 * The column opens its IBIAS path in sleep, where a real line's mirror saturates with no current
 iline line 0 pulse(0 5u {analog_start} 1u 1u 1 2)
 xline_diode line line vdda vdda sg13_hv_pmos w=8u l=4u
+* Give the line 1 pF of its own wire and gates, without which the run with the OTA's inputs exchanged
+* stopped on a time step at sf
+cline line vdda 1p
 xline_mirror ibias line vdda vdda sg13_hv_pmos w=8u l=4u
 
 * Pixel, not selected

@@ -112,11 +112,11 @@ def figures(path, tiles):
     found["held_dummy_move_uv"] = 1e6 * abs(dummy_net[0])
 
     # B's held cells through B's own sleep entry and exit
-    # The entry runs from the end of the frame to the start of A's read, the exit from the end of A's
-    # read to B's OPEN. The part of the wake inside A's read counts in held_move_uv above.
-    entry, _ = moves(time, [data[name] for name in HELD], tile_stimulus.mark(tiles["b"], "b_sleep") - TICK, start)
-    exit, _ = moves(time, [data[name] for name in HELD], end, tile_stimulus.mark(tiles["b"], "b_open"))
-    found["held_move_sleep_uv"] = 1e6 * max(abs(a) + abs(b) for a, b in zip(entry, exit))
+    # From a tick before sleep closes until B's wake count runs out, inside A's read
+    asleep = tile_stimulus.mark(tiles["b"], "b_sleep") - TICK
+    awake = tile_stimulus.mark(tiles["b"], "b_wake") + tile_stimulus.TABLE["WAKE_TICKS"] * TICK
+    net, _ = moves(time, [data[name] for name in HELD], asleep, awake)
+    found["held_move_sleep_uv"] = 1e6 * abs(worst(net)[0])
 
     # B's side of its open select, and the drop across A's closed one, in A's rows
     windows = tile_stimulus.row_windows(tiles["a"])

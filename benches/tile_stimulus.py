@@ -36,6 +36,12 @@ STOP_MARGIN_TICKS = 10
 AWAKE_START_TICKS = 10
 SLEEP_BEFORE_FRAME_TICKS = 50
 
+# B stays awake this long after the frame before it sleeps
+# MLINE falls back from the last row's level to VREF at the end of a frame, asleep or awake, and
+# moves every held cell by its extracted coupling. B sleeps once MLINE has settled, a little after
+# A's SETTLE wait, so that the held move through sleep holds only the sleep's own entry and exit.
+AWAKE_AFTER_FRAME_TICKS = 60
+
 # Standby controls of each tile, beside the switches
 STANDBY = ["sleep", "park"]
 
@@ -113,10 +119,11 @@ def schedules():
     for tile in TILES:
         frame(tiles[tile], LEVELS[tile])
 
-    # A reads, B sleeps from the end of the frame until A's first ROW_VALID
-    second.mark("b_sleep", 0)
+    # A reads, B sleeps from a little after the end of the frame until A's first ROW_VALID
     first.idle(TABLE["SETTLE_TICKS"])
     read(first, "a")
+    second.idle(AWAKE_AFTER_FRAME_TICKS)
+    second.mark("b_sleep", 0)
     first_row_valid = min(start for start, _ in first.high["row_valid"])
     sleep(second, first_row_valid - second.now)
     wake(second, TABLE["WAKE_TICKS"])

@@ -68,7 +68,7 @@ va_signal a_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.6 9400n 0.6 9410n 0.0 11400n 0
 
 * Tile B: switch pulses into kit inverters at VDDD
 vpulse_b_clamp b_clamp_n 0 pwl(0n 0 8200n 0 8201n {vddd} 9200n {vddd} 9201n 0 10200n 0 10201n {vddd} 11200n {vddd} 11201n 0 12200n 0 12201n {vddd} 13200n {vddd} 13201n 0 14200n 0 14201n {vddd} 15200n {vddd} 15201n 0 28440n 0 28441n {vddd})
-vpulse_b_write b_write_n 0 pwl(0n 0 200n 0 201n {vddd} 6180n {vddd} 6181n 0 7200n 0 7201n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8440n 0 8441n {vddd} 8920n {vddd} 8921n 0 9180n 0 9181n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11180n 0 11181n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13180n 0 13181n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15180n 0 15181n {vddd} 22580n {vddd} 22581n 0 22600n 0 22601n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
+vpulse_b_write b_write_n 0 pwl(0n 0 200n 0 201n {vddd} 6180n {vddd} 6181n 0 7200n 0 7201n {vddd} 7240n {vddd} 7241n 0 8100n 0 8101n {vddd} 8240n {vddd} 8241n 0 8440n 0 8441n {vddd} 8920n {vddd} 8921n 0 9180n 0 9181n {vddd} 9240n {vddd} 9241n 0 10100n 0 10101n {vddd} 10920n {vddd} 10921n 0 11180n 0 11181n {vddd} 11240n {vddd} 11241n 0 12100n 0 12101n {vddd} 12920n {vddd} 12921n 0 13180n 0 13181n {vddd} 13240n {vddd} 13241n 0 14100n 0 14101n {vddd} 14920n {vddd} 14921n 0 15180n 0 15181n {vddd} 15200n {vddd} 15201n 0 16400n 0 16401n {vddd} 22580n {vddd} 22581n 0 22600n 0 22601n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
 vpulse_b_ref b_ref_n 0 pwl(0n 0 23340n 0 23341n {vddd} 28220n {vddd} 28221n 0 28440n 0 28441n {vddd})
 vpulse_b_fb b_fb_n 0 pwl(0n 0 23340n 0 23341n {vddd} 28240n {vddd} 28241n 0 28440n 0 28441n {vddd})
 vpulse_b_flip b_flip_n 0 pwl(0n {vddd} 23360n {vddd} 23361n 0 28200n 0 28201n {vddd})
@@ -121,9 +121,9 @@ xinv_b_sel13 b_sel13 b_sel13_n vddd 0 sg13g2_inv_1
 xinv_b_sel14 b_sel14 b_sel14_n vddd 0 sg13g2_inv_1
 xinv_b_sel15 b_sel15 b_sel15_n vddd 0 sg13g2_inv_1
 xinv_b_sel16 b_sel16 b_sel16_n vddd 0 sg13g2_inv_1
-vpulse_b_sleep b_sleep_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 1200n 0 1201n {vddd} 15220n {vddd} 15221n 0 17600n 0 17601n {vddd})
+vpulse_b_sleep b_sleep_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 1200n 0 1201n {vddd} 16420n {vddd} 16421n 0 17600n 0 17601n {vddd})
 xinv_b_sleep b_sleep b_sleep_n vddd 0 sg13g2_inv_1
-vpulse_b_park b_park_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 6160n 0 6161n {vddd} 15220n {vddd} 15221n 0 22560n 0 22561n {vddd})
+vpulse_b_park b_park_n 0 pwl(0n {vddd} 220n {vddd} 221n 0 6160n 0 6161n {vddd} 16420n {vddd} 16421n 0 22560n 0 22561n {vddd})
 xinv_b_park b_park b_park_n vddd 0 sg13g2_inv_1
 
 * Tile B: pixel row drive at VDDA, reset above it, and the pixel signal
@@ -135,7 +135,7 @@ vb_signal b_signal 0 pwl(0n 0.0 7400n 0.0 7410n 0.15 9400n 0.15 9410n 1.0 11400n
 * Times for the measures, in seconds
 .csparam t_a_open=16000e-9
 .csparam t_a_closed=21640e-9
-.csparam t_b_sleep=15200e-9
+.csparam t_b_sleep=16400e-9
 .csparam t_b_wake=17600e-9
 .csparam t_b_open=22600e-9
 .csparam t_b_closed=28240e-9

@@ -127,6 +127,10 @@ Pins
      - in
      - VDDD logic
      - runs the capacitor flip before the first row
+   * - STANDBY
+     - in
+     - VDDD logic
+     - lets the column sleep whenever it is idle with nothing held
    * - ROW_VALID
      - out
      - VDDD logic
@@ -147,7 +151,8 @@ deliver.
 Operation
 ---------
 
-A frame starts on FRAME_START. The pixel row is selected and reset for 3 us with the clamp closed,
+A frame starts WAKE_TICKS (5 us) after FRAME_START, in every column, asleep or awake. The pixel
+row is then selected and reset for 3 us with the clamp closed,
 so that G sits on VCLP. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the
 clamp holds G on VCLP and opens, the pixel transfers its charge and COL falls by the signal, and
 write and the row's select close so that the follower writes the stored level. The select opens
@@ -177,6 +182,9 @@ passed, because the pixel's deselect at the end of a frame pulls VREF low for ab
    * - Phase
      - Ticks
      - Time
+   * - Wait after FRAME_START, and wake count
+     - 250
+     - 5 us
    * - Frame preamble
      - 150
      - 3 us
@@ -199,7 +207,8 @@ passed, because the pixel's deselect at the end of a frame pulls VREF low for ab
      - 2
      - 40 ns
 
-A whole frame transfer takes 35 us, a full-resolution read 20.0 us and a binned read 14.4 us.
+A whole frame transfer takes 35 us after its 5 us wait, a full-resolution read 20.0 us and a binned
+read 14.4 us.
 
 .. figure:: plots/timing.png
 
@@ -220,6 +229,25 @@ edge. When both kinds wait, they run in the order they came, and a held read sti
 This lets you start the read of a frame while its transfer still runs, and start the next frame
 while the last one is read. A second read of the same frame finds the cells at the virtual-ground
 level that the first read left, so it reads dark.
+
+Standby
+-------
+
+A column sleeps between its own frame and read. While STANDBY is high and the sequencer is idle with
+nothing held, the sequencer opens write and a tick later closes park and sleep. sleep opens the path
+from IBIAS into the OTA's reference stack, holds nbias at VSSA and holds pbias and pcasc at VDDA, so
+that every current of the OTA and the column buffer stops. park holds MLINE at VREF through a small
+gate of its own, so that the off selects keep their reverse gate drive while the follower is off.
+
+A request or a falling STANDBY ends the sleep and starts the wake count of 250 ticks (5 us). park
+stays closed and write open until two ticks before the count runs out, while the bias comes back.
+A read asked of a sleeping or counting column starts as the count runs out, and a read asked of an
+awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
+column at the first ROW_VALID of the column that reads, and raise it again at the column's own
+READ_DONE. The wake needs @WAKE@ us at its slowest corner, @WAKE_CORNER@, against the 5 us of the count.
+
+Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
+mirror's output saturates and carries no current.
 
 In an array
 -----------

@@ -495,3 +495,92 @@ ff). tests/test_noise_bench.py checks that no cell floats in these decks and tha
 refused. In the sign-off run of the clean-clone CI of commit
 9e89fbd the Cf storage and integrate events rose to about 146 and 140 uV at fs and 85 C, and the
 read noise to 296 to 308 uV over the five corners, within the 350 uV of the specification.
+
+IBIAS from an ideal source into a sleeping column
+-------------------------------------------------
+
+sleep opens the path from IBIAS into the OTA's reference stack. With IBIAS from an ideal 5 uA
+source, as every bench had it, the current has nowhere to go in sleep, and ngspice reports a
+singular matrix at the IBIAS pin. A real array feeds IBIAS from a mirror output on its bias line,
+which saturates and carries no current once the path opens. Every bench that puts a column to
+sleep (references, start-up, column and tile) now feeds IBIAS from a kit PMOS mirror, on a supply
+of its own where the bench measures VDDA's current.
+
+The tile bench's drifting cells
+-------------------------------
+
+The first tile bench with standby gave 15.1 uV for ``tile_held_move`` and 4.7 uV for
+``held_move_sleep`` at tt, against 2.5 uV, where the column before standby gave 0.008 uV
+(``signoff sim`` of the tile bench on the schematic at tt). Every held cell of both columns fell
+by about 2.7 uV/us at any level, A's too, which never sleeps. The new schedule starts both columns
+idle for 310 ticks before the frame, with the pixels neither selected nor in reset, so each
+pixel's diffusion floated at the operating point. Gmin and source stepping failed, and ngspice's
+transient fallback found an operating point that dropped the cells' initial levels of 1.5 V to
+6 mV. Runs with ideal IBIAS sources, with sleep and park tied low, and with the transient
+fallback's settings changed all drifted alike, and the same circuit with the frame at the start of
+the run did not.
+
+The tile's schedule now holds both pixels in reset until the preamble, as a row driver may between
+frames. The operating point converges by gmin stepping with the cells at 1.5 V, and the rows read
+0.017 and 0.007 uV at tt and 0.011 and 0.005 uV at ss (``signoff sim`` of the tile bench on the
+schematic).
+
+MLINE on a cold follower in the wake
+------------------------------------
+
+The sequencer first opened park together with sleep and closed write a tick later. In the tile
+bench at tt, B's MLINE then fell from 1.90 to 1.44 V within the first microsecond of the wake and
+took about 3 us to come back, because the follower's bias was still coming up. A held cell's
+select loses its reverse gate drive on such a line. park now stays closed and write open through
+the wake count, until two ticks before it runs out, and the sequencer bench's rule park checks it.
+The start-up and tile benches follow the same order.
+
+The column's power with IBIAS counted backwards
+-----------------------------------------------
+
+The column bench counts IBIAS's current at VDDA, through the meter vibias, whose current flows into
+the column and so has the opposite sign of a supply's. The first version added it with a supply's
+sign and gave 258.8 uW at tt, 33 uW low. It now gives 291.8 uW at tt (``signoff sim`` of the column
+bench on the schematic).
+
+The planted fault pcasc_unheld is not caught
+--------------------------------------------
+
+The fault leaves pcasc unheld in sleep. A sleeping column then draws 0.0118 uA at ff against
+0.0120 uA with the hold (``signoff sim`` of the references bench on the schematic at ff), because
+pbias held at VDDA already stops the folding sources whose current the PMOS cascodes carry. The
+row standby_current cannot see the missing hold. The fault stays planted against standby_current
+and is listed in signoff/pending as a miss. The fault bias_gate_unswitched, which leaves the IBIAS
+path closed in sleep, is caught, with 5.04 uA at ff.
+
+The frame's end counted as a sleep entry
+----------------------------------------
+
+In the clean-clone CI run of commit 06bd807, with the three blocks extracted, ``held_move_sleep``
+read 88.3 uV at tt and 81.0 uV at ss, against 2.5 uV. Column B then slept from the tick after its
+frame, and the entry's window began while MLINE still sat at the last row's level. MLINE's return
+to VREF at the end of a frame moves every held cell by its extracted coupling, about 86 uV for
+cell 0, whether the column sleeps or not. B now stays awake for 60 ticks after its frame, a little
+longer than A's SETTLE wait, and the row takes the net move of each held cell from a tick before
+sleep closes until B's wake count runs out. The tile bench gave 0.263 uV at tt and 0.203 uV at ss
+(``signoff sim`` of the tile bench with the three blocks extracted).
+
+The noise bench's line deck at fs and 85 C
+------------------------------------------
+
+In the same CI run the noise bench's deck of MLINE's capacitance at fs and 85 C reached its
+operating point only through the transient fallback, which the bench refuses, so read_noise had no
+value there. The IBIAS gate now sits in the bias path, and OUT's nodeset alone no longer led gmin
+stepping to the solution. The deck now sets S, P, nbias and pbias near their levels too, and
+converges by gmin stepping (``signoff sim`` of the noise bench at fs and 85 C, read noise 308.4 uV).
+
+The start-up bench under ota_inputs_exchanged at sf
+---------------------------------------------------
+
+In the same CI run the planted fault ota_inputs_exchanged was not counted as caught: its start-up
+run at sf stopped on a time step of 6e-20 s at VREF of the first column, so the row had no value
+there, while the other four corners failed as they should. The bench's bias line, a diode and a
+mirror since the standby, had no capacitance of its own. A 1 pF capacitor on the line, which a real
+line's wire and gates exceed, lets that run end (the faulted deck of that run at sf, run by hand),
+and moves the start-up and wake times by under 0.05 us (``signoff sim`` of the start-up bench at the
+five corners with the three blocks extracted).

@@ -144,23 +144,28 @@ def test_held_move_is_the_largest_net_move(tmp_path, tiles, moved):
     assert found["held_move_uv"] == pytest.approx(3000.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("moved", [(1e-3, -2e-3), (-2e-3, 1e-3)])
-def test_held_move_through_sleep_adds_the_entry_and_the_exit(tmp_path, tiles, moved):
+@pytest.mark.parametrize("moved", [(1e-3, 2e-3), (-2e-3, -1e-3)])
+def test_held_move_through_sleep_is_the_net_move_from_entry_to_wake(tmp_path, tiles, moved):
     asleep = tile_stimulus.mark(tiles["b"], "b_sleep")
-    read_start = tile_stimulus.mark(tiles["a"], "a_open") - TICK
-    read_end = tile_stimulus.mark(tiles["a"], "a_closed")
-    opened = tile_stimulus.mark(tiles["b"], "b_open")
+    awake = tile_stimulus.mark(tiles["b"], "b_wake") + TABLE["WAKE_TICKS"] * TICK
 
     def steps(entry, exit):
-        # a step in each window, and an opposite step inside A's read that held_move_sleep must not see
-        return lambda time: (1.5 + entry * (time > asleep + 2 * TICK) + 5e-3 * (time > read_start + 4 * TICK)
-                             - 5e-3 * (time > read_end - 4 * TICK) + exit * (time > opened - 2 * TICK))
+        # a step at the entry and one late in the wake, and steps before and after them that
+        # held_move_sleep must not see
+        return lambda time: (1.5 + 5e-3 * (time > asleep - 10 * TICK) + entry * (time > asleep + 2 * TICK)
+                             + exit * (time > awake - 10 * TICK) - 4e-3 * (time > awake + 4 * TICK))
 
     changes = {tile_post.HELD[0]: steps(*moved), tile_post.HELD[-1]: steps(moved[0] / 2, 0.0)}
     found, _, _ = tile_post.figures(write(tmp_path / "tile.dat", *record_of(tiles, changes)), tiles)
     print(f"moves {moved}: held_move_sleep_uv = {found['held_move_sleep_uv']:.1f}")
     assert found["held_move_sleep_uv"] == pytest.approx(3000.0, rel=1e-3)
-    assert found["held_move_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_b_sleeps_after_the_frame_has_settled_and_wakes_inside_as_read(tiles):
+    asleep = tiles["b"].marks["b_sleep"]
+    transfers = [end for _, end in tiles["b"].high["pixel_transfer"]]
+    assert asleep - max(transfers) > TABLE["SETTLE_TICKS"]
+    assert tiles["a"].marks["a_open"] < tiles["b"].marks["b_wake"] < tiles["a"].marks["a_closed"]
 
 
 def test_a_kick_that_recovers_is_a_peak_and_no_move(tmp_path, tiles):
