@@ -581,6 +581,6 @@ In the same CI run the planted fault ota_inputs_exchanged was not counted as cau
 run at sf stopped on a time step of 6e-20 s at VREF of the first column, so the row had no value
 there, while the other four corners failed as they should. The bench's bias line, a diode and a
 mirror since the standby, had no capacitance of its own. A 1 pF capacitor on the line, which a real
-line's wire and gates exceed, lets that run end (the faulted deck of that run at sf, run by hand),
-and moves the start-up and wake times by under 0.05 us (``signoff sim`` of the start-up bench at the
-five corners with the three blocks extracted).
+line's wire and gates exceed, lets that run end with the fault caught (the faulted deck of that run
+at sf, run by hand). The start-up took 3.29 to 3.52 us and the wake 3.58 to 3.86 us over the five
+corners with it (``signoff sim`` of the start-up bench with the three blocks extracted).
