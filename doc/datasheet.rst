@@ -244,7 +244,7 @@ stays closed and write open until two ticks before the count runs out, while the
 A read asked of a sleeping or counting column starts as the count runs out, and a read asked of an
 awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
 column at the first ROW_VALID of the column that reads, and raise it again at the column's own
-READ_DONE. The wake needs @WAKE@ us at its slowest corner, @WAKE_CORNER@, against the 5 us of the count.
+READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count.
 
 Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
 mirror's output saturates and carries no current.
@@ -260,34 +260,35 @@ on one 2 pF bus, each with its own pattern) reads every row of both columns righ
 no time in which both colsel are closed.
 
 An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
-bench, all three blocks extracted, ``make references``). The specification's 2 pF stands for the wire and
-every off colsel together, so it covers about 60 columns on one bus segment.
+bench, all three blocks extracted, in the sign-off run of CI on commit 0ad2460). The
+specification's 2 pF stands for the wire and every off colsel together, so it covers about 60
+columns on one bus segment.
 
-.. list-table:: Load of one column on each pin (idle current and load from ``make references`` on commit 2e2eba9, charges from the column bench of CI's sign-off run on commit c6c1a69 with all three blocks extracted; range over the five corners)
+.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 0ad2460, all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
      - Idle DC current into the column
      - Load capacitance in idle
-     - Frame end (0.8 us)
+     - Frame end into sleep (0.8 us)
      - Suppression (OPEN to S3)
      - Row reset after a full-scale row
    * - VDDA
-     - 91.9 to 92.2 uA
+     - 86.9 to 87.4 uA, and 5 uA into IBIAS from the bias line
      -
-     - 71.4 to 72.3 pC
-     - 74.9 to 75.8 pC
-     - 28.1 to 28.3 pC
+     - 4.91 to 5.30 pC
+     - 70.5 to 71.3 pC
+     - 26.6 to 26.9 pC
    * - VREF
-     - 3.01 to 3.04 uA
-     - 1.90 to 2.28 pF
-     - 4.12 to 4.67 pC
+     - 3.01 to 3.05 uA
+     - 1.92 to 2.32 pF
+     - 0.44 to 0.47 pC
      - 2.41 to 2.44 pC
      - 0.91 to 0.92 pC
    * - VOUT0
      - under 0.1 uA
-     - 1.74 to 2.14 pF
-     - under 0.01 pC
+     - 1.87 to 2.26 pF
+     - 3.46 to 4.22 pC
      - -3.59 pC
      - -2.74 to -3.08 pC
    * - VHOLD
@@ -303,6 +304,13 @@ every off colsel together, so it covers about 60 columns on one bus segment.
      -
      -
 
+The column bench's column falls asleep three ticks after its frame, so its frame end holds the
+entry into sleep, with S pulled towards VSSA by the bench's stand-in for a long sleep. VOUT0's
+charge in that window is mostly Cint's, as S falls with out_col held on VOUT0. A column that stays
+awake after its frame drew 71.4 to 72.3 pC from VDDA, 4.12 to 4.67 pC from VREF and under 0.01 pC
+from VOUT0 in the same window (column bench in the sign-off run of CI on commit c6c1a69, before the
+standby).
+
 A charge is positive into the column. In the suppression and in each row reset the bus returns
 its charge to VOUT0 through oclamp, so VOUT0 sinks it. Only the reading column does so, while every
 column draws on VREF at the frame end at once.
@@ -315,11 +323,43 @@ sufficient, and must deliver 3.0 mA of DC current and about 4.7 nC in each frame
 driver must stay under 3 Ohm by the same reckoning, which is conservative, because in a read only
 one column returns its charge to VOUT0.
 
+Power of an array
+~~~~~~~~~~~~~~~~~
+
+An awake column draws 291.4 uW at tt, averaged over its frame and read with every sleep left out
+(column bench, row power, which holds the power of an awake column). A sleeping column draws
+0.0130 uA at most, at ff and 85 C, from VDDA, VREF, VOUT0, VHOLD and the IBIAS mirror together
+(references bench, row standby_current). VDDD adds up to 0.114 uA at ff, the leakage of the level
+shifters and of the bench's kit inverters, which the row leaves out. One wake takes 288 pC from VDDA at tt, IBIAS
+included, against 483 pC in the same 5 us of an awake, idle column (start-up bench).
+
+The table works out the average for an array of 1,000 columns that writes a frame and then reads
+every column once at full resolution, with the controller's wake of the next column at the first
+ROW_VALID of the column that reads. It is arithmetic on the figures above, not a simulation of an
+array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Frame period: the 5 us wait, the 35 us frame and 1,000 reads of 20.04 us with the two-tick
+       hand-over
+     - 20.12 ms
+   * - Time one column is awake: the frame with its wait (40 us), the wake from the first ROW_VALID
+       of the column before, 1.6 us into its read (18.5 us), and its own read (20.0 us)
+     - 78.5 us
+   * - Average power of one column at tt, 291.4 uW for 78.5 us and its sleep current of 0.0053 uA at
+       3.3 V for the rest of 20.12 ms
+     - 1.15 uW
+   * - Average power of 1,000 columns at tt
+     - 1.15 mW, against 291 mW with every column awake
+
 Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit c6c1a69, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit 0ad2460, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -357,7 +397,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit 9e89fbd, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit 0ad2460, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -407,7 +447,7 @@ gains of FD and the Cc divider, the first frame row at zero signal (dummy and da
 select charge on written cells, a dark read of the integrator and the leakage of off cells. The
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
-difference is 1.24 mV at fs, and 1.10 to 1.22 mV at the other corners, within the 3 mV limit. The
+difference is 1.25 mV at fs, and 1.12 to 1.23 mV at the other corners, within the 3 mV limit. The
 drawn memory couples each cell to its neighbours by about 2 fF in its extracted netlist
 (signoff/memory.toml), which the model leaves out.
 
@@ -417,12 +457,16 @@ sampled kT/C. The bench checks in each log that every rppd and every closed swit
 that the devices' parts add up to the total. S1 and the row reset freeze the charge of the S island, island v(s) - Cint v(out_col), which the
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
 operating point converges without the transient fallback, and the model and noise benches fail any
-deck whose log shows that fallback. At 85 C the read noise is 296 to 308 uV at COL (fs is the worst) in the
-sign-off run of CI on commit c6c1a69, against 350 uV.
+deck whose log shows that fallback. At 85 C the read noise is 297 to 308 uV at COL (fs is the worst) in the
+sign-off run of CI on commit 0ad2460, against 350 uV.
+Of that, the events common to every row of a read (the dummy's clamp and write, az at S1 and Cf's
+storage) give 209 to 221 uV, frozen for the whole read, so they show as column stripes that change
+from frame to frame. The events of each row give 208 to 219 uV, which shows as pixel noise. Both
+parts add in quadrature to the read noise (stretch rows noise_common and noise_row, no limit).
 
 ``make records`` writes the model's long records from the parameter files of the same sign-off
 run: the 64-level linearity curve at ss (INL 0.112% of full scale against the least-squares line),
-droop against hold time at ff (7.14 mV in 33 ms, against the droop bench's 7.02 mV), and read noise
+droop against hold time at ff (7.14 mV in 33 ms, against the droop bench's 7.03 mV), and read noise
 against temperature at ff. Each event's excess over kT/C is held at its 85 C value, so the noise
 falls as the square root of absolute temperature.
 
@@ -434,20 +478,20 @@ falls as the square root of absolute temperature.
      - Binned pair (uV at COL)
      - SNR gain (dB)
    * - 0 C
-     - 268.2
-     - 439.2
+     - 268.4
+     - 439.4
      - 1.74
    * - 27 C
-     - 281.2
-     - 460.4
+     - 281.3
+     - 460.6
      - 1.74
    * - 55 C
-     - 294.0
-     - 481.4
+     - 294.2
+     - 481.6
      - 1.74
    * - 85 C
-     - 307.2
-     - 502.9
+     - 307.3
+     - 503.2
      - 1.74
 
 What was not run
@@ -465,5 +509,9 @@ the offset bench only, 20 samples at each corner. The following were not run in 
 - A layout of the level shifters and the sequencer, which are schematics or RTL with estimated
   wire loads, and of the wires between the three drawn blocks, which the strip's distances give as
   loads.
+- A sleep longer than about 1 us. The column bench stands for a long sleep with a kit switch that
+  pulls S to VSSA, the rail towards which leakage drove S at about 0.3 V/ms in a schematic run of
+  a 1 ms sleep at ff and 85 C, and the start-up bench wakes the column from there. An array of more than two columns, whose standby power the table under
+  Power of an array works out by arithmetic.
 - The sequencer's routed netlist in a gate-level simulation. The flow's figures are its router's
   DRC count and its static timing at the slow and fast corners.

@@ -476,7 +476,7 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 9e89fbd, with the three drawn blocks extracted, added up from each run's
+``.ci/run`` of commit 0ad2460, with the three drawn blocks extracted, added up from each run's
 start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
 five block decks, then its two dependent ones, beside three chain frames of two levels, and the
 flow uses two cores. Nothing else ran on the machine's 8 cores.
@@ -490,61 +490,66 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - Longest run, minutes
    * - offset
      - 100
-     - 55.8
-     - 0.7 (tt_sample_19)
+     - 51.2
+     - 0.7 (tt_sample_1)
    * - column
      - 6
-     - 41.6
-     - 7.6 (ss_temp_85)
+     - 45.9
+     - 8.1 (sf)
    * - binning
      - 6
-     - 9.2
-     - 1.7 (tt)
-   * - model
-     - 5
-     - 8.2
-     - 2.0 (ss)
-   * - tile
-     - 2
-     - 6.7
-     - 3.4 (tt)
-   * - noise
-     - 5
-     - 3.5
-     - 1.2 (fs_temp_85)
+     - 15.2
+     - 2.9 (ss)
    * - startup
      - 5
-     - 3.3
-     - 0.7 (sf)
+     - 8.9
+     - 2.0 (tt)
+   * - tile
+     - 2
+     - 7.5
+     - 3.8 (tt)
+   * - model
+     - 5
+     - 7.3
+     - 1.9 (ss)
    * - flow
      - 1
-     - 2.1
-     - 2.1 (tt)
+     - 2.5
+     - 2.5 (tt)
+   * - noise
+     - 5
+     - 1.9
+     - 0.5 (fs_temp_85)
    * - buffer
      - 5
      - 1.8
-     - 0.4 (sf)
+     - 0.4 (tt)
+   * - references
+     - 5
+     - 1.8
+     - 0.4 (tt)
    * - stability
      - 5
-     - 1.5
+     - 1.3
+     - 0.3 (tt)
+   * - sequencer
+     - 1
+     - 0.4
      - 0.4 (tt)
    * - droop
      - 1
-     - 0.2
-     - 0.2 (ff)
-   * - sequencer
-     - 1
-     - 0.2
-     - 0.2 (tt)
+     - 0.3
+     - 0.3 (ff)
 
-The total is about 134 minutes, against 209 in the run of commit c0b4c1d. The whole CI run took
-22.4 minutes (1345 s), within its 30: the spec check took 1148 s of wall time and the planted
-faults 162 s, and the memory, buffer and core sign-offs ran beside the column's and added none.
-The sign-off starts runs in the order of the rows that need them, so the column bench at ss and
-85 C, which the row ``settling_slow_hot`` needs, started 684 s into the spec check, once all 100
-offset samples and the binning runs had started, and it ran 7.6 minutes at the end. The charge
-floor of the step control in the switching benches' decks cut the offset bench from 90.3 to 55.8
-and the column bench from 63.8 to 41.6 CPU-minutes.
+
+The total is about 146 minutes, against 134 in the run of commit 9e89fbd, before the standby. The
+column bench grew from 41.6 to 45.9 minutes with its two sleeps and two wake counts, about 10 us of
+the 68 us that it simulates, and the start-up bench from 3.3 to 8.9 minutes with its third column,
+which sleeps and wakes. The whole CI run took 27.3 minutes (1635 s), within its 30. The spec check
+took 1172 s of wall time and the planted faults 419 s, two more of them than before. The column
+bench's six runs started first, the one at ss and 85 C among them, and ended by 486 s. The tile
+runs, the longest of the project's own rows, started 943 s into the spec check, once the rows of
+the lock had started all their runs, and ended it at 1172 s.
 
 These were tried against the CI time, each in a run named here:
 
@@ -581,3 +586,9 @@ These were tried against the CI time, each in a run named here:
      - CI on a clean clone in 20.2 minutes for c4d0ba1, 22.4 minutes for 9e89fbd and 21.1 minutes
        for c6c1a69, each with SIGNOFF PASS on all four configurations and every planted fault
        caught; c6c1a69 gave every figure of 9e89fbd unchanged
+   * - The standby, with sleeps and wake counts in the column, start-up, references and tile
+       benches and two more planted faults (commits 06bd807 and 0ad2460)
+     - CI on a clean clone in 23.3 minutes for 06bd807, which failed (the design failures document,
+       The frame's end counted as a sleep entry, and the two entries after it), and 27.3 minutes for
+       0ad2460, with SIGNOFF PASS on memory, buffer and core and SIGNOFF OPEN on the column, whose
+       only open item is the uncaught fault pcasc_unheld

@@ -33,53 +33,65 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit c6c1a69, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit 0ad2460, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
-sigma over 20 mismatch samples. All four configurations end in SIGNOFF PASS with all six planted
-faults caught. The stretch row of the binned SNR gain is missed and printed, and gates nothing.
+sigma over 20 mismatch samples. The memory, buffer and core configurations end in SIGNOFF PASS. The
+column's ends in SIGNOFF OPEN: every row holds, and 6 of its 7 planted faults are caught, while
+pcasc_unheld, which standby_current cannot see, stands in `signoff/pending` as a miss. The stretch
+row of the binned SNR gain is missed and printed, and gates nothing.
 
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| Pattern rows read back wrong | 0 | 0 | every corner | extracted | column |
-| Residual column offset after suppression, sigma | 1.5 mV | 0.228 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.230 mV | ff | extracted | offset |
-| Offset before suppression, sigma (stretch, printed) | none | 3.57 mV | fs | extracted | offset |
-| Offset suppression ratio (stretch) | 6 | 15.4 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.145% | fs | extracted | column |
+| Pattern rows read back wrong, frame and read each entered from sleep | 0 | 0 | every corner | extracted | column |
+| Residual column offset after suppression, sigma | 1.5 mV | 0.254 mV | ff | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.249 mV | ff | extracted | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 3.99 mV | fs | extracted | offset |
+| Offset suppression ratio (stretch) | 6 | 15.2 | the rows' worst figures | extracted | offset |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.144% | fs | extracted | column |
 | Integrate settling to 1 mV | 400 ns | 262 ns | fs | extracted | column |
-| Integrate settling to 1 mV, ss at 85 C | 400 ns | 217 ns | ss, 85 C | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 215 ns | ss, 85 C | extracted | column |
 | Settling of a binned pair's second cell | 400 ns | 240 ns | fs | extracted | binning |
 | Settling of a binned pair's second cell, ss at 85 C | 400 ns | 207 ns | ss, 85 C | extracted | binning |
 | Binned gain | 2.00 within 1.5% | 2.012 | ff | extracted | binning |
-| Memory droop in 33 ms | 15 mV | 7.02 mV | ff | extracted | droop |
+| Memory droop in 33 ms | 15 mV | 7.03 mV | ff | extracted | droop |
 | Memory droop in 33 ms, drawn memory column alone | 15 mV | 7.72 mV | ff | extracted | memory in memory.toml |
 | INL of the stored level, drawn buffer alone | 0.3% | 0.112% | ss | extracted | buffer in buffer.toml |
-| Power per column | 360 uW | 312 uW | tt | extracted | column |
+| Power per column, awake, averaged over its frame and read | 360 uW | 291 uW | tt | extracted | column |
 | Phase margin, worst feedback phase | 60 deg | 66.2 deg | ss | extracted | stability |
 | Phase margin of the core alone | 60 deg | 66.2 deg | ss | extracted | stability in core.toml |
-| Start-up time, both supply orders | 10 us | 3.29 us | fs | extracted | startup |
+| Start-up time, both supply orders | 10 us | 3.52 us | fs | extracted | startup |
 | Lowest G with a saturated row | -0.2 V | -0.050 V | ss | extracted | column |
 | Stored level of a saturated row | 1.0 V | 1.044 V | ss | extracted | buffer |
-| Shift of an in-range level by the clip | 0.2 mV | 0.057 mV | ff | extracted | buffer |
+| Shift of an in-range level by the clip | 0.2 mV | 0.058 mV | ff | extracted | buffer |
 | Core area (recorded) | none | 12,635 um2 | | layout | core.toml |
 | Read noise at COL, unbinned, 85 C | 350 uV | 308 uV | fs | model on extracted | noise |
+| Read noise common to every row of a read, 85 C (stretch, printed) | none | 221 uV | ff | model on extracted | noise |
+| Read noise of each row, 85 C (stretch, printed) | none | 219 uV | fs | model on extracted | noise |
 | Binned SNR gain, 85 C (stretch) | 4.5 dB | 1.74 dB, missed | ff | model on extracted | noise |
-| Model against the transistor chain | 3 mV | 1.24 mV | fs | model and extracted | model |
+| Model against the transistor chain | 3 mV | 1.25 mV | fs | model and extracted | model |
 | Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
 | Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
 | Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
-| Worst setup slack, 5% derate | 0 ns | 14.49 ns | slow and fast | stock flow | flow |
-| Worst hold slack, 5% derate | 0 ns | 0.113 ns | slow and fast | stock flow | flow |
+| Worst setup slack, 5% derate | 0 ns | 13.67 ns | slow and fast | stock flow | flow |
+| Worst hold slack, 5% derate | 0 ns | 0.130 ns | slow and fast | stock flow | flow |
 | Rows read back wrong, two tiles on one bus | 0 | 0 | tt and ss | extracted | tile |
 | Time both columns' colsel are closed | 0 ns | 0 ns | tt and ss | extracted | tile |
-| Largest move of a held cell in the other column's read | 2.5 uV | 0.208 uV | ss | extracted | tile |
+| Largest move of a held cell in the other column's read | 2.5 uV | 0.090 uV | tt | extracted | tile |
+| Largest move of a held cell through its column's sleep entry and exit | 2.5 uV | 0.263 uV | tt | extracted | tile |
+| Current of a sleeping column into VDDA, VREF, VOUT0, VHOLD and IBIAS | 1 uA | 0.0130 uA | ff | extracted | references |
+| Wake time, end of sleep to bias, S and OUT within 20 mV | 5 us | 3.86 us | fs | extracted | startup |
+
+The power row is the locked power of an awake column. The column bench averages it over the time
+that sleep is open, its 5 us wake counts included, and leaves its two sleeps of about 1 us out. An
+array of 1,000 columns that reads one column at a time averages about 1.15 uW a column at tt, as
+the datasheet's section Power of an array works out.
 
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 21.1 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
+took 27.3 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
 review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
@@ -155,13 +167,15 @@ wire loads.
 
 | Block | Size | Area | Extracted devices | Sign-off of its own |
 |---|---|---|---|---|
-| column_buffer | 93.0 by 64.2 um | 5,972 um2 | 42 MOS, 3 cap_cmim | signoff/buffer.toml, row buffer_inl |
+| column_buffer | 93.0 by 64.2 um | 5,972 um2 | 44 MOS, 3 cap_cmim | signoff/buffer.toml, row buffer_inl |
 | memory_column | 93.8 by 379.6 um | 35,606 um2 | 34 MOS, 34 storage and 32 dummy cap_cmim units | signoff/memory.toml, row memory_droop |
-| integrator | 93.8 by 134.7 um | 12,635 um2 | 101 MOS, 10 of them shorted dummies | signoff/core.toml, row core_stability |
+| integrator | 93.8 by 134.7 um | 12,635 um2 | 108 MOS, 10 of them shorted dummies | signoff/core.toml, row core_stability |
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit c6c1a69, and the strip's size from `make gds`.
+commit 0ad2460, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
+four bias holds in the integrator and the park gate in the column buffer, are drawn in free space
+inside each block's outline, so neither area grew.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
 probes or starts with `.ic`: cell0 to cell16 in the memory, and g, vbuf, vclp, clip_gate and lift in
 the buffer. The benches find switches by the nets on their gates, never by device name, so no
@@ -182,6 +196,7 @@ Every storage capacitor, Cint, Cf, Cc and the 17 memory cells, is made of one un
 | bias | the reference's five 2 um fingers in one row with the pbias and pcasc sinks that must track it, dummies at both ends, each cascode over its sink; the tail, which matches nothing, in five wide fingers beside the input pair |
 | Cint and Cf | two equal units each, in one row in the order A BB A, one orientation, dummy units at both ends |
 | switches | each pair at equal distance either side of the centre line, the right column in mirrored diffusion order |
+| standby | the IBIAS gate's NMOS and the holds of the stack and nbias in the stack row, the IBIAS gate's PMOS and the holds of pbias and pcasc in a free corner of the PMOS cascodes' well, sleep and sleep_b labelled |
 
 Only three switch pairs are mirror images of each other: fb_s and flip_p, which share the X lane on
 the centre line, fb_out and flip_vref, and integ and colsel. read (2/8 um) faces ref (1/2 um) and az
@@ -210,6 +225,7 @@ fold_l, so Magic's extraction gives fold_l 93 um2 of junction against 46 um2 on 
 | nbias sinks | interdigitated 2 um units of the replica, the clip reference and the comparator, the replica's centroid 0.2 pitch off the row's centre |
 | load, clip, comparator, divider | each alone, as they match nothing, the clip in four 10 um fingers |
 | clamp, lift, write gate | one small finger each, for the least charge onto G and MLINE |
+| park gate | one 1 um finger of each type beside the write gate, from MLINE to VREF, park and park_b labelled |
 
 The wire between the blocks, MLINE from the buffer to the memory and on to the integrator, and the
 bias lines from the integrator down to the buffer, is not drawn. `layout/column.py` prints its
@@ -405,7 +421,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit c6c1a69 that time is 3.29 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit 0ad2460 that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
