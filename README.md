@@ -276,7 +276,7 @@ In an array, give every column FRAME_START at once, then give one column READ_ST
 next column READ_START when the one before pulses READ_DONE. READ_DONE rises on the clock edge on
 which colsel opens, and the next column closes its colsel no sooner than two ticks later, so two
 columns never drive the bus together. A fixed scan interval does not work, because a read lasts 722
-to 1002 ticks plus up to 40 ticks of SETTLE.
+to 1002 ticks plus up to 40 ticks of SETTLE, and a column that still sleeps or counts waits out its wake first.
 
 Every FRAME_START waits WAKE_TICKS (250 ticks, 5 us) before its preamble, whether the column slept
 or not, so that every column of an array follows the one pixel row driver. A frame then starts with
