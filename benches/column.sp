@@ -146,16 +146,18 @@ xprevious_p bus previous_off previous vdda sg13_hv_pmos w=32u l=0.45u
 .ic v(xcolumn.xmemory.cell0)=1.5 v(xcolumn.xmemory.cell1)=1.5 v(xcolumn.xmemory.cell2)=1.5 v(xcolumn.xmemory.cell3)=1.5 v(xcolumn.xmemory.cell4)=1.5 v(xcolumn.xmemory.cell5)=1.5 v(xcolumn.xmemory.cell6)=1.5 v(xcolumn.xmemory.cell7)=1.5 v(xcolumn.xmemory.cell8)=1.5 v(xcolumn.xmemory.cell9)=1.5 v(xcolumn.xmemory.cell10)=1.5 v(xcolumn.xmemory.cell11)=1.5 v(xcolumn.xmemory.cell12)=1.5 v(xcolumn.xmemory.cell13)=1.5 v(xcolumn.xmemory.cell14)=1.5 v(xcolumn.xmemory.cell15)=1.5 v(xcolumn.xmemory.cell16)=1.5
 
 .control
-save bus row_valid pixel_transfer pixel_select az signal integ sleep vibias#branch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+save bus row_valid pixel_transfer pixel_select az signal integ park vibias#branch xcolumn.s sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 col xcolumn.xbuffer.g vdda vddd_column vdda#branch vddd_column#branch vvref#branch vvout0#branch vvhold#branch
 * Cap the step at 5 ns, not at the 2 ns print step, which takes a third more time points for the same figures
 tran 2n $&t_stop 0 5n
 
 * Power of every supply and reference, awake
-* Average over the time that sleep is open, so the figure stays the power of an awake column over
-* its frame and read. IBIAS counts at VDDA, as an array's bias line feeds it from there, and flows
-* into the column through vibias, so its current counts with the opposite sign of a supply's.
-let awake = v(sleep) lt 0.5 * v(vddd_column)
+* Average over the time that park is open, so the figure stays the power of an awake column over its
+* frame and read. Park closes with sleep and opens two ticks before the wake count ends, so both
+* sleeps and both wakes, with their bias still coming up, stay out of the average. IBIAS counts at
+* VDDA, as an array's bias line feeds it from there, and flows into the column through vibias, so
+* its current counts with the opposite sign of a supply's.
+let awake = v(park) lt 0.5 * v(vddd_column)
 let supplies = -1e6 * (i(vdda) * v(vdda) - i(vibias) * v(vdda) + i(vddd_column) * v(vddd_column))
 let references = -1e6 * (i(vvref) * 1.9 + i(vvout0) * vout0_setting + i(vvhold) * 2.6)
 let awake_power = (supplies + references) * awake
@@ -181,6 +183,12 @@ foreach source vvref vvout0 vvhold vdda
   echo "charge_{$source}_suppression_pc = $&charge_suppression"
   echo "charge_{$source}_row_reset_pc = $&charge_row_reset"
 end
+
+* S at the end of each sleep, which the pull switch must bring to VSSA
+meas tran frame_sleep_s find v(xcolumn.s) at=$&t_frame_start
+meas tran read_sleep_s find v(xcolumn.s) at=$&t_read_start
+echo "frame_sleep_s_v = $&frame_sleep_s"
+echo "read_sleep_s_v = $&read_sleep_s"
 
 * Lowest G, in the saturated row too
 meas tran g_min min v(xcolumn.xbuffer.g) from=$&t_frame_rows to=$&t_frame_end

@@ -12,6 +12,7 @@ vstandby standby_drive 0 {vddd}
 .param t_previous_release=4.242000e-05
 
 * Times for the measures, in seconds
+.csparam t_frame_start=1.200000e-06
 .csparam t_frame_rows=9.235000e-06
 .csparam t_frame_end=4.123500e-05
 .csparam t_read_start=4.244000e-05

@@ -172,6 +172,7 @@ def write(path, full_scale, idle=0.0, binned=False):
             f".param t_previous_release={start - PREVIOUS_RELEASE_TICKS * TICK:.6e}",
             "",
             "* Times for the measures, in seconds",
+            f".csparam t_frame_start={FRAME_START:.6e}",
             f".csparam t_frame_rows={row_start(0):.6e}",
             f".csparam t_frame_end={frame_end():.6e}",
             f".csparam t_read_start={start:.6e}",

@@ -98,7 +98,9 @@ end
 
 * Standby current
 * Sum the magnitudes of the pins that an array's drivers feed, IBIAS's mirror included, over the
-* last 2 us of a 6 us sleep, when only leakage flows
+* last 2 us of a 6 us sleep. The floating nodes still settle then, so the figure overstates the
+* leakage: on the schematic, a run to 46 us gave 0.92 nA at tt and 8.7 nA at ff from 42 to 46 us,
+* against 4.4 and 12.0 nA here. The short run keeps the bench's CPU time down.
 let standby = 0
 foreach source vdda vvref vvout0 vvhold vibias
   meas tran asleep_{$source} avg i($source) from=24u to=26u

@@ -78,6 +78,6 @@ xwrite_p vbuf write_b mline vdda sg13_hv_pmos w=4u l=0.45u ; carries the high en
 * The follower is off in sleep, and a floating MLINE would drift and take away the off selects'
 * reverse gate drive. Park and write are never closed together.
 xpark_n mline park vref vssa sg13_hv_nmos w=1u l=0.45u ; holds a node, carries no signal
-xpark_p mline park_b vref vdda sg13_hv_pmos w=1u l=0.45u ; conducts well at VREF, where the NMOS is weak
+xpark_p mline park_b vref vdda sg13_hv_pmos w=1u l=0.45u ; conducts well at VREF, where the NMOS has only 1.4 V of gate drive
 
 .ends column_buffer

@@ -4,7 +4,7 @@
 
 * IBIAS into the stack, opened in sleep
 * The array's bias line feeds IBIAS from a mirror, whose output saturates with no current once
-* this gate opens. Both sides conduct at the pin's 1.5 V.
+* this gate opens. Both sides conduct at the pin's 1.7 V.
 xbias_gate_n ibias sleep_b stack vssa sg13_hv_nmos w=2u l=0.45u
 xbias_gate_p ibias sleep stack vdda sg13_hv_pmos w=2u l=0.45u
 

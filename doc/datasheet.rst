@@ -244,7 +244,9 @@ stays closed and write open until two ticks before the count runs out, while the
 A read asked of a sleeping or counting column starts as the count runs out, and a read asked of an
 awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
 column at the first ROW_VALID of the column that reads, and raise it again at the column's own
-READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count.
+READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count
+(start-up bench, row wake_time, in the sign-off run of CI on commit @RUN@, all three blocks
+extracted).
 
 Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
 mirror's output saturates and carries no current.
@@ -326,7 +328,9 @@ one column returns its charge to VOUT0.
 Power of an array
 ~~~~~~~~~~~~~~~~~
 
-An awake column draws 291.4 uW at tt, averaged over its frame and read with every sleep left out
+The figures in this section come from the sign-off run of CI on commit @RUN@, with all three
+blocks extracted. An awake column draws 291.4 uW at tt, averaged over its frame and read with both sleeps and both wake
+counts left out
 (column bench, row power, which holds the power of an awake column). A sleeping column draws
 0.0130 uA at most, at ff and 85 C, from VDDA, VREF, VOUT0, VHOLD and the IBIAS mirror together
 (references bench, row standby_current). VDDD adds up to 0.114 uA at ff, the leakage of the level

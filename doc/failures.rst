@@ -529,19 +529,23 @@ MLINE on a cold follower in the wake
 ------------------------------------
 
 The sequencer first opened park together with sleep and closed write a tick later. In the tile
-bench at tt, B's MLINE then fell from 1.90 to 1.44 V within the first microsecond of the wake and
+deck at tt, run by hand on the schematic with MLINE saved, B's MLINE then fell from 1.90 to 1.44 V within the first microsecond of the wake and
 took about 3 us to come back, because the follower's bias was still coming up. A held cell's
 select loses its reverse gate drive on such a line. park now stays closed and write open through
 the wake count, until two ticks before it runs out, and the sequencer bench's rule park checks it.
 The start-up and tile benches follow the same order.
 
-The column's power with IBIAS counted backwards
------------------------------------------------
+The column's power counted wrongly
+----------------------------------
 
 The column bench counts IBIAS's current at VDDA, through the meter vibias, whose current flows into
 the column and so has the opposite sign of a supply's. The first version added it with a supply's
-sign and gave 258.8 uW at tt, 33 uW low. It now gives 291.8 uW at tt (``signoff sim`` of the column
-bench on the schematic).
+sign and gave 258.8 uW at tt, 33 uW low. Corrected, it gave 291.8 uW at tt, still low, because the
+average ran over the time that sleep was open, which holds both wake counts with the bias still
+coming up. The bench now averages over the time that park is open, the frame and the read alone,
+and gives 312.6 uW at tt (``signoff sim`` of the column bench on the schematic), near the 312 uW
+that the column gave before the standby with its blocks extracted (sign-off run of CI on commit
+c6c1a69).
 
 The planted fault pcasc_unheld is not caught
 --------------------------------------------

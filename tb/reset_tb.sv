@@ -80,6 +80,15 @@ module reset_tb;
   endtask
 
   // Drive an input edge half a tick after a clock edge
+  // RST_N low for three ticks with the clock running, counted once inside
+  task automatic reset_for_three_ticks();
+    rst_n = 1'b0;
+    #2;
+    count("in reset");
+    ticks(3);
+    rst_n = 1'b1;
+  endtask
+
   task automatic pulse_frame();
     frame_start = 1'b1;
     ticks(2);
@@ -166,11 +175,7 @@ module reset_tb;
     count("20 ticks after release");
 
     $display("reset while idle, clock running");
-    rst_n = 1'b0;
-    #2;
-    count("in reset");
-    ticks(3);
-    rst_n = 1'b1;
+    reset_for_three_ticks();
     ticks(20);
     count("20 ticks after release");
 
@@ -181,11 +186,7 @@ module reset_tb;
     pulse_read();
     ticks(300);
     $display("  %0d ns, frame running %b, read running %b", $time, pixel_select, read);
-    rst_n = 1'b0;
-    #2;
-    count("in reset");
-    ticks(3);
-    rst_n = 1'b1;
+    reset_for_three_ticks();
     ticks(100);
     count("100 ticks after release");
 
@@ -215,11 +216,7 @@ module reset_tb;
     ticks(10);
     $display("  %0d ns, sleep %b, park %b, write %b", $time, sleep, park, write);
     if (!sleep) $fatal(1, "bench setup: the column did not fall asleep with STANDBY high");
-    rst_n = 1'b0;
-    #2;
-    count("in reset");
-    ticks(3);
-    rst_n = 1'b1;
+    reset_for_three_ticks();
     ticks(20);
     count("20 ticks after release, STANDBY high");
 

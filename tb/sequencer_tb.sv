@@ -823,6 +823,14 @@ module sequencer_tb;
                                  input int suppress_second, input int idle);
     announce($sformatf("two columns, A reads %0d ticks after the frame with bin %0d, suppress %0d, B on A's READ_DONE with bin %0d, suppress %0d",
                        idle, bin_first, suppress_first, bin_second, suppress_second));
+    frame_and_hand_over(bin_first, suppress_first, bin_second, suppress_second, idle, 1'b0);
+    hand_over <= 1'b0;
+  endtask
+
+  // One frame into both columns, A's read after idle ticks, and B's on A's READ_DONE
+  // With with_controller, the array's controller also drives STANDBY around the hand-over
+  task automatic frame_and_hand_over(input int bin_first, input int suppress_first, input int bin_second,
+                                     input int suppress_second, input int idle, input logic with_controller);
     column_a.expect_frame(0);
     column_a.expect_read(bin_first, suppress_first, 0);
     column_b.expect_frame(0);
@@ -831,13 +839,13 @@ module sequencer_tb;
       bin_b <= bin_second;
       suppress_b <= suppress_second;
       hand_over <= 1'b1;
+      controller <= with_controller;
     end
     request_frames();
     wait_frame(0);
     wait_frame_end(idle);
     request_read(bin_first, suppress_first, 2);
     finish_scenario();
-    hand_over <= 1'b0;
   endtask
 
   // STANDBY of both columns, set on one clock edge
@@ -872,21 +880,7 @@ module sequencer_tb;
                        state_first, state_second, idle, bin_first, suppress_first, bin_second, suppress_second));
     set_standby(asleep_first, asleep_second);
     wait_asleep(asleep_first, asleep_second);
-    column_a.expect_frame(0);
-    column_a.expect_read(bin_first, suppress_first, 0);
-    column_b.expect_frame(0);
-    column_b.expect_read(bin_second, suppress_second, 0);
-    @(posedge clk) begin
-      bin_b <= bin_second;
-      suppress_b <= suppress_second;
-      hand_over <= 1'b1;
-      controller <= 1'b1;
-    end
-    request_frames();
-    wait_frame(0);
-    wait_frame_end(idle);
-    request_read(bin_first, suppress_first, 2);
-    finish_scenario();
+    frame_and_hand_over(bin_first, suppress_first, bin_second, suppress_second, idle, 1'b1);
 
     // B woken ahead reads at once, and both sleep again
     if (column_b.read_latency != HAND_OVER_TICKS)

@@ -84,7 +84,8 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Wake time, end of sleep to bias, S and OUT within 20 mV | 5 us | 3.86 us | fs | extracted | startup |
 
 The power row is the locked power of an awake column. The column bench averages it over the time
-that sleep is open, its 5 us wake counts included, and leaves its two sleeps of about 1 us out. An
+that park is open, its frame and its read, and leaves out both sleeps of about 1 us and both wake
+counts of 5 us. An
 array of 1,000 columns that reads one column at a time averages about 1.15 uW a column at tt, as
 the datasheet's section Power of an array works out.
 
