@@ -245,7 +245,7 @@ A read asked of a sleeping or counting column starts as the count runs out, and 
 awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
 column at the first ROW_VALID of the column that reads, and raise it again at the column's own
 READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count
-(start-up bench, row wake_time, in the sign-off run of CI on commit @RUN@, all three blocks
+(start-up bench, row wake_time, in the sign-off run of CI on commit 1f2d14d, all three blocks
 extracted).
 
 Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
@@ -262,11 +262,11 @@ on one 2 pF bus, each with its own pattern) reads every row of both columns righ
 no time in which both colsel are closed.
 
 An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
-bench, all three blocks extracted, in the sign-off run of CI on commit 0ad2460). The
+bench, all three blocks extracted, in the sign-off run of CI on commit 1f2d14d). The
 specification's 2 pF stands for the wire and every off colsel together, so it covers about 60
 columns on one bus segment.
 
-.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 0ad2460, all three blocks extracted; range over the five corners)
+.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 1f2d14d, all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -328,8 +328,8 @@ one column returns its charge to VOUT0.
 Power of an array
 ~~~~~~~~~~~~~~~~~
 
-The figures in this section come from the sign-off run of CI on commit @RUN@, with all three
-blocks extracted. An awake column draws 291.4 uW at tt, averaged over its frame and read with both sleeps and both wake
+The figures in this section come from the sign-off run of CI on commit 1f2d14d, with all three
+blocks extracted. An awake column draws 313.0 uW at tt, averaged over its frame and read with both sleeps and both wake
 counts left out
 (column bench, row power, which holds the power of an awake column). A sleeping column draws
 0.0130 uA at most, at ff and 85 C, from VDDA, VREF, VOUT0, VHOLD and the IBIAS mirror together
@@ -353,17 +353,17 @@ array.
    * - Time one column is awake: the frame with its wait (40 us), the wake from the first ROW_VALID
        of the column before, 1.6 us into its read (18.5 us), and its own read (20.0 us)
      - 78.5 us
-   * - Average power of one column at tt, 291.4 uW for 78.5 us and its sleep current of 0.0053 uA at
+   * - Average power of one column at tt, 313.0 uW for 78.5 us and its sleep current of 0.0053 uA at
        3.3 V for the rest of 20.12 ms
-     - 1.15 uW
+     - 1.24 uW
    * - Average power of 1,000 columns at tt
-     - 1.15 mW, against 291 mW with every column awake
+     - 1.24 mW, against 313 mW with every column awake
 
 Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit 0ad2460, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit 1f2d14d, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -401,7 +401,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit 0ad2460, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit 1f2d14d, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -462,7 +462,7 @@ that the devices' parts add up to the total. S1 and the row reset freeze the cha
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
 operating point converges without the transient fallback, and the model and noise benches fail any
 deck whose log shows that fallback. At 85 C the read noise is 297 to 308 uV at COL (fs is the worst) in the
-sign-off run of CI on commit 0ad2460, against 350 uV.
+sign-off run of CI on commit 1f2d14d, against 350 uV.
 Of that, the events common to every row of a read (the dummy's clamp and write, az at S1 and Cf's
 storage) give 209 to 221 uV, frozen for the whole read, so they show as column stripes that change
 from frame to frame. The events of each row give 208 to 219 uV, which shows as pixel noise. Both

@@ -476,7 +476,7 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 0ad2460, with the three drawn blocks extracted, added up from each run's
+``.ci/run`` of commit 1f2d14d, with the three drawn blocks extracted, added up from each run's
 start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
 five block decks, then its two dependent ones, beside three chain frames of two levels, and the
 flow uses two cores. Nothing else ran on the machine's 8 cores.
@@ -490,47 +490,47 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - Longest run, minutes
    * - offset
      - 100
-     - 51.2
+     - 53.4
      - 0.7 (tt_sample_1)
    * - column
      - 6
-     - 45.9
-     - 8.1 (sf)
+     - 43.8
+     - 7.9 (ss)
    * - binning
      - 6
-     - 15.2
-     - 2.9 (ss)
+     - 14.6
+     - 2.8 (sf)
    * - startup
      - 5
-     - 8.9
-     - 2.0 (tt)
+     - 8.0
+     - 1.8 (sf)
    * - tile
      - 2
-     - 7.5
-     - 3.8 (tt)
+     - 6.6
+     - 3.4 (tt)
    * - model
      - 5
-     - 7.3
-     - 1.9 (ss)
+     - 6.5
+     - 1.8 (ss)
    * - flow
      - 1
-     - 2.5
-     - 2.5 (tt)
+     - 2.2
+     - 2.2 (tt)
    * - noise
      - 5
-     - 1.9
-     - 0.5 (fs_temp_85)
-   * - buffer
-     - 5
      - 1.8
-     - 0.4 (tt)
+     - 0.5 (fs_temp_85)
    * - references
      - 5
-     - 1.8
-     - 0.4 (tt)
-   * - stability
+     - 1.6
+     - 0.3 (sf)
+   * - buffer
      - 5
      - 1.3
+     - 0.3 (tt)
+   * - stability
+     - 5
+     - 1.1
      - 0.3 (tt)
    * - sequencer
      - 1
@@ -541,15 +541,14 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - 0.3
      - 0.3 (ff)
 
-
-The total is about 146 minutes, against 134 in the run of commit 9e89fbd, before the standby. The
-column bench grew from 41.6 to 45.9 minutes with its two sleeps and two wake counts, about 10 us of
-the 68 us that it simulates, and the start-up bench from 3.3 to 8.9 minutes with its third column,
-which sleeps and wakes. The whole CI run took 27.3 minutes (1635 s), within its 30. The spec check
-took 1172 s of wall time and the planted faults 419 s, two more of them than before. The column
-bench's six runs started first, the one at ss and 85 C among them, and ended by 486 s. The tile
-runs, the longest of the project's own rows, started 943 s into the spec check, once the rows of
-the lock had started all their runs, and ended it at 1172 s.
+The total is about 142 minutes, against 134 in the run of commit 9e89fbd, before the standby. The
+column bench grew with its two sleeps and two wake counts, about 10 us of the 68 us that it
+simulates, and the start-up bench with its third column, which sleeps and wakes. The whole CI run
+took 26.6 minutes (1594 s), within its 30. The spec check took 1134 s of wall time and the planted
+faults 419 s, two more of them than before. The column bench's six runs started first, the one at
+ss and 85 C among them, and ended by 472 s. The tile runs, the longest of the project's own rows,
+started 932 s into the spec check, once the rows of the lock had started all their runs, and ended
+it at 1134 s.
 
 These were tried against the CI time, each in a run named here:
 
@@ -587,8 +586,8 @@ These were tried against the CI time, each in a run named here:
        for c6c1a69, each with SIGNOFF PASS on all four configurations and every planted fault
        caught; c6c1a69 gave every figure of 9e89fbd unchanged
    * - The standby, with sleeps and wake counts in the column, start-up, references and tile
-       benches and two more planted faults (commits 06bd807 and 0ad2460)
+       benches and two more planted faults (commits 06bd807, 0ad2460 and 1f2d14d)
      - CI on a clean clone in 23.3 minutes for 06bd807, which failed (the design failures document,
-       The frame's end counted as a sleep entry, and the two entries after it), and 27.3 minutes for
-       0ad2460, with SIGNOFF PASS on memory, buffer and core and SIGNOFF OPEN on the column, whose
-       only open item is the uncaught fault pcasc_unheld
+       The frame's end counted as a sleep entry, and the two entries after it), 27.3 minutes for
+       0ad2460 and 26.6 minutes for 1f2d14d, each with SIGNOFF PASS on memory, buffer and core and
+       SIGNOFF OPEN on the column, whose only open item is the uncaught fault pcasc_unheld

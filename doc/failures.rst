@@ -553,7 +553,7 @@ The planted fault pcasc_unheld is not caught
 The fault leaves pcasc unheld in sleep. A sleeping column then draws 0.0118 uA at ff against
 0.0120 uA with the hold (``signoff sim`` of the references bench on the schematic at ff), and
 0.0122 against 0.0130 uA with the three blocks extracted (the fault's run and the spec check in the
-sign-off run of CI on commit 0ad2460), because
+sign-off run of CI on commit 1f2d14d), because
 pbias held at VDDA already stops the folding sources whose current the PMOS cascodes carry. The
 row standby_current cannot see the missing hold. The fault stays planted against standby_current
 and is listed in signoff/pending as a miss. The fault bias_gate_unswitched, which leaves the IBIAS

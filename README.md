@@ -33,7 +33,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit 0ad2460, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit 1f2d14d, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
@@ -58,7 +58,7 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Memory droop in 33 ms | 15 mV | 7.03 mV | ff | extracted | droop |
 | Memory droop in 33 ms, drawn memory column alone | 15 mV | 7.72 mV | ff | extracted | memory in memory.toml |
 | INL of the stored level, drawn buffer alone | 0.3% | 0.112% | ss | extracted | buffer in buffer.toml |
-| Power per column, awake, averaged over its frame and read | 360 uW | 291 uW | tt | extracted | column |
+| Power per column, awake, averaged over its frame and read | 360 uW | 313 uW | tt | extracted | column |
 | Phase margin, worst feedback phase | 60 deg | 66.2 deg | ss | extracted | stability |
 | Phase margin of the core alone | 60 deg | 66.2 deg | ss | extracted | stability in core.toml |
 | Start-up time, both supply orders | 10 us | 3.52 us | fs | extracted | startup |
@@ -86,13 +86,13 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 The power row is the locked power of an awake column. The column bench averages it over the time
 that park is open, its frame and its read, and leaves out both sleeps of about 1 us and both wake
 counts of 5 us. An
-array of 1,000 columns that reads one column at a time averages about 1.15 uW a column at tt, as
+array of 1,000 columns that reads one column at a time averages about 1.24 uW a column at tt, as
 the datasheet's section Power of an array works out.
 
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 27.3 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
+took 26.6 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
 review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
@@ -174,7 +174,7 @@ wire loads.
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit 0ad2460, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
+commit 1f2d14d, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
 four bias holds in the integrator and the park gate in the column buffer, are drawn in free space
 inside each block's outline, so neither area grew.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
@@ -422,7 +422,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit 0ad2460 that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit 1f2d14d that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
