@@ -50,6 +50,14 @@ module sequencer (
   localparam int DUMMY = 16;
   localparam int LAST_ROW = 15;
 
+  // Preamble timing
+  // Bring every cell and the dummy to VREF through park before the first row, with write open, so
+  // that each row's precharge steps its cell by millivolts only. A cell that power-up left at 0 V
+  // would step by 1.9 V, which couples onto the neighbours already written.
+  localparam int CLEAR_START = 1;
+  localparam int CLEAR_SELECT_END = 100;
+  localparam int CLEAR_END = 101;
+
   // Frame-transfer row timing
   // Precharge the cell to VD while the clamp holds G, because the follower can only pull a
   // low cell up with its 12 uA source, and pulls down fast
@@ -416,6 +424,13 @@ module sequencer (
       PREAMBLE: begin
         pixel_select_next = 1'b1;
         pixel_reset_next  = 1'b1;
+
+        // Clear of every cell
+        // Open write a tick before park closes and close it a tick after park opens, and open the
+        // selects a tick before park, so that their charge lands with MLINE still held
+        write_next = tick > CLEAR_END;
+        park_next = tick >= CLEAR_START && tick < CLEAR_END;
+        if (tick >= CLEAR_START && tick < CLEAR_SELECT_END) sel_next = '1;
       end
 
       TRANSFER_ROW: begin

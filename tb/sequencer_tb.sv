@@ -194,6 +194,11 @@ module column_tile #(
     end
   endtask
 
+  // A frame's preamble before its first row, with write open, where park and every select may close
+  function automatic logic clearing();
+    return pixel_select && pixel_reset && transfers == 0 && !write && !read;
+  endfunction
+
   task automatic check_switches();
     int closed;
     logic precharge;
@@ -208,7 +213,7 @@ module column_tile #(
     // One cell select at a time
     closed = $countones(sel);
     precharge = pixel_select && transfers == 0 && write && clamp && sel == 17'h10001;
-    if (closed > 1 && !precharge)
+    if (closed > 1 && !precharge && !(clearing() && sel == '1))
       fail("one select", $sformatf("cell selects %b closed together", sel));
 
     // A cell select closes a tick after any other opens
@@ -310,7 +315,9 @@ module column_tile #(
     if (sleep) park_held = 1'b1;
     wrong = 1'b0;
     what = "";
-    if (park && !sleep && !park_held) begin
+    if ((park || was_park) && clearing()) begin
+      wrong = 1'b0;
+    end else if (park && !sleep && !park_held) begin
       wrong = 1'b1;
       what = "park closed outside a sleep and its wake count";
     end else if (park && !sleep && tick >= cold_until - 2 && frame_due_tick < 0) begin
@@ -370,6 +377,17 @@ module column_tile #(
     read_due_tick = -1;
   endtask
 
+  // Clear of every cell in the preamble
+  // Each frame must close park and all 17 selects together, with write open, before its first row
+  logic cleared = 1'b0;
+
+  task automatic check_clear();
+    if (pixel_select && !was_pixel_select) cleared = 1'b0;
+    if (clearing() && park && sel == '1) cleared = 1'b1;
+    if (pixel_transfer && !was_pixel_transfer && transfers == 0 && !cleared)
+      fail("clear", "a frame's first row began without the clear of every cell through park");
+  endtask
+
   // Pixel, follower and memory writes
   task automatic model_frame_side();
     real col;
@@ -394,6 +412,11 @@ module column_tile #(
     if (write) begin
       for (int k = 0; k <= DUMMY; k++) begin
         if (sel[k]) stored[k] = vbuf;
+      end
+    end
+    if (park) begin
+      for (int k = 0; k <= DUMMY; k++) begin
+        if (sel[k]) stored[k] = VREF;
       end
     end
   endtask
@@ -522,6 +545,7 @@ module column_tile #(
         frame_due_tick = -1;
         activity_starts(FRAME);
       end
+      check_clear();
       model_frame_side();
       if (!pixel_select && was_pixel_select) begin
         if (transfers != CELLS) fail("frame rows", $sformatf("frame ended after %0d transfers", transfers));
