@@ -78,7 +78,7 @@ xwrite_p vbuf write_b mline vdda sg13_hv_pmos w=4u l=0.45u ; carries the high en
 * The follower is off in sleep, and a floating MLINE would drift and take away the off selects'
 * reverse gate drive. Each frame's preamble closes park with every select to bring the cells to VREF.
 * Park and write are never closed together.
-xpark_n mline park vref vssa sg13_hv_nmos w=1u l=0.45u ; 17 cells from 0 V to within 5 mV of VREF in the clear's 2 us
+xpark_n mline park vref vssa sg13_hv_nmos w=1u l=0.45u ; 17 cells from 0 V to within 8 mV of VREF in the clear's 2 us
 xpark_p mline park_b vref vdda sg13_hv_pmos w=1u l=0.45u ; conducts well at VREF, where the NMOS has only 1.4 V of gate drive
 
 .ends column_buffer

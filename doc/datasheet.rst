@@ -153,7 +153,9 @@ Operation
 
 A frame starts WAKE_TICKS (5 us) after FRAME_START, in every column, asleep or awake. The pixel
 row is then selected and reset for 3 us with the clamp closed,
-so that G sits on VCLP. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the
+so that G sits on VCLP. In the first 2 us of that preamble write is open and park holds MLINE at
+VREF with all 17 cell selects closed, so that every cell starts the frame at VREF, whether power-up
+left it at 0 V or a read at the virtual ground. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the
 clamp holds G on VCLP and opens, the pixel transfers its charge and COL falls by the signal, and
 write and the row's select close so that the follower writes the stored level. The select opens
 one tick before write, so that the cell keeps only the select's own charge. On the first row the
@@ -245,7 +247,7 @@ A read asked of a sleeping or counting column starts as the count runs out, and 
 awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
 column at the first ROW_VALID of the column that reads, and raise it again at the column's own
 READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count
-(start-up bench, row wake_time, in the sign-off run of CI on commit 1f2d14d, all three blocks
+(start-up bench, row wake_time, in the sign-off run of CI on commit 55ba105, all three blocks
 extracted).
 
 Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
@@ -262,11 +264,11 @@ on one 2 pF bus, each with its own pattern) reads every row of both columns righ
 no time in which both colsel are closed.
 
 An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
-bench, all three blocks extracted, in the sign-off run of CI on commit 1f2d14d). The
+bench, all three blocks extracted, in the sign-off run of CI on commit 55ba105). The
 specification's 2 pF stands for the wire and every off colsel together, so it covers about 60
 columns on one bus segment.
 
-.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 1f2d14d, all three blocks extracted; range over the five corners)
+.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 55ba105, all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -278,21 +280,21 @@ columns on one bus segment.
    * - VDDA
      - 86.9 to 87.4 uA, and 5 uA into IBIAS from the bias line
      -
-     - 4.91 to 5.30 pC
+     - 4.90 to 5.25 pC
      - 70.5 to 71.3 pC
      - 26.6 to 26.9 pC
    * - VREF
      - 3.01 to 3.05 uA
      - 1.92 to 2.32 pF
-     - 0.44 to 0.47 pC
+     - 0.44 to 0.46 pC
      - 2.41 to 2.44 pC
      - 0.91 to 0.92 pC
    * - VOUT0
      - under 0.1 uA
      - 1.87 to 2.26 pF
      - 3.46 to 4.22 pC
-     - -3.59 pC
-     - -2.74 to -3.08 pC
+     - -3.58 to -3.59 pC
+     - -2.73 to -3.08 pC
    * - VHOLD
      - under 0.001 uA
      - 0.27 to 0.28 pF
@@ -319,17 +321,23 @@ column draws on VREF at the frame end at once.
 
 In a flat frame every column draws at once, so each sees its driver's impedance times the number of
 columns. At ss and 85 C every row of the column bench holds with up to 30 kOhm per column on VREF and
-up to 3 kOhm on VOUT0 (the corners document, Source impedance of the references). For 1,000 columns
-a VREF driver must therefore stay under 30 Ohm, which also keeps the 0.8 us wait after a frame
-sufficient, and must deliver 3.0 mA of DC current and about 4.7 nC in each frame end. A VOUT0
-driver must stay under 3 Ohm by the same reckoning, which is conservative, because in a read only
-one column returns its charge to VOUT0.
+up to 3 kOhm on VOUT0 (the corners document, Source impedance of the references, run with the
+sequencer before the preamble's clear and not repeated since). For 1,000 columns a VREF driver must
+therefore stay under 30 Ohm, which also keeps the 0.8 us wait after a frame sufficient, and must
+deliver 3.0 mA of DC current and about 4.7 nC in each frame end. A VOUT0 driver must stay under
+3 Ohm by the same reckoning, which is conservative, because in a read only one column returns its
+charge to VOUT0.
+
+In every frame's preamble VREF also charges the 17 cells to its own level through park, about
+2 pF for each volt that a cell sits from VREF. The first frame after power-up, whose cells start at
+0 V, drew 65 to 78 pC a column from VREF in its preamble over the five corners (first-frame bench,
+in the sign-off run of CI on commit 55ba105), so 1,000 columns draw up to 78 nC there.
 
 Power of an array
 ~~~~~~~~~~~~~~~~~
 
-The figures in this section come from the sign-off run of CI on commit 1f2d14d, with all three
-blocks extracted. An awake column draws 313.0 uW at tt, averaged over its frame and read with both sleeps and both wake
+The figures in this section come from the sign-off run of CI on commit 55ba105, with all three
+blocks extracted. An awake column draws 313.1 uW at tt, averaged over its frame and read with both sleeps and both wake
 counts left out
 (column bench, row power, which holds the power of an awake column). A sleeping column draws
 0.0130 uA at most, at ff and 85 C, from VDDA, VREF, VOUT0, VHOLD and the IBIAS mirror together
@@ -353,7 +361,7 @@ array.
    * - Time one column is awake: the frame with its wait (40 us), the wake from the first ROW_VALID
        of the column before, 1.6 us into its read (18.5 us), and its own read (20.0 us)
      - 78.5 us
-   * - Average power of one column at tt, 313.0 uW for 78.5 us and its sleep current of 0.0053 uA at
+   * - Average power of one column at tt, 313.1 uW for 78.5 us and its sleep current of 0.0053 uA at
        3.3 V for the rest of 20.12 ms
      - 1.24 uW
    * - Average power of 1,000 columns at tt
@@ -363,7 +371,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit 1f2d14d, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit 55ba105, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -401,7 +409,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit 1f2d14d, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit 55ba105, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -462,7 +470,7 @@ that the devices' parts add up to the total. S1 and the row reset freeze the cha
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
 operating point converges without the transient fallback, and the model and noise benches fail any
 deck whose log shows that fallback. At 85 C the read noise is 297 to 308 uV at COL (fs is the worst) in the
-sign-off run of CI on commit 1f2d14d, against 350 uV.
+sign-off run of CI on commit 55ba105, against 350 uV.
 Of that, the events common to every row of a read (the dummy's clamp and write, az at S1 and Cf's
 storage) give 209 to 221 uV, frozen for the whole read, so they show as column stripes that change
 from frame to frame. The events of each row give 208 to 219 uV, which shows as pixel noise. Both

@@ -263,6 +263,12 @@ Cases found in the first column
        level by the same amount, while P moves by under 0.02 mV over the wait.
      - ``shading_mv``, ``shading_stored_mv`` and ``shading_p_mv`` of the offset bench, in the
        corners document.
+   * - E7
+     - The first frame after power-up read at 0.334% INL at fs, because each row's 1.9 V precharge
+       coupled onto the cells written before it.
+     - Serious
+     - The preamble clears every cell to VREF through park.
+     - ``inl_first_frame`` at every corner.
 
 Review of the column as built and of the array tile
 ---------------------------------------------------
@@ -476,7 +482,7 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 1f2d14d, with the three drawn blocks extracted, added up from each run's
+``.ci/run`` of commit 55ba105, with the three drawn blocks extracted, added up from each run's
 start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
 five block decks, then its two dependent ones, beside three chain frames of two levels, and the
 flow uses two cores. Nothing else ran on the machine's 8 cores.
@@ -490,65 +496,69 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - Longest run, minutes
    * - offset
      - 100
-     - 53.4
-     - 0.7 (tt_sample_1)
+     - 76.8
+     - 0.9 (sf_sample_7)
    * - column
      - 6
-     - 43.8
-     - 7.9 (ss)
+     - 68.2
+     - 11.8 (tt)
+   * - first_frame
+     - 5
+     - 41.0
+     - 8.5 (ff)
    * - binning
      - 6
-     - 14.6
-     - 2.8 (sf)
+     - 19.6
+     - 3.8 (ff)
    * - startup
      - 5
-     - 8.0
-     - 1.8 (sf)
+     - 12.2
+     - 2.7 (ss)
    * - tile
      - 2
-     - 6.6
-     - 3.4 (tt)
+     - 10.5
+     - 5.3 (tt)
    * - model
      - 5
-     - 6.5
-     - 1.8 (ss)
+     - 9.8
+     - 2.6 (ss)
    * - flow
      - 1
-     - 2.2
-     - 2.2 (tt)
-   * - noise
-     - 5
-     - 1.8
-     - 0.5 (fs_temp_85)
+     - 4.3
+     - 4.3 (tt)
    * - references
      - 5
-     - 1.6
-     - 0.3 (sf)
+     - 2.7
+     - 0.7 (sf)
+   * - noise
+     - 5
+     - 2.3
+     - 0.6 (fs_temp_85)
    * - buffer
      - 5
-     - 1.3
-     - 0.3 (tt)
+     - 1.8
+     - 0.4 (ss)
    * - stability
      - 5
-     - 1.1
-     - 0.3 (tt)
+     - 1.7
+     - 0.4 (tt)
    * - sequencer
      - 1
-     - 0.4
-     - 0.4 (tt)
+     - 0.6
+     - 0.6 (tt)
    * - droop
      - 1
-     - 0.3
-     - 0.3 (ff)
+     - 0.4
+     - 0.4 (ff)
 
-The total is about 142 minutes, against 134 in the run of commit 9e89fbd, before the standby. The
-column bench grew with its two sleeps and two wake counts, about 10 us of the 68 us that it
-simulates, and the start-up bench with its third column, which sleeps and wakes. The whole CI run
-took 26.6 minutes (1594 s), within its 30. The spec check took 1134 s of wall time and the planted
-faults 419 s, two more of them than before. The column bench's six runs started first, the one at
-ss and 85 C among them, and ended by 472 s. The tile runs, the longest of the project's own rows,
-started 932 s into the spec check, once the rows of the lock had started all their runs, and ended
-it at 1134 s.
+The total is about 252 minutes, against 142 in the run of commit 1f2d14d. The benches that both runs
+share took 211 minutes, 1.49 times their 142, with the same decks and the same circuits but for the
+sequencer's clear, and the first-frame bench, new in this run, took 41 minutes. The whole CI run
+took 43.7 minutes (2619 s), against its aim of 30, which `signoff/pending` lists. The spec check
+took 1986 s of wall time and the planted faults 585 s, against 1134 s and 419 s in the run of
+commit 1f2d14d. The column bench's six runs started first and ended by 708 s. The first-frame runs,
+the longest of the project's own rows, started 1374 s into the spec check, once the rows of the
+lock had started all their runs, and ended it at 1978 s.
 
 These were tried against the CI time, each in a run named here:
 
@@ -591,3 +601,13 @@ These were tried against the CI time, each in a run named here:
        The frame's end counted as a sleep entry, and the two entries after it), 27.3 minutes for
        0ad2460 and 26.6 minutes for 1f2d14d, each with SIGNOFF PASS on memory, buffer and core and
        SIGNOFF OPEN on the column, whose only open item is the uncaught fault pcasc_unheld
+   * - The first-frame bench at the truncation tolerance of 1 that ngspice sets for a circuit with
+       XSPICE devices, rather than xtrtol=7 (``signoff sim`` at tt, not kept)
+     - 9.9 rather than 7.3 minutes, with INL 0.1458% against 0.1444%
+   * - The first-frame bench's step capped at 20 ns rather than 5 ns (``signoff sim`` at tt, not
+       kept)
+     - 14,161 time points rather than 21,760 and 7.1 rather than 7.3 minutes beside more runs, while
+       single residuals moved by up to 0.12 mV
+   * - The first-frame bench and the preamble's clear (commit 55ba105)
+     - CI on a clean clone in 43.7 minutes, with SIGNOFF PASS on memory, buffer and core and SIGNOFF
+       OPEN on the column, whose only open item is still pcasc_unheld

@@ -590,3 +590,27 @@ mirror since the standby, had no capacitance of its own. A 1 pF capacitor on the
 line's wire and gates exceed, lets that run end with the fault caught (the faulted deck of that run
 at sf, run by hand). The start-up took 3.29 to 3.52 us and the wake 3.58 to 3.86 us over the five
 corners with it (``signoff sim`` of the start-up bench with the three blocks extracted).
+
+The first frame after power-up
+------------------------------
+
+The first frame that a column wrote after power-up missed the INL row. The first-frame bench, which
+ramps both supplies from 0 V with no initial condition on any node, read it at 0.334% at fs,
+0.325% at ff, 0.311% at tt, 0.304% at ss and 0.293% at sf, against 0.3% (``signoff sim`` of the
+bench with the three blocks extracted and the sequencer before the fix). Power-up leaves every cell
+at 0 V, and each frame-transfer row precharges its cell to the dark level before the write, so
+each precharge stepped its cell by about 1.9 V. The drawn memory couples neighbouring cells by 1.49
+to 2.06 fF in its extracted netlist, and that coupling carried each step onto the cells written
+before it. At fs cells 0 to 13 rose by 1.0 to 2.7 mV between their own write and the read, while
+cells 14 and 15, which no later-written cell neighbours, moved by 0.05 mV, and rows 14 and 15
+carried the largest residuals, +1.6 and +2.3 mV. The column bench had not shown this, because it
+starts every cell at 1.5 V, so each precharge stepped its cell by only 0.4 V.
+
+The sequencer now clears every cell to VREF in the first 2 us of the preamble: write opens, and
+park and all 17 selects close, so that each row's precharge steps its cell by a few millivolts
+only. The same bench then read 0.130 to 0.165% over the five corners, worst at fs (sign-off run of
+CI on commit 55ba105). The column bench's own pattern, whose cells now also start the frame at
+VREF, moved from 0.144% to 0.184% at fs in the same run. A later row's precharge and write now take
+its cell from VREF down to its level, a step of 0 to -0.7 V onto the neighbours already written,
+where from 1.5 V the step lay between -0.4 and +0.4 V. Both figures are frames written after a
+clear, as every frame now is.

@@ -33,7 +33,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit 1f2d14d, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit 55ba105, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
@@ -49,9 +49,10 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.249 mV | ff | extracted | offset |
 | Offset before suppression, sigma (stretch, printed) | none | 3.99 mV | fs | extracted | offset |
 | Offset suppression ratio (stretch) | 6 | 15.2 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.144% | fs | extracted | column |
-| Integrate settling to 1 mV | 400 ns | 262 ns | fs | extracted | column |
-| Integrate settling to 1 mV, ss at 85 C | 400 ns | 215 ns | ss, 85 C | extracted | column |
+| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.184% | fs | extracted | column |
+| INL of the first frame after a power-up from 0 V, read with suppression | 0.3% | 0.165% | fs | extracted | first_frame |
+| Integrate settling to 1 mV | 400 ns | 261 ns | fs | extracted | column |
+| Integrate settling to 1 mV, ss at 85 C | 400 ns | 216 ns | ss, 85 C | extracted | column |
 | Settling of a binned pair's second cell | 400 ns | 240 ns | fs | extracted | binning |
 | Settling of a binned pair's second cell, ss at 85 C | 400 ns | 207 ns | ss, 85 C | extracted | binning |
 | Binned gain | 2.00 within 1.5% | 2.012 | ff | extracted | binning |
@@ -74,8 +75,8 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Sequencer bench failures | 0 | 0 | RTL | Icarus | sequencer |
 | Outputs unknown after reset | 0 | 0 | RTL | Icarus | sequencer |
 | Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | stock flow | flow |
-| Worst setup slack, 5% derate | 0 ns | 13.67 ns | slow and fast | stock flow | flow |
-| Worst hold slack, 5% derate | 0 ns | 0.130 ns | slow and fast | stock flow | flow |
+| Worst setup slack, 5% derate | 0 ns | 14.16 ns | slow and fast | stock flow | flow |
+| Worst hold slack, 5% derate | 0 ns | 0.099 ns | slow and fast | stock flow | flow |
 | Rows read back wrong, two tiles on one bus | 0 | 0 | tt and ss | extracted | tile |
 | Time both columns' colsel are closed | 0 ns | 0 ns | tt and ss | extracted | tile |
 | Largest move of a held cell in the other column's read | 2.5 uV | 0.090 uV | tt | extracted | tile |
@@ -92,7 +93,9 @@ the datasheet's section Power of an array works out.
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 26.6 minutes of wall time on 8 otherwise idle cores, within its aim of 30, and the design
+took 43.7 minutes of wall time on 8 otherwise idle cores, against its aim of 30. The bench runs that
+it shares with the CI run of commit 1f2d14d, which took 26.6 minutes, took 1.49 times as long, and
+the first-frame bench added 41 CPU-minutes. The CI time stands in `signoff/pending`, and the design
 review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
@@ -174,7 +177,7 @@ wire loads.
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit 1f2d14d, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
+commit 55ba105, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
 four bias holds in the integrator and the park gate in the column buffer, are drawn in free space
 inside each block's outline, so neither area grew.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
@@ -271,7 +274,7 @@ picture` renders the pictures below with KLayout (generated files, committed wit
 | colsel | out | the column select, closed from OPEN through CLOSE of a read only |
 | pixel_select, pixel_reset, pixel_transfer | out | row timing for the pixel array's row driver |
 | sleep | out | turns the column's bias off |
-| park | out | holds MLINE at VREF while the follower is off |
+| park | out | holds MLINE at VREF while the follower is off, and clears the cells in each preamble |
 
 In an array, give every column FRAME_START at once, then give one column READ_START, and give the
 next column READ_START when the one before pulses READ_DONE. READ_DONE rises on the clock edge on
@@ -281,10 +284,12 @@ to 1002 ticks plus up to 40 ticks of SETTLE, and a column that still sleeps or c
 
 Every FRAME_START waits WAKE_TICKS (250 ticks, 5 us) before its preamble, whether the column slept
 or not, so that every column of an array follows the one pixel row driver. A frame then starts with
-3 us in which pixel 0 is selected and in reset with the clamp closed, so that G
-sits on VCLP before the first row. Each row then takes 2 us. READ_START reads all 16 rows without a
-pause, with flip closed and ref open until the last row, because a return to idle between rows
-would let the correction on Cf decay.
+3 us in which pixel 0 is selected and in reset with the clamp closed, so that G sits on VCLP before
+the first row. For the first 2 us of that time write is open and park holds MLINE at VREF with
+every cell select closed, so that every cell starts the frame at VREF, whatever power-up or the
+last read left on it. Each row then takes 2 us. READ_START reads all 16 rows without a pause, with
+flip closed and ref open until the last row, because a return to idle between rows would let the
+correction on Cf decay.
 
 A read that starts less than 0.8 us (SETTLE_TICKS, 40 ticks) after the end of a frame first waits
 until that time has passed. When the pixel is deselected at the end of a frame, the column load
@@ -305,11 +310,14 @@ those benches when you regenerate their stimulus.
 | Binned pair (reset, two integrations, hold) | 15, 50, 20 | 1.7 us |
 | Close | 2 | 40 ns |
 
-Inside a read phase, a few switches move some ticks after the phase begins. Those edges are
-localparams as well.
+Inside the preamble and the read phases, a few switches move some ticks after the phase begins.
+Those edges are localparams as well.
 
 | Edge | Localparam | Ticks into the phase |
 |---|---|---|
+| park and every cell select close in the preamble, a tick after write opens | CLEAR_START | 1 |
+| Every cell select opens in the preamble | CLEAR_SELECT_END | 100 |
+| park opens in the preamble, and write closes a tick later | CLEAR_END | 101 |
 | Dummy select closes in S2, after az has opened | S2_DUMMY_START | 1 |
 | Flip closes in S3, after fb and ref have opened | S3_FLIP_START | 1 |
 | Dummy select opens in S3 | S3_TICKS - 1 | 2 |
@@ -323,7 +331,8 @@ The offset and binning benches do not run a whole frame. The offset bench writes
 three dark rows after a 1 us preamble, which keeps it fast enough for its 100 runs a sign-off, and
 it suppresses straight after its unsuppressed row rather than closing and opening a second read.
 The binning bench writes four rows after the same preamble. Both write with the sequencer's
-frame-transfer rows, transfer pulse included, and read with its read phases.
+frame-transfer rows, transfer pulse included, and read with its read phases. Their short preamble
+leaves out the clear, and their cells start at 1.5 V instead.
 `tests/test_schedule.py` runs the sequencer in Icarus through a frame, an unsuppressed read, a
 suppressed one and a binned one, and checks each frame row and each read phase of the benches'
 schedules against it, tick by tick and switch by switch.
@@ -357,7 +366,7 @@ carries the output of whichever column has colsel closed. Each failure names its
 |---|---|
 | apart | ref and flip, fb and flip, az and integ, oclamp and integ, write and read are never closed together |
 | gap | of those pairs, one closes no sooner than a tick after the other opens |
-| one select | one cell select at a time, except the first frame row's precharge of cell 0 with the dummy |
+| one select | one cell select at a time, except the first frame row's precharge of cell 0 with the dummy and the preamble's clear of every cell |
 | gap select | a cell select closes no sooner than a tick after another opens |
 | bus | the bus at ROW_VALID differs from its own column's prediction by more than 1 uV, or integ or colsel is open |
 | one colsel | A's and B's colsel closed in the same tick, or one closing in the tick that the other opens |
@@ -369,7 +378,8 @@ carries the output of whichever column has colsel closed. Each failure names its
 | held start | a held request that does not start as soon as the one before ends |
 | settle | a read that starts less than SETTLE_TICKS after the end of a frame |
 | sleep | sleep closed with park open, with an output off its idle level, with STANDBY sampled low, or with a request due or running, and an idle column with STANDBY high that stays awake |
-| park | park closed outside a sleep and its wake count, opened before the last two ticks of that count, still closed after it, or closed next to a phase other than IDLE |
+| park | park closed outside a sleep and its wake count, opened before the last two ticks of that count, still closed after it, or closed next to a phase other than IDLE, the preamble's clear aside |
+| clear | a frame whose first row begins before park and all 17 cell selects have been closed together with write open |
 | wake | a phase other than IDLE while asleep or during the wake count, or a read asked of a sleeping or counting column that does not start as the count ends |
 | frame latency | a frame that does not start WAKE_TICKS after its FRAME_START was taken |
 | in step | two columns given one FRAME_START whose pixel timing, clamp, write or selects differ in any tick |
@@ -422,7 +432,13 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit 1f2d14d that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit 55ba105 that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
+
+The first frame after power-up finds every cell at 0 V, and the preamble's clear brings every cell
+to VREF before the first row, so that frame reads like any other. The first-frame bench ramps both
+supplies from 0 V in 1 us with no initial condition on any node, writes a frame of 16 levels in
+twelfths of 1 V and reads it with suppression. In the sign-off run of CI on commit 55ba105 it reads
+at 0.130 to 0.165% INL over the five corners, worst at fs, against 0.3% (row inl_first_frame).
 
 Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
 low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
