@@ -218,6 +218,18 @@ read 14.4 us.
    (1 = closed). Drawn by doc/plots.py from the reduced benches' schedules, which
    tests/test_schedule.py holds equal to the sequencer's, tick by tick.
 
+Power-up
+--------
+
+Hold RST_N low while the supplies come up, and bring VDDD up no later than VDDA. While VDDD is at
+0 V, both pull-downs of each level shifter's cross-coupled pair are off and one inner node floats,
+so its output stage conducts and the column draws far more than its awake current from VDDA and
+VHOLD. From the later supply the bias settles and every switch gate reaches its reset state in
+3.29 to 3.52 us over the five corners (start-up bench, row startup). The first frame after
+power-up finds every cell at 0 V, and the preamble's clear brings each to VREF, so that frame
+reads at 0.130 to 0.165% INL (first-frame bench, row inl_first_frame). Both figures come from the
+sign-off run of CI on commit 55ba105, with all three blocks extracted.
+
 Start requests while busy
 -------------------------
 
@@ -416,6 +428,9 @@ run in the clean-clone ``.ci/run`` of commit 55ba105, and the files are committe
    Transfer curve of the column bench at tt (15 pattern levels over 1 V of pixel-model input,
    extracted integrator) with its least-squares line, and the deviation from that line. The model's
    curve is its 64-level record at ss (``make records``, parameters from the model bench at ss).
+   The INL is measured with the column bench's pattern. Each cell couples to its neighbours by
+   about 2 fF, and the dummy to cells 6, 8 and 9, so the INL and the level of a whole read depend
+   on the image.
 
 .. figure:: plots/settling.png
 
@@ -460,8 +475,7 @@ select charge on written cells, a dark read of the integrator and the leakage of
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
 difference is 1.25 mV at fs, and 1.12 to 1.23 mV at the other corners, within the 3 mV limit. The
-drawn memory couples each cell to its neighbours by about 2 fF in its extracted netlist
-(signoff/memory.toml), which the model leaves out.
+model leaves out the coupling between neighbouring cells of the drawn memory.
 
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
 10 GHz. ngspice has no periodic noise analysis, so the read noise is an estimate from .noise and

@@ -49,8 +49,8 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.249 mV | ff | extracted | offset |
 | Offset before suppression, sigma (stretch, printed) | none | 3.99 mV | fs | extracted | offset |
 | Offset suppression ratio (stretch) | 6 | 15.2 | the rows' worst figures | extracted | offset |
-| INL over 1 V of pixel-model input, least-squares line | 0.3% | 0.184% | fs | extracted | column |
-| INL of the first frame after a power-up from 0 V, read with suppression | 0.3% | 0.165% | fs | extracted | first_frame |
+| INL over 1 V of pixel-model input, least-squares line, the column bench's pattern | 0.3% | 0.184% | fs | extracted | column |
+| INL of the first frame after a power-up from 0 V, read with suppression, the first-frame bench's pattern | 0.3% | 0.165% | fs | extracted | first_frame |
 | Integrate settling to 1 mV | 400 ns | 261 ns | fs | extracted | column |
 | Integrate settling to 1 mV, ss at 85 C | 400 ns | 216 ns | ss, 85 C | extracted | column |
 | Settling of a binned pair's second cell | 400 ns | 240 ns | fs | extracted | binning |
@@ -83,6 +83,10 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Largest move of a held cell through its column's sleep entry and exit | 2.5 uV | 0.263 uV | tt | extracted | tile |
 | Current of a sleeping column into VDDA, VREF, VOUT0, VHOLD and IBIAS | 1 uA | 0.0130 uA | ff | extracted | references |
 | Wake time, end of sleep to bias, S and OUT within 20 mV | 5 us | 3.86 us | fs | extracted | startup |
+
+Both INL rows are measured with their own bench's pattern. Each cell couples to its neighbours by
+about 2 fF, and the dummy to cells 6, 8 and 9, so the INL and the level of a whole read depend on
+the image.
 
 The power row is the locked power of an awake column. The column bench averages it over the time
 that park is open, its frame and its read, and leaves out both sleeps of about 1 us and both wake
@@ -434,12 +438,13 @@ later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and p
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
 In the sign-off run of CI on commit 55ba105 that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
 
+Bring VDDD up no later than VDDA. While VDDD is at 0 V, both pull-downs of each level shifter's
+cross-coupled pair are off and one inner node floats, so its output stage conducts and the column
+draws far more than its awake current from VDDA and VHOLD. No switch is then held at its level, so
+a VDDD dropout during a frame loses the frame.
+
 The first frame after power-up finds every cell at 0 V, and the preamble's clear brings every cell
 to VREF before the first row, so that frame reads like any other. The first-frame bench ramps both
 supplies from 0 V in 1 us with no initial condition on any node, writes a frame of 16 levels in
 twelfths of 1 V and reads it with suppression. In the sign-off run of CI on commit 55ba105 it reads
 at 0.130 to 0.165% INL over the five corners, worst at fs, against 0.3% (row inl_first_frame).
-
-Note that while VDDA is up and VDDD is still at 0 V, every level shifter rests with both outputs
-low. Every switch's PMOS side then conducts, so all 17 cells share MLINE until VDDD arrives. This is
-harmless at power-up, when the cells hold nothing, but a VDDD dropout during a frame loses it.
