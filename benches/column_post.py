@@ -108,9 +108,7 @@ def figures(folder, binned=False):
     time, columns = measure.load_table(folder / "column.dat", NAMES)
     events = measure.load_vcd(folder / "column.vcd", EVENTS)
     transfers = measure.event_pulses(events["pixel_transfer_d"])
-    if len(transfers) != ROWS:
-        raise measure.MeasureError(f"expected {ROWS} transfer pulses, found {len(transfers)}")
-    inputs = [measure.mean_between(time, columns["signal"], start, end) for start, end in transfers]
+    inputs = measure.pixel_inputs(time, columns["signal"], events["pixel_transfer_d"], ROWS)
 
     # Read value of each row, in the middle of its valid window
     valid = measure.event_pulses(events["row_valid_d"])

@@ -22,11 +22,7 @@ def figures(folder):
     time, columns = measure.load_table(folder / "first_frame.dat", NAMES)
     events = measure.load_vcd(folder / "first_frame.vcd", EVENTS)
 
-    # Input of each row, the signal while its transfer is high
-    transfers = measure.event_pulses(events["pixel_transfer_d"])
-    if len(transfers) != ROWS:
-        raise measure.MeasureError(f"expected {ROWS} transfer pulses, found {len(transfers)}")
-    inputs = [measure.mean_between(time, columns["signal"], start, end) for start, end in transfers]
+    inputs = measure.pixel_inputs(time, columns["signal"], events["pixel_transfer_d"], ROWS)
 
     # Read value of each row, at the end of its valid window
     valid = measure.event_pulses(events["row_valid_d"])

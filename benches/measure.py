@@ -88,6 +88,14 @@ def event_pulses(changes, invert=False):
     return found
 
 
+def pixel_inputs(time, signal, transfer_changes, rows):
+    """Pixel-model input of each row, the signal's mean while that row's transfer pulse is high."""
+    transfers = event_pulses(transfer_changes)
+    if len(transfers) != rows:
+        raise MeasureError(f"expected {rows} transfer pulses, found {len(transfers)}")
+    return [mean_between(time, signal, start, end) for start, end in transfers]
+
+
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level in the given direction, linearly interpolated."""
     above = value > level

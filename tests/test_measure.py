@@ -179,3 +179,12 @@ def test_vcd_needs_every_signal_and_the_file(tmp_path):
         measure.load_vcd(path, ["row_valid_d", "integ_d"])
     with pytest.raises(measure.MeasureError):
         measure.load_vcd(tmp_path / "absent.vcd", ["row_valid_d"])
+
+
+def test_pixel_inputs_take_each_transfer_window():
+    time = np.linspace(0.0, 100e-9, 1001)
+    signal = np.where(time < 50e-9, 0.25, 0.75)
+    changes = [(10e-9, 1), (20e-9, 0), (60e-9, 1), (70e-9, 0)]
+    assert measure.pixel_inputs(time, signal, changes, 2) == [pytest.approx(0.25), pytest.approx(0.75)]
+    with pytest.raises(measure.MeasureError, match="expected 3 transfer pulses, found 2"):
+        measure.pixel_inputs(time, signal, changes, 3)
