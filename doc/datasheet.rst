@@ -151,17 +151,17 @@ deliver.
 Operation
 ---------
 
-A frame starts WAKE_TICKS (5 us) after FRAME_START, in every column, asleep or awake. The pixel
-row is then selected and reset for 3 us with the clamp closed,
-so that G sits on VCLP. In the first 2 us of that preamble write is open and park holds MLINE at
-VREF with all 17 cell selects closed, so that every cell starts the frame at VREF, whether power-up
-left it at 0 V or a read at the virtual ground. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the
-clamp holds G on VCLP and opens, the pixel transfers its charge and COL falls by the signal, and
-write and the row's select close so that the follower writes the stored level. The select opens
-one tick before write, so that the cell keeps only the select's own charge. On the first row the
-dummy is written with the dark level between the clamp's release and the transfer, which makes the
-clamp's charge and the follower's offset common to the dummy and every cell. The stored levels lie
-between 1.1 V (full scale) and 1.9 V (dark).
+A frame starts WAKE_TICKS (5 us) after FRAME_START, in every column, asleep or awake. The pixel row
+is then selected and reset for 3 us with the clamp closed, so that G sits on VCLP. In the first 2 us
+of that preamble write is open and park holds MLINE at VREF with all 17 cell selects closed, so that
+every cell starts the frame at VREF, whether power-up left it at 0 V or a read at the virtual
+ground. Each of the 16 rows then takes 2 us: the pixel resets and COL settles, the clamp holds G on
+VCLP and opens, the pixel transfers its charge and COL falls by the signal, and write and the row's
+select close so that the follower writes the stored level. The select opens one tick before write,
+so that the cell keeps only the select's own charge. On the first row the dummy is written with the
+dark level between the clamp's release and the transfer, which makes the clamp's charge and the
+follower's offset common to the dummy and every cell. The stored levels lie between 1.1 V (full
+scale) and 1.9 V (dark).
 
 A read starts on READ_START. With SUPPRESS high it first runs the offset suppression: in S1 the
 OTA is in unity gain with Cf shorted, in S2 the dummy's charge lands on Cf together with the OTA's

@@ -610,7 +610,7 @@ The sequencer now clears every cell to VREF in the first 2 us of the preamble: w
 park and all 17 selects close, so that each row's precharge steps its cell by a few millivolts
 only. The same bench then read 0.130 to 0.165% over the five corners, worst at fs (sign-off run of
 CI on commit 55ba105). The column bench's own pattern, whose cells now also start the frame at
-VREF, moved from 0.144% to 0.184% at fs in the same run. A later row's precharge and write now take
+VREF, moved from 0.144% in the CI run of commit 1f2d14d to 0.184% at fs. A later row's precharge and write now take
 its cell from VREF down to its level, a step of 0 to -0.7 V onto the neighbours already written,
 where from 1.5 V the step lay between -0.4 and +0.4 V. Both figures are frames written after a
 clear, as every frame now is.
