@@ -610,4 +610,5 @@ These were tried against the CI time, each in a run named here:
        single residuals moved by up to 0.12 mV
    * - The first-frame bench and the preamble's clear (commit 55ba105)
      - CI on a clean clone in 43.7 minutes, with SIGNOFF PASS on memory, buffer and core and SIGNOFF
-       OPEN on the column, whose only open item is still pcasc_unheld
+       OPEN on the column, whose only open item is still pcasc_unheld, and in 48.5 minutes for
+       commit 96492c5 with every figure unchanged
