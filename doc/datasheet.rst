@@ -429,8 +429,8 @@ run in the clean-clone ``.ci/run`` of commit 55ba105, and the files are committe
    extracted integrator) with its least-squares line, and the deviation from that line. The model's
    curve is its 64-level record at ss (``make records``, parameters from the model bench at ss).
    The INL is measured with the column bench's pattern. Each cell couples to its neighbours by
-   about 2 fF, and the dummy to cells 6, 8 and 9, so the INL and the level of a whole read depend
-   on the image.
+   about 2 fF in the extracted memory column, and the dummy to cells 6, 8 and 9, so the INL and the
+   level of a whole read depend on the image.
 
 .. figure:: plots/settling.png
 

@@ -600,7 +600,7 @@ ramps both supplies from 0 V with no initial condition on any node, read it at 0
 bench with the three blocks extracted and the sequencer before the fix). Power-up leaves every cell
 at 0 V, and each frame-transfer row precharges its cell to the dark level before the write, so
 each precharge stepped its cell by about 1.9 V. The drawn memory couples neighbouring cells by 1.49
-to 2.06 fF in its extracted netlist, and that coupling carried each step onto the cells written
+to 2.06 fF in its extracted netlist in those runs, and that coupling carried each step onto the cells written
 before it. At fs cells 0 to 13 rose by 1.0 to 2.7 mV between their own write and the read, while
 cells 14 and 15, which no later-written cell neighbours, moved by 0.05 mV, and rows 14 and 15
 carried the largest residuals, +1.6 and +2.3 mV. The column bench had not shown this, because it

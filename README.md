@@ -85,8 +85,8 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Wake time, end of sleep to bias, S and OUT within 20 mV | 5 us | 3.86 us | fs | extracted | startup |
 
 Both INL rows are measured with their own bench's pattern. Each cell couples to its neighbours by
-about 2 fF, and the dummy to cells 6, 8 and 9, so the INL and the level of a whole read depend on
-the image.
+about 2 fF in the extracted memory column of that run, and the dummy to cells 6, 8 and 9, so the
+INL and the level of a whole read depend on the image.
 
 The power row is the locked power of an awake column. The column bench averages it over the time
 that park is open, its frame and its read, and leaves out both sleeps of about 1 us and both wake
