@@ -270,6 +270,7 @@ input_x = tail_x + chain_width(["tail"] * 5, 4) + 1.3
 mirror_x = input_x + chain_width(["input_p"] * 10, 1.2) + 1.9
 bank_right = bank_x + 44.4
 tie_right = mirror_x + 2 * chain_width(["dummy"], 2) + chain_width(["mirror_l"] * 4, 2) + 1.1
+riser_x = tie_right + 0.4
 
 # NMOS bias bank, every gate on nbias, l = 4 um
 # the reference's 2u fingers share a row with the two sinks that must track it
@@ -305,7 +306,7 @@ standby_n = chain("standby_n", standby_x, y, "n", ["bias_gate_n", "bias_gate_n",
 standby_lanes = {"sleep_b": standby_x - 0.5, "ibias": standby_n["strips"][1], "stack": standby_n["strips"][2],
                  "sleep": standby_n["strips"][3]}
 y += 2 + 0.95
-tap("tap_e", "vssa", bank_x - 0.3, tie_right, y)
+tap("tap_e", "vssa", bank_x - 0.3, riser_x + 1.0, y)
 
 # bias joins
 lane("pbias_sink", sink_x, ["bank_bias", "row_e"])
@@ -358,6 +359,14 @@ cascode_units = [(["cascode_nl"], "mirror_l", 0, 0), (["cascode_nr"] * 2, "mirro
 for fingers, start, first, last in cascode_units:
     chain("cascode", centred(span_centre(mirror_core, first, last, 2.38, 2), fingers, 1), y_cascode, "n", fingers, start,
           {"mirror_top": "bottom"}, cascode_tracks)
+
+# Substrate tie rising from tap_e beside the mirror to the cascodes' top
+# The cascodes' upper ends sit over 20 um above tap_e and below no other tie (LU.b), so tie them from
+# the side. Start the riser clear of tap_e and join the two in Metal1, since overlapping ties would
+# draw their contacts too close.
+riser_top = y_cascode + DEVICES["cascode_nl"][4] / DEVICES["cascode_nl"][6]
+pcell("ptap1", riser_x, middle + 0.1, w=1.0, l=riser_top - middle - 0.1)
+rect("m1", riser_x + 0.2, middle - 0.7, riser_x + 0.8, middle + 0.3)
 
 # resistors beside the mirror, out of every well
 pcasc_res = resistor("pcasc_res", 70.0, y)
