@@ -225,10 +225,10 @@ Hold RST_N low while the supplies come up, and bring VDDD up no later than VDDA.
 0 V, both pull-downs of each level shifter's cross-coupled pair are off and one inner node floats,
 so its output stage conducts and the column draws far more than its awake current from VDDA and
 VHOLD. From the later supply the bias settles and every switch gate reaches its reset state in
-3.29 to 3.52 us over the five corners (start-up bench, row startup). The first frame after
+3.30 to 3.53 us over the five corners (start-up bench, row startup). The first frame after
 power-up finds every cell at 0 V, and the preamble's clear brings each to VREF, so that frame
 reads at 0.130 to 0.165% INL (first-frame bench, row inl_first_frame). Both figures come from the
-sign-off run of CI on commit 55ba105, with all three blocks extracted.
+sign-off run of CI on commit fe7a0bc, with all three blocks extracted.
 
 Start requests while busy
 -------------------------
@@ -259,7 +259,7 @@ A read asked of a sleeping or counting column starts as the count runs out, and 
 awake column with its count done starts at once. RST_N loads the count. Lower STANDBY of the next
 column at the first ROW_VALID of the column that reads, and raise it again at the column's own
 READ_DONE. The wake needs 3.86 us at its slowest corner, fs, against the 5 us of the count
-(start-up bench, row wake_time, in the sign-off run of CI on commit 55ba105, all three blocks
+(start-up bench, row wake_time, in the sign-off run of CI on commit fe7a0bc, all three blocks
 extracted).
 
 Feed IBIAS from a mirror output on the array's bias line. Once a column opens its IBIAS path, the
@@ -276,11 +276,11 @@ on one 2 pF bus, each with its own pattern) reads every row of both columns righ
 no time in which both colsel are closed.
 
 An idle column loads BUS with its open colsel, 30.6 to 31.5 fF over the five corners (references
-bench, all three blocks extracted, in the sign-off run of CI on commit 55ba105). The
+bench, all three blocks extracted, in the sign-off run of CI on commit fe7a0bc). The
 specification's 2 pF stands for the wire and every off colsel together, so it covers about 60
 columns on one bus segment.
 
-.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit 55ba105, all three blocks extracted; range over the five corners)
+.. list-table:: Load of one awake column on each pin (references bench and column bench in the sign-off run of CI on commit fe7a0bc, all three blocks extracted; range over the five corners)
    :header-rows: 1
 
    * - Pin
@@ -292,18 +292,18 @@ columns on one bus segment.
    * - VDDA
      - 86.9 to 87.4 uA, and 5 uA into IBIAS from the bias line
      -
-     - 4.90 to 5.25 pC
+     - 4.89 to 5.29 pC
      - 70.5 to 71.3 pC
      - 26.6 to 26.9 pC
    * - VREF
      - 3.01 to 3.05 uA
      - 1.92 to 2.32 pF
-     - 0.44 to 0.46 pC
+     - 0.44 to 0.47 pC
      - 2.41 to 2.44 pC
      - 0.91 to 0.92 pC
    * - VOUT0
      - under 0.1 uA
-     - 1.87 to 2.26 pF
+     - 1.87 to 2.27 pF
      - 3.46 to 4.22 pC
      - -3.58 to -3.59 pC
      - -2.73 to -3.08 pC
@@ -343,12 +343,12 @@ charge to VOUT0.
 In every frame's preamble VREF also charges the 17 cells to its own level through park, about
 2 pF for each volt that a cell sits from VREF. The first frame after power-up, whose cells start at
 0 V, drew 65 to 78 pC a column from VREF in its preamble over the five corners (first-frame bench,
-in the sign-off run of CI on commit 55ba105), so 1,000 columns draw up to 78 nC there.
+in the sign-off run of CI on commit fe7a0bc), so 1,000 columns draw up to 78 nC there.
 
 Power of an array
 ~~~~~~~~~~~~~~~~~
 
-The figures in this section come from the sign-off run of CI on commit 55ba105, with all three
+The figures in this section come from the sign-off run of CI on commit fe7a0bc, with all three
 blocks extracted. An awake column draws 313.1 uW at tt, averaged over its frame and read with both sleeps and both wake
 counts left out
 (column bench, row power, which holds the power of an awake column). A sleeping column draws
@@ -383,7 +383,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and of the project's own, from the sign-off run in
-the clean-clone ``.ci/run`` of commit 55ba105, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
+the clean-clone ``.ci/run`` of commit fe7a0bc, whose circuits, benches and logic this datasheet describes. Worst is the figure at the worst corner (Where), or the worst corner's sigma over 20
 mismatch samples. The benches simulate the extracted netlists of the three drawn blocks, the integrator,
 the memory column and the column buffer, in place of their schematics, and the level shifters as
 schematics with estimated wire loads. The sign-off command calls such a row "met on the schematic"
@@ -421,7 +421,7 @@ Curves
 ------
 
 Every plot is drawn by ``make records plots`` (doc/plots.py and model/records.py) from the sign-off
-run in the clean-clone ``.ci/run`` of commit 55ba105, and the files are committed with their generator.
+run in the clean-clone ``.ci/run`` of commit fe7a0bc, and the files are committed with their generator.
 
 .. figure:: plots/transfer.png
 
@@ -474,7 +474,7 @@ gains of FD and the Cc divider, the first frame row at zero signal (dummy and da
 select charge on written cells, a dark read of the integrator and the leakage of off cells. The
 model then predicts the bus for six pixel-model levels over 1 V, and the bench compares it with a
 transistor chain of the pixel model and the extracted buffer, memory and integrator. The worst
-difference is 1.25 mV at fs, and 1.12 to 1.23 mV at the other corners, within the 3 mV limit. The
+difference is 1.25 mV at fs, and 1.12 to 1.22 mV at the other corners, within the 3 mV limit. The
 model leaves out the coupling between neighbouring cells of the drawn memory.
 
 The noise bench runs .noise in each sampling event's switch state and integrates it from 1 kHz to
@@ -484,7 +484,7 @@ that the devices' parts add up to the total. S1 and the row reset freeze the cha
 bench reads through a noiseless probe. Every noise deck holds the cells it does not use, so that its
 operating point converges without the transient fallback, and the model and noise benches fail any
 deck whose log shows that fallback. At 85 C the read noise is 297 to 308 uV at COL (fs is the worst) in the
-sign-off run of CI on commit 55ba105, against 350 uV.
+sign-off run of CI on commit fe7a0bc, against 350 uV.
 Of that, the events common to every row of a read (the dummy's clamp and write, az at S1 and Cf's
 storage) give 209 to 221 uV, frozen for the whole read, so they show as column stripes that change
 from frame to frame. The events of each row give 208 to 219 uV, which shows as pixel noise. Both

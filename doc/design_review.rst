@@ -482,7 +482,7 @@ CPU time of each bench
 ----------------------
 
 The table gives the wall time of every run of each bench in the sign-off run of the clean-clone
-``.ci/run`` of commit 55ba105, with the three drawn blocks extracted, added up from each run's
+``.ci/run`` of commit fe7a0bc, with the three drawn blocks extracted, added up from each run's
 start to its end by doc/bench_times.py. Each ngspice run has one thread. The model bench runs its
 five block decks, then its two dependent ones, beside three chain frames of two levels, and the
 flow uses two cores. Nothing else ran on the machine's 8 cores.
@@ -496,69 +496,69 @@ flow uses two cores. Nothing else ran on the machine's 8 cores.
      - Longest run, minutes
    * - offset
      - 100
-     - 76.8
-     - 0.9 (sf_sample_7)
+     - 46.5
+     - 0.9 (tt_sample_1)
    * - column
      - 6
-     - 68.2
-     - 11.8 (tt)
+     - 39.8
+     - 7.0 (sf)
    * - first_frame
      - 5
-     - 41.0
-     - 8.5 (ff)
+     - 22.0
+     - 4.6 (ff)
    * - binning
      - 6
-     - 19.6
-     - 3.8 (ff)
+     - 12.3
+     - 2.3 (ff)
    * - startup
      - 5
-     - 12.2
-     - 2.7 (ss)
+     - 6.2
+     - 1.3 (sf)
    * - tile
      - 2
-     - 10.5
-     - 5.3 (tt)
+     - 6.0
+     - 3.0 (tt)
    * - model
      - 5
-     - 9.8
-     - 2.6 (ss)
+     - 4.8
+     - 1.3 (ss)
    * - flow
      - 1
-     - 4.3
-     - 4.3 (tt)
-   * - references
-     - 5
-     - 2.7
-     - 0.7 (sf)
+     - 2.5
+     - 2.5 (tt)
    * - noise
      - 5
-     - 2.3
-     - 0.6 (fs_temp_85)
+     - 1.9
+     - 0.4 (fs_temp_85)
+   * - references
+     - 5
+     - 1.4
+     - 0.3 (sf)
    * - buffer
      - 5
-     - 1.8
-     - 0.4 (ss)
+     - 1.3
+     - 0.3 (tt)
    * - stability
      - 5
-     - 1.7
-     - 0.4 (tt)
+     - 0.8
+     - 0.2 (tt)
    * - sequencer
      - 1
-     - 0.6
-     - 0.6 (tt)
+     - 0.3
+     - 0.3 (tt)
    * - droop
      - 1
-     - 0.4
-     - 0.4 (ff)
+     - 0.3
+     - 0.3 (ff)
 
-The total is about 252 minutes, against 142 in the run of commit 1f2d14d. The benches that both runs
-share took 211 minutes, 1.49 times their 142, with the same decks and the same circuits but for the
-sequencer's clear, and the first-frame bench, new in this run, took 41 minutes. The whole CI run
-took 43.7 minutes (2619 s), against its aim of 30, which `signoff/pending` lists. The spec check
-took 1986 s of wall time and the planted faults 585 s, against 1134 s and 419 s in the run of
-commit 1f2d14d. The column bench's six runs started first and ended by 708 s. The first-frame runs,
-the longest of the project's own rows, started 1374 s into the spec check, once the rows of the
-lock had started all their runs, and ended it at 1978 s.
+The total is about 146 minutes. The CI run of commit 55ba105 ran the same benches in about 252
+minutes, so the machine's speed varies from run to run by a factor of up to 1.7. The whole CI run
+took 26.5 minutes (1590 s), within its aim of 30, against 43.7, 48.5 and 32.4 minutes for commits
+55ba105, 96492c5 and 3e95a3d, which `signoff/pending` records. The spec check took 1150 s of wall
+time and the planted faults 411 s. The column bench's six runs and the offset bench's samples
+started first and ended by 421 and 669 s. The first-frame runs, the longest of the project's own
+rows, started 806 s into the spec check, once the rows of the lock had started all their runs, and
+ended it at 1142 s.
 
 These were tried against the CI time, each in a run named here:
 

@@ -33,7 +33,7 @@ runs frame transfer, offset suppression, row reset, integration and binning.
 ## Results
 
 The figures come from the sign-off run that `.ci/run` made through `make check` on a clean clone of
-commit 55ba105, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
+commit fe7a0bc, `signoff run` of signoff/column.toml, signoff/core.toml, signoff/memory.toml and
 signoff/buffer.toml. In every column bench the integrator, the memory column and the column buffer
 are their extracted layouts, and the level shifters are schematics with estimated wire loads, which
 the Netlist column calls extracted. Worst means the worst corner of the five, or the worst corner's
@@ -46,8 +46,8 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 |---|---|---|---|---|---|
 | Pattern rows read back wrong, frame and read each entered from sleep | 0 | 0 | every corner | extracted | column |
 | Residual column offset after suppression, sigma | 1.5 mV | 0.254 mV | ff | extracted | offset |
-| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.249 mV | ff | extracted | offset |
-| Offset before suppression, sigma (stretch, printed) | none | 3.99 mV | fs | extracted | offset |
+| Residual offset of a row read at the end of a frame, sigma | 1.5 mV | 0.252 mV | ff | extracted | offset |
+| Offset before suppression, sigma (stretch, printed) | none | 4.00 mV | fs | extracted | offset |
 | Offset suppression ratio (stretch) | 6 | 15.2 | the rows' worst figures | extracted | offset |
 | INL over 1 V of pixel-model input, least-squares line, the column bench's pattern | 0.3% | 0.184% | fs | extracted | column |
 | INL of the first frame after a power-up from 0 V, read with suppression, the first-frame bench's pattern | 0.3% | 0.165% | fs | extracted | first_frame |
@@ -62,7 +62,7 @@ row of the binned SNR gain is missed and printed, and gates nothing.
 | Power per column, awake, averaged over its frame and read | 360 uW | 313 uW | tt | extracted | column |
 | Phase margin, worst feedback phase | 60 deg | 66.2 deg | ss | extracted | stability |
 | Phase margin of the core alone | 60 deg | 66.2 deg | ss | extracted | stability in core.toml |
-| Start-up time, both supply orders | 10 us | 3.52 us | fs | extracted | startup |
+| Start-up time, both supply orders | 10 us | 3.53 us | fs | extracted | startup |
 | Lowest G with a saturated row | -0.2 V | -0.050 V | ss | extracted | column |
 | Stored level of a saturated row | 1.0 V | 1.044 V | ss | extracted | buffer |
 | Shift of an in-range level by the clip | 0.2 mV | 0.058 mV | ff | extracted | buffer |
@@ -97,10 +97,10 @@ the datasheet's section Power of an array works out.
 The read noise is an estimate from .noise in each sampling event's switch state plus sampled kT/C,
 summed by the Python model, because ngspice has no periodic noise analysis. The datasheet,
 doc/datasheet.rst, has every row at every corner, the main curves and what was not run. That CI run
-took 43.7 minutes of wall time on 8 otherwise idle cores, against its aim of 30. The bench runs that
-it shares with the CI run of commit 1f2d14d, which took 26.6 minutes, took 1.49 times as long, and
-the first-frame bench added 41 CPU-minutes. The CI time stands in `signoff/pending`, and the design
-review's CPU table says where the time goes.
+took 26.5 minutes of wall time on 8 otherwise idle cores, within its aim of 30. CI on clean clones
+of commits 55ba105, 96492c5 and 3e95a3d, with the same benches, took 43.7, 48.5 and 32.4 minutes,
+because the machine's speed varies from run to run. The CI time therefore stays in
+`signoff/pending`, and the design review's CPU table says where the time goes.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -181,7 +181,7 @@ wire loads.
 | strip | 93.8 by 582.5 um | 54,639 um2 | | placement only |
 
 The areas and the extracted devices come from each block's sign-off in the clean-clone CI run of
-commit 55ba105, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
+commit fe7a0bc, and the strip's size from `make gds`. The standby devices, the IBIAS gate and the
 four bias holds in the integrator and the park gate in the column buffer, are drawn in free space
 inside each block's outline, so neither area grew.
 Every port of a block is labelled on metal in its top cell, and so is every inner net that a bench
@@ -437,7 +437,7 @@ clamp, write, ref, oclamp, az and fb are closed, the OTA rests in unity gain on 
 keeps the column off the bus. The start-up bench counts, in both supply orders, the time from the
 later supply to the moment when S and OUT stay within 20 mV of VREF, nbias and pbias within 20 mV of
 a kit mirror unit carrying its design current of 1 uA, and every switch gate in its reset state.
-In the sign-off run of CI on commit 55ba105 that time is 3.52 us at its worst corner (fs), taken at the first time point inside the bands.
+In the sign-off run of CI on commit fe7a0bc that time is 3.53 us at its worst corner (fs), taken at the first time point inside the bands.
 
 Bring VDDD up no later than VDDA. While VDDD is at 0 V, both pull-downs of each level shifter's
 cross-coupled pair are off and one inner node floats, so its output stage conducts and the column
@@ -447,5 +447,5 @@ a VDDD dropout during a frame loses the frame.
 The first frame after power-up finds every cell at 0 V, and the preamble's clear brings every cell
 to VREF before the first row, so that frame reads like any other. The first-frame bench ramps both
 supplies from 0 V in 1 us with no initial condition on any node, writes a frame of 16 levels in
-twelfths of 1 V and reads it with suppression. In the sign-off run of CI on commit 55ba105 it reads
+twelfths of 1 V and reads it with suppression. In the sign-off run of CI on commit fe7a0bc it reads
 at 0.130 to 0.165% INL over the five corners, worst at fs, against 0.3% (row inl_first_frame).
