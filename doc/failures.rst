@@ -623,13 +623,15 @@ a substrate tie. In the integrator's middle band the NMOS cascodes stand on the 
 upper ends lay about 22 um above the tie under the band, and the PMOS cascodes' well above them
 holds only an NWell tie. The three cascode diffusions broke the rule at their top edges, at (48.82,
 31.575), (52.39, 31.575) and (55.96, 31.575) um, as a KLayout check of each part of each diffusion
-shows. The sign-off's DRC passed them, because the kit's LU.b flags only a diffusion that touches no
-grown tie at all, and the lower ends of these cascodes touch one.
+shows (a script run by hand on the GDS of ``make gds``, not kept in the project). The sign-off's DRC
+passed them, because the kit's LU.b flags only a diffusion that touches no grown tie at all, and
+the lower ends of these cascodes touch one.
 
 A substrate tie now rises 1 um wide from the band's tie, beside the right mirror dummy, to the
-cascodes' top edge, and Metal1 joins the two ties. The cascodes then lie within 14 um of a tie and
-every N+ diffusion of the integrator within 19 um. The same check of each part finds no violation
-of LU.a or LU.b in the integrator, the memory column, the column buffer or the column strip, and the
-sign-off's DRC and LVS of the integrator pass. The extracted wiring of the integrator grew from
-852.20 to 852.29 fF, and the stability bench at tt gives 67.6 deg of phase margin (``signoff sim``
-of the stability bench in signoff/core.toml, extracted integrator).
+cascodes' top edge, and Metal1 joins the two ties. By the same check the cascodes then lie within
+14 um of a tie and every N+ diffusion of the integrator within 19 um, and no part breaks LU.a or
+LU.b in the integrator, the memory column, the column buffer or the column strip. The sign-off's DRC
+and LVS of the integrator pass. Its extracted wiring grew from 852.20 to 852.29 fF (``signoff run
+signoff/core.toml --only pex`` before and after the tie), and the stability bench at tt gives 67.6
+deg of phase margin (``signoff sim`` of the stability bench in signoff/core.toml, extracted
+integrator).

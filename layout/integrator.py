@@ -361,8 +361,8 @@ for fingers, start, first, last in cascode_units:
           {"mirror_top": "bottom"}, cascode_tracks)
 
 # Substrate tie rising from tap_e beside the mirror to the cascodes' top
-# The cascodes' upper ends sit over 20 um above tap_e and below no other tie (LU.b), so tie them from
-# the side. Start the riser clear of tap_e and join the two in Metal1, since overlapping ties would
+# The cascodes' upper ends sit over 20 um above tap_e, and no substrate tie lies above them (LU.b), so
+# tie them from the side. Start the riser clear of tap_e and join the two in Metal1, since overlapping ties would
 # draw their contacts too close.
 riser_top = y_cascode + DEVICES["cascode_nl"][4] / DEVICES["cascode_nl"][6]
 pcell("ptap1", riser_x, middle + 0.1, w=1.0, l=riser_top - middle - 0.1)

@@ -204,7 +204,7 @@ Every storage capacitor, Cint, Cf, Cc and the 17 memory cells, is made of one un
 | bias | the reference's five 2 um fingers in one row with the pbias and pcasc sinks that must track it, dummies at both ends, each cascode over its sink; the tail, which matches nothing, in five wide fingers beside the input pair |
 | Cint and Cf | two equal units each, in one row in the order A BB A, one orientation, dummy units at both ends |
 | switches | each pair at equal distance either side of the centre line, the right column in mirrored diffusion order |
-| ties | substrate tie strips below, between and above the two bias rows, the last under the middle band, and above the NMOS switches, NWell ties above and below the PMOS cascodes, and a substrate tie rising beside the NMOS mirror to the top of its cascodes, so that every N+ diffusion lies within 19 um of a substrate tie (LU.b) |
+| ties | substrate tie strips below, between and above the two bias rows, the last under the middle band, and above the NMOS switches, NWell ties above and below the PMOS cascodes, and a substrate tie rising beside the NMOS mirror to the top of its cascodes, so that every N+ diffusion lies within 19 um of a substrate tie (LU.b), by a KLayout check of each part of each diffusion run by hand on the GDS of `make gds` |
 | standby | the IBIAS gate's NMOS and the holds of the stack and nbias in the stack row, the IBIAS gate's PMOS and the holds of pbias and pcasc in a free corner of the PMOS cascodes' well, sleep and sleep_b labelled |
 
 Only three switch pairs are mirror images of each other: fb_s and flip_p, which share the X lane on
